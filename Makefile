@@ -5,7 +5,7 @@ BUILD := build
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
 
-.PHONY: all netlists va rtl clean test loop loop-direct
+.PHONY: all netlists va rtl clean test loop loop-direct loop-direct-default
 
 all: netlists va rtl
 
@@ -55,6 +55,10 @@ loop: all $(BUILD)/requirements.done
 # the whole transistor loop from the phase step, about three hours of one core
 loop-direct: all $(BUILD)/requirements.done
 	$(PYTHON) -m ruban.loop --direct --corner typical
+
+# the same run with ngspice's default truncation control, about 3.4 times faster
+loop-direct-default: all $(BUILD)/requirements.done
+	$(PYTHON) -m ruban.loop --direct --default-truncation --corner typical
 
 test: all $(BUILD)/requirements.done
 	$(PYTHON) -m pytest -q tests

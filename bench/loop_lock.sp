@@ -73,6 +73,11 @@ xphy7 ph7 vdd 0 phy_clock
 * start the ring off balance, the filter at its lock value
 .ic v(vctrl)={vstart} v(xcore.vc1)={vstart} v(xcore.p0)={vdd - 0.1} v(xcore.p4)={vdd - 0.6}
 
+* only what the measurement reads is kept: a 2 us run of the whole core would
+* otherwise hold every node, several GB
+.save v(ref) v(fb) v(vctrl) i(vcore) v(ph0) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
++ v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(j0) v(j1) v(j2) v(j3) v(j4) v(j5)
+
 .tran 10p {tstop} 0 20p
 
 .control

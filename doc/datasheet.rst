@@ -170,9 +170,11 @@ Ring tuning
 The ``ring`` bench holds ring, ring control, bias and the sixteen buffers
 with their loads, and steps band ends, fine codes and vctrl in one transient.
 Frequencies are at vctrl = 0.6 V. The gain is taken in band 4 at fine code 16
-over vctrl = 0.35 to 0.85 V. Corner figures are from ``signoff run``, the two
-crossings from ``python3 -m ruban.sim bench/ring_tune.sp`` with ``--vdd`` and
-``--temp`` (schematic).
+over vctrl = 0.35 to 0.85 V. Corner figures are from ``signoff run``, the
+crossings at 1.14 V from ``python3 -m ruban.sim bench/ring_tune.sp`` with
+``--vdd`` and ``--temp``, the crossing rows (ss, 1.14 V, -40 C and ff, 1.26 V,
+125 C) from ``signoff sim signoff/ruban.toml ring`` with ``--at temp=-40`` at
+slow and ``--at temp=125`` at fast (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -225,10 +227,19 @@ crossings from ``python3 -m ruban.sim bench/ring_tune.sp`` with ``--vdd`` and
      - 29.1
      - 145
      - 0.20
+   * - ff, 1.26 V, 125 C
+     - 400.6
+     - 1220.2
+     - 194.5
+     - 11.7 to 13.0
+     - 34.6
+     - 184
+     - 0.23
 
 The least overlap is always between bands 6 and 7. At ss, 1.14 V and -40 C the
-ring misses 600 MHz, because its current rises steeply with temperature. That
-case is open in ``signoff/pending``. At typical in band 4 at fine code 16
+ring misses 600 MHz (row range_high_cold), and at ff, 1.26 V and 125 C its
+lowest frequency stays above 400 MHz (row range_low_hot), because its current
+rises steeply with temperature. Both rows are open in ``signoff/pending``. At typical in band 4 at fine code 16
 (545 MHz) the ring draws 2.49 mW and its control 0.16 mW.
 
 ``bench/ring_sensitivity.sp`` at typical (band 4, fine code 27, 616 MHz) gives
@@ -271,11 +282,48 @@ step, with ring and divider behavioural and fitted at the corner:
      - 8.2
 
 Ten cycles on transistors at N = 12, started with the reference 100 ps ahead
-of feedback, gave a largest count error of 1 phase step at every corner. At
-slow, with vctrl set by three probes to 46 ppm of 600 MHz, the phase error
-grew from 76 to 325 ps over the ten cycles while vctrl rose 7.4 mV, a
-correction of the right sign. Why the ring ran slower in the closed run than
-in the probes is not yet known.
+of feedback (same runs, schematic), gave these figures. The error is the
+detector's phase error at the first and the tenth reference edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Start offset (ppm)
+     - Largest count error (LSB)
+     - Error, first to tenth (ps)
+     - vctrl change (mV)
+     - Correction sign
+   * - typical
+     - 176
+     - -6.8
+     - 0
+     - 75.7 to 106.8
+     - 2.4
+     - +1
+   * - slow
+     - 217
+     - -46.0
+     - 1
+     - 76.1 to 324.6
+     - 7.4
+     - +1
+   * - fast
+     - 114
+     - 40.8
+     - 0
+     - 75.8 to 25.7
+     - 0.8
+     - +1
+
+At typical and slow the phase error grows over the ten cycles although vctrl
+moves the right way. The start offset that the probes leave is not the whole
+cause: at slow, 46 ppm over the ten cycles would move the error by about
+92 ps, and it moved 249 ps, so the ring in the closed run is still settling
+when the reference starts. The row lock_hold, which needs the error of the last five cycles
+within 100 ps, is open in ``signoff/pending`` until a warm-up run settles the
+ring first.
 
 The direct run (``make loop-direct``, typical, whole loop on transistors, 100
 reference cycles) was stopped by the runner's one-hour time-out on a single

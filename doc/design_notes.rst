@@ -335,3 +335,18 @@ Operating point at fast
    had used a 1 TOhm shunt on every node. The loop deck uses 10 GOhm, which
    converges at fast and leaves under 0.1 nA on vctrl and 0.2 mV on the
    filtered bias.
+
+Direct run cost
+   The first direct run (``make loop-direct``: typical, 100 reference cycles
+   at N = 8 from a 0.5 ns step, ``trtol=1 reltol=1e-4``) met the one-hour
+   time-out of a single ngspice run. With a six-hour time-out, a second run
+   kept every node of the core, 4735 vectors, and had grown to 8.2 GB after
+   4.9 CPU hours without finishing; it was lost when the machine restarted.
+   The lock deck now saves only the 25 vectors that the measurement reads,
+   which holds ngspice near 120 MB and leaves the split run's figures as they
+   were at all three corners. A copy of the direct deck cut at 126 ns took
+   1704 CPU seconds, 4.4 ns of simulated time a CPU minute, so the 2.04 us
+   run needs about 7.7 CPU hours, more than its time-out; a third run was
+   stopped after 53 CPU minutes for that reason. The same deck with ngspice's
+   default truncation control (``make loop-direct-default``) runs about 3.5
+   times faster, and gives the direct figures in the datasheet draft.

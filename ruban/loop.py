@@ -209,11 +209,17 @@ def lock_run(bench, code, centre, kv, divide=LOCK_DIVIDE, lead=LOCK_LEAD, cycles
     folder = bench.run("loop_lock.sp", name, dict(params, t_enable=f"{start - ENABLE_LEAD:.6e}",
                                                    t_ref=f"{start:.6e}", tstop=f"{tstop:.6e}"), core,
                        options)
+    errors, counts, change, power = lock_figures(folder, divide, bench_vdd(bench))
+    return errors, counts, change, power, offset
+
+
+def lock_figures(folder, divide, vdd):
+    """Phase errors, comparator counts, vctrl change and supply power of a run of loop_lock.sp."""
     ref_edges, fb_edges, (time, vctrl) = detector_edges(folder, LOCK_COLUMNS)
     _, errors = measure.phase_errors(ref_edges, fb_edges)
 
     data_time, columns = measure.read_wrdata(folder / "words.txt", 20)
-    threshold = 0.5 * bench_vdd(bench)
+    threshold = 0.5 * vdd
     words = []
     for edge in ref_edges[ref_edges + 0.5 / REFERENCE < data_time[-1]]:
         index = int(np.searchsorted(data_time, edge + 0.5 / REFERENCE))
@@ -225,8 +231,17 @@ def lock_run(bench, code, centre, kv, divide=LOCK_DIVIDE, lead=LOCK_LEAD, cycles
     counts = comparator.counts(words[1:], divide)
 
     edge_time, (_, _, _, supply, _) = measure.read_wrdata(folder / "edges.txt", LOCK_COLUMNS)
-    power = measure.mean_power(edge_time, -supply, bench_vdd(bench), ref_edges[1], ref_edges[-1])
-    return errors, counts, vctrl_change(time, vctrl, ref_edges), power, offset
+    power = measure.mean_power(edge_time, -supply, vdd, ref_edges[1], ref_edges[-1])
+    return errors, counts, vctrl_change(time, vctrl, ref_edges), power
+
+
+def model_error(errors, model_errors):
+    """Largest difference of two phase-error sequences over their common cycles, in % of the first step."""
+    count = min(len(errors), len(model_errors))
+    if count == 0 or errors[0] == 0:
+        raise measure.MeasurementError("the model comparison needs a nonzero first error in both runs")
+    difference = np.abs(np.asarray(errors[:count]) - np.asarray(model_errors[:count]))
+    return 100 * float(np.max(difference)) / abs(errors[0])
 
 
 def correction_sign(errors, change):
@@ -256,7 +271,8 @@ def bench_vdd(bench):
     return float(os.environ["SIGNOFF_VDD"])
 
 
-def direct(bench, folder, chosen):
+def direct(bench, folder, chosen, options=ACCURATE):
+    """The whole transistor loop from the phase step, against the model on the same step."""
     started = time.monotonic()
     bench.timeout = DIRECT_HOURS * 3600
     try:
@@ -264,7 +280,7 @@ def direct(bench, folder, chosen):
         code = preset_code(table, SETTLE_DIVIDE * REFERENCE / 1e6)
         centre, kv = bench.fit(code)
         errors, counts, _, power, offset = lock_run(bench, code, centre, kv, SETTLE_DIVIDE, STEP, DIRECT_CYCLES,
-                                            "direct", ACCURATE)
+                                                    "direct", options)
         _, model_errors = settle(bench, centre, kv, True)
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"direct loop run failed: {error}", file=sys.stderr)
@@ -277,6 +293,7 @@ def direct(bench, folder, chosen):
     print(f"direct_static_phase_ps = {static * 1e12:.4g}")
     tail = measure.static_phase(model_errors[:errors.size], LOCKED_NEEDED)
     print(f"direct_model_tail_ps = {tail * 1e12:.4g}")
+    print(f"direct_model_error_pct = {model_error(errors, model_errors):.4g}")
     print(f"direct_q_max_lsb = {max(abs(q) for q in counts[-LOCKED_NEEDED:])}")
     print(f"direct_power_mw = {power * 1e3:.4g}")
     print(f"cpu_s = {cpu_seconds():.0f}")
@@ -290,15 +307,22 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--direct", action="store_true",
                         help="the whole transistor loop from the phase step instead of the split")
+    parser.add_argument("--default-truncation", action="store_true",
+                        help="the direct run with ngspice's default truncation control instead of "
+                             "trtol=1 reltol=1e-4: about 3.4 times faster, with a less exact static phase")
     args = parser.parse_args(argv)
     chosen = sim.corner(args.corner) if args.corner else None
     if chosen is None and sim.signoff_header() is None:
         parser.error("give --corner outside a signoff run")
+    if args.default_truncation and not args.direct:
+        parser.error("--default-truncation applies to --direct only")
     tag = f"direct-{args.corner}" if args.direct else args.corner
+    if args.default_truncation:
+        tag = f"direct-default-{args.corner}"
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "loop" / str(tag))
     bench = Bench(folder, chosen)
     if args.direct:
-        return direct(bench, folder, chosen)
+        return direct(bench, folder, chosen, "" if args.default_truncation else ACCURATE)
     figures = {}
     started = time.monotonic()
     try:
@@ -319,7 +343,6 @@ def main(argv=None):
             _, model_errors = behavioural.result()
             lock_errors, counts, change, power, offset = locked.result()
 
-        count = min(errors.size, model_errors.size)
         static = measure.static_phase(errors, LOCKED_NEEDED)
         figures.update(settle_code=settle_code, settle_f_mhz=centre / 1e6, settle_kv_per_v=kv)
         figures["step_ps"] = errors[0] * 1e12
@@ -327,8 +350,7 @@ def main(argv=None):
         figures["static_phase_ps"] = abs(static) * 1e12
         figures["static_phase_signed_ps"] = static * 1e12
         figures["model_tail_ps"] = measure.static_phase(model_errors, LOCKED_NEEDED) * 1e12
-        difference = np.abs(errors[:count] - model_errors[:count])
-        figures["model_error_pct"] = 100 * float(np.max(difference)) / abs(errors[0])
+        figures["model_error_pct"] = model_error(errors, model_errors)
 
         figures.update(lock_code=lock_code, lock_f_mhz=lock_centre / 1e6, lock_windows=len(counts))
         figures["lock_q_max_lsb"] = max(abs(q) for q in counts)

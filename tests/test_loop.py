@@ -111,3 +111,22 @@ def test_correction_sign_refuses_what_it_cannot_judge():
         loop.correction_sign(np.array([50e-12, np.nan, 10e-12]), 1e-3)
     with pytest.raises(MeasurementError):
         loop.correction_sign(np.array([50e-12, 20e-12]), 0.0)
+
+
+def test_model_error_is_the_largest_difference_in_percent_of_the_step():
+    transistor = np.array([500e-12, 200e-12, 50e-12, 10e-12])
+    model = np.array([500e-12, 250e-12, 40e-12, 10e-12, 3e-12])
+    # 50 ps at the second cycle on a 500 ps step; the model's extra cycle is not compared
+    assert loop.model_error(transistor, model) == pytest.approx(10.0)
+    assert loop.model_error(model, transistor) == pytest.approx(10.0)
+    # the difference of a model with the opposite sign counts in full
+    assert loop.model_error(transistor, -transistor) == pytest.approx(200.0)
+    # a step of the other sign gives the same percentage
+    assert loop.model_error(-transistor, -model) == pytest.approx(10.0)
+
+
+def test_model_error_refuses_empty_or_zero_step():
+    with pytest.raises(MeasurementError):
+        loop.model_error(np.array([]), np.array([1e-12]))
+    with pytest.raises(MeasurementError):
+        loop.model_error(np.array([0.0, 1e-12]), np.array([0.0, 2e-12]))

@@ -27,9 +27,14 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | range_low | ≤ 400 MHz | 255.9 / 218.0 / 323.2 MHz | schematic | `signoff sim signoff/ruban.toml ring` at each corner |
 | range_high | ≥ 600 MHz | 900.2 / 702.4 / 1111.7 MHz | schematic | `signoff sim signoff/ruban.toml ring` at each corner |
 | band_overlap | ≥ 30 % | 139.9 / 53.3 / 223.9 % | schematic | `signoff sim signoff/ruban.toml ring` at each corner |
+| range_high_cold | ≥ 600 MHz, slow at −40 °C | 538.9 MHz (missed) | schematic | `signoff sim signoff/ruban.toml ring --corner slow --at temp=-40` |
+| range_low_hot | ≤ 400 MHz, fast at 125 °C | 400.6 MHz (missed) | schematic | `signoff sim signoff/ruban.toml ring --corner fast --at temp=125` |
+| band_overlap_cold | ≥ 30 %, slow at −40 °C | 47.2 % | schematic | `signoff sim signoff/ruban.toml ring --corner slow --at temp=-40` |
+| band_overlap_hot | ≥ 30 %, fast at 125 °C | 194.5 % | schematic | `signoff sim signoff/ruban.toml ring --corner fast --at temp=125` |
 | count_error | ≤ 1 LSB | not yet measured |  | comparator bench not built |
 | residual_error | ≤ 1 LSB | not yet measured as a row; 0.18 LSB at N = 8, 0.08 LSB at N = 12, typical only | model | `make model-coldstart` |
 | lock_time | ≤ 10 µs | not yet measured as a row; 2.64 µs at N = 8, 2.72 µs at N = 12, typical only | model | `make model-coldstart` |
+| drift_margin | ≥ 50 mV | not yet measured |  | model bench not built |
 | phase_margin | ≥ 55° | not yet measured |  | model bench not built |
 | random_jitter | ≤ 15 ps | not yet measured |  | model bench not built |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `signoff sim signoff/ruban.toml loop` at each corner |
@@ -37,6 +42,9 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | static_phase_error | ≤ 40 ps | 1.8 / 4.7 / 0.3 ps | schematic, split run | `signoff sim signoff/ruban.toml loop` at each corner |
 | model_agreement | ≤ 20 % | 2.7 / 3.9 / 3.4 % | schematic against model | `signoff sim signoff/ruban.toml loop` at each corner |
 | power | ≤ 14 mW at typical | 5.6 mW at typical | schematic | `signoff sim signoff/ruban.toml loop` at each corner (ten cycles at 600 MHz) |
+| lock_count | ≤ 1 LSB | 0 / 1 / 0 LSB | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner |
+| lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner |
+| lock_hold | ≤ 100 ps | not yet measured as a row; the error at the tenth cycle is 107 / 325 / 26 ps | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner (lock_error_last_ps) |
 | phase_spacing | ≤ 10 ps, 3σ, slow | not yet measured; a scratch run gives 11 to 13 ps σ a buffer | schematic | phases bench not built |
 | logic_bench | 0 failures | not yet measured |  | logic bench not built |
 | logic_cases | ≥ 10 cases | not yet measured |  | logic bench not built |
