@@ -325,10 +325,57 @@ when the reference starts. The row lock_hold, which needs the error of the last 
 within 100 ps, is open in ``signoff/pending`` until a warm-up run settles the
 ring first.
 
-The direct run (``make loop-direct``, typical, whole loop on transistors, 100
-reference cycles) was stopped by the runner's one-hour time-out on a single
-ngspice run, after 3600 s, and gave no result. The time-out of the direct run
-is now six hours, and the run has not been repeated.
+Direct run
+~~~~~~~~~~
+
+The direct run has every block on transistors: 100 reference cycles at
+N = 8, code 79, from a phase step with the reference about 0.5 ns ahead of
+feedback, at typical (schematic), after the ring bench, the fit and three
+probes that set vctrl to 0.50038 V. The model's run on the same fit and step
+is the behavioural settling run of the loop bench.
+
+With the truncation control of the settling run (``make loop-direct``,
+``trtol=1 reltol=1e-4``) the run does not end within its six-hour time-out:
+a copy of its deck cut at 126 ns took 1704 CPU seconds, which puts the whole
+run near 7.7 CPU hours (see the design notes). It has no result.
+
+With ngspice's default truncation control (``make loop-direct-default``, the
+same deck without the ``trtol`` and ``reltol`` options) the main run took
+6877 CPU seconds (1.9 hours) and 170 MB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors
+     - Model
+   * - First error (ps)
+     - 475.7
+     - 458.2
+   * - Cycles within 100 ps (of 101)
+     - 94
+     - 95
+   * - Largest overshoot (ps)
+     - -9.6
+     - -42.5
+   * - Static phase, last 64 cycles (ps)
+     - -6.0
+     - -11.0
+   * - Largest count error, last 64 cycles (LSB)
+     - 0
+     - not in the model
+   * - Power (mW)
+     - 5.18
+     - not in the model
+
+The model differs from the transistors by at most 55 ps, 11.6 % of the step,
+at the tenth cycle. The transistor loop settles without the model's
+overshoot, passes zero near cycle 36, and lies between -8.4 and -9.6 ps over
+its last 15 cycles; the model comes back from its overshoot to -5.7 ps. The
+static phase is the mean over the last 64 cycles, so it includes the
+transistor loop's slow approach. Under default truncation the static phase is
+less exact than in the settling run, whose first runs at default truncation
+ended tens of ps off (design notes, False static phase).
 
 Not yet measured
 ----------------

@@ -69,7 +69,10 @@ the specification was eased. A later reading of the plan added findings 12 to 15
        a corner the two-run split serves in CI and the direct run is a make
        target.
      - ``loop`` bench prints its CPU and the tail; a fixed-offset case of
-       the static-phase measurement in ``tests/test_measure.py``.
+       the static-phase measurement in ``tests/test_measure.py``;
+       ``make loop-direct-default`` at typical (1.9 CPU hours, 11.6 % from
+       the model). ``make loop-direct`` needs about 7.7 CPU hours and has no
+       result; pending.
    * - 7
      - Hold tied only vctrl, so C1 charged through R alone and was 146 to
        187 mV short at release, a 4 to 5 LSB step that fired lol.
