@@ -56,7 +56,7 @@ loop: all $(BUILD)/requirements.done
 loop-direct: all $(BUILD)/requirements.done
 	$(PYTHON) -m ruban.loop --direct --corner typical
 
-# the same run with ngspice's default truncation control, about 3.4 times faster
+# the same run with ngspice's default truncation control, about four times faster
 loop-direct-default: all $(BUILD)/requirements.done
 	$(PYTHON) -m ruban.loop --direct --default-truncation --corner typical
 

@@ -341,7 +341,11 @@ run near 7.7 CPU hours (see the design notes). It has no result.
 
 With ngspice's default truncation control (``make loop-direct-default``, the
 same deck without the ``trtol`` and ``reltol`` options) the main run took
-6877 CPU seconds (1.9 hours) and 170 MB:
+6877 CPU seconds (1.9 hours) and 170 MB. These figures are from ngspice run
+on its own on that deck, equal line for line to the one the target writes
+but for the schematic path comments, and measured with the loop bench's own
+functions (``lock_figures``, ``model_error``); the model's run is the target's
+settling run on the same fit:
 
 .. list-table::
    :header-rows: 1

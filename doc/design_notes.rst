@@ -348,5 +348,6 @@ Direct run cost
    1704 CPU seconds, 4.4 ns of simulated time a CPU minute, so the 2.04 us
    run needs about 7.7 CPU hours, more than its time-out; a third run was
    stopped after 53 CPU minutes for that reason. The same deck with ngspice's
-   default truncation control (``make loop-direct-default``) runs about 3.5
-   times faster, and gives the direct figures in the datasheet draft.
+   default truncation control (``make loop-direct-default``) ran its 2.04 us
+   in 6877 CPU seconds, about four times faster, and gives the direct figures
+   in the datasheet draft.

@@ -309,7 +309,7 @@ def main(argv=None):
                         help="the whole transistor loop from the phase step instead of the split")
     parser.add_argument("--default-truncation", action="store_true",
                         help="the direct run with ngspice's default truncation control instead of "
-                             "trtol=1 reltol=1e-4: about 3.4 times faster, with a less exact static phase")
+                             "trtol=1 reltol=1e-4: about four times faster, with a less exact static phase")
     args = parser.parse_args(argv)
     chosen = sim.corner(args.corner) if args.corner else None
     if chosen is None and sim.signoff_header() is None:
