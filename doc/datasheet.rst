@@ -341,11 +341,10 @@ run near 7.7 CPU hours (see the design notes). It has no result.
 
 With ngspice's default truncation control (``make loop-direct-default``, the
 same deck without the ``trtol`` and ``reltol`` options) the main run took
-6877 CPU seconds (1.9 hours) and 170 MB. These figures are from ngspice run
-on its own on that deck, equal line for line to the one the target writes
-but for the schematic path comments, and measured with the loop bench's own
-functions (``lock_figures``, ``model_error``); the model's run is the target's
-settling run on the same fit:
+6877 CPU seconds (1.9 hours) and 170 MB, measured with ngspice run on its
+own on the deck that the target writes. The target itself, run at the same
+time, printed the same figures, with 8446 CPU seconds for the whole command
+(ring bench, fit, three probes, the main run and the model's run):
 
 .. list-table::
    :header-rows: 1

@@ -55,7 +55,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | reference_spur (stretch) | ≤ −35 dBc | not yet measured |  |  |
 | supply_jitter (stretch) | ≤ 40 ps p-p | not yet measured |  |  |
 
-The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started in lock at N = 12, show the count and the sign of the correction. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), is `make loop-direct`; with its settling run's truncation control it needs about 7.7 CPU hours, past its six-hour time-out, and has no result. With ngspice's default truncation (`make loop-direct-default`) its main run took 1.9 CPU hours: 94 of 101 cycles within 100 ps, −6.0 ps of static phase over the last 64 cycles, count error 0, and at most 11.6 % of the step from the model on the same step (the datasheet draft has the figures).
+The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started in lock at N = 12, show the count and the sign of the correction. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), is `make loop-direct`; with its settling run's truncation control it needs about 7.7 CPU hours, past its six-hour time-out, and has no result. With ngspice's default truncation (`make loop-direct-default`, 2.3 CPU hours in all) its main run took 1.9 CPU hours: 94 of 101 cycles within 100 ps, −6.0 ps of static phase over the last 64 cycles, count error 0, and at most 11.6 % of the step from the model on the same step (the datasheet draft has the figures).
 
 Open items, with their reasons, are listed in `signoff/pending`. The largest are a ring frequency that rises about 30 % from −40 to 125 °C (so a held code does not follow temperature, and the ring reaches only 539 MHz at ss, 1.14 V, −40 °C), the buffers' delay mismatch against the phase spacing limit, and the model, comparator, phases and logic benches, which are not built yet.
 
