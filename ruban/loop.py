@@ -239,7 +239,7 @@ def model_error(errors, model_errors):
     """Largest difference of two phase-error sequences over their common cycles, in % of the first step."""
     count = min(len(errors), len(model_errors))
     if count == 0 or errors[0] == 0:
-        raise measure.MeasurementError("the model comparison needs a nonzero first error in both runs")
+        raise measure.MeasurementError("the model comparison needs a common cycle and a nonzero first transistor error")
     difference = np.abs(np.asarray(errors[:count]) - np.asarray(model_errors[:count]))
     return 100 * float(np.max(difference)) / abs(errors[0])
 
