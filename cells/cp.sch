@@ -167,18 +167,18 @@ C {devices/lab_pin.sym} 1480 200 0 0 {name=l98 lab=nb}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1520 200 0 0 {name=l100 lab=vss}
 T {one unit, 10 uA} 1540 240 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1800 -200 0 0 {name=MPfollowdrive model=sg13_lv_pmos spiceprefix=X w=24u l=1u m=1 extra="ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u"}
+C {devices/pmos4.sym} 1800 -200 0 0 {name=MPfollowdrive model=sg13_lv_pmos spiceprefix=X w=72u l=1u m=1 extra="ng=12 as=15.48p ad=13.68p ps=89.16u pd=76.56u"}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l101 lab=dump}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l102 lab=followfirst}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l103 lab=vdd}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l104 lab=vdd}
-T {density of the loads, so no offset} 1840 -160 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1800 200 0 0 {name=MNfollowsink model=sg13_lv_nmos spiceprefix=X w=2u l=1u m=1 extra="ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
+T {density of the loads when idle, so no offset} 1840 -160 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1800 200 0 0 {name=MNfollowsink model=sg13_lv_nmos spiceprefix=X w=6u l=1u m=1 extra="ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u"}
 C {devices/lab_pin.sym} 1820 170 0 0 {name=l105 lab=dump}
 C {devices/lab_pin.sym} 1780 200 0 0 {name=l106 lab=nb}
 C {devices/lab_pin.sym} 1820 230 0 0 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 1820 200 0 0 {name=l108 lab=vss}
-T {one unit, 10 uA} 1840 240 0 0 0.2 0.2 {}
+T {three units, above the two-unit source} 1840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 -200 0 0 {name=Cfollow model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 -230 0 0 {name=l109 lab=followfirst}
 C {devices/lab_pin.sym} 2000 -170 0 0 {name=l110 lab=followzero}
@@ -239,7 +239,7 @@ C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=Cw4 model=cparasitic C=4f spicepre
 C {devices/lab_pin.sym} 400 470 0 0 {name=l141 lab=pcs}
 C {devices/lab_pin.sym} 400 530 0 0 {name=l142 lab=vss}
 T {both sources and the amplifier} 420 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=Cw5 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 500 0 0 {name=Cw5 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 500 470 0 0 {name=l143 lab=dump}
 C {devices/lab_pin.sym} 500 530 0 0 {name=l144 lab=vss}
 T {local wire} 520 535 0 0 0.2 0.2 {}
@@ -299,7 +299,7 @@ C {sg13g2_pr/cap_cpara.sym} 900 620 0 0 {name=Cw19 model=cparasitic C=1f spicepr
 C {devices/lab_pin.sym} 900 590 0 0 {name=l171 lab=followtail}
 C {devices/lab_pin.sym} 900 650 0 0 {name=l172 lab=vss}
 T {local wire} 920 655 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 740 0 0 {name=Cw20 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 740 0 0 {name=Cw20 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 0 710 0 0 {name=l173 lab=followfirst}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l174 lab=vss}
 T {local wire} 20 775 0 0 0.2 0.2 {}

@@ -351,3 +351,110 @@ Direct run cost
    default truncation control (``make loop-direct-default``) ran its 2.04 us
    in 6877 CPU seconds, about four times faster, and gives the direct figures
    in the datasheet draft.
+
+Pump dump follower and working range
+------------------------------------
+
+The pump bench (``bench/pump.sp``, run by ``python3 -m ruban.pump``) holds
+vctrl with a source, sweeps it from 0 V to vdd with up alone, dn alone, both
+and neither switched on, and reads the output current and the dump voltage.
+The pump inputs come through kit inverters, and the bias is the bias cell. A
+transient at 0.35 V, vmid and 0.85 V then gives the net charge of a cycle
+with both pulses together (static phase), of a cycle with dn alone for 5 ns
+before both, and of one with up alone for 5 ns. The step error is the charge
+of the lone 5 ns part against the DC current times 5 ns, in ps. The working
+range is the vctrl span over which the up and down currents each stay within
+10 % of their value at the bias cell's measured vmid. Every figure below is
+from the schematic with estimated wire loads.
+
+Dump follower sank one unit
+   With dn alone on, the source's two units flowed into dump against a
+   one-unit sink, so dump rose to 1.01 to 1.18 V and the up switch shared
+   its charge into vctrl when it turned on. The follower's sink is now three
+   units, so the follower's drive still sources one unit with dn alone on,
+   three units with neither switch on and five with up alone. Its drive
+   device is three times wider (72/1 um), so it runs at the density of the
+   follower's loads with neither switch on.
+
+Three-unit sink with the 24 um drive
+   The first fix changed the sink alone. Dump stayed within 2.2 mV of vctrl
+   with dn alone, but with up alone it was 9.1 mV low at typical and
+   64.9 mV low at ff, 1.14 V and 125 C, and 22.7 mV low with neither switch
+   on, because the 24 um drive carried three times the loads' density and
+   ran out of headroom near 0.85 V. The 72 um drive holds every state
+   within 4.8 mV.
+
+Operating point with the detector
+   The bench first drove the pump from the detector cell. At ss, 1.14 V and
+   -40 C it had no operating point (source stepping and the transient
+   operating point both failed, also with the detector's idle state given as
+   nodesets), while the bias and pump alone converged. The inputs now come
+   through kit inverters, with pulses shaped as the detector's: both end
+   250 ps after the later one starts. Gmin stepping never converged on this
+   deck and cost about 5 s before every analysis, so the deck sets
+   ``gminsteps=0``.
+
+Figures before and after the follower change, from ``python3 -m ruban.pump``
+with ``--corner typical``, ``--corner slow``, ``--corner fast``, ``--corner
+slow --temp -40`` and ``--corner fast --vdd 1.14 --temp 125``. Dump errors
+are dump minus vctrl, worst over vctrl 0.35 to 0.85 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Dump error, dn alone (mV)
+     - Dump error, up alone (mV)
+     - Step error (ps)
+     - Mismatch after (%)
+     - Working range after (mV)
+     - Up current at vmid (uA)
+   * - tt, 1.2 V, 27 C
+     - 745.4 / 2.4
+     - -5.0 / -2.3
+     - 128.7 / 24.2
+     - 0.09 at 350 mV
+     - 261 to 1051
+     - 18.6
+   * - ss, 1.14 V, 125 C
+     - 659.5 / 4.0
+     - -15.8 / -4.4
+     - 103.9 / 39.8
+     - 0.87 at 850 mV
+     - 245 to 940
+     - 20.7
+   * - ff, 1.26 V, -40 C
+     - 818.1 / 1.6
+     - -3.4 / -1.5
+     - 185.7 / 19.3
+     - 0.05 at 350 mV
+     - 326 to 1141
+     - 18.5
+   * - ss, 1.14 V, -40 C
+     - 706.0 / 1.2
+     - -3.3 / -1.6
+     - 91.2 / 22.4
+     - 0.12 at 350 mV
+     - 254 to 1034
+     - 11.3
+   * - ff, 1.14 V, 125 C
+     - 654.7 / 4.6
+     - -19.1 / -4.8
+     - 113.6 / 45.7
+     - 1.67 at 850 mV
+     - 265 to 927
+     - 29.3
+
+Pairs are before / after. With both switches on or neither, dump stays
+within 1.1 mV of vctrl at every corner, before and after. The follower now
+draws 20 uA more with neither switch on, 24 uW at 1.2 V. The static phase
+after the change is within 6.5 ps at these five corners (-6.5 ps at 0.85 V
+at ff, 1.14 V and 125 C). The working range and the mismatch did not move
+with the change. One run takes 9 to 22 CPU seconds. The follower's stability
+with the wider drive was not checked by an AC run; the step charges are its
+only transient check.
+
+Observed in the same runs and left to the bias: vmid measured 567 mV at ss,
+1.14 V and -40 C and 633 mV at ff, 1.26 V and -40 C, and the pump current
+at vmid spans 11.3 to 29.3 uA over these corners, because it follows the
+ring's bias.

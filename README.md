@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model; nothing is drawn yet, so no figure comes from an extracted layout. Each figure names its run. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). `signoff run` is `signoff run signoff/ruban.toml`, which runs the `ring` and `loop` benches at all three corners; `make model-coldstart` runs the behavioural loop at typical only.
+Figures come from the schematic with estimated wire loads or from the behavioural model; nothing is drawn yet, so no figure comes from an extracted layout. Each figure names its run. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). `signoff run` is `signoff run signoff/ruban.toml`, which runs the `ring`, `pump` and `loop` benches at all three corners; `make model-coldstart` runs the behavioural loop at typical only.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
