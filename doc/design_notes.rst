@@ -454,6 +454,18 @@ with the change. One run takes 9 to 22 CPU seconds. The follower's stability
 with the wider drive was not checked by an AC run; the step charges are its
 only transient check.
 
+Dump during a lone pulse (open)
+   The follower is slower than a lone pulse. In a scratch run of the same
+   deck at ff, 1.14 V and 125 C, dump rose 92 mV above vctrl during the
+   5 ns dn pulse at vmid, swung to 43 mV below it after the pulse and was
+   still 6 mV low 19 ns later (37 to 42 mV at ss, 1.14 V and -40 C). Its
+   Miller capacitor and one-unit tail give a bandwidth near 20 MHz. A Miller
+   capacitor of 13 um side raised the step error to 67 ps at ff, 1.14 V and
+   125 C and 63 ps at ss, 1.14 V and -40 C, so the 26 um capacitor stays. A
+   two-unit tail with a 36 um drive left the step error at 45 and 23 ps and
+   put dump 14.4 mV low with up alone at ff, 1.14 V and 125 C, so the
+   one-unit tail stays. A faster follower has not been designed yet.
+
 Observed in the same runs and left to the bias: vmid measured 567 mV at ss,
 1.14 V and -40 C and 633 mV at ff, 1.26 V and -40 C, and the pump current
 at vmid spans 11.3 to 29.3 uA over these corners, because it follows the
