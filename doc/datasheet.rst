@@ -142,8 +142,8 @@ registers are 8 bits wide.
    * - 0x5
      - status
      - 0
-     - bit 0 lock, bit 1 lol (write 1 to clear), bit 2 cal_fail, bits 4 to 6
-       state
+     - bit 0 lock, bit 1 lol (write 1 to clear), bit 2 cal_fail, bit 3
+       reference lost (write 1 to clear), bits 4 to 6 state
    * - 0x6
      - code
      - 128
@@ -153,9 +153,19 @@ registers are 8 bits wide.
      - 0
      - last Q in phase steps, saturated to a signed byte
 
-After hand-over the controller restarts acquisition if lock is not set within
-256 reference cycles. From lock onward it adds every Q to a running total and
-sets lol when the total passes 8 phase steps either way.
+Every entry to acquisition holds vctrl and vc1 at vmid for 48 reference
+cycles before the first window is used, counted at power-up from the end of
+the bias wait. After hand-over the controller restarts acquisition if lock is
+not set within 256 reference cycles, and the third such restart in a row ends
+in cal_fail. From lock onward it adds every Q to a running total and sets lol
+when the total passes 8 phase steps either way.
+
+A watchdog clocked by fb flags a reference that has given no edge for 16 fb
+cycles. While the reference is missing, hold is high, pfd_en and lock are low
+and cal_fail is high. When the reference returns, status bit 3 is set and
+acquisition restarts from the present code. The state field reads 0 (off),
+1 (bias wait), 2 (ring wait), 3 (acquisition), 4 (tracking), 5 (cal_fail),
+6 (hold settling) or 7 (divider release).
 
 Performance
 -----------
@@ -384,6 +394,6 @@ Not yet measured
 ----------------
 
 The model bench (residual error over N, cold start at every corner, phase
-margin, random jitter), the comparator bench, the phases bench, the logic
-bench and the controller's flow are not built yet. ``signoff/pending`` lists
+margin, random jitter), the comparator bench, the phases bench and the
+controller's flow are not built yet. ``signoff/pending`` lists
 each with its reason.

@@ -351,3 +351,155 @@ Direct run cost
    default truncation control (``make loop-direct-default``) ran its 2.04 us
    in 6877 CPU seconds, about four times faster, and gives the direct figures
    in the datasheet draft.
+
+Controller repairs and logic bench
+----------------------------------
+
+The controller gained a settle state, a restart count and a watchdog on the
+divided clock. Figures below are from the logic bench (``signoff sim
+signoff/ruban.toml logic --corner typical``, or ``python3 -m ruban.logic``),
+which closes the RTL around behavioural blocks, unless a note names another
+run.
+
+Windows on a moving control
+   After lol or a new N, acquisition discarded two windows and then measured
+   while hold was still bringing vctrl and vc1 to vmid. A settle state now
+   holds both at vmid for 48 reference cycles on every entry to acquisition:
+   after lol, a new N, a lost reference or a restart, counted from the rise
+   of hold, and at power-up from the end of the bias wait, because vmid comes
+   from the bias. The first window used begins 49 cycles after hold rises.
+   Cold start in the behavioural loop moved from 2.64 to 3.24 us at N = 8 and
+   from 2.72 to 3.56 us at N = 12 (``make model-coldstart``, typical, model).
+
+Power-up windows
+   The former controller used its first window at power-up 10 cycles after
+   the bias wait, while vctrl was still rising from 0 V. Its cold starts used
+   8 to 11 windows on a moving control in the logic bench. The settle state
+   covers power-up as well.
+
+Endless restarts without lock
+   A loop that handed over and never locked restarted acquisition every 256
+   cycles with lock, lol and cal_fail all low. The sequencer now counts such
+   restarts, and the third in a row ends in cal_fail. Lock, a new N and
+   power-down clear the count. A restart after lol or a lost reference is
+   not counted.
+
+Missing reference
+   The controller runs on the reference, so a stopped reference froze it with
+   the detector enabled, and the detector pumped vctrl to ground. A watchdog
+   clocked by fb, a new input of ruban_ctrl, passes a reference toggle
+   through two flops and flags the reference missing after 16 fb cycles
+   without an edge. Its flop drives the outputs directly: hold high, pfd_en
+   and lock low, cal_fail high. The flag stays set until the reference
+   domain, running again, has entered the settle state and answered, so no
+   output moves on the reference's return before the sequencer holds. Status
+   bit 3 keeps the loss until 1 is written to it, and acquisition restarts
+   from the present code. The flag came 19 fb cycles (407 ns) after the
+   reference stopped at N = 10, with vctrl pulled to 0 V meanwhile, and the
+   ring came back to within 0.04 LSB of its locked frequency on hold. A
+   reference missing from power-up is not flagged, because pd stops the ring
+   and with it fb.
+
+Divider running during acquisition
+   fb must run for the watchdog, so div_rst is now high only in power-down,
+   the bias and ring waits, and one release cycle before hand-over. Its fall
+   at hand-over restarts the divider on a reference edge as before. The
+   co-simulation wrapper ties fb low, because the behavioural loop never
+   stops its reference.
+
+Lock during hold
+   After a new N in lock, lock stayed high for one cycle with hold already
+   high, because lockdet clears it a cycle after tracking ends. The logic
+   bench's invariant check found it. lock is now gated by hold.
+
+Reset in co-simulation
+   In the co-simulation test with a preset code, hold and pfd_en read
+   unknown. d_cosim can set rst_n before every Icarus process waits for it,
+   and the watchdog's flops missed the edge. The wrapper gives the core rst_n
+   from x one picosecond after time zero.
+
+Reference far above range
+   The start-up waits count reference cycles. At a 90 MHz reference with the
+   default waits, 48 cycles last 533 ns, and with the bias starting after
+   1 us the control is still rising from 0 V when the first windows are used
+   (11 such windows, and one with the bias wait written for 1 us, in a scratch
+   run of the bench). Acquisition still ends in cal_fail at code 255. The
+   bench's out-of-range cases use 60 MHz at N = 12 with the slow ring and
+   40 MHz at N = 8 with the fast ring.
+
+Logic bench
+   ``bench/logic/tb_logic.sv`` runs ruban_ctrl in Icarus around a ring whose
+   frequency is the band and fine code (270 MHz at code 0, bands 15.3 %
+   apart, 30 % fine range) times 1 + 0.3 (vctrl - 0.6 V), flat beyond 0.3
+   and 0.9 V. The sampler words s, k and j are taken from the ring's phase at
+   each reference edge as the transistor sampler captures them, with a
+   random outcome within 0.02 of an edge. The divider gives fb from the
+   ring's phase and restarts on div_rst. The detector and pump put 20 uA for
+   each edge's timing error into 25.6 pF with its kick through 29 kOhm, and
+   hold pulls vctrl and vc1 to vmid at 34 uA, then through a 50 ns time
+   constant. Every window that acquisition uses must have run on the code in
+   force, with the control within 0.1 LSB of vmid. At every falling reference
+   edge the band must be a thermometer code, the detector off during hold,
+   div_rst only during hold, cal_fail only with hold, lock only without it.
+   unknown_outputs counts the output bits that were ever unknown from reset
+   on. The shared ring and sampler functions are in
+   ``bench/logic/ring_sampler.sv`` and the register tasks in
+   ``register_port.svh``, which the unit test in ``tests/rtl`` also uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Stimulus
+     - Result
+   * - cold_n8 to cold_n12
+     - power-up at each N, ring at fast (1.40) for N = 8, slow (0.67) for
+       N = 12, typical otherwise
+     - residual -0.14 to 0.17 LSB, lock 2.80 to 3.22 us after reset, first
+       window 48 cycles into hold
+   * - top and bottom at 0.1, 0.6, 0.9, 3.0
+     - ring scaled so that code 255 (N = 12) or 0 (N = 8) is beyond reach
+       by that many LSB at vmid
+     - hand-over and lock at 0.1 and 0.6, cal_fail at 3.0; at 0.9
+       cal_fail at the top and hand-over at the bottom
+   * - reference_high, reference_low
+     - 60 MHz at N = 12 with the slow ring, 40 MHz at N = 8 with the fast
+       ring
+     - cal_fail at code 255 and 0
+   * - missing_reference
+     - reference stopped in lock at N = 10, then back
+     - flagged after 19 fb cycles, safe state kept 200 fb cycles, lock 97
+       cycles after the return, status bit 3 set and cleared
+   * - lol_relock
+     - ring 10 % fast in lock at N = 11
+     - lol, code 144 to 133, relock
+   * - new_n
+     - N = 8 to 12 written in lock
+     - hand-over 70 and lock 106 cycles after the write
+   * - reacquire_from_top, reacquire_from_bottom
+     - ring drifting 7 % in lock until vctrl reaches 0.85 or 0.38 V, then
+       12 %
+     - lol with vc1 at 0.86 or 0.38 V, first window 48 cycles into hold,
+       relock
+   * - slip_top_0.5, slip_bottom_0.9
+     - ring drifting until it is 0.5 LSB (N = 12) or 0.9 LSB (N = 8)
+       beyond the control's reach
+     - lol, then acquisition and relock
+   * - never_locks
+     - pump's up and down swapped at N = 10
+     - restarts 256 cycles after each hand-over, cal_fail 256 cycles after
+       the third
+   * - restart_count_cleared
+     - two hand-overs without lock, then a working pump, then the pump
+       swapped in lock
+     - lock on the third hand-over, then three hand-overs from lol to
+       cal_fail
+   * - registers
+     - reset values, writes, N = 7 and 13, manual code, disable
+     - as written in the register table
+
+The bench gives 25 cases, 0 failures and 0 unknown output bits in 52 to
+58 s of CPU. Run against the controller as it was before these repairs,
+with an unused fb port added, the 23 cases the bench had then gave 249
+failures and every case failed, most of them on windows used while the
+control moved.

@@ -57,8 +57,8 @@ the specification was eased. A later reading of the plan added findings 12 to 15
      - At code 0 or 255 the four-window sum decides: within 3 LSB hands over,
        4 or more towards the end on two updates is cal_fail, and 64 windows
        without an end is cal_fail.
-     - Built into acq, with a case in the RTL unit test. Pending: the
-       ``logic`` bench cases at -0.1, -0.6, -0.9 and -3 LSB at both ends.
+     - Built into acq, with a case in the RTL unit test. ``logic`` bench
+       cases at 0.1, 0.6, 0.9 and 3 LSB beyond reach at both ends.
    * - 6
      - The whole transistor loop is 650 to 1000 transistors, so a 3.5 us run
        exceeds 30 minutes a corner. Started from a 2 ns step, the loop is
@@ -87,7 +87,8 @@ the specification was eased. A later reading of the plan added findings 12 to 15
      - medium
      - The window that ran on the old code is discarded, so the loop is first
        order, with G = 12/N codes per LSB (gain near 0.7 at every N).
-     - Built into acq. Pending: the ``logic`` bench cases at N = 8 and 12.
+     - Built into acq. ``logic`` bench cases at N = 8 to 12, which check
+       every window used against the code in force.
    * - 9
      - Over corners the loop gain spreads from 0.7 to 1.5 times, so a short
        run from a 2 ns step reaches fewer than 64 locked cycles, and at high
@@ -143,7 +144,8 @@ the specification was eased. A later reading of the plan added findings 12 to 15
      - ``tests/rtl``: N from 8 to 12 after hand-over, the same with the
        reference 10 % high, the reference 10 % low at N = 8 (restart exactly
        256 cycles after hand-over), N written during acquisition and after
-       cal_fail. Pending: the same cases in the ``logic`` bench.
+       cal_fail. ``logic`` bench cases new_n, lol_relock, never_locks and
+       restart_count_cleared.
    * - 14
      - lol needs an eight-window sum of Q above 8 LSB. A ring left 0.9 LSB
        off with vctrl at the end of its range gives sums of 7 or 8, so the
@@ -157,7 +159,8 @@ the specification was eased. A later reading of the plan added findings 12 to 15
      - ``tests/rtl``: steady errors of +0.5, -0.5, +0.9 and -0.9 LSB held
        after lock (lol within 13 to 21 cycles, then lock again), and a
        locked case with the phase dithering by one step for 2000 cycles
-       that keeps lock. Pending: the same cases in the ``logic`` bench.
+       that keeps lock. ``logic`` bench cases with the ring drifting 0.5
+       and 0.9 LSB beyond vctrl's reach.
    * - 15
      - The codes are frozen after acquisition and only the control range is
        left for drift. Code 176, which gives 600 MHz at vctrl = 0.6 V at

@@ -22,10 +22,17 @@ module ruban_ctrl_cosim (
     logic [7:0] reg_wdata;
     logic       reg_write;
     logic [7:0] reg_rdata;
+    logic       started = 1'b0;
+    logic       reset_n;
+
+    // Icarus resets a flop only on an edge, and d_cosim can set rst_n before every process waits for
+    // it, so the core sees rst_n from x one picosecond in
+    initial #0.001 started = 1'b1;
+    assign reset_n = started ? rst_n : 1'bx;
 
     ruban_ctrl core (
         .clk_ref   (clk_ref),
-        .rst_n     (rst_n),
+        .rst_n     (reset_n),
         .reg_addr  (reg_addr),
         .reg_wdata (reg_wdata),
         .reg_write (reg_write),
@@ -33,6 +40,8 @@ module ruban_ctrl_cosim (
         .s         ({s7, s6, s5, s4, s3, s2, s1, s0}),
         .k         ({k5, k4, k3, k2, k1, k0}),
         .j         ({j5, j4, j3, j2, j1, j0}),
+        // the behavioural loop never stops its reference, so the watchdog's clock is tied off
+        .fb        (1'b0),
         .b         ({b6, b5, b4, b3, b2, b1, b0}),
         .n         ({n4, n3, n2, n1, n0}),
         .ndiv      ({ndiv3, ndiv2, ndiv1, ndiv0}),

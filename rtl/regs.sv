@@ -8,6 +8,7 @@ module regs (
     input  logic              lock,
     input  logic              lol,
     input  logic              cal_fail,
+    input  logic              lost,
     input  logic [2:0]        state,
     input  logic [7:0]        code,
     input  logic signed [8:0] q,
@@ -32,6 +33,7 @@ module regs (
 
     logic [7:0] error;
     logic       ndiv_allowed;
+    logic       ref_lost;
 
     // q saturated to a signed byte
     assign error = q > 9'sd127 ? 8'h7f : q < -9'sd128 ? 8'h80 : q[7:0];
@@ -61,6 +63,16 @@ module regs (
         end
     end
 
+    // a reference lost since the last clear, seen when it returns
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            ref_lost <= 1'b0;
+        else if (lost)
+            ref_lost <= 1'b1;
+        else if (write && addr == STATUS && wdata[3])
+            ref_lost <= 1'b0;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             rdata <= '0;
@@ -71,7 +83,7 @@ module regs (
                 MANUAL_CODE: rdata <= manual_code;
                 BIAS_WAIT: rdata <= bias_wait;
                 RING_WAIT: rdata <= ring_wait;
-                STATUS: rdata <= {1'b0, state, 1'b0, cal_fail, lol, lock};
+                STATUS: rdata <= {1'b0, state, ref_lost, cal_fail, lol, lock};
                 CODE: rdata <= code;
                 ERROR: rdata <= error;
                 default: rdata <= '0;

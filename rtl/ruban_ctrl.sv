@@ -8,6 +8,7 @@ module ruban_ctrl (
     input  logic [7:0] s,
     input  logic [5:0] k,
     input  logic [5:0] j,
+    input  logic       fb,
     output logic [6:0] b,
     output logic [4:0] n,
     output logic [3:0] ndiv,
@@ -40,6 +41,13 @@ module ruban_ctrl (
     logic              fail;
     logic              loss;
     logic              acquiring;
+    logic              missing;
+    logic              lost;
+    logic              locked;
+    logic              held;
+    logic              enabled;
+    logic              failed;
+    logic              acknowledge;
 
     regs registers (
         .clk         (clk_ref),
@@ -48,9 +56,10 @@ module ruban_ctrl (
         .wdata       (reg_wdata),
         .write       (reg_write),
         .rdata       (reg_rdata),
-        .lock        (lock),
+        .lock        (locked && !held),
         .lol         (lol),
-        .cal_fail    (cal_fail),
+        .cal_fail    (failed),
+        .lost        (lost),
         .state       (state),
         .code        (code),
         .q           (q),
@@ -74,15 +83,40 @@ module ruban_ctrl (
         .done        (done),
         .fail        (fail),
         .loss        (loss),
-        .lock        (lock),
+        .lock        (locked),
+        .lost        (lost),
         .ndiv_change (ndiv_change),
         .state       (state),
         .pd          (pd),
-        .hold        (hold),
-        .pfd_en      (pfd_en),
+        .hold        (held),
+        .pfd_en      (enabled),
         .div_rst     (div_rst),
-        .cal_fail    (cal_fail)
+        .cal_fail    (failed)
     );
+
+    watchdog reference (
+        .clk_ref     (clk_ref),
+        .fb          (fb),
+        .rst_n       (rst_n),
+        .acknowledge (acknowledge),
+        .missing     (missing),
+        .lost        (lost)
+    );
+
+    // loss answered once the sequencer holds
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            acknowledge <= 1'b0;
+        else
+            acknowledge <= lost && held;
+    end
+
+    // with the reference missing the reference domain stands still, so the watchdog's own flop holds
+    // vctrl at vmid through hold, stops the detector and flags the loss on cal_fail
+    assign hold = held || missing;
+    assign pfd_en = enabled && !missing;
+    assign lock = locked && !held && !missing;
+    assign cal_fail = failed || missing;
 
     fcomp comparator (
         .clk   (clk_ref),
@@ -125,7 +159,7 @@ module ruban_ctrl (
         .p     (p),
         .q     (q),
         .valid (valid),
-        .lock  (lock),
+        .lock  (locked),
         .lol   (lol),
         .loss  (loss)
     );

@@ -9,6 +9,7 @@ module sequencer (
     input  logic       fail,
     input  logic       loss,
     input  logic       lock,
+    input  logic       lost,
     input  logic       ndiv_change,
     output logic [2:0] state,
     output logic       pd,
@@ -24,29 +25,49 @@ module sequencer (
     localparam logic [2:0] ACQUIRE = 3'd3;
     localparam logic [2:0] TRACK = 3'd4;
     localparam logic [2:0] FAILED = 3'd5;
+    localparam logic [2:0] SETTLE = 3'd6;
+    localparam logic [2:0] RELEASE = 3'd7;
     localparam int LOCK_WAIT = 256;
+    // reference cycles of hold before a window counts, so that vctrl and vc1 have reached vmid
+    localparam int HOLD_SETTLE = 48;
+    localparam int RESTARTS = 3;
 
     logic [2:0] state_next;
     logic [7:0] cycles;
+    logic [5:0] held;
+    logic [1:0] restarts;
+    logic       settled;
+    logic       timeout;
+
+    assign settled = held >= 6'(HOLD_SETTLE);
+    assign timeout = !lock && cycles == 8'(LOCK_WAIT - 1);
 
     always_comb begin
         state_next = state;
         case (state)
             OFF:     state_next = BIAS;
             BIAS:    if (cycles + 8'd1 >= bias_wait) state_next = RING;
-            RING:    if (cycles + 8'd1 >= ring_wait) state_next = manual ? TRACK : ACQUIRE;
-            ACQUIRE: if (done) state_next = TRACK;
+            RING:    if (cycles + 8'd1 >= ring_wait) state_next = manual ? TRACK : SETTLE;
+            SETTLE:  if (settled && !lost) state_next = manual ? RELEASE : ACQUIRE;
+            ACQUIRE: if (lost) state_next = SETTLE;
+                     else if (done) state_next = RELEASE;
                      else if (fail) state_next = FAILED;
-            // acquire again on lol or without lock LOCK_WAIT cycles after hand-over. A manual code has
-            // nothing to acquire, so it stays in track and leaves lock, lol and cal_fail as they are.
-            TRACK:   if (!manual && (loss || (!lock && cycles == 8'(LOCK_WAIT - 1)))) state_next = ACQUIRE;
+            // the divider is held in reset for this one cycle and starts on the hand-over edge
+            RELEASE: state_next = TRACK;
+            // acquire again on lol, a lost reference or without lock LOCK_WAIT cycles after hand-over,
+            // and give up on the third hand-over in a row that never locks. A manual code has nothing
+            // to acquire, so it stays in track and leaves lock, lol and cal_fail as they are, except
+            // that a lost reference restarts the divider after the hold.
+            TRACK:   if (lost || (!manual && loss)) state_next = SETTLE;
+                     else if (!manual && timeout) state_next = restarts == 2'(RESTARTS - 1) ? FAILED : SETTLE;
             FAILED:  ;
             default: state_next = OFF;
         endcase
 
         // new N after the start-up waits
-        if (ndiv_change && !manual && (state == ACQUIRE || state == TRACK || state == FAILED))
-            state_next = ACQUIRE;
+        if (ndiv_change && !manual && (state == SETTLE || state == ACQUIRE || state == RELEASE
+                                       || state == TRACK || state == FAILED))
+            state_next = SETTLE;
 
         if (!enable)
             state_next = OFF;
@@ -57,6 +78,8 @@ module sequencer (
         if (!rst_n) begin
             state <= OFF;
             cycles <= '0;
+            held <= '0;
+            restarts <= '0;
             pd <= 1'b1;
             hold <= 1'b1;
             pfd_en <= 1'b0;
@@ -68,10 +91,22 @@ module sequencer (
                 cycles <= '0;
             else if (cycles != 8'hff)
                 cycles <= cycles + 8'd1;
+
+            // hold counts from the end of the bias wait, since vmid comes from the bias
+            if (state_next == OFF || state_next == BIAS || state_next == TRACK || lost)
+                held <= '0;
+            else if (!settled)
+                held <= held + 6'd1;
+
+            if (state_next == OFF || lock || ndiv_change)
+                restarts <= '0;
+            else if (state == TRACK && state_next == SETTLE && timeout && !loss && !lost)
+                restarts <= restarts + 2'd1;
+
             pd <= state_next == OFF;
             hold <= state_next != TRACK;
             pfd_en <= state_next == TRACK;
-            div_rst <= state_next != TRACK;
+            div_rst <= state_next == OFF || state_next == BIAS || state_next == RING || state_next == RELEASE;
             cal_fail <= state_next == FAILED;
         end
     end

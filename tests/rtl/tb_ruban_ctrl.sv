@@ -2,11 +2,11 @@
 
 module tb_ruban_ctrl;
 
+    import ring_sampler::*;
+
     localparam real BASE_GHZ = 0.290;
     localparam real BAND_RATIO = 1.137;
     localparam real FINE_RANGE = 0.23;
-    localparam real APERTURE = 0.02;
-    localparam real CAPTURE_DELAY = 0.1;
     localparam real LOOP_PROPORTIONAL = 0.4;
     localparam real LOOP_INTEGRAL = 0.05;
     localparam real LOOP_RANGE = 0.07;
@@ -46,6 +46,7 @@ module tb_ruban_ctrl;
         .s         (s),
         .k         (k),
         .j         (j),
+        .fb        (1'b0),
         .b         (b),
         .n         (n),
         .ndiv      (ndiv),
@@ -96,54 +97,21 @@ module tb_ruban_ctrl;
     logic   trace = 1'b0;
     integer failures = 0;
     integer window_code [6];
-    integer seed = 7;
     integer lock_rises = 0;
     integer lol_rises = 0;
     integer hold_rises = 0;
 
-    function automatic integer band_of(input logic [6:0] thermometer);
-        integer m;
-        m = 0;
-        for (int i = 0; i < 7; i++)
-            if (!thermometer[i])
-                m = m + 1;
-        return m;
-    endfunction
-
-    function automatic real ring_ghz(input logic [6:0] thermometer, input logic [4:0] fine);
-        return BASE_GHZ * scale * BAND_RATIO ** band_of(thermometer) * (1.0 + FINE_RANGE * fine / 31.0);
-    endfunction
-
     function automatic real code_ghz(input integer code);
-        return BASE_GHZ * scale * BAND_RATIO ** (code / 32) * (1.0 + FINE_RANGE * (code % 32) / 31.0);
+        return scale * ring_ghz(BASE_GHZ, BAND_RATIO, FINE_RANGE, code / 32, code % 32);
+    endfunction
+
+    function automatic real output_ghz(input logic [6:0] thermometer, input logic [4:0] fine);
+        return code_ghz(32 * band_of(thermometer) + fine);
     endfunction
 
     // frequency error of the present code in phase steps a window
     function automatic real residual(input integer divide);
-        return (ring_ghz(b, n) * (1.0 + drift) * period - divide) * 8.0;
-    endfunction
-
-    // a capture near its clock edge may resolve either way
-    function automatic logic [5:0] capture(input real at);
-        real nearest;
-        nearest = $floor(at + 0.5);
-        if ((at - nearest) < APERTURE && (nearest - at) < APERTURE)
-            return 6'($rtoi(nearest) - ($random(seed) & 1));
-        return 6'($rtoi($floor(at)));
-    endfunction
-
-    function automatic logic [7:0] phases(input real at);
-        logic [7:0] bits;
-        real theta, offset;
-        theta = (at - $floor(at)) * 8.0;
-        for (int i = 0; i < 8; i++) begin
-            offset = theta - i;
-            offset = offset - 8.0 * $floor(offset / 8.0);
-            bits[i] = offset < 4.0;
-            if (offset < APERTURE || offset > 8.0 - APERTURE || (offset > 4.0 - APERTURE && offset < 4.0 + APERTURE))
-                bits[i] = $random(seed) & 1;
-        end
-        return bits;
+        return (output_ghz(b, n) * (1.0 + drift) * period - divide) * 8.0;
     endfunction
 
     always #(period / 2.0) clk_ref = !clk_ref;
@@ -180,8 +148,8 @@ module tb_ruban_ctrl;
             sampled = phase + ($unsigned($random(seed)) % 3) / 8.0 - 0.125;
 
         s_next = phases(sampled);
-        k_next = capture(sampled - CAPTURE_DELAY) - 6'd1;
-        j_next = capture(sampled - 0.5 - CAPTURE_DELAY);
+        k_next = count_k(sampled);
+        j_next = count_j(sampled);
         s <= #0.2 s_next;
         k <= #0.2 k_next;
         j <= #0.2 j_next;
@@ -202,7 +170,7 @@ module tb_ruban_ctrl;
 
         // pinned: slip phase steps a window off while lock is high, as with vctrl at the end of its range
         #0.5;
-        frequency = (stuck > 0.0 ? stuck : ring_ghz(b, n)) * (1.0 + tuning) * (1.0 + drift);
+        frequency = (stuck > 0.0 ? stuck : output_ghz(b, n)) * (1.0 + tuning) * (1.0 + drift);
         if (pinned && lock)
             frequency = (ndiv + slip / 8.0) / period;
     end
@@ -226,7 +194,7 @@ module tb_ruban_ctrl;
             $display("FAIL band %b is not a thermometer at %0t", b, $time);
             failures = failures + 1;
         end
-        if (!(hold === !pfd_en && hold === div_rst)) begin
+        if (!(hold === !pfd_en && (hold || !div_rst))) begin
             $display("FAIL hold %b pfd_en %b div_rst %b disagree at %0t", hold, pfd_en, div_rst, $time);
             failures = failures + 1;
         end
@@ -250,21 +218,7 @@ module tb_ruban_ctrl;
         end
     endtask
 
-    task automatic write_register(input logic [3:0] address, input logic [7:0] value);
-        @(negedge clk_ref);
-        reg_addr = address;
-        reg_wdata = value;
-        reg_write = 1'b1;
-        @(negedge clk_ref);
-        reg_write = 1'b0;
-    endtask
-
-    task automatic read_register(input logic [3:0] address, output logic [7:0] value);
-        @(negedge clk_ref);
-        reg_addr = address;
-        @(negedge clk_ref);
-        value = reg_rdata;
-    endtask
+    `include "register_port.svh"
 
     task automatic restart(input integer divide, input real ref_period, input real ring_scale);
         rst_n = 1'b0;
@@ -383,7 +337,7 @@ module tb_ruban_ctrl;
         check(handover < 0, $sformatf("%s handed over", name));
         check({3'(band_of(b)), n} == 8'(end_code), $sformatf("%s code %0d", name, {3'(band_of(b)), n}));
         repeat (20) @(negedge clk_ref);
-        check(cal_fail && hold && !pfd_en && div_rst, $sformatf("%s cal_fail not held", name));
+        check(cal_fail && hold && !pfd_en && dut.state == 3'd5, $sformatf("%s cal_fail not held", name));
         $display("case %s N=%0d fref=%.2f MHz cal_fail after %0d windows", name, divide, 1000.0 / ref_period, acquisition);
     endtask
 
@@ -414,14 +368,14 @@ module tb_ruban_ctrl;
         period = 20.0 / (1.0 + shift);
         write_register(4'h1, 8'(divide));
         written = since_reset;
-        check(ndiv == 4'(divide) && hold && !pfd_en && div_rst && dut.state == 3'd3,
+        check(ndiv == 4'(divide) && hold && !pfd_en && dut.state == 3'd6,
               $sformatf("%s N write did not restart acquisition", name));
         await_event(HOLD_LOW, released);
         await_event(LOCK_HIGH, locked);
         error = residual(divide);
         check(released >= 0 && locked >= 0 && !cal_fail && !lol, $sformatf("%s no lock at N = %0d", name, divide));
         check(error < 1.0 && error > -1.0, $sformatf("%s residual %.2f LSB", name, error));
-        $display("case %s N=8 to %0d fref=%.2f MHz: hand-over at %0d, N written %0d later and acquisition at once, hand-over %0d and lock %0d cycles after the write, residual=%.2f LSB",
+        $display("case %s N=8 to %0d fref=%.2f MHz: hand-over at %0d, N written %0d later and hold at once, hand-over %0d and lock %0d cycles after the write, residual=%.2f LSB",
                  name, divide, 1000.0 / period, handover, written - handover, released - written, locked - written, error);
     endtask
 
@@ -458,7 +412,7 @@ module tb_ruban_ctrl;
         start = since_reset;
         await_event(LOL_HIGH, lost);
         pinned = 1'b0;
-        check(lost >= 0 && !lock && hold && !pfd_en && div_rst && dut.state == 3'd3,
+        check(lost >= 0 && !lock && hold && !pfd_en && dut.state == 3'd6,
               $sformatf("%s no lol or no acquisition after it", name));
         await_event(HOLD_LOW, released);
         await_event(LOCK_HIGH, relocked);
@@ -545,7 +499,7 @@ module tb_ruban_ctrl;
         end
         check(lol === 1'b1, "no lol after a 12 % step");
         #1;
-        check(hold && !pfd_en && div_rst && !lock, "acquisition values after lol");
+        check(hold && !pfd_en && !lock && dut.state == 3'd6, "acquisition values after lol");
         await_end(handover, acquisition);
         check(handover >= 0 && residual(12) <= 1.0 && residual(12) >= -1.0, "no second hand-over");
         await_lock(relocked);
@@ -568,7 +522,7 @@ module tb_ruban_ctrl;
         repeat (10) @(negedge clk_ref);
         write_register(4'h1, 8'd12);
         written = since_reset;
-        check(dut.state == 3'd3 && dut.acquisition.windows == 7'd0 && ndiv == 4'd12, "acquisition not restarted by N");
+        check(dut.state == 3'd6 && dut.acquisition.windows == 7'd0 && ndiv == 4'd12, "acquisition not restarted by N");
         await_event(HOLD_LOW, handover);
         await_event(LOCK_HIGH, relocked);
         check(handover >= 0 && relocked >= 0 && residual(12) < 0.5 && residual(12) > -0.5, "no lock after N written in acquisition");
@@ -581,7 +535,7 @@ module tb_ruban_ctrl;
         check(cal_fail === 1'b1, "renew-failed no cal_fail at N = 8");
         write_register(4'h1, 8'd12);
         written = since_reset;
-        check(!cal_fail && hold && dut.state == 3'd3, "cal_fail not cleared by a new N");
+        check(!cal_fail && hold && dut.state == 3'd6, "cal_fail not cleared by a new N");
         await_event(HOLD_LOW, handover);
         await_event(LOCK_HIGH, relocked);
         check(handover >= 0 && relocked >= 0 && residual(12) < 0.5 && residual(12) > -0.5, "no lock at N = 12 after cal_fail");

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BUILD = ROOT / "build"
+BENCH = ROOT / "bench" / "logic"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+.\deE]+)\s*$", re.MULTILINE)
 
 INPUTS = ["s%d" % i for i in range(8)] + ["k%d" % i for i in range(6)] + ["j%d" % i for i in range(6)]
@@ -89,7 +90,8 @@ def test_testbench():
     require("iverilog")
     (BUILD / "rtl").mkdir(parents=True, exist_ok=True)
     program = BUILD / "rtl" / "tb_ruban_ctrl.vvp"
-    run(["iverilog", "-g2012", "-o", str(program), "-s", "tb_ruban_ctrl", "tests/rtl/tb_ruban_ctrl.sv", *map(str, RTL)])
+    run(["iverilog", "-g2012", "-I", str(BENCH), "-o", str(program), "-s", "tb_ruban_ctrl",
+         str(BENCH / "ring_sampler.sv"), "tests/rtl/tb_ruban_ctrl.sv", *map(str, RTL)])
     log = run(["vvp", "-n", str(program)], timeout=600)
     print(log)
     assert "FAIL" not in log

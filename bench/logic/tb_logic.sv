@@ -1,0 +1,775 @@
+`timescale 1ns/1ps
+
+module tb_logic;
+
+    import ring_sampler::*;
+
+    // ring: bands 15.3 % apart, 30 % fine range, 0.3 of the frequency a volt over the control
+    localparam real RING_BASE = 0.270;
+    localparam real BAND_RATIO = 1.153;
+    localparam real FINE_RANGE = 0.30;
+    localparam real GAIN = 0.3;
+    localparam real CONTROL_LOW = 0.30;
+    localparam real CONTROL_HIGH = 0.90;
+    localparam real VMID = 0.6;
+    localparam real VDD = 1.2;
+
+    // pump and filter, and the hold follower at its slowest (six units at ss, -40 C)
+    localparam real PUMP = 20e-6;
+    localparam real RESISTOR = 29e3;
+    localparam real CAPACITANCE = 25.625e-12;
+    localparam real HOLD_CURRENT = 34e-6;
+    localparam real HOLD_TAU = 50.0;
+    localparam real KICK_TAU = 5.0;
+    localparam real BIAS_START = 1000.0;
+
+    localparam real STEP = 0.25;
+    localparam real REFERENCE = 20.0;
+    localparam int  SETTLE_CYCLES = 48;
+    localparam int  LOCK_WAIT = 256;
+    localparam int  WATCHDOG_EDGES = 20;
+    localparam int  LIMIT_CYCLES = 1000;
+    // a window that counts must see the control this close to vmid, in LSB of the ring's frequency
+    localparam real SETTLED_LSB = 0.1;
+    localparam real COLD_START_NS = 10000.0;
+
+    localparam logic [2:0] RING = 3'd2;
+    localparam logic [2:0] ACQUIRE = 3'd3;
+    localparam logic [2:0] TRACK = 3'd4;
+    localparam logic [2:0] FAILED = 3'd5;
+    localparam logic [2:0] SETTLE = 3'd6;
+
+    logic       clk_ref = 1'b0;
+    logic       rst_n;
+    logic [3:0] reg_addr = 4'h0;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_write = 1'b0;
+    logic [7:0] reg_rdata;
+    logic [7:0] s = 8'h00;
+    logic [5:0] k = 6'd0;
+    logic [5:0] j = 6'd0;
+    logic       fb = 1'b0;
+    logic [6:0] b;
+    logic [4:0] n;
+    logic [3:0] ndiv;
+    logic       hold;
+    logic       pfd_en;
+    logic       div_rst;
+    logic       pd;
+    logic       lock;
+    logic       lol;
+    logic       cal_fail;
+
+    ruban_ctrl dut (
+        .clk_ref   (clk_ref),
+        .rst_n     (rst_n),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_write (reg_write),
+        .reg_rdata (reg_rdata),
+        .s         (s),
+        .k         (k),
+        .j         (j),
+        .fb        (fb),
+        .b         (b),
+        .n         (n),
+        .ndiv      (ndiv),
+        .hold      (hold),
+        .pfd_en    (pfd_en),
+        .div_rst   (div_rst),
+        .pd        (pd),
+        .lock      (lock),
+        .lol       (lol),
+        .cal_fail  (cal_fail)
+    );
+
+    // reference
+    real  period = REFERENCE;
+    logic running = 1'b1;
+
+    initial forever begin
+        #(period / 2.0);
+        clk_ref = running ? !clk_ref : 1'b0;
+    end
+
+    // ring, divider, detector, pump, filter and hold
+    real    scale = 1.0;
+    real    drift = 0.0;
+    integer pump_sign = 1;
+    real    phase = 0.0;
+    real    frequency = 0.0;
+    real    stepped_at = 0.0;
+    real    vc1 = 0.0;
+    real    kick = 0.0;
+    real    vctrl = 0.0;
+    real    powered_at = 0.0;
+    logic   powered = 1'b0;
+    logic   stuck_down = 1'b0;
+    real    origin = 0.0;
+    real    next_rise = 0.0;
+    integer restart_edge = 0;
+    real    timing_error = 0.0;
+    integer edges = 0;
+
+    function automatic real clamp(input real value, input real low, input real high);
+        return value < low ? low : value > high ? high : value;
+    endfunction
+
+    function automatic integer present_code();
+        return 32 * band_of(b) + n;
+    endfunction
+
+    function automatic real code_ghz(input integer code);
+        return scale * (1.0 + drift) * ring_ghz(RING_BASE, BAND_RATIO, FINE_RANGE, code / 32, code % 32);
+    endfunction
+
+    function automatic real control_gain(input real control);
+        return 1.0 + GAIN * (clamp(control, CONTROL_LOW, CONTROL_HIGH) - VMID);
+    endfunction
+
+    // error of the present code at vmid in phase steps a window
+    function automatic real residual();
+        return (code_ghz(present_code()) * period - ndiv) * 8.0;
+    endfunction
+
+    // frequency moved by the control away from vmid, in phase steps a window
+    function automatic real control_offset();
+        real moved;
+        moved = GAIN * (clamp(vctrl, CONTROL_LOW, CONTROL_HIGH) - VMID) * 8.0 * ndiv;
+        return moved < 0.0 ? -moved : moved;
+    endfunction
+
+    always @(negedge pd) begin
+        powered_at = $realtime;
+        powered = 1'b1;
+    end
+
+    always @(posedge pd) powered = 1'b0;
+
+    always #STEP begin
+        real limit;
+        real moved;
+        logic bias_up;
+        bias_up = powered && $realtime - powered_at >= BIAS_START;
+        frequency = bias_up ? code_ghz(present_code()) * control_gain(vctrl) : 0.0;
+        phase = phase + frequency * STEP;
+        stepped_at = $realtime;
+
+        // hold slews at the follower's current, then settles through its switches
+        if (hold && bias_up) begin
+            limit = HOLD_CURRENT / CAPACITANCE * STEP * 1e-9;
+            moved = clamp((VMID - vc1) * STEP / HOLD_TAU, -limit, limit);
+            vc1 = vc1 + moved;
+            kick = kick * (1.0 - STEP / KICK_TAU);
+        end else if (stuck_down && pfd_en && !hold) begin
+            vc1 = vc1 - pump_sign * PUMP * STEP * 1e-9 / CAPACITANCE;
+            kick = -pump_sign * PUMP * RESISTOR;
+        end
+        if (hold || !pfd_en)
+            stuck_down = 1'b0;
+        vc1 = clamp(vc1, 0.0, VDD);
+        vctrl = clamp(vc1 + kick, 0.0, VDD);
+
+        // divider, restarted by div_rst. With no reference edge the detector's down flop stays set.
+        if (div_rst) begin
+            fb = 1'b0;
+        end else if (!fb && phase - origin >= next_rise) begin
+            fb = 1'b1;
+            if (!running && pfd_en && !hold)
+                stuck_down = 1'b1;
+        end else if (fb && phase - origin >= next_rise + ndiv / 2.0) begin
+            fb = 1'b0;
+            next_rise = next_rise + ndiv;
+        end
+    end
+
+    always @(negedge div_rst) begin
+        origin = phase + frequency * ($realtime - stepped_at);
+        next_rise = ndiv;
+        restart_edge = edges;
+    end
+
+    // sampler words, the pump's charge, and every window acquisition uses
+    integer window_code [8];
+    real    window_offset [8];
+    real    cycle_offset = 0.0;
+    integer windows_used = 0;
+    integer first_use = -1;
+    integer hold_edge = 0;
+    integer unsettled = 0;
+    integer released = 0;
+    integer stale = 0;
+
+    always @(posedge clk_ref) begin
+        real at;
+        real charge;
+        integer slot;
+        edges = edges + 1;
+        at = phase + frequency * ($realtime - stepped_at);
+
+        // record the cycle that ended now, with the code that ran in it
+        slot = (edges - 1) % 8;
+        window_code[slot] = present_code();
+        window_offset[slot] = cycle_offset;
+        cycle_offset = control_offset();
+
+        // the q used now is the window between the edges three and two before
+        if (dut.state == ACQUIRE && dut.acquisition.run && dut.acquisition.valid && dut.acquisition.skip == 0) begin
+            slot = (edges - 3) % 8;
+            windows_used = windows_used + 1;
+            if (first_use < 0)
+                first_use = edges;
+            if (window_code[slot] != present_code())
+                stale = stale + 1;
+            if (window_offset[slot] > SETTLED_LSB)
+                unsettled = unsettled + 1;
+        end
+
+        s <= #0.2 phases(at);
+        k <= #0.2 count_k(at);
+        j <= #0.2 count_j(at);
+
+        // charge of one detector pulse, and its kick through R over the cycle
+        if (pfd_en && !hold && !div_rst && frequency > 0.0) begin
+            timing_error = (at - origin - ndiv * (edges - restart_edge)) / frequency;
+            charge = -pump_sign * PUMP * timing_error * 1e-9;
+            vc1 = clamp(vc1 + charge / CAPACITANCE, 0.0, VDD);
+            kick = charge * RESISTOR / (period * 1e-9);
+        end
+    end
+
+    always #STEP begin
+        if (control_offset() > cycle_offset)
+            cycle_offset = control_offset();
+    end
+
+    // flags and invariants
+    integer failures = 0;
+    integer cases = 0;
+    string  case_name = "reset";
+    integer case_failures = 0;
+    integer handovers = 0;
+    integer lock_rises = 0;
+    integer lol_rises = 0;
+    logic [40:0] unknown = '0;
+    logic        watching = 1'b0;
+
+    always @(negedge hold) if (rst_n === 1'b1) handovers = handovers + 1;
+    always @(posedge lock) lock_rises = lock_rises + 1;
+    always @(posedge lol) lol_rises = lol_rises + 1;
+
+    function automatic logic [40:0] outputs();
+        return {reg_rdata, b, n, ndiv, hold, pfd_en, div_rst, pd, lock, lol, cal_fail};
+    endfunction
+
+    task automatic note_unknown();
+        logic [40:0] value;
+        value = outputs();
+        for (int i = 0; i < 41; i++)
+            if (value[i] !== 1'b0 && value[i] !== 1'b1)
+                unknown[i] = 1'b1;
+    endtask
+
+    task automatic check(input logic condition, input string what);
+        if (condition !== 1'b1) begin
+            $display("FAIL %s: %s", case_name, what);
+            failures = failures + 1;
+        end
+    endtask
+
+    always @(negedge clk_ref) begin
+        if (watching) begin
+            note_unknown();
+            if (rst_n === 1'b1) begin
+                check(b === 7'h7f << band_of(b), $sformatf("band %b is not a thermometer at %0t", b, $time));
+                check(!(pfd_en && hold), $sformatf("detector enabled during hold at %0t", $time));
+                check(!div_rst || hold, $sformatf("divider reset outside hold at %0t", $time));
+                check(!cal_fail || (hold && !pfd_en), $sformatf("cal_fail without hold at %0t", $time));
+                check(!lock || !hold, $sformatf("lock during hold at %0t", $time));
+            end
+        end
+    end
+
+    `include "register_port.svh"
+
+    task automatic begin_case(input string name);
+        case_name = name;
+        case_failures = failures;
+        cases = cases + 1;
+        unsettled = 0;
+        stale = 0;
+        handovers = 0;
+        lock_rises = 0;
+        lol_rises = 0;
+    endtask
+
+    // every case also checks each window that acquisition used
+    task automatic end_case(input string figures);
+        check(unsettled == 0, $sformatf("%0d windows used with the control more than %.1f LSB from vmid", unsettled, SETTLED_LSB));
+        check(stale == 0, $sformatf("%0d windows used that ran on an old code", stale));
+        $display("case %s %s %s", case_name, failures == case_failures ? "pass" : "FAIL", figures);
+    endtask
+
+    typedef enum {HANDOVER, LOCKED, CAL_FAIL, LOL, HOLD, SETTLING} watch_t;
+
+    // edge count at the first edge that shows the event, or -1 after limit edges
+    task automatic await(input watch_t what, input integer limit, output integer at);
+        integer count;
+        logic seen;
+        at = -1;
+        count = 0;
+        while (count < limit && at < 0) begin
+            @(posedge clk_ref);
+            #1;
+            count = count + 1;
+            case (what)
+                HANDOVER: seen = !hold;
+                LOCKED:   seen = lock;
+                CAL_FAIL: seen = cal_fail;
+                LOL:      seen = lol;
+                HOLD:     seen = hold;
+                default:  seen = dut.state == SETTLE;
+            endcase
+            if (seen === 1'b1)
+                at = edges;
+        end
+    endtask
+
+    task automatic power_up(input integer divide, input real ring_scale, input real reference);
+        rst_n = 1'b0;
+        running = 1'b1;
+        period = reference;
+        scale = ring_scale;
+        drift = 0.0;
+        pump_sign = 1;
+        phase = 100.0 + ($unsigned($random(seed)) % 1000) / 1000.0;
+        vc1 = 0.0;
+        kick = 0.0;
+        repeat (3) @(negedge clk_ref);
+        check(pd === 1'b1 && hold === 1'b1 && pfd_en === 1'b0 && div_rst === 1'b1 && cal_fail === 1'b0,
+              "outputs in reset");
+        rst_n = 1'b1;
+        released = edges;
+        hold_edge = edges;
+        first_use = -1;
+        if (divide != 8)
+            write_register(4'h1, 8'(divide));
+    endtask
+
+    // start of the ring wait, from which the hold counts at power-up
+    always @(posedge clk_ref) begin
+        #0.1;
+        if (dut.state == RING && dut.control.cycles == 8'd0)
+            hold_edge = edges;
+    end
+
+    always @(posedge hold) begin
+        if (rst_n === 1'b1) begin
+            hold_edge = edges;
+            first_use = -1;
+        end
+    end
+
+    // the first window acquisition used began at least SETTLE_CYCLES after hold
+    function automatic integer settled_for();
+        return first_use < 0 ? -1 : first_use - 3 - hold_edge;
+    endfunction
+
+    task automatic check_window(input string when);
+        check(first_use >= 0, $sformatf("%s: no window used", when));
+        check(settled_for() >= SETTLE_CYCLES, $sformatf("%s: first window %0d cycles after hold", when, settled_for()));
+    endtask
+
+    task automatic cold_start(input integer divide, input real ring_scale);
+        integer start, handover, locked, code, first;
+        real error;
+        begin_case($sformatf("cold_n%0d", divide));
+        power_up(divide, ring_scale, REFERENCE);
+        start = edges;
+        await(HANDOVER, LIMIT_CYCLES, handover);
+        first = settled_for();
+        check_window("power-up");
+        code = present_code();
+        error = residual();
+        check(handover >= 0 && !cal_fail, "no hand-over");
+        check(error < 0.5 && error > -0.5, $sformatf("residual %.2f LSB", error));
+        await(LOCKED, LIMIT_CYCLES, locked);
+        check(locked >= 0, "no lock");
+        check((locked - start) * period < COLD_START_NS, $sformatf("lock %.0f ns after reset", (locked - start) * period));
+        check(vctrl > 0.35 && vctrl < 0.85, $sformatf("vctrl %.3f V at lock", vctrl));
+        repeat (300) @(posedge clk_ref);
+        #1;
+        check(lock && !lol && !cal_fail && present_code() == code, "lock not held for 300 cycles");
+        check(timing_error < 0.05 && timing_error > -0.05, $sformatf("phase error %.3f ns in lock", timing_error));
+        end_case($sformatf("N=%0d ring scale %.2f code %0d residual %.2f LSB, first window %0d cycles into hold, hand-over %0d and lock %0d cycles after reset (%.2f us), vctrl %.3f V",
+                           divide, ring_scale, code, error, first, handover - start, locked - start,
+                           (locked - start) * period / 1000.0, vctrl));
+    endtask
+
+    // ring scaled so that the end code at vmid is beyond reach by beyond phase steps a window
+    task automatic saturated(input logic top, input real beyond);
+        integer divide, end_code, handover, locked, failed;
+        real target, error;
+        string outcome, side;
+        divide = top ? 12 : 8;
+        end_code = top ? 255 : 0;
+        side = top ? "top" : "bottom";
+        begin_case($sformatf("%s_%.1f", side, beyond));
+        target = divide / REFERENCE * (1.0 + (top ? -beyond : beyond) / (8.0 * divide));
+        power_up(divide, target / ring_ghz(RING_BASE, BAND_RATIO, FINE_RANGE, end_code / 32, end_code % 32), REFERENCE);
+        await(HANDOVER, LIMIT_CYCLES, handover);
+        failed = cal_fail;
+        error = residual();
+        check(present_code() == end_code, $sformatf("code %0d, not the end", present_code()));
+        check(error < -beyond + 0.01 && error > -beyond - 0.01 || !top, $sformatf("error %.2f LSB", error));
+        check(error > beyond - 0.01 && error < beyond + 0.01 || top, $sformatf("error %.2f LSB", error));
+        if (beyond < 0.8) begin
+            check(handover >= 0 && !failed, "no hand-over within 3 LSB");
+        end else if (beyond > 3.5) begin
+            check(handover < 0 && failed, "no cal_fail at 4 LSB or more a four-window sum");
+        end else begin
+            check(handover >= 0 || failed, "neither hand-over nor cal_fail");
+        end
+        if (handover >= 0) begin
+            await(LOCKED, LIMIT_CYCLES, locked);
+            check(locked >= 0 && !cal_fail, "no lock after hand-over");
+            check(top ? vctrl > VMID : vctrl < VMID, $sformatf("vctrl %.3f V on the wrong side", vctrl));
+            outcome = $sformatf("hand-over and lock with vctrl %.3f V", vctrl);
+        end else begin
+            repeat (20) @(posedge clk_ref);
+            #1;
+            check(cal_fail && hold && !pfd_en && present_code() == end_code, "cal_fail not held at the end code");
+            outcome = "cal_fail";
+        end
+        end_case($sformatf("N=%0d code %0d error %.2f LSB at vmid: %s", divide, end_code, error, outcome));
+    endtask
+
+
+    // reference stopped in lock, then back
+    task automatic missing_reference();
+        integer locked, fb_edges, back, settling, relocked, code;
+        real stopped, lowest, flagged;
+        logic [7:0] value;
+        begin_case("missing_reference");
+        power_up(10, 1.0, REFERENCE);
+        await(LOCKED, LIMIT_CYCLES, locked);
+        check(locked >= 0, "no lock before the reference stops");
+        repeat (50) @(posedge clk_ref);
+        code = present_code();
+        @(negedge clk_ref);
+        running = 1'b0;
+        stopped = $realtime;
+        fb_edges = 0;
+        lowest = vctrl;
+        while (!cal_fail && fb_edges < 4 * WATCHDOG_EDGES) begin
+            @(posedge fb);
+            fb_edges = fb_edges + 1;
+            if (vctrl < lowest)
+                lowest = vctrl;
+        end
+        #1;
+        flagged = $realtime - stopped;
+        check(cal_fail && hold && !pfd_en && !lock, $sformatf("no safe state after %0d fb cycles", fb_edges));
+        check(fb_edges <= WATCHDOG_EDGES, $sformatf("missing reference flagged after %0d fb cycles", fb_edges));
+        repeat (200) begin
+            @(posedge fb);
+            check(cal_fail && hold && !pfd_en && !lock, "safe state not kept");
+        end
+        check(vctrl > VMID - 0.005 && vctrl < VMID + 0.005, $sformatf("vctrl %.3f V with the reference missing", vctrl));
+        check(present_code() == code, "code moved with the reference missing");
+        check(residual() < 1.0 && residual() > -1.0, $sformatf("ring %.2f LSB off with the reference missing", residual()));
+        @(negedge fb);
+        running = 1'b1;
+        back = edges;
+        await(SETTLING, 10, settling);
+        check(settling >= 0 && hold && !pfd_en && !lock, "no hold on the reference's return");
+        repeat (10) @(posedge clk_ref);
+        #1;
+        check(hold && !cal_fail && dut.state == SETTLE, "cal_fail kept after the reference's return");
+        await(LOCKED, LIMIT_CYCLES, relocked);
+        check(relocked >= 0 && !cal_fail, "no lock after the reference returned");
+        check_window("reference back");
+        read_register(4'h5, value);
+        check(value[3] && !value[2] && value[0], $sformatf("status %h after the loss", value));
+        write_register(4'h5, 8'h0a);
+        read_register(4'h5, value);
+        check(!value[3] && !value[1], $sformatf("status %h after clearing", value));
+        end_case($sformatf("N=10, flagged %0d fb cycles (%.0f ns) after the reference stopped, vctrl down to %.3f V, ring %.2f LSB off on hold, lock %0d cycles after the return",
+                           fb_edges, flagged, lowest, residual(), relocked - back));
+    endtask
+
+    // ring moved beyond the analog loop's reach in lock
+    task automatic relock();
+        integer locked, lost, handover, relocked, code;
+        real error;
+        logic [7:0] value;
+        begin_case("lol_relock");
+        power_up(11, 1.0, REFERENCE);
+        await(LOCKED, LIMIT_CYCLES, locked);
+        check(locked >= 0, "no first lock");
+        repeat (50) @(posedge clk_ref);
+        code = present_code();
+        drift = 0.10;
+        await(LOL, LIMIT_CYCLES, lost);
+        #1;
+        check(lost >= 0 && !lock && hold && dut.state == SETTLE, "no lol, or no hold after it");
+        await(HANDOVER, LIMIT_CYCLES, handover);
+        error = residual();
+        check(handover >= 0 && error < 0.5 && error > -0.5, $sformatf("second hand-over, residual %.2f LSB", error));
+        check_window("after lol");
+        await(LOCKED, LIMIT_CYCLES, relocked);
+        check(relocked >= 0 && lol && !cal_fail, "no relock, or lol not kept");
+        check(present_code() < code, $sformatf("code %0d to %0d for a faster ring", code, present_code()));
+        write_register(4'h5, 8'h02);
+        read_register(4'h5, value);
+        check(!lol && lock && value[1:0] == 2'b01, $sformatf("lol not cleared, status %h", value));
+        end_case($sformatf("N=11 ring 10 %% fast in lock: lol %0d cycles later, code %0d to %0d, residual %.2f LSB, lock %0d cycles after lol",
+                           lost - locked - 50, code, present_code(), error, relocked - lost));
+    endtask
+
+    // N written in lock with the ring a little off
+    task automatic new_divide();
+        integer locked, written, handover, relocked;
+        real error;
+        begin_case("new_n");
+        power_up(8, 1.0, REFERENCE);
+        await(LOCKED, LIMIT_CYCLES, locked);
+        check(locked >= 0, "no lock at N = 8");
+        repeat (50) @(posedge clk_ref);
+        write_register(4'h1, 8'd12);
+        written = edges;
+        check(ndiv == 4'd12 && hold && !pfd_en && !lock && dut.state == SETTLE, "N write did not restart acquisition with hold");
+        await(HANDOVER, LIMIT_CYCLES, handover);
+        error = residual();
+        check(handover >= 0 && error < 0.5 && error > -0.5, $sformatf("hand-over at N = 12, residual %.2f LSB", error));
+        check_window("new N");
+        await(LOCKED, LIMIT_CYCLES, relocked);
+        check(relocked >= 0 && !cal_fail && !lol, "no lock at N = 12");
+        end_case($sformatf("N=8 to 12 in lock: hand-over %0d and lock %0d cycles after the write, code %0d, residual %.2f LSB",
+                           handover - written, relocked - written, present_code(), error));
+    endtask
+
+    // the ring drifts in lock until vctrl reaches one end of its range, then beyond reach
+    task automatic from_end(input logic top);
+        integer locked, lost, handover, relocked, code;
+        real error, held_at, sign;
+        string name;
+        name = top ? "reacquire_from_top" : "reacquire_from_bottom";
+        begin_case(name);
+        sign = top ? -1.0 : 1.0;
+        power_up(9, 1.0, REFERENCE);
+        await(LOCKED, LIMIT_CYCLES, locked);
+        check(locked >= 0, "no first lock");
+        code = present_code();
+        for (int i = 1; i <= 500; i++) begin
+            @(posedge clk_ref);
+            drift = sign * 0.07 * i / 500.0;
+        end
+        repeat (100) @(posedge clk_ref);
+        held_at = vctrl;
+        check(lock && !lol && (top ? vctrl > 0.8 : vctrl < 0.4), $sformatf("lock lost or vctrl %.3f V at the end of the ramp", vctrl));
+        drift = sign * 0.12;
+        await(LOL, LIMIT_CYCLES, lost);
+        #1;
+        check(lost >= 0 && hold && dut.state == SETTLE, "no lol");
+        check(top ? vc1 > 0.8 : vc1 < 0.4, $sformatf("vc1 %.3f V when acquisition restarts", vc1));
+        error = vc1;
+        await(HANDOVER, LIMIT_CYCLES, handover);
+        check(handover >= 0 && residual() < 0.5 && residual() > -0.5, $sformatf("hand-over, residual %.2f LSB", residual()));
+        check_window("from the end of the range");
+        await(LOCKED, LIMIT_CYCLES, relocked);
+        check(relocked >= 0 && !cal_fail, "no relock");
+        check(vctrl > 0.35 && vctrl < 0.85, $sformatf("vctrl %.3f V after relock", vctrl));
+        end_case($sformatf("N=9 vctrl %.3f V in lock at %.0f %% drift, vc1 %.3f V at lol, code %0d to %0d, first window %0d cycles into hold, lock %0d cycles after lol",
+                           held_at, sign * 7.0, error, code, present_code(), settled_for(), relocked - lost));
+    endtask
+
+    // the ring drifts in lock to beyond vctrl's reach by a fraction of a phase step a window
+    task automatic slipping(input logic top, input integer divide, input real beyond);
+        integer locked, lost, relocked, code;
+        real target, start, final_drift;
+        string side;
+        side = top ? "top" : "bottom";
+        begin_case($sformatf("slip_%s_%.1f", side, beyond));
+        power_up(divide, 1.0, REFERENCE);
+        await(LOCKED, LIMIT_CYCLES, locked);
+        check(locked >= 0, "no first lock");
+        code = present_code();
+        start = code_ghz(code);
+        target = divide / REFERENCE * (1.0 + (top ? -beyond : beyond) / (8.0 * divide));
+        final_drift = target / (start * control_gain(top ? CONTROL_HIGH : CONTROL_LOW)) - 1.0;
+        for (int i = 1; i <= 500 && !lol; i++) begin
+            @(posedge clk_ref);
+            drift = final_drift * i / 500.0;
+        end
+        await(LOL, 2 * LIMIT_CYCLES, lost);
+        check(lost >= 0, $sformatf("no lol with the ring %.1f LSB beyond the control's reach", beyond));
+        await(LOCKED, LIMIT_CYCLES, relocked);
+        check(relocked >= 0 && !cal_fail && residual() < 0.5 && residual() > -0.5,
+              $sformatf("no relock, residual %.2f LSB", residual()));
+        end_case($sformatf("N=%0d drift to %.2f %% in lock, %.1f LSB beyond vctrl = %.2f V: lol %0d cycles after lock, code %0d to %0d, lock %0d cycles after lol",
+                           divide, 100.0 * final_drift, beyond, top ? CONTROL_HIGH : CONTROL_LOW, lost - locked, code,
+                           present_code(), relocked - lost));
+    endtask
+
+    // up and down swapped at the pump, so the loop runs away from every hand-over
+    task automatic never_locks();
+        integer handover, restarted, failed, last;
+        begin_case("never_locks");
+        power_up(10, 1.0, REFERENCE);
+        pump_sign = -1;
+        for (int i = 1; i <= 2; i++) begin
+            await(HANDOVER, LIMIT_CYCLES, handover);
+            await(HOLD, LIMIT_CYCLES, restarted);
+            check(handover >= 0 && restarted - handover == LOCK_WAIT && !cal_fail && !lock && !lol,
+                  $sformatf("restart %0d came %0d cycles after hand-over", i, restarted - handover));
+        end
+        await(HANDOVER, LIMIT_CYCLES, last);
+        check(last >= 0, "no third hand-over");
+        check_window("after the second restart");
+        await(CAL_FAIL, LIMIT_CYCLES, failed);
+        check(failed - last == LOCK_WAIT, $sformatf("cal_fail %0d cycles after the third hand-over", failed - last));
+        check(handovers == 3 && lock_rises == 0 && lol_rises == 0, $sformatf("%0d hand-overs, %0d locks, %0d lol", handovers, lock_rises, lol_rises));
+        repeat (300) @(posedge clk_ref);
+        #1;
+        check(cal_fail && hold && !pfd_en && dut.state == FAILED && handovers == 3, "cal_fail not held");
+        end_case($sformatf("N=10 pump reversed: restarts %0d cycles after each hand-over, cal_fail %0d cycles after the third, %0d cycles after reset",
+                           LOCK_WAIT, failed - last, failed - released));
+    endtask
+
+    // two hand-overs without lock, a third that locks, then the loop broken in lock
+    task automatic late_lock();
+        integer handover, restarted, locked, lost, failed, count;
+        begin_case("restart_count_cleared");
+        power_up(10, 1.0, REFERENCE);
+        pump_sign = -1;
+        for (int i = 1; i <= 2; i++) begin
+            await(HANDOVER, LIMIT_CYCLES, handover);
+            await(HOLD, LIMIT_CYCLES, restarted);
+        end
+        pump_sign = 1;
+        await(LOCKED, LIMIT_CYCLES, locked);
+        check(locked >= 0 && !cal_fail && handovers == 3, $sformatf("no lock on the third hand-over, %0d hand-overs", handovers));
+        repeat (50) @(posedge clk_ref);
+        pump_sign = -1;
+        await(LOL, LIMIT_CYCLES, lost);
+        check(lost >= 0, "no lol with the loop broken");
+        count = handovers;
+        await(CAL_FAIL, 4 * LIMIT_CYCLES, failed);
+        check(failed >= 0 && handovers - count == 3, $sformatf("cal_fail after %0d hand-overs from lol", handovers - count));
+        end_case($sformatf("N=10 lock on the third hand-over, then %0d hand-overs from lol to cal_fail", handovers - count));
+    endtask
+
+    task automatic registers();
+        logic [7:0] value;
+        logic [7:0] expected [5];
+        integer handover, used;
+        begin_case("registers");
+        expected = '{8'h01, 8'd8, 8'd128, 8'd50, 8'd10};
+        power_up(8, 1.0, REFERENCE);
+        for (int address = 0; address < 5; address++) begin
+            read_register(4'(address), value);
+            check(value == expected[address], $sformatf("register %0d reads %h after reset", address, value));
+        end
+        read_register(4'h6, value);
+        check(value == 8'd128, $sformatf("code reads %0d after reset", value));
+        read_register(4'h5, value);
+        check(value[3:0] == 4'h0 && value[6:4] == 3'd1, $sformatf("status %h after reset", value));
+        write_register(4'h1, 8'd13);
+        write_register(4'h1, 8'd7);
+        read_register(4'h1, value);
+        check(value == 8'd8 && ndiv == 4'd8, $sformatf("N = 7 or 13 taken, reads %0d", value));
+        write_register(4'h1, 8'd11);
+        read_register(4'h1, value);
+        check(value == 8'd11 && ndiv == 4'd11, "N = 11 refused");
+        write_register(4'h3, 8'd20);
+        write_register(4'h4, 8'd5);
+        write_register(4'h2, 8'd150);
+        read_register(4'h3, value);
+        check(value == 8'd20, "bias wait");
+        read_register(4'h4, value);
+        check(value == 8'd5, "ring wait");
+        read_register(4'h2, value);
+        check(value == 8'd150, "manual code");
+
+        // manual code from the start, no acquisition
+        write_register(4'h0, 8'h00);
+        repeat (2) @(negedge clk_ref);
+        check(pd && hold && !pfd_en && div_rst, "disable does not power down");
+        used = windows_used;
+        write_register(4'h0, 8'h03);
+        read_register(4'h0, value);
+        check(value == 8'h03, "control");
+        await(HANDOVER, LIMIT_CYCLES, handover);
+        check(handover >= 0 && present_code() == 150 && ndiv == 4'd11, $sformatf("manual hand-over at code %0d", present_code()));
+        check(windows_used == used, "a window used in manual mode");
+        read_register(4'h6, value);
+        check(value == 8'd150, "code register in manual mode");
+        read_register(4'h5, value);
+        check(value[6:4] == 3'd4, $sformatf("state %0d in manual mode", value[6:4]));
+        end_case("reset values, writes, refused N, manual code and disable");
+    endtask
+
+    task automatic out_of_range(input string name, input integer divide, input real reference, input real ring_scale,
+                                input integer end_code);
+        integer failed, earlier;
+        begin_case(name);
+        power_up(divide, ring_scale, reference);
+        earlier = handovers;
+        await(CAL_FAIL, LIMIT_CYCLES, failed);
+        check(failed >= 0, "no cal_fail");
+        check(handovers == earlier, "handed over");
+        repeat (20) @(posedge clk_ref);
+        #1;
+        check(cal_fail && hold && !pfd_en && !lock && present_code() == end_code,
+              $sformatf("cal_fail not held at code %0d", present_code()));
+        end_case($sformatf("N=%0d reference %.1f MHz, ring scale %.2f, cal_fail at code %0d", divide, 1000.0 / reference,
+                           ring_scale, present_code()));
+    endtask
+
+    initial begin
+        // unknown outputs from reset on
+        rst_n = 1'b0;
+        #1;
+        watching = 1'b1;
+        note_unknown();
+
+        for (int divide = 8; divide <= 12; divide++)
+            cold_start(divide, divide == 8 ? 1.40 : divide == 12 ? 0.67 : 1.0);
+
+        saturated(1'b1, 0.1);
+        saturated(1'b1, 0.6);
+        saturated(1'b1, 0.9);
+        saturated(1'b1, 3.0);
+        saturated(1'b0, 0.1);
+        saturated(1'b0, 0.6);
+        saturated(1'b0, 0.9);
+        saturated(1'b0, 3.0);
+
+        out_of_range("reference_high", 12, 1000.0 / 60.0, 0.67, 255);
+        out_of_range("reference_low", 8, 1000.0 / 40.0, 1.40, 0);
+        missing_reference();
+        relock();
+        new_divide();
+        from_end(1'b1);
+        from_end(1'b0);
+        slipping(1'b1, 12, 0.5);
+        slipping(1'b0, 8, 0.9);
+        never_locks();
+        late_lock();
+        registers();
+
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", $countones(unknown));
+        $display("end of bench");
+        $finish;
+    end
+
+    initial begin
+        #(2e6);
+        $display("FAIL simulation limit reached");
+        $finish;
+    end
+
+endmodule

@@ -32,8 +32,8 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | band_overlap_cold | ≥ 30 %, slow at −40 °C | 47.2 % | schematic | `signoff sim signoff/ruban.toml ring --corner slow --at temp=-40` |
 | band_overlap_hot | ≥ 30 %, fast at 125 °C | 194.5 % | schematic | `signoff sim signoff/ruban.toml ring --corner fast --at temp=125` |
 | count_error | ≤ 1 LSB | not yet measured |  | comparator bench not built |
-| residual_error | ≤ 1 LSB | not yet measured as a row; 0.18 LSB at N = 8, 0.08 LSB at N = 12, typical only | model | `make model-coldstart` |
-| lock_time | ≤ 10 µs | not yet measured as a row; 2.64 µs at N = 8, 2.72 µs at N = 12, typical only | model | `make model-coldstart` |
+| residual_error | ≤ 1 LSB | not yet measured as a row; 0.18 LSB at N = 8, 0.09 LSB at N = 12, typical only | model | `make model-coldstart` |
+| lock_time | ≤ 10 µs | not yet measured as a row; 3.24 µs at N = 8, 3.56 µs at N = 12, typical only | model | `make model-coldstart` |
 | drift_margin | ≥ 50 mV | not yet measured |  | model bench not built |
 | phase_margin | ≥ 55° | not yet measured |  | model bench not built |
 | random_jitter | ≤ 15 ps | not yet measured |  | model bench not built |
@@ -46,9 +46,9 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner |
 | lock_hold | ≤ 100 ps | not yet measured as a row; the error at the tenth cycle is 107 / 325 / 26 ps | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner (lock_error_last_ps) |
 | phase_spacing | ≤ 10 ps, 3σ, slow | not yet measured; a scratch run gives 11 to 13 ps σ a buffer | schematic | phases bench not built |
-| logic_bench | 0 failures | not yet measured |  | logic bench not built |
-| logic_cases | ≥ 10 cases | not yet measured |  | logic bench not built |
-| reset_unknowns | 0 bits | not yet measured as a row; the Icarus unit test checks every output after reset | RTL | `make test` |
+| logic_bench | 0 failures | 0 failures at typical | RTL around the behavioural loop | `signoff sim signoff/ruban.toml logic --corner typical` |
+| logic_cases | ≥ 10 cases | 25 cases at typical | RTL around the behavioural loop | `signoff sim signoff/ruban.toml logic --corner typical` |
+| reset_unknowns | 0 bits | 0 bits at typical | RTL in Icarus | `signoff sim signoff/ruban.toml logic --corner typical` |
 | setup_slack | ≥ 0 ns | not yet measured |  | flow script not built |
 | hold_slack | ≥ 0 ns | not yet measured |  | flow script not built |
 | route_violations | 0 | not yet measured |  | flow script not built |
@@ -57,7 +57,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 
 The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started in lock at N = 12, show the count and the sign of the correction. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), is `make loop-direct`; with its settling run's truncation control it needs about 7.7 CPU hours, past its six-hour time-out, and has no result. With ngspice's default truncation (`make loop-direct-default`, 2.3 CPU hours in all) its main run took 1.9 CPU hours: 94 of 101 cycles within 100 ps, −6.0 ps of static phase over the last 64 cycles, count error 0, and at most 11.6 % of the step from the model on the same step (the datasheet draft has the figures).
 
-Open items, with their reasons, are listed in `signoff/pending`. The largest are a ring frequency that rises about 30 % from −40 to 125 °C (so a held code does not follow temperature, and the ring reaches only 539 MHz at ss, 1.14 V, −40 °C), the buffers' delay mismatch against the phase spacing limit, and the model, comparator, phases and logic benches, which are not built yet.
+Open items, with their reasons, are listed in `signoff/pending`. The largest are a ring frequency that rises about 30 % from −40 to 125 °C (so a held code does not follow temperature, and the ring reaches only 539 MHz at ss, 1.14 V, −40 °C), the buffers' delay mismatch against the phase spacing limit, and the model, comparator and phases benches, which are not built yet.
 
 ## Getting started
 
@@ -81,7 +81,7 @@ CI runs `.ci/run`, which installs the Python packages, builds everything, prints
 | `spice/pll_core.spice` | the analog core above the cells |
 | `rtl/` | the controller, synthesisable SystemVerilog |
 | `model/` | the behavioural loop: Verilog-A ring, XSPICE blocks, co-simulation wrapper |
-| `bench/` | ngspice benches |
+| `bench/` | ngspice benches, and the logic bench in SystemVerilog under `bench/logic/` |
 | `ruban/` | Python benches, measurements and runner |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design notes and design review |
