@@ -397,8 +397,9 @@ Missing reference
    from the present code. The flag came 19 fb cycles (407 ns) after the
    reference stopped at N = 10, with vctrl pulled to 0 V meanwhile, and the
    ring came back to within 0.04 LSB of its locked frequency on hold. A
-   reference missing from power-up is not flagged, because pd stops the ring
-   and with it fb.
+   reference missing from power-up or lost during the bias and ring waits is
+   not flagged, because fb does not run while pd or div_rst is high. The
+   outputs are then already in the hold state.
 
 Divider running during acquisition
    fb must run for the watchdog, so div_rst is now high only in power-down,
@@ -470,6 +471,10 @@ Logic bench
      - reference stopped in lock at N = 10, then back
      - flagged after 19 fb cycles, safe state kept 200 fb cycles, lock 97
        cycles after the return, status bit 3 set and cleared
+   * - missing_in_acquisition
+     - reference stopped four cycles into acquisition at N = 9, then back
+     - flagged after 19 fb cycles, code kept, hand-over 75 and lock 107
+       cycles after the return
    * - lol_relock
      - ring 10 % fast in lock at N = 11
      - lol, code 144 to 133, relock
@@ -498,8 +503,8 @@ Logic bench
      - reset values, writes, N = 7 and 13, manual code, disable
      - as written in the register table
 
-The bench gives 25 cases, 0 failures and 0 unknown output bits in 52 to
-58 s of CPU. Run against the controller as it was before these repairs,
+The bench gives 26 cases, 0 failures and 0 unknown output bits in about
+60 s of CPU. Run against the controller as it was before these repairs,
 with an unused fb port added, the 23 cases the bench had then gave 249
 failures and every case failed, most of them on windows used while the
 control moved.

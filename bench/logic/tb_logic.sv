@@ -310,7 +310,7 @@ module tb_logic;
         $display("case %s %s %s", case_name, failures == case_failures ? "pass" : "FAIL", figures);
     endtask
 
-    typedef enum {HANDOVER, LOCKED, CAL_FAIL, LOL, HOLD, SETTLING} watch_t;
+    typedef enum {HANDOVER, LOCKED, CAL_FAIL, LOL, HOLD, SETTLING, ACQUIRING} watch_t;
 
     // edge count at the first edge that shows the event, or -1 after limit edges
     task automatic await(input watch_t what, input integer limit, output integer at);
@@ -328,7 +328,8 @@ module tb_logic;
                 CAL_FAIL: seen = cal_fail;
                 LOL:      seen = lol;
                 HOLD:     seen = hold;
-                default:  seen = dut.state == SETTLE;
+                SETTLING: seen = dut.state == SETTLE;
+                default:  seen = dut.state == ACQUIRE;
             endcase
             if (seen === 1'b1)
                 at = edges;
@@ -496,6 +497,46 @@ module tb_logic;
         check(!value[3] && !value[1], $sformatf("status %h after clearing", value));
         end_case($sformatf("N=10, flagged %0d fb cycles (%.0f ns) after the reference stopped, vctrl down to %.3f V, ring %.2f LSB off on hold, lock %0d cycles after the return",
                            fb_edges, flagged, lowest, residual(), relocked - back));
+    endtask
+
+    // reference stopped halfway through acquisition, when only the divider still runs
+    task automatic missing_in_acquisition();
+        integer started, fb_edges, back, handover, relocked, code;
+        logic [7:0] value;
+        begin_case("missing_in_acquisition");
+        power_up(9, 1.0, REFERENCE);
+        await(ACQUIRING, LIMIT_CYCLES, started);
+        check(started >= 0, "no acquisition");
+        repeat (4) @(posedge clk_ref);
+        @(negedge clk_ref);
+        running = 1'b0;
+        code = present_code();
+        fb_edges = 0;
+        while (!cal_fail && fb_edges < 4 * WATCHDOG_EDGES) begin
+            @(posedge fb);
+            fb_edges = fb_edges + 1;
+        end
+        #1;
+        check(cal_fail && hold && !pfd_en && !lock, $sformatf("no flag after %0d fb cycles", fb_edges));
+        check(fb_edges <= WATCHDOG_EDGES, $sformatf("missing reference flagged after %0d fb cycles", fb_edges));
+        repeat (200) begin
+            @(posedge fb);
+            check(cal_fail && hold && !pfd_en, "safe state not kept");
+        end
+        check(present_code() == code, "code moved with the reference missing");
+        @(negedge fb);
+        running = 1'b1;
+        back = edges;
+        await(HANDOVER, LIMIT_CYCLES, handover);
+        check(handover >= 0 && !cal_fail && residual() < 0.5 && residual() > -0.5,
+              $sformatf("no hand-over after the return, residual %.2f LSB", residual()));
+        check_window("reference back in acquisition");
+        await(LOCKED, LIMIT_CYCLES, relocked);
+        check(relocked >= 0, "no lock after the return");
+        read_register(4'h5, value);
+        check(value[3] == 1'b1, $sformatf("status %h after the loss", value));
+        end_case($sformatf("N=9, stopped 4 cycles into acquisition at code %0d, flagged after %0d fb cycles, hand-over %0d and lock %0d cycles after the return",
+                           code, fb_edges, handover - back, relocked - back));
     endtask
 
     // ring moved beyond the analog loop's reach in lock
@@ -749,6 +790,7 @@ module tb_logic;
         out_of_range("reference_high", 12, 1000.0 / 60.0, 0.67, 255);
         out_of_range("reference_low", 8, 1000.0 / 40.0, 1.40, 0);
         missing_reference();
+        missing_in_acquisition();
         relock();
         new_divide();
         from_end(1'b1);

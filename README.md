@@ -47,7 +47,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | lock_hold | ≤ 100 ps | not yet measured as a row; the error at the tenth cycle is 107 / 325 / 26 ps | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner (lock_error_last_ps) |
 | phase_spacing | ≤ 10 ps, 3σ, slow | not yet measured; a scratch run gives 11 to 13 ps σ a buffer | schematic | phases bench not built |
 | logic_bench | 0 failures | 0 failures at typical | RTL around the behavioural loop | `signoff sim signoff/ruban.toml logic --corner typical` |
-| logic_cases | ≥ 10 cases | 25 cases at typical | RTL around the behavioural loop | `signoff sim signoff/ruban.toml logic --corner typical` |
+| logic_cases | ≥ 10 cases | 26 cases at typical | RTL around the behavioural loop | `signoff sim signoff/ruban.toml logic --corner typical` |
 | reset_unknowns | 0 bits | 0 bits at typical | RTL in Icarus | `signoff sim signoff/ruban.toml logic --corner typical` |
 | setup_slack | ≥ 0 ns | not yet measured |  | flow script not built |
 | hold_slack | ≥ 0 ns | not yet measured |  | flow script not built |
