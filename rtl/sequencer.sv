@@ -34,12 +34,12 @@ module sequencer (
 
     logic [2:0] state_next;
     logic [7:0] cycles;
-    logic [5:0] held;
+    logic [5:0] hold_cycles;
     logic [1:0] restarts;
     logic       settled;
     logic       timeout;
 
-    assign settled = held >= 6'(HOLD_SETTLE);
+    assign settled = hold_cycles >= 6'(HOLD_SETTLE);
     assign timeout = !lock && cycles == 8'(LOCK_WAIT - 1);
 
     always_comb begin
@@ -78,7 +78,7 @@ module sequencer (
         if (!rst_n) begin
             state <= OFF;
             cycles <= '0;
-            held <= '0;
+            hold_cycles <= '0;
             restarts <= '0;
             pd <= 1'b1;
             hold <= 1'b1;
@@ -94,9 +94,9 @@ module sequencer (
 
             // hold counts from the end of the bias wait, since vmid comes from the bias
             if (state_next == OFF || state_next == BIAS || state_next == TRACK || lost)
-                held <= '0;
+                hold_cycles <= '0;
             else if (!settled)
-                held <= held + 6'd1;
+                hold_cycles <= hold_cycles + 6'd1;
 
             if (state_next == OFF || lock || ndiv_change)
                 restarts <= '0;

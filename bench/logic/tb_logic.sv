@@ -35,7 +35,6 @@ module tb_logic;
 
     localparam logic [2:0] RING = 3'd2;
     localparam logic [2:0] ACQUIRE = 3'd3;
-    localparam logic [2:0] TRACK = 3'd4;
     localparam logic [2:0] FAILED = 3'd5;
     localparam logic [2:0] SETTLE = 3'd6;
 
