@@ -702,14 +702,14 @@ module tb_logic;
 
     task automatic registers();
         logic [7:0] value;
-        logic [7:0] expected [5];
+        logic [39:0] expected;
         integer handover, used;
         begin_case("registers");
-        expected = '{8'h01, 8'd8, 8'd128, 8'd50, 8'd10};
+        expected = {8'd10, 8'd50, 8'd128, 8'd8, 8'h01};
         power_up(8, 1.0, REFERENCE);
         for (int address = 0; address < 5; address++) begin
             read_register(4'(address), value);
-            check(value == expected[address], $sformatf("register %0d reads %h after reset", address, value));
+            check(value == expected[8 * address +: 8], $sformatf("register %0d reads %h after reset", address, value));
         end
         read_register(4'h6, value);
         check(value == 8'd128, $sformatf("code reads %0d after reset", value));
