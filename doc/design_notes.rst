@@ -374,7 +374,7 @@ Windows on a moving control
 Power-up windows
    The former controller used its first window at power-up 10 cycles after
    the bias wait, while vctrl was still rising from 0 V. Its cold starts used
-   8 to 11 windows on a moving control in the logic bench. The settle state
+   7 to 10 windows on a moving control in the logic bench. The settle state
    covers power-up as well.
 
 Endless restarts without lock
@@ -394,7 +394,7 @@ Missing reference
    domain, running again, has entered the settle state and answered, so no
    output moves on the reference's return before the sequencer holds. Status
    bit 3 keeps the loss until 1 is written to it, and acquisition restarts
-   from the present code. The flag came 19 fb cycles (407 ns) after the
+   from the present code. The flag came 18 fb cycles (385 ns) after the
    reference stopped at N = 10, with vctrl pulled to 0 V meanwhile, and the
    ring came back to within 0.04 LSB of its locked frequency on hold. A
    reference missing from power-up or lost during the bias and ring waits is
@@ -469,11 +469,11 @@ Logic bench
      - cal_fail at code 255 and 0
    * - missing_reference
      - reference stopped in lock at N = 10, then back
-     - flagged after 19 fb cycles, safe state kept 200 fb cycles, lock 97
+     - flagged after 18 fb cycles, safe state kept 4 us, lock 97
        cycles after the return, status bit 3 set and cleared
    * - missing_in_acquisition
      - reference stopped four cycles into acquisition at N = 9, then back
-     - flagged after 19 fb cycles, code kept, hand-over 75 and lock 107
+     - flagged after 18 fb cycles, code kept, hand-over 75 and lock 108
        cycles after the return
    * - lol_relock
      - ring 10 % fast in lock at N = 11
@@ -505,6 +505,5 @@ Logic bench
 
 The bench gives 26 cases, 0 failures and 0 unknown output bits in about
 60 s of CPU. Run against the controller as it was before these repairs,
-with an unused fb port added, the 23 cases the bench had then gave 249
-failures and every case failed, most of them on windows used while the
-control moved.
+with an unused fb port added, it gives 455 failures and every one of its 26
+cases fails, most of them on windows used while the control moved.

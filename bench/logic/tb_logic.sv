@@ -445,6 +445,35 @@ module tb_logic;
     endtask
 
 
+    // fb edges and lowest vctrl from a stopped reference to cal_fail, waited for in time, since fb
+    // itself may stop
+    integer fb_rises = 0;
+
+    always @(posedge fb) fb_rises = fb_rises + 1;
+
+    task automatic await_flag(output integer fb_edges, output real lowest);
+        integer start;
+        real waited;
+        start = fb_rises;
+        lowest = vctrl;
+        waited = 0.0;
+        while (!cal_fail && waited < 4 * WATCHDOG_EDGES * REFERENCE) begin
+            #(STEP);
+            waited = waited + STEP;
+            if (vctrl < lowest)
+                lowest = vctrl;
+        end
+        #1;
+        fb_edges = fb_rises - start;
+    endtask
+
+    task automatic keep_safe();
+        repeat (200) begin
+            #(REFERENCE);
+            check(cal_fail && hold && !pfd_en && !lock, "safe state not kept");
+        end
+    endtask
+
     // reference stopped in lock, then back
     task automatic missing_reference();
         integer locked, fb_edges, back, settling, relocked, code;
@@ -459,26 +488,14 @@ module tb_logic;
         @(negedge clk_ref);
         running = 1'b0;
         stopped = $realtime;
-        fb_edges = 0;
-        lowest = vctrl;
-        while (!cal_fail && fb_edges < 4 * WATCHDOG_EDGES) begin
-            @(posedge fb);
-            fb_edges = fb_edges + 1;
-            if (vctrl < lowest)
-                lowest = vctrl;
-        end
-        #1;
+        await_flag(fb_edges, lowest);
         flagged = $realtime - stopped;
         check(cal_fail && hold && !pfd_en && !lock, $sformatf("no safe state after %0d fb cycles", fb_edges));
         check(fb_edges <= WATCHDOG_EDGES, $sformatf("missing reference flagged after %0d fb cycles", fb_edges));
-        repeat (200) begin
-            @(posedge fb);
-            check(cal_fail && hold && !pfd_en && !lock, "safe state not kept");
-        end
+        keep_safe();
         check(vctrl > VMID - 0.005 && vctrl < VMID + 0.005, $sformatf("vctrl %.3f V with the reference missing", vctrl));
         check(present_code() == code, "code moved with the reference missing");
         check(residual() < 1.0 && residual() > -1.0, $sformatf("ring %.2f LSB off with the reference missing", residual()));
-        @(negedge fb);
         running = 1'b1;
         back = edges;
         await(SETTLING, 10, settling);
@@ -501,6 +518,7 @@ module tb_logic;
     // reference stopped halfway through acquisition, when only the divider still runs
     task automatic missing_in_acquisition();
         integer started, fb_edges, back, handover, relocked, code;
+        real lowest;
         logic [7:0] value;
         begin_case("missing_in_acquisition");
         power_up(9, 1.0, REFERENCE);
@@ -510,20 +528,11 @@ module tb_logic;
         @(negedge clk_ref);
         running = 1'b0;
         code = present_code();
-        fb_edges = 0;
-        while (!cal_fail && fb_edges < 4 * WATCHDOG_EDGES) begin
-            @(posedge fb);
-            fb_edges = fb_edges + 1;
-        end
-        #1;
+        await_flag(fb_edges, lowest);
         check(cal_fail && hold && !pfd_en && !lock, $sformatf("no flag after %0d fb cycles", fb_edges));
         check(fb_edges <= WATCHDOG_EDGES, $sformatf("missing reference flagged after %0d fb cycles", fb_edges));
-        repeat (200) begin
-            @(posedge fb);
-            check(cal_fail && hold && !pfd_en, "safe state not kept");
-        end
+        keep_safe();
         check(present_code() == code, "code moved with the reference missing");
-        @(negedge fb);
         running = 1'b1;
         back = edges;
         await(HANDOVER, LIMIT_CYCLES, handover);
