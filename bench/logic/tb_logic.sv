@@ -797,6 +797,7 @@ module tb_logic;
 
         out_of_range("reference_high", 12, 1000.0 / 60.0, 0.67, 255);
         out_of_range("reference_low", 8, 1000.0 / 40.0, 1.40, 0);
+        out_of_range("reference_far_high", 12, 1000.0 / 90.0, 1.0, 255);
         missing_reference();
         missing_in_acquisition();
         relock();
