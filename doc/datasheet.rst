@@ -133,11 +133,11 @@ registers are 8 bits wide.
      - code 32 m + n used in manual mode
    * - 0x3
      - bias wait
-     - 50
+     - 100
      - reference cycles from power-up to the ring start
    * - 0x4
      - ring wait
-     - 10
+     - 20
      - reference cycles from the ring start to acquisition
    * - 0x5
      - status
@@ -153,9 +153,11 @@ registers are 8 bits wide.
      - 0
      - last Q in phase steps, saturated to a signed byte
 
-Every entry to acquisition holds vctrl and vc1 at vmid for 48 reference
+Every entry to acquisition holds vctrl and vc1 at vmid for 64 reference
 cycles before the first window is used, counted at power-up from the end of
-the bias wait. After hand-over the controller restarts acquisition if lock is
+the bias wait. The reset values of the two waits and this hold cover the bias
+start (1 us), the ring start (200 ns) and the hold's settling for any reference
+up to 100 MHz. After hand-over the controller restarts acquisition if lock is
 not set within 256 reference cycles, and the third such restart in a row ends
 in cal_fail. From lock onward it adds every Q to a running total and sets lol
 when the total passes 8 phase steps either way.

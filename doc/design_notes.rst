@@ -483,10 +483,12 @@ run.
 Windows on a moving control
    After lol or a new N, acquisition discarded two windows and then measured
    while hold was still bringing vctrl and vc1 to vmid. A settle state now
-   holds both at vmid for 48 reference cycles on every entry to acquisition:
-   after lol, a new N, a lost reference or a restart, counted from the rise
-   of hold, and at power-up from the end of the bias wait, because vmid comes
-   from the bias. The first window used begins 49 cycles after hold rises.
+   holds both at vmid on every entry to acquisition: after lol, a new N, a
+   lost reference or a restart, counted from the rise of hold, and at
+   power-up from the end of the bias wait, because vmid comes from the bias.
+   It lasted 48 reference cycles at first and lasts 64 since the waits were
+   sized for a fast reference (see the note on a reference far above range).
+   The first window used begins one cycle after the settle count ends.
    Cold start in the behavioural loop moved from 2.64 to 3.24 us at N = 8 and
    from 2.72 to 3.56 us at N = 12 (``make model-coldstart``, typical, model).
 
@@ -539,13 +541,24 @@ Reset in co-simulation
    from x one picosecond after time zero.
 
 Reference far above range
-   The start-up waits count reference cycles. At a 90 MHz reference with the
-   default waits, 48 cycles last 533 ns, and with the bias starting after
-   1 us the control is still rising from 0 V when the first windows are used
-   (11 such windows, and one with the bias wait written for 1 us, in a scratch
-   run of the bench). Acquisition still ends in cal_fail at code 255. The
-   bench's out-of-range cases use 60 MHz at N = 12 with the slow ring and
-   40 MHz at N = 8 with the fast ring.
+   The case reference_far_high powers up at N = 12 from a 90 MHz reference
+   with the default waits. It ended in cal_fail at code 255 as it should, but
+   11 of its windows were used while the control was still rising from 0 V.
+   The start-up waits count reference cycles and were sized at 50 MHz: a bias
+   wait of 50 cycles and a hold of 48 cycles last 556 and 533 ns at 90 MHz,
+   while the bias takes up to 1 us to start and the hold then has to bring
+   vctrl and vc1 from 0 V to vmid. The reset values are now sized for any
+   reference up to 100 MHz: a bias wait of 100 cycles for the 1 us bias
+   start, a ring wait of 20 cycles for the 200 ns ring start, and a hold of
+   64 cycles. At 100 MHz the 640 ns hold covers the bench's follower, which
+   takes 550 ns from 0 V to within 0.1 LSB of vmid and 285 ns from either end
+   of the control's range, slower than the 200 ns the bias is designed for.
+   The case now passes with no window on a moving control, and cold_n8_100mhz
+   locks at N = 8 from a 100 MHz reference with its first window 64 cycles
+   into hold. The cold start in the behavioural loop moved from 3.24 to
+   4.56 us at N = 8 and from 3.56 to 4.76 us at N = 12 (lock flag, ``make
+   model-coldstart``, typical, model). In the logic bench the cold starts at
+   50 MHz lock 4.12 to 4.48 us after reset.
 
 Logic bench
    ``bench/logic/tb_logic.sv`` runs ruban_ctrl in Icarus around a ring whose
@@ -575,35 +588,42 @@ Logic bench
    * - cold_n8 to cold_n12
      - power-up at each N, ring at fast (1.40) for N = 8, slow (0.67) for
        N = 12, typical otherwise
-     - residual -0.14 to 0.17 LSB, lock 2.80 to 3.22 us after reset, first
-       window 48 cycles into hold
+     - residual -0.14 to 0.17 LSB, lock 4.12 to 4.48 us after reset, first
+       window 64 cycles into hold
    * - top and bottom at 0.1, 0.6, 0.9, 3.0
      - ring scaled so that code 255 (N = 12) or 0 (N = 8) is beyond reach
        by that many LSB at vmid
-     - hand-over and lock at 0.1 and 0.6, cal_fail at 3.0; at 0.9
-       cal_fail at the top and hand-over at the bottom
+     - hand-over and lock at 0.1, 0.6 and 0.9, cal_fail at 3.0 (at 0.9
+       either outcome is accepted)
    * - reference_high, reference_low
      - 60 MHz at N = 12 with the slow ring, 40 MHz at N = 8 with the fast
        ring
      - cal_fail at code 255 and 0
+   * - reference_far_high
+     - 90 MHz at N = 12 with the typical ring, default waits
+     - cal_fail at code 255, no window on a moving control
+   * - cold_n8_100mhz
+     - power-up at N = 8 from a 100 MHz reference, typical ring
+     - residual 0.01 LSB, lock 2.31 us after reset, first window 64 cycles
+       into hold
    * - missing_reference
      - reference stopped in lock at N = 10, then back
-     - flagged after 18 fb cycles, safe state kept 4 us, lock 97
+     - flagged after 18 fb cycles, safe state kept 4 us, lock 113
        cycles after the return, status bit 3 set and cleared
    * - missing_in_acquisition
      - reference stopped four cycles into acquisition at N = 9, then back
-     - flagged after 18 fb cycles, code kept, hand-over 75 and lock 108
+     - flagged after 18 fb cycles, code kept, hand-over 91 and lock 124
        cycles after the return
    * - lol_relock
      - ring 10 % fast in lock at N = 11
      - lol, code 144 to 133, relock
    * - new_n
      - N = 8 to 12 written in lock
-     - hand-over 70 and lock 106 cycles after the write
+     - hand-over 95 and lock 140 cycles after the write
    * - reacquire_from_top, reacquire_from_bottom
      - ring drifting 7 % in lock until vctrl reaches 0.85 or 0.38 V, then
        12 %
-     - lol with vc1 at 0.86 or 0.38 V, first window 48 cycles into hold,
+     - lol with vc1 at 0.86 or 0.38 V, first window 64 cycles into hold,
        relock
    * - slip_top_0.5, slip_bottom_0.9
      - ring drifting until it is 0.5 LSB (N = 12) or 0.9 LSB (N = 8)
@@ -622,7 +642,35 @@ Logic bench
      - reset values, writes, N = 7 and 13, manual code, disable
      - as written in the register table
 
-The bench gives 26 cases, 0 failures and 0 unknown output bits in about
-60 s of CPU. Run against the controller as it was before these repairs,
+The bench gives 28 cases, 0 failures and 0 unknown output bits in 71 s of
+CPU. Run against the controller as it was before these repairs,
 with an unused fb port added, it gives 455 failures and every one of its 26
 cases fails, most of them on windows used while the control moved.
+
+Reference watchdog and planted logic fault
+------------------------------------------
+
+Figures below are from the logic bench (``python3 -m ruban.logic``).
+
+Watchdog aliasing
+   With the longer waits of the note on a reference far above range, the four
+   top cases never left the settle state and gave 16 failures. Their slow
+   ring at code 128 and N = 12 runs fb at 25.1 MHz, within 3 % of half the
+   50 MHz reference. The watchdog sampled a reference toggle with fb, read it
+   steady for 16 fb cycles and flagged the reference missing. The flag
+   restarted the hold count, and the code cannot move in hold, so the loop
+   stayed there. With the former 48-cycle hold, acquisition moved the code
+   before the flag came, which hid the fault. The watchdog now samples a
+   four-bit Gray count of reference edges. It aliases only with fb within
+   0.4 % of a sixteenth of the reference (6.25 MHz at a 100 MHz reference),
+   below the fb of the slowest ring (about 15 MHz at N = 12). The top cases
+   pass.
+
+Planted fault
+   ``tests/faults/logic_hold_settle_skipped.patch`` drops the clear of the
+   hold count in tracking, so every entry to acquisition after power-up
+   skips the hold. On a copy of the project with the patch applied the bench
+   gives 12 failures in 8 cases (lol_relock, new_n, the two reacquire cases,
+   the two slip cases, never_locks and restart_count_cleared), against 0 on
+   the clean copy. Its ``[[fault]]`` entry in ``signoff/ruban.toml`` expects
+   the logic_bench row to fail.

@@ -48,8 +48,9 @@ module regs (
             manual <= 1'b0;
             ndiv <= 4'd8;
             manual_code <= 8'd128;
-            bias_wait <= 8'd50;
-            ring_wait <= 8'd10;
+            // waits cover the bias start (1 us) and the ring start (200 ns) up to a 100 MHz reference
+            bias_wait <= 8'd100;
+            ring_wait <= 8'd20;
         end else if (write) begin
             case (addr)
                 CONTROL: {manual, enable} <= wdata[1:0];

@@ -28,18 +28,19 @@ module sequencer (
     localparam logic [2:0] SETTLE = 3'd6;
     localparam logic [2:0] RELEASE = 3'd7;
     localparam int LOCK_WAIT = 256;
-    // reference cycles of hold before a window counts, so that vctrl and vc1 have reached vmid
-    localparam int HOLD_SETTLE = 48;
+    // reference cycles of hold before a window counts. 640 ns at a 100 MHz reference covers the hold
+    // bringing vctrl and vc1 from 0 V to vmid once the bias is up, as well as from either end of their range.
+    localparam int HOLD_SETTLE = 64;
     localparam int RESTARTS = 3;
 
     logic [2:0] state_next;
     logic [7:0] cycles;
-    logic [5:0] hold_cycles;
+    logic [6:0] hold_cycles;
     logic [1:0] restarts;
     logic       settled;
     logic       timeout;
 
-    assign settled = hold_cycles >= 6'(HOLD_SETTLE);
+    assign settled = hold_cycles >= 7'(HOLD_SETTLE);
     assign timeout = !lock && cycles == 8'(LOCK_WAIT - 1);
 
     always_comb begin
@@ -96,7 +97,7 @@ module sequencer (
             if (state_next == OFF || state_next == BIAS || state_next == TRACK || lost)
                 hold_cycles <= '0;
             else if (!settled)
-                hold_cycles <= hold_cycles + 6'd1;
+                hold_cycles <= hold_cycles + 7'd1;
 
             if (state_next == OFF || lock || ndiv_change)
                 restarts <= '0;

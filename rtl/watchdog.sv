@@ -11,34 +11,47 @@ module watchdog (
     // one fb cycle a reference cycle, and a ring at its fastest over N = 8 gives under five.
     localparam int LIMIT = 16;
 
-    logic       toggle;
-    logic [2:0] seen;
+    logic [3:0] count;
+    logic [3:0] gray;
+    logic [3:0] first;
+    logic [3:0] second;
+    logic [3:0] last;
     logic [1:0] acknowledged;
     logic [4:0] quiet;
     logic [1:0] ref_sync;
 
-    // reference edges as a toggle
+    // Reference edges counted in Gray code, modulo 16. A toggle sampled by fb aliases: with fb within
+    // 3 % of half the reference it reads steady for 16 fb cycles, and a ring parked there in hold was
+    // flagged as a lost reference for ever. Modulo 16 aliases only with fb near a sixteenth of the
+    // reference, below the slowest ring's fb for any reference up to 100 MHz.
     always_ff @(posedge clk_ref or negedge rst_n) begin
-        if (!rst_n)
-            toggle <= 1'b0;
-        else
-            toggle <= !toggle;
+        if (!rst_n) begin
+            count <= '0;
+            gray <= '0;
+        end else begin
+            count <= count + 4'd1;
+            gray <= (count + 4'd1) ^ ((count + 4'd1) >> 1);
+        end
     end
 
-    // The toggle passes two flops for metastability and a third to see it change. missing stays
+    // The count passes two flops for metastability and a third to see it change. missing stays
     // set until the reference domain has answered with hold, so no output moves before the
     // sequencer has taken over. The reset needs no synchroniser here, because div_rst holds fb
     // still until the ring wait is over.
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) begin
-            seen <= '0;
+            first <= '0;
+            second <= '0;
+            last <= '0;
             acknowledged <= '0;
             quiet <= '0;
             missing <= 1'b0;
         end else begin
-            seen <= {seen[1:0], toggle};
+            first <= gray;
+            second <= first;
+            last <= second;
             acknowledged <= {acknowledged[0], acknowledge};
-            if (seen[2] != seen[1]) begin
+            if (last != second) begin
                 quiet <= '0;
                 if (acknowledged[1])
                     missing <= 1'b0;

@@ -14,7 +14,8 @@ module tb_logic;
     localparam real VMID = 0.6;
     localparam real VDD = 1.2;
 
-    // pump and filter, and the hold follower at its slowest (six units at ss, -40 C)
+    // pump and filter, and a hold follower slower than the 200 ns the bias is designed for. It takes
+    // 285 ns from either end of the control's range to within 0.1 LSB of vmid at N = 12, 550 ns from 0 V.
     localparam real PUMP = 20e-6;
     localparam real RESISTOR = 29e3;
     localparam real CAPACITANCE = 25.625e-12;
@@ -25,7 +26,7 @@ module tb_logic;
 
     localparam real STEP = 0.25;
     localparam real REFERENCE = 20.0;
-    localparam int  SETTLE_CYCLES = 48;
+    localparam int  SETTLE_CYCLES = 64;
     localparam int  LOCK_WAIT = 256;
     localparam int  WATCHDOG_EDGES = 20;
     localparam int  LIMIT_CYCLES = 1000;
@@ -380,11 +381,14 @@ module tb_logic;
         check(settled_for() >= SETTLE_CYCLES, $sformatf("%s: first window %0d cycles after hold", when, settled_for()));
     endtask
 
-    task automatic cold_start(input integer divide, input real ring_scale);
+    task automatic cold_start(input integer divide, input real ring_scale, input real reference);
         integer start, handover, locked, code, first;
         real error;
-        begin_case($sformatf("cold_n%0d", divide));
-        power_up(divide, ring_scale, REFERENCE);
+        if (reference == REFERENCE)
+            begin_case($sformatf("cold_n%0d", divide));
+        else
+            begin_case($sformatf("cold_n%0d_%.0fmhz", divide, 1000.0 / reference));
+        power_up(divide, ring_scale, reference);
         start = edges;
         await(HANDOVER, LIMIT_CYCLES, handover);
         first = settled_for();
@@ -401,8 +405,8 @@ module tb_logic;
         #1;
         check(lock && !lol && !cal_fail && present_code() == code, "lock not held for 300 cycles");
         check(timing_error < 0.05 && timing_error > -0.05, $sformatf("phase error %.3f ns in lock", timing_error));
-        end_case($sformatf("N=%0d ring scale %.2f code %0d residual %.2f LSB, first window %0d cycles into hold, hand-over %0d and lock %0d cycles after reset (%.2f us), vctrl %.3f V",
-                           divide, ring_scale, code, error, first, handover - start, locked - start,
+        end_case($sformatf("N=%0d reference %.0f MHz ring scale %.2f code %0d residual %.2f LSB, first window %0d cycles into hold, hand-over %0d and lock %0d cycles after reset (%.2f us), vctrl %.3f V",
+                           divide, 1000.0 / reference, ring_scale, code, error, first, handover - start, locked - start,
                            (locked - start) * period / 1000.0, vctrl));
     endtask
 
@@ -714,7 +718,7 @@ module tb_logic;
         logic [39:0] expected;
         integer handover, used;
         begin_case("registers");
-        expected = {8'd10, 8'd50, 8'd128, 8'd8, 8'h01};
+        expected = {8'd20, 8'd100, 8'd128, 8'd8, 8'h01};
         power_up(8, 1.0, REFERENCE);
         for (int address = 0; address < 5; address++) begin
             read_register(4'(address), value);
@@ -784,7 +788,7 @@ module tb_logic;
         note_unknown();
 
         for (int divide = 8; divide <= 12; divide++)
-            cold_start(divide, divide == 8 ? 1.40 : divide == 12 ? 0.67 : 1.0);
+            cold_start(divide, divide == 8 ? 1.40 : divide == 12 ? 0.67 : 1.0, REFERENCE);
 
         saturated(1'b1, 0.1);
         saturated(1'b1, 0.6);
@@ -798,6 +802,7 @@ module tb_logic;
         out_of_range("reference_high", 12, 1000.0 / 60.0, 0.67, 255);
         out_of_range("reference_low", 8, 1000.0 / 40.0, 1.40, 0);
         out_of_range("reference_far_high", 12, 1000.0 / 90.0, 1.0, 255);
+        cold_start(8, 1.0, 10.0);
         missing_reference();
         missing_in_acquisition();
         relock();

@@ -33,7 +33,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | band_overlap_hot | ≥ 30 %, fast at 125 °C | 194.5 % | schematic | `signoff sim signoff/ruban.toml ring --corner fast --at temp=125` |
 | count_error | ≤ 1 LSB | not yet measured |  | comparator bench not built |
 | residual_error | ≤ 1 LSB | not yet measured as a row; 0.18 LSB at N = 8, 0.09 LSB at N = 12, typical only | model | `make model-coldstart` |
-| lock_time | ≤ 10 µs | not yet measured as a row; 3.24 µs at N = 8, 3.56 µs at N = 12, typical only | model | `make model-coldstart` |
+| lock_time | ≤ 10 µs | not yet measured as a row; 4.56 µs at N = 8, 4.76 µs at N = 12, typical only | model | `make model-coldstart` |
 | drift_margin | ≥ 50 mV | not yet measured |  | model bench not built |
 | phase_margin | ≥ 55° | not yet measured |  | model bench not built |
 | random_jitter | ≤ 15 ps | not yet measured |  | model bench not built |
