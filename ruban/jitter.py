@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ruban import measure, sim
+from ruban import measure, ring, sim
 
 RING_CELLS = ["bias", "ring", "ring_ctrl", "phase_buf", "clock_buf"]
 BENCH = sim.ROOT / "bench"
@@ -25,11 +25,11 @@ BENCH = sim.ROOT / "bench"
 BANDS = 8
 FINE_CODES = 32
 FINE_MID = 16
-ACQUISITION_V = 0.6
+ACQUISITION_V = ring.ACQUISITION_MV / 1e3
 NODES = 8
 
 SEARCH_FROM = 1.5e-9
-SEARCH_CYCLES = 2.5
+SEARCH_CYCLES = 2
 STEPS_FREQUENCY = 50
 FASTEST = 1.4
 STEPS_JITTER = 200
@@ -37,11 +37,15 @@ TUNE_LEAD_CYCLES = 6
 TUNE_CYCLES = 6
 TUNE_SETTLE_CYCLES = 3
 CONTROL_STEP = 0.05
+CONTROL_WINDOW = 0.1
 TAIL_STEP = 4e-6
 
 KICKS = 20
-KICK_SPACING = 1.5
-KICK_SETTLE = 3
+# kicks KICK_WHOLE and KICK_STRIDE / KICKS cycles apart; a stride prime to KICKS
+# puts them at KICKS distinct phases
+KICK_WHOLE = 1
+KICK_STRIDE = 3
+KICK_SETTLE = 2
 KICK_SKIP = 0.4
 KICK_AMPLITUDE = 100e-6
 KICK_EDGE = 5e-12
@@ -151,7 +155,8 @@ def kick_shifts(base, kicked, kick_times, stop, period, skip):
     keeps moving while the ring's swing recovers, so the delays are fitted by a
     sum of steps, each settling exponentially with one time constant that is
     scanned, and each step's final value is its kick's shift. Edges less than
-    skip after a kick are left out, because the kicked node moves first.
+    skip after a kick are left out, because the kicked node moves first, and
+    so are edges that the kick itself straddles.
     Returns the shifts, the time constant and the fit's rms residual.
     """
     kick_times = np.asarray(kick_times, dtype=float)
@@ -171,22 +176,34 @@ def kick_shifts(base, kicked, kick_times, stop, period, skip):
 
     keep = (times >= kick_times[0] - period) & (times < stop)
     for kick in kick_times:
-        keep &= ~((times >= kick) & (times < kick + skip))
+        keep &= ~((times >= kick - period / 16) & (times < kick + skip))
     times, delays = times[keep], delays[keep]
     ends = np.append(kick_times[1:], stop)
     if min(np.count_nonzero((times >= kick) & (times < end)) for kick, end in zip(kick_times, ends)) < 2:
         raise measure.MeasurementError("a kick has fewer than two edges to fit")
     after = times[:, None] >= kick_times[None, :]
 
-    best = None
-    for constant in np.geomspace(0.1, 2.5, 65) * period:
-        elapsed = np.where(after, times[:, None] - kick_times[None, :], 0.0)
+    elapsed = np.where(after, times[:, None] - kick_times[None, :], 0.0)
+
+    def fitted(constant):
         settling = np.where(after, -np.exp(-elapsed / constant), 0.0)
         columns = np.hstack([np.ones((times.size, 1)), after.astype(float), settling])
         solution, *_ = np.linalg.lstsq(columns, delays, rcond=None)
         residual = float(np.sqrt(np.mean((columns @ solution - delays) ** 2)))
-        if best is None or residual < best[0]:
-            best = (residual, constant, solution[1:1 + kick_times.size])
+        return residual, constant, solution[1:1 + kick_times.size]
+
+    # a coarse scan of the time constant, then golden-section search around the best
+    scan = np.geomspace(0.1, 2.5, 33) * period
+    index = min(range(scan.size), key=lambda i: fitted(scan[i])[0])
+    low, high = math.log(scan[max(index - 1, 0)]), math.log(scan[min(index + 1, scan.size - 1)])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        first, second = high - ratio * (high - low), low + ratio * (high - low)
+        if fitted(math.exp(first))[0] < fitted(math.exp(second))[0]:
+            high = second
+        else:
+            low = first
+    best = fitted(math.exp((low + high) / 2))
     residual, constant, shifts = best
     return shifts, constant, residual
 
@@ -385,7 +402,8 @@ class Estimate:
         Bands are bisected at the middle fine code for the first that reaches the
         target, the nearer of it and the band below is taken, the fine code is
         interpolated from a second point in that band, and vctrl takes up the
-        rest through the measured gain.
+        rest through the measured gain. Where that would move vctrl more than
+        CONTROL_WINDOW, the fine code is corrected once and measured again.
         """
         found = {}
 
@@ -400,19 +418,34 @@ class Estimate:
         edge = self.search_frequency(FINE_CODES * band + other, ACQUISITION_V)
         if (edge - middle) * (other - FINE_MID) <= 0:
             raise measure.MeasurementError(f"band {band} does not rise with its fine code")
-        fine = FINE_MID + (self.target - middle) * (other - FINE_MID) / (edge - middle)
-        fine = int(min(max(round(fine), 0), FINE_CODES - 1))
-        code = FINE_CODES * band + fine
-        predicted = middle + (edge - middle) * (fine - FINE_MID) / (other - FINE_MID)
-        # the gain is measured on the side where the target lies, since it bends with vctrl
-        step = CONTROL_STEP if predicted < self.target else -CONTROL_STEP
+        per_code = (edge - middle) / (other - FINE_MID)
+        fine = int(min(max(round(FINE_MID + (self.target - middle) / per_code), 0), FINE_CODES - 1))
 
+        # a second stepped run at a corrected fine code where vctrl would leave its window
+        predicted = middle + per_code * (fine - FINE_MID)
+        base, kvco, tail_sensitivity = self.tune(FINE_CODES * band + fine, predicted < self.target)
+        control = ACQUISITION_V + (self.target - base) / kvco
+        corrected = int(min(max(fine + round((self.target - base) / per_code), 0), FINE_CODES - 1))
+        if abs(control - ACQUISITION_V) > CONTROL_WINDOW and corrected != fine:
+            predicted = base + per_code * (corrected - fine)
+            fine = corrected
+            base, kvco, tail_sensitivity = self.tune(FINE_CODES * band + fine, predicted < self.target)
+            control = ACQUISITION_V + (self.target - base) / kvco
+        code = FINE_CODES * band + fine
+        self.figures.update(code=code, vctrl_v=control, kvco_ring_hz_per_v=kvco,
+                            kvco_per_f=kvco / self.target, tail_sensitivity_hz_per_ua=tail_sensitivity * 1e-6)
+        return code, control, kvco, tail_sensitivity
+
+    def tune(self, code, rising):
+        """Frequency at the acquisition point, gain on the side given, and tail current sensitivity."""
+        # the gain is measured on the side where the target lies, since it bends with vctrl
+        step = CONTROL_STEP if rising else -CONTROL_STEP
         dwell = TUNE_CYCLES / self.target
         lead = TUNE_LEAD_CYCLES / self.target
         settle = TUNE_SETTLE_CYCLES / self.target
         tstop = lead + 2 * dwell
-        folder, time, nodes, _ = self.ring("tune", code, ACQUISITION_V, 1 / (STEPS_FREQUENCY * self.target), tstop,
-                                           dv=f"{step:.4f}", di=TAIL_STEP, lead=f"{lead:.4e}",
+        folder, time, nodes, _ = self.ring(f"tune-{code}", code, ACQUISITION_V, 1 / (STEPS_FREQUENCY * self.target),
+                                           tstop, dv=f"{step:.4f}", di=TAIL_STEP, lead=f"{lead:.4e}",
                                            dwell=f"{dwell:.4e}")
         self.state = (folder / "final.ic").read_text()
         base, tail_step, control_step = (ring_frequency(time, nodes, stop - dwell + settle, stop)
@@ -425,16 +458,13 @@ class Estimate:
         if not 1e-3 < tail_step / base - 1 < 0.1:
             raise measure.MeasurementError(f"the tail step moved the ring {100 * (tail_step / base - 1):.3g} %, "
                                            "outside 0.1 to 10 %")
-        control = ACQUISITION_V + (self.target - base) / kvco
-        self.figures.update(code=code, vctrl_v=control, kvco_ring_hz_per_v=kvco,
-                            kvco_per_f=kvco / self.target, tail_sensitivity_hz_per_ua=tail_sensitivity * 1e-6)
-        return code, control, kvco, tail_sensitivity
+        return base, kvco, tail_sensitivity
 
     def kicks(self, code, control):
         """Impulse sensitivity of node 0 from a kicked and an unkicked run side by side."""
         period = 1 / self.target
         maxstep = period / STEPS_JITTER
-        spacing = (KICK_SPACING + 1 / KICKS) * period
+        spacing = (KICK_WHOLE + KICK_STRIDE / KICKS) * period
         start = KICK_SETTLE * period
         stop = start + KICKS * spacing - KICK_EDGE
         charge = KICK_AMPLITUDE * (KICK_WIDTH + KICK_EDGE)
