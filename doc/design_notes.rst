@@ -351,3 +351,181 @@ Direct run cost
    default truncation control (``make loop-direct-default``) ran its 2.04 us
    in 6877 CPU seconds, about four times faster, and gives the direct figures
    in the datasheet draft.
+
+Random jitter estimate
+----------------------
+
+``ruban/jitter.py`` estimates the integrated random jitter from 10 kHz to
+25 MHz at 600 MHz (N = 12) at one corner. ngspice has no periodic noise
+analysis and its devices are silent in transient, so the figure is an
+estimate built from simulated sensitivities and device noise. It runs as
+``python3 -m ruban.jitter --corner typical`` (``--workers 1`` keeps the two
+kick runs on one core), and the model bench is meant to call
+``ruban.jitter.estimate(folder, chosen, loop)`` with its fitted loop values.
+A loop value given as None is taken from the estimate's own decks.
+
+The method has five parts.
+
+* Operating point. The ring with bias, ring control, the eight phase buffers,
+  both clock buffers, the six dummies and the core's loads
+  (``bench/jitter_ring.sp``) is run at fine code 16 and vctrl 0.6 V while the
+  bands are bisected for the first that reaches 600 MHz. The nearer of that
+  band and the one below is taken, the fine code is interpolated from a
+  second point in the band, and a stepped run gives the ring's gain on the
+  side where the target lies, its sensitivity to 4 uA injected into the tail
+  mirror, and the vctrl that puts the ring at 600 MHz.
+* Impulse sensitivity. Two runs of the same deck at 200 steps a cycle, one
+  unkicked and one with 20 kicks of 1 fC into p0, 1.15 cycles apart so that
+  the kicks fall at 20 phases. After a kick the edge delay keeps moving while
+  the swing recovers, by about 10 % between 1 and 1.5 cycles later, so the
+  delay of every node's edges against the unkicked run is fitted by steps
+  that settle exponentially with one time constant, and each step's final
+  value over the kick's charge is the sensitivity at that phase. Every other
+  node's sensitivity is node 0's, shifted by that node's measured delay.
+* Ring devices. At 16 phases of one cycle the eight ring nodes and the tail
+  mirror are held at the unkicked run's voltages, and .noise takes as its
+  output the sum of the holding sources' currents, each weighted by its
+  node's sensitivity (``bench/jitter_ring_noise.sp``). This keeps the
+  correlation of a device's noise between nodes. The mean over the cycle of
+  the output's density is the density of the edge-delay rate. It is exact
+  for white noise. For flicker noise it counts the mean square of the
+  sensitivity where the square of its mean applies, so the ring's share
+  (``rj_ring_ps``) is an upper bound, and ``rj_ring_white_ps`` gives the
+  same share with the highest-frequency density alone.
+* Bias and ring control. The noise current into the tail mirror held at its
+  running voltage is taken from the ring control on the bias, and from a
+  copy of it on a noiseless nb (``bench/jitter_tail.sp``). The second is the
+  ring control's own share, the difference is the bias's, and both enter
+  through the ring's measured current sensitivity.
+* Loop. The filter's resistor and capacitors come from its admittances and
+  the resistor's noise from .noise (``bench/jitter_filter.sp``). The pump's
+  noise current with both switches on (``bench/jitter_pump.sp``) is scaled
+  by the duty of the detector's reset pulse (``bench/jitter_pulse.sp``), and
+  Icp is the mean of the up and down currents. The loop gain is
+  Icp/2pi Z(s) 2pi Kvco/s / N exp(-s/(2 f_ref)), where the exponential is
+  the detector's sampling delay. Ring and tail noise are high-passed by
+  1/(1 + G), and the resistor and pump noise reach vctrl through the filter
+  and the phase through Kvco/s, divided by 1 + G.
+
+Every .noise run uses ``set num_threads=1``, since KLU breaks .noise. The
+kit's trap that a fully-on nfet_g5v0d10v5 gives negative thermal noise does
+not arise here, because only the 1.2 V devices are used, and a density at or
+below zero in any spectrum stops the estimate. The reference path and the
+divider (1 ps in the budget) are not estimated yet, nor is tail noise near
+twice the ring frequency, which .noise at baseband cannot see.
+
+Estimate at each corner (schematic with estimated wire loads; the loop
+values are this estimate's own measurements at the corner, not the model
+bench's fit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - rj_ps (total)
+     - 23.2 ps
+     - 38.2 ps
+     - 20.3 ps
+   * - rj_ring_ps (flicker as an upper bound)
+     - 17.0 ps
+     - 34.7 ps
+     - 13.3 ps
+   * - rj_ring_white_ps (not in the total)
+     - 8.2 ps
+     - 12.7 ps
+     - 6.1 ps
+   * - rj_ctrl_ps
+     - 15.5 ps
+     - 15.8 ps
+     - 15.2 ps
+   * - rj_bias_ps
+     - 1.4 ps
+     - 1.6 ps
+     - 1.7 ps
+   * - rj_resistor_ps
+     - 1.5 ps
+     - 0.9 ps
+     - 1.5 ps
+   * - rj_pump_ps
+     - 1.2 ps
+     - 1.0 ps
+     - 1.0 ps
+   * - Ring frequency, code, vctrl
+     - 599.1 MHz, 171, 0.602 V
+     - 600.6 MHz, 205, 0.726 V
+     - 599.6 MHz, 112, 0.596 V
+   * - Kvco measured
+     - 0.44 f/V
+     - 0.15 f/V
+     - 0.52 f/V
+   * - Sensitivity rms, settling, fit residual
+     - 2.16 ps/fC, 0.61 cycle, 6 fs
+     - 2.19 ps/fC, 0.74 cycle, 5 fs
+     - 1.60 ps/fC, 0.54 cycle, 5 fs
+   * - Icp, reset pulse
+     - 18.6 uA, 252 ps
+     - 20.8 uA, 356 ps
+     - 18.4 uA, 179 ps
+   * - CPU
+     - 254 s
+     - 243 s
+     - 229 s
+
+Each column is one run of ``python3 -m ruban.jitter --corner CORNER
+--workers 1``. At slow the gain is measured above 0.6 V, where it is about
+half its value below, and the narrower loop that follows doubles the ring's
+share. That gain is under the 0.24 f/V that the loop design assumes at slow.
+
+The estimate is over the specification's 15 ps at every corner, so
+``random_jitter`` stays pending. The ring control's share alone is 15 to
+16 ps. Its mirror chain (the 12/0.5 um reference diode, the 29/0.5 um base
+mirror, the two nb units and the 8/0.26 um replica diode, in that order of
+contribution in a .noise summary at typical) feeds a tail mirror that
+multiplies its output 24 times into the ring, and the ring's frequency
+follows the tail current directly, so its white noise near the loop's
+bandwidth sets the share. The ring's own devices give 6 to 13 ps with white
+noise alone. Both belong to the ring and ring control, which are being
+redesigned. Lower noise in the mirror chain (longer devices at a larger
+overdrive, a smaller tail ratio) and a higher Kvco at slow, which widens
+the loop that suppresses both shares, are the levers. The reference path
+and divider, not yet estimated, carry 1 ps in the budget.
+
+Kicks read before the swing settled
+   With kicks 1.5 cycles apart, the delay of each kick was read over the
+   half cycle before the next. The edge delay was still moving by 0.06 ps
+   every eighth of a cycle there, because the swing recovers with a time
+   constant near 0.6 cycle (0.7 cycle at slow), and the shifts read about
+   10 % low. A fit of exponentially settling steps to every edge reads the
+   final shifts within 0.2 % on a synthetic ring with a known sensitivity
+   (``tests/test_jitter.py``), at kicks 1.15 cycles apart. An edge that a
+   kick straddles is left out of the fit, since it gave 0.4 ps outliers.
+
+Gain from dwells that had not settled
+   After a code change the ring settles over several cycles, most slowly
+   at slow. Dwells of two cycles read frequencies up to 3 % off, and at slow
+   gave a gain of 34 MHz/V and a vctrl of 1.24 V, where the pump's up
+   current reversed and the estimate stopped. Dwells now last six cycles
+   and are read over the last three, the gain is taken on the side of
+   vctrl where the target lies (at slow it is about half as large above
+   0.6 V as below), and where vctrl would move more than 0.1 V the fine
+   code is corrected once from the band's slope and measured again.
+
+Cost of the noise runs
+   The 16 bias points as 16 copies of the ring in one deck took 360 s, since
+   every .noise run evaluates every copy. One copy whose holding sources and
+   weights are altered between runs takes 10 to 13 s.
+
+Operating point of the detector
+   With the detector in the pump deck, its flops, which hold either state at
+   DC, took 17 s of Newton iterations at each operating point. The reset
+   pulse now has its own deck with an initial condition on the detector's
+   outputs, and the pump deck takes 3 s.
+
+Run time of the ring
+   The sixteen buffers cost about six times the ring's own devices in every
+   time step. Saving only the ten vectors that are read cut a run by a fifth.
+   With two kick runs of 25 cycles at 200 steps a cycle the estimate needs
+   about 270 to 300 CPU seconds a corner.
