@@ -499,19 +499,20 @@ Kicks read before the swing settled
    every eighth of a cycle there, because the swing recovers with a time
    constant near 0.6 cycle (0.7 cycle at slow), and the shifts read about
    10 % low. A fit of exponentially settling steps to every edge reads the
-   final shifts within 0.2 % on a synthetic ring with a known sensitivity
+   final shifts within 0.1 % on a synthetic ring with a known sensitivity
    (``tests/test_jitter.py``), at kicks 1.15 cycles apart. An edge that a
    kick straddles is left out of the fit, since it gave 0.4 ps outliers.
 
 Gain from dwells that had not settled
    After a code change the ring settles over several cycles, most slowly
-   at slow. Dwells of two cycles read frequencies up to 3 % off, and at slow
-   gave a gain of 34 MHz/V and a vctrl of 1.24 V, where the pump's up
-   current reversed and the estimate stopped. Dwells now last six cycles
-   and are read over the last three, the gain is taken on the side of
-   vctrl where the target lies (at slow it is about half as large above
-   0.6 V as below), and where vctrl would move more than 0.1 V the fine
-   code is corrected once from the band's slope and measured again.
+   at slow. Dwells of two cycles read frequencies up to 3 % off. At slow,
+   five-cycle dwells gave a gain of 34 MHz/V above 0.6 V, against 89 MHz/V
+   from six-cycle dwells, and a vctrl of 1.24 V, where the pump's up current
+   reversed and the estimate stopped. Dwells now last six cycles and are
+   read over the last three, the gain is taken on the side of vctrl where
+   the target lies (at slow it is about half as large above 0.6 V as
+   below), and where vctrl would move more than 0.1 V the fine code is
+   corrected once from the band's slope and measured again.
 
 Cost of the noise runs
    The 16 bias points as 16 copies of the ring in one deck took 360 s, since
