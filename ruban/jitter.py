@@ -1,5 +1,6 @@
 """Random jitter estimate at one corner, from the ring's impulse sensitivity,
-.noise of every block at its running bias points, and the closed loop's transfer.
+.noise of the ring at bias points along its cycle and of its bias, ring
+control, pump and filter, and the closed loop's transfer.
 
 ngspice has no periodic noise analysis and its devices are silent in transient,
 so every figure here is an estimate built from simulated sensitivities and
