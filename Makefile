@@ -34,7 +34,7 @@ $(BUILD)/rtl/ruban_ctrl_cosim.vvp: model/ruban_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s ruban_ctrl_cosim $^
 
-.PHONY: model-coldstart
+.PHONY: model-coldstart phase-buf-offset phases-nominal
 
 # cold start of the behavioural loop at both ends of N, figures in build/sim/loop-N-typical
 model-coldstart: va rtl $(BUILD)/netlists/lpf.spice
@@ -59,6 +59,15 @@ loop-direct: all $(BUILD)/requirements.done
 # the same run with ngspice's default truncation control, about four times faster
 loop-direct-default: all $(BUILD)/requirements.done
 	$(PYTHON) -m ruban.loop --direct --default-truncation --corner typical
+
+# phase buffer offset and delay spread over 30 mismatch samples at slow, on
+# sines of today's ring crossing slope and of the target slope
+phase-buf-offset: $(BUILD)/netlists/phase_buf.spice $(BUILD)/requirements.done
+	$(PYTHON) -m ruban.phase_buf --corner slow --samples 30 --slope 1.25 --slope 2
+
+# the phases bench once without mismatch, for the systematic part of the spacing
+phases-nominal: $(BUILD)/requirements.done $(NETLISTS)
+	$(PYTHON) -m ruban.phases --corner slow
 
 test: all $(BUILD)/requirements.done
 	$(PYTHON) -m pytest -q tests

@@ -351,3 +351,156 @@ Direct run cost
    default truncation control (``make loop-direct-default``) ran its 2.04 us
    in 6877 CPU seconds, about four times faster, and gives the direct figures
    in the datasheet draft.
+
+Phase spacing
+-------------
+
+The ``phases`` bench (``python3 -m ruban.phases``, deck ``bench/phases.sp``)
+runs bias, ring control, ring, the eight phase buffers, the two clock buffers
+and six dummies at 600 MHz. Each phase output carries a kit inverter of the
+gate area of one sampler channel's input, a PHY clock input (sg13g2_inv_4 at
+the end of 20 fF of route) and 10 fF of local wire. Every ring node carries
+the same four buffer pins. The code is found by probes at vctrl = 0.6 V, each
+probe interpolating log f between the codes that bracket 600 MHz, and vctrl by
+a secant through a second probe 0.1 V away. Each run starts from the node
+voltages at the end of the run before (``wrnodev``). The measured run settles
+for 8 cycles at 50 steps a cycle, then runs 9 cycles at 200 steps a cycle, of
+which the last 6 are measured. The spacing error of phase k is the mean time
+from its rising edge at vdd/2 to that of phase k + 1, less T/8, and
+``spacing_error_ps`` is the largest in magnitude. The bench also prints the
+smallest differential crossing slope of the ring and the mean power of a
+buffer.
+
+Ring settling after the kick
+   A ring started from a kick on one node pair carried a spacing pattern of
+   up to 1.9 ps, first half against second half, that decayed by about 10 %
+   a cycle. Measured straight after a 12 ns start it would have added about
+   1 ps to every sample. The probes of the code search now run first and
+   hand their end state on, so the measured run starts 40 to 50 cycles after
+   the kick. The change of the spacing errors between the first and second
+   half of the measured cycles is printed (``spacing_settling_ps``).
+
+Bench cost
+   The sampler cell (430 transistors) as the phase load made a sample cost
+   4.7 CPU seconds per simulated ns. Each phase now carries a kit inverter of
+   the same gate area as a sampler channel's input (1.9 um by 0.13 um), and
+   a sample costs 90 to 100 CPU seconds at slow: 4 to 6 probes of 5 to 9
+   cycles at 50 steps a cycle, the settling run and the measured run. This
+   is three times the 0.5 CPU minutes planned for a sample. Note that
+   ``signoff sim`` runs samples side by side unless it is given ``-j 1``.
+
+Buffer offset at speed
+   The first buffer (0.6 um2 pair) had 8.4 mV sigma of DC input offset but
+   9.3 ps sigma of delay on a 600 MHz sine crossing at 1.25 mV/ps, an offset
+   at speed of 11.6 mV (30 samples at slow, ``make phase-buf-offset`` on that
+   schematic). Mismatch switched on for one group of devices at a time
+   (12 samples, 2 mV/ps) gave 5.0 ps from the pair, 4.1 ps from the mirror,
+   2.7 ps from the cascodes and 4.3 ps from the two inverters. The cause is
+   the first stage: stage1 ramps from about 0.1 V to the first inverter's
+   trip near 0.6 V in about 300 ps after the input crossing, as the pair's
+   current difference grows with the input, so the trip mismatch of the first
+   inverter and the turn-on of the mirror count nearly as much as the pair.
+   The pair, mirror, cascodes and first inverter were enlarged (attempts
+   below). The pair is now 3.2 um2 (3.1 mV sigma of threshold difference) and
+   no longer the largest part. The kept buffer has 3.7 mV sigma of DC offset
+   and 4.8 ps (1.25 mV/ps) and 4.0 ps (2 mV/ps) sigma of delay, an offset at
+   speed of 6.0 and 8.0 mV (``make phase-buf-offset``, 30 samples). The
+   offset at speed grows with the slope, so a steeper ring alone divides the
+   delay sigma by less than the slope ratio. Near 2 mV at speed needs a
+   first stage that stays linear through the crossing (a preamplifier with
+   a bandwidth well above 600 MHz ahead of the converter), which was not
+   tried.
+
+.. list-table:: Buffer attempts, slow corner, delay sigma on a 600 MHz sine
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Delay sigma at 1.25 / 2 mV/ps
+     - Pin capacitance inp / inn
+     - Power
+   * - first buffer
+     - pair 4/0.15 um, mirror 8/0.2 um, cascodes 1/0.13 um, first inverter 0.7/0.2 and 3/0.2 um
+     - 9.3 / 7.1 ps
+     - 7.8 / 11.3 fF
+     - 139 uW
+   * - 1
+     - pair and mirror 16/0.5 um, cascodes 8/0.13 um, tail doubled, first inverter doubled
+     - 4.3 / 3.7 ps
+     - 82 / 90 fF
+     - 341 uW
+   * - 2
+     - pair and mirror 8/0.4 um, cascodes 4/0.13 um, tail 3/0.5 um, first inverter 1/0.2 and 4.5/0.2 um
+     - 5.3 / 4.5 ps
+     - 35 / 44 fF
+     - 233 uW
+   * - 3
+     - attempt 2 with bleeders that keep the mirror on
+     - 5.7 / 4.8 ps
+     - 35 / 43 fF
+     - 255 uW
+   * - 4
+     - attempt 2 with a diode-connected inverter that clamps stage1 near the trip
+     - 6.3 / 5.3 ps
+     - 35 / 39 fF
+     - 258 uW
+   * - 5
+     - attempt 2 with the first inverter at 2/0.4 and 6/0.25 um
+     - 4.6 / 3.8 ps
+     - 37 / 40 fF
+     - 242 uW
+   * - 6 (kept)
+     - attempt 5 with the tail back at 2/0.5 um for power at typical
+     - 4.8 / 4.0 ps
+     - 36 / 34 fF
+     - 202 uW
+
+Attempts 1 to 6 are scratch runs of ``bench/phase_buf_delay.sp`` and
+``bench/phase_buf.sp`` with the sizes edited in the netlist, 15 samples each,
+except the kept design, whose delay sigma is from 30 samples of
+``make phase-buf-offset``. Pin capacitance and power are from
+``bench/phase_buf.sp`` at 600 MHz on its 0.3 V stand-in ring.
+
+.. list-table:: Phase buffer before and after, ``bench/phase_buf.sp`` at 600 MHz
+   :header-rows: 1
+
+   * - Figure
+     - First buffer (slow / typical)
+     - Kept buffer (slow / typical / fast)
+   * - inp pin capacitance
+     - 7.8 / 7.1 fF
+     - 35.8 / 34.4 / 33.4 fF
+   * - inn pin capacitance
+     - 11.3 / 13.0 fF
+     - 34.3 / 48.5 / 59.0 fF
+   * - power
+     - 139 / 190 uW
+     - 202 / 296 / 426 uW
+   * - delay
+     - 456 / 340 ps
+     - 590 / 401 / 300 ps
+   * - duty cycle at 1.1 GHz
+     - 48.9 (slow) %
+     - 32.6 / 47.4 / 50.9 %
+
+Each ring node carries one inp and one inn of the phase buffers, so the
+eight nodes gained about 50 to 60 fF each, and the buffers' net loss on a
+node went from about zero to 11 uS at slow (``loss_inp_us`` plus
+``loss_inn_us``). The ring still reaches 600 MHz at slow in band 7, at codes
+237 to 244 over the samples, where band 7 ends near 650 MHz at vmid. The
+duty cycle at 1.1 GHz is low at slow only, where the ring does not reach
+1.1 GHz.
+
+Spacing at slow (open)
+   ``signoff sim -j 1 signoff/ruban.toml phases --corner slow --samples 30``
+   (schematic, today's ring) gives 23.27 ps for ``phase_spacing``, the mean
+   12.66 ps of the worst spacing error plus three times its 3.54 ps sigma,
+   against the specification's 10 ps. The sigma of a single spacing is
+   7.3 ps, averaged over the eight. The ring ran at 598.5 to 599.9 MHz with
+   a crossing slope of 1.47 to 1.55 mV/ps, and a sample cost 70 to 103 CPU
+   seconds. Without mismatch (``make phases-nominal``) the worst spacing
+   error is 0.09 ps at 599.6 MHz. With 4.5 ps of buffer delay sigma at
+   1.5 mV/ps, two buffers give 6.4 ps of the 7.3 ps, which leaves about
+   3.5 ps to the ring. At 2 mV/ps the buffer alone gives 5.7 ps a spacing
+   and about 18 ps for the row, so the row stays unmet until both the
+   crossing slope and the buffer's first stage change.

@@ -66,9 +66,15 @@ def corner(name, vdd=None, temp=None):
     return chosen
 
 
-def header(chosen, seed=1):
+def header(chosen, seed=1, mismatch=False):
+    """Model sections of the corner; with mismatch, the kit's statistical sections draw one sample from seed."""
     models = kit_root() / "libs.tech" / "ngspice" / "models"
-    lines = [f".lib {models / lib} {section.format(**chosen)}" for lib, section in LIBRARIES]
+    lines = []
+    for lib, section in LIBRARIES:
+        name = section.format(**chosen)
+        if mismatch and not name.startswith("dio_"):
+            name += "_mismatch"
+        lines.append(f".lib {models / lib} {name}")
     lines += [
         f".include {models / 'sg13g2_bondpad.lib'}",
         f".option seed={seed}",
@@ -163,11 +169,11 @@ def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log"):
     return done.stdout
 
 
-def assemble(deck_path, chosen=None, cells=(), params=None, seed=1, options=""):
+def assemble(deck_path, chosen=None, cells=(), params=None, seed=1, options="", mismatch=False):
     """Title line of the deck, then models, cells, parameters and options, then the deck's body."""
     lines = Path(deck_path).read_text().splitlines(keepends=True)
     title, body = lines[0], "".join(lines[1:])
-    head = signoff_header() if chosen is None else header(chosen, seed)
+    head = signoff_header() if chosen is None else header(chosen, seed, mismatch)
     if head is None:
         raise SimulationError("no corner given and no signoff header in the environment")
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())

@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model; nothing is drawn yet, so no figure comes from an extracted layout. Each figure names its run. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). `signoff run` is `signoff run signoff/ruban.toml`, which runs the `ring` and `loop` benches at all three corners; `make model-coldstart` runs the behavioural loop at typical only.
+Figures come from the schematic with estimated wire loads or from the behavioural model; nothing is drawn yet, so no figure comes from an extracted layout. Each figure names its run. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). `signoff run` is `signoff run signoff/ruban.toml`, which runs the `ring` and `loop` benches at all three corners and the `phases` bench over 30 mismatch samples at slow; `make model-coldstart` runs the behavioural loop at typical only.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | lock_count | ≤ 1 LSB | 0 / 1 / 0 LSB | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner |
 | lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner |
 | lock_hold | ≤ 100 ps | not yet measured as a row; the error at the tenth cycle is 107 / 325 / 26 ps | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner (lock_error_last_ps) |
-| phase_spacing | ≤ 10 ps, 3σ, slow | not yet measured; a scratch run gives 11 to 13 ps σ a buffer | schematic | phases bench not built |
+| phase_spacing | ≤ 10 ps, 3σ, slow | 23.27 ps at slow (missed) | schematic | `signoff sim -j 1 signoff/ruban.toml phases --corner slow --samples 30` |
 | logic_bench | 0 failures | not yet measured |  | logic bench not built |
 | logic_cases | ≥ 10 cases | not yet measured |  | logic bench not built |
 | reset_unknowns | 0 bits | not yet measured as a row; the Icarus unit test checks every output after reset | RTL | `make test` |
@@ -57,7 +57,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 
 The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started in lock at N = 12, show the count and the sign of the correction. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), is `make loop-direct`; with its settling run's truncation control it needs about 7.7 CPU hours, past its six-hour time-out, and has no result. With ngspice's default truncation (`make loop-direct-default`, 2.3 CPU hours in all) its main run took 1.9 CPU hours: 94 of 101 cycles within 100 ps, −6.0 ps of static phase over the last 64 cycles, count error 0, and at most 11.6 % of the step from the model on the same step (the datasheet draft has the figures).
 
-Open items, with their reasons, are listed in `signoff/pending`. The largest are a ring frequency that rises about 30 % from −40 to 125 °C (so a held code does not follow temperature, and the ring reaches only 539 MHz at ss, 1.14 V, −40 °C), the buffers' delay mismatch against the phase spacing limit, and the model, comparator, phases and logic benches, which are not built yet.
+Open items, with their reasons, are listed in `signoff/pending`. The largest are a ring frequency that rises about 30 % from −40 to 125 °C (so a held code does not follow temperature, and the ring reaches only 539 MHz at ss, 1.14 V, −40 °C), the buffers' delay mismatch against the phase spacing limit, and the model, comparator and logic benches, which are not built yet.
 
 ## Getting started
 
