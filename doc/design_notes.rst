@@ -504,3 +504,9 @@ Spacing at slow (open)
    3.5 ps to the ring. At 2 mV/ps the buffer alone gives 5.7 ps a spacing
    and about 18 ps for the row, so the row stays unmet until both the
    crossing slope and the buffer's first stage change.
+
+Ring range with the larger pins (not measured)
+   ``signoff sim -j 1 signoff/ruban.toml ring --corner slow`` with the kept
+   buffer was stopped after 20 minutes without a result, so the range rows
+   have not been rerun with the larger pins. The phases bench shows only
+   that band 7 still reaches 600 MHz at slow.
