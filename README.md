@@ -45,7 +45,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | lock_count | ≤ 1 LSB | 0 / 1 / 0 LSB | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner |
 | lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner |
 | lock_hold | ≤ 100 ps | not yet measured as a row; the error at the tenth cycle is 107 / 325 / 26 ps | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner (lock_error_last_ps) |
-| phase_spacing | ≤ 10 ps, 3σ, slow | not yet measured; a scratch run gives 11 to 13 ps σ a buffer | schematic | phases bench not built |
+| phase_spacing | ≤ 10 ps, 3σ, slow | 23.27 ps at slow with a larger buffer that is not kept (missed); the first buffer in CI | schematic | `signoff sim -j 1 signoff/ruban.toml phases --corner slow --samples 30` |
 | logic_bench | 0 failures | 0 failures at typical | RTL around the behavioural loop | `signoff sim signoff/ruban.toml logic --corner typical` |
 | logic_cases | ≥ 10 cases | 26 cases at typical | RTL around the behavioural loop | `signoff sim signoff/ruban.toml logic --corner typical` |
 | reset_unknowns | 0 bits | 0 bits at typical | RTL in Icarus | `signoff sim signoff/ruban.toml logic --corner typical` |
