@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from ruban import comparator, comparator_bench
+from ruban.measure import MeasurementError
+
+SUPPLY = 1.2
+
+
+def write_wrdata(path, time, columns):
+    data = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(path, data)
+
+
+def sine(time, frequency, delay=0.0):
+    """Half-supply sine rising through mid-supply at delay + m / frequency."""
+    return 0.5 * SUPPLY * (1 + np.sin(2 * np.pi * (time - delay) * frequency))
+
+
+def ideal_run(folder, offset_steps, divide=8, windows=20, strobe_delay=150e-12, word_offset=None):
+    """Waveforms of a perfect comparator with the ring offset_steps a window off 8N.
+
+    word_offset, where given, makes the words those of a ring at another offset.
+    """
+    reference = 50e6
+    ring = reference * (divide + offset_steps / 8)
+    sampled_ring = reference * (divide + (offset_steps if word_offset is None else word_offset) / 8)
+    stop = (windows + 2) / reference
+    time = np.linspace(0, stop, int(stop * ring * 64) + 1)
+    first = 10e-9
+    ref = sine(time, reference, first)
+    strobe = sine(time, reference, first + strobe_delay)
+    phases = [sine(time, ring, index / (8 * ring)) for index in range(8)]
+    write_wrdata(folder / "phases.txt", time, [ref, strobe, *phases])
+
+    # each word appears 1 ns after its strobe and holds to the next
+    levels = np.zeros((20, time.size))
+    for edge in range(windows + 2):
+        instant = first + strobe_delay + edge / reference
+        theta = instant * sampled_ring * 8
+        whole, fraction = divmod(theta, 8)
+        c = int(whole) % 64
+        k = (c - 1) % 64
+        j = (c - 1) % 64 if fraction < 4.5 else c
+        bits = list(comparator.pattern(int(fraction))) + [(k >> i) & 1 for i in range(6)]
+        bits += [(j >> i) & 1 for i in range(6)]
+        after = time > instant + 1e-9
+        levels[:, after] = np.array(bits)[:, None] * SUPPLY
+    write_wrdata(folder / "words.txt", time, list(levels))
+    return first
+
+
+def test_ideal_comparator_reads_zero_error_and_the_offset(tmp_path):
+    first = ideal_run(tmp_path, 0.45)
+    figures = comparator_bench.figures_from(tmp_path, SUPPLY, 8, first + 0.5e-9)
+    assert figures["count_error_lsb"] == 0
+    assert figures["windows"] >= 19
+    assert figures["offset_steps_per_window"] == pytest.approx(0.45, abs=0.06)
+    assert (figures["q_min_lsb"], figures["q_max_lsb"]) == (0, 1)
+
+
+def test_slow_ring_reads_a_negative_offset(tmp_path):
+    first = ideal_run(tmp_path, -0.45)
+    figures = comparator_bench.figures_from(tmp_path, SUPPLY, 8, first + 0.5e-9)
+    assert figures["count_error_lsb"] == 0
+    assert (figures["q_min_lsb"], figures["q_max_lsb"]) == (-1, 0)
+
+
+def test_words_of_twice_the_offset_show_as_count_error(tmp_path):
+    first = ideal_run(tmp_path, 0.45, word_offset=0.9)
+    figures = comparator_bench.figures_from(tmp_path, SUPPLY, 8, first + 0.5e-9)
+    assert figures["count_error_lsb"] >= 1
+    assert figures["q_max_lsb"] == 1
+
+
+def test_ring_that_never_crosses_a_capture_edge_fails(tmp_path):
+    first = ideal_run(tmp_path, 0.02)
+    with pytest.raises(MeasurementError):
+        comparator_bench.figures_from(tmp_path, SUPPLY, 8, first + 0.5e-9)
+
+
+def test_missing_or_short_files_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        comparator_bench.figures_from(tmp_path, SUPPLY, 8, 0)
+    first = ideal_run(tmp_path, 0.45)
+    data = np.loadtxt(tmp_path / "words.txt")
+    np.savetxt(tmp_path / "words.txt", data[:, :-2])
+    with pytest.raises(MeasurementError):
+        comparator_bench.figures_from(tmp_path, SUPPLY, 8, first + 0.5e-9)
