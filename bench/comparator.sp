@@ -6,7 +6,7 @@ ruban counting comparator on transistors, ring held a fraction of a phase step a
 * the divider's dynamic nodes need a shunt for the operating point at fast
 .options rshunt=1e10
 .param code_start=128 vctrl_start=0.6 vctrl_low=0.35 vctrl_high=0.85
-.param settle_cycles=3 measure_cycles=4 code_tolerance=0.02 vctrl_tolerance=1e-3 searches=14
+.param settle_cycles=3 measure_cycles=4 code_tolerance=0.02 vctrl_tolerance=1e-3 searches=20
 .param t_release=8n t_first=10n
 .csparam supply={vdd} reference={f_ref} divide={ndiv} offset={offset_steps} window_count={windows}
 .csparam code_start={code_start} vctrl_start={vctrl_start} vctrl_low={vctrl_low} vctrl_high={vctrl_high}
@@ -49,8 +49,8 @@ xpd pd vdd 0 tie level=0
 
 * vctrl held through the filter's resistor, with the detector and pump idle
 vhold filter 0 {vctrl_start}
+* without C2, so that a vctrl step settles within the search's settling cycles
 xfilter filter vctrl 0 rppd w=0.5e-6 l=13.7e-6 b=3 m=1
-xfilter_cap vctrl 0 cap_cmim w=18e-6 l=18e-6 m=1
 
 * divider restart once the ring runs, as the sequencer does
 vrestart restart_bar 0 pwl(0 0 {t_release} 0 {t_release + 50p} {vdd})
@@ -236,7 +236,16 @@ while search lt searches
             let step_vctrl = 1
           end
         else
+          * kept to the middle half of the bracket, since band edges bend the
+          * interpolation and would otherwise move one end a code at a time
           let next = floor(low_code + (high_code - low_code)*ln(target/low_f)/ln(high_f/low_f) + 0.5)
+          let quarter = floor((inner_high - inner_low)/4)
+          if next lt inner_low + quarter
+            let next = inner_low + quarter
+          end
+          if next gt inner_high - quarter
+            let next = inner_high - quarter
+          end
           if next le inner_low
             let next = inner_low + 1
           end
@@ -308,7 +317,7 @@ while search lt searches
       let found = 1
       break
     end
-    if vctrl_steps ge 6
+    if vctrl_steps ge 8
       break
     end
     let next = held + 0.03*(1 - 2*(error gt 0))

@@ -351,3 +351,102 @@ Direct run cost
    default truncation control (``make loop-direct-default``) ran its 2.04 us
    in 6877 CPU seconds, about four times faster, and gives the direct figures
    in the datasheet draft.
+
+Counting comparator bench
+-------------------------
+
+The ``comparator`` bench (``python3 -m ruban.comparator_bench``, deck
+``bench/comparator.sp``) runs bias, ring control, ring, the eight phase
+buffers, both clock buffers and the six dummies, divider and sampler as
+schematics, with the reference through kit buffers, every phase loaded by a
+PHY clock input and every sampled bit by a controller pin. The detector and
+pump are left out, and vctrl is held through the filter's resistor. At N = 8
+the control section finds a code and vctrl that put the ring 0.45 phase
+step a window above 8N times the reference, while the ring runs: a code
+search in log frequency (bracketed, then interpolated) and a secant on
+vctrl, each pass timing three ring cycles after three for settling. The
+words sampled at 21 reference edges go to the controller's own ``fcomp``
+under Icarus (``bench/fcomp_replay.sv``). Its Q of each window is compared
+with the phase steps counted in the waveform, the rising edges of all eight
+phases, between the same two sampling instants. The bench fails if the
+reference never crosses the edge of phase 0 or of phase 4, the clocks of the
+two count captures, within the 20 windows.
+
+Results at N = 8, schematic with estimated wire loads, from
+``signoff sim signoff/ruban.toml comparator --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - vctrl (mV)
+     - Ring (MHz)
+     - Offset (steps a window)
+     - count_error (LSB)
+     - Windows one step off
+     - CPU (s)
+   * - typical
+     - 76
+     - 600
+     - 402.73
+     - 0.40
+     - 1
+     - 5 of 20
+     - 879
+   * - slow
+     - 131
+     - 574.5
+     - 402.84
+     - 0.40
+     - 1
+     - 8 of 20
+     - 842
+   * - fast
+     - 13
+     - 618.1
+     - 402.87
+     - 0.45
+     - 1
+     - 2 of 20
+     - 1300
+
+The typical run used the deck before the vctrl capacitor was removed (its
+search did not move vctrl). Every window that differs from the counted
+steps does so by exactly one step, and no window by more.
+
+Windows from the reference pin
+   Counted between reference-pin edges, 17 of the first 20 windows at
+   typical read one step apart from fcomp, because the phase flops decide
+   about 160 ps after the pin (an inverter and the strobe driver). A
+   constant delay does not change a frequency measurement, so the windows
+   are now counted between edges of the sampler's strobe (``xsmp.sense``).
+   The flops still decide a few tens of ps after the strobe's mid-supply
+   crossing, so an edge inside that gap gives one step in two neighbouring
+   windows, which is the flop's aperture the row allows for.
+
+vctrl not settled during the search
+   The first runs held vctrl through the filter's resistor onto a C2-sized
+   cap_cmim, whose charge had not settled within a pass's three settling
+   cycles (7.5 ns at 400 MHz). At fast the search measured 402.99 MHz on a vctrl still falling from a
+   30 mV step, and the windows then ran at 400.6 MHz, 0.10 step a window off
+   8N instead of 0.45, so the reference never crossed phase 0 and the bench
+   failed. The first slow run ended with no code and vctrl inside the
+   tolerance after its passes, most likely for the same reason (its log was
+   overwritten by the next run and was not read). The capacitor is removed,
+   the bracketed code step is kept to the middle half of its bracket so that
+   a band edge cannot hold one end in place, and a search may take 20 passes.
+
+Control variable shadowed by a node
+   A control-section vector named vctrl read the node voltage of the same
+   name instead, so the first vctrl step wrote the whole waveform into the
+   source. The variable is now named held.
+
+Bench CPU
+   The bench takes 842 to 1300 CPU seconds a corner against a target of
+   5 minutes. The 430-transistor sampler and the 200-transistor divider with
+   the ring and sixteen buffers take 13 ms a Newton iteration, 5.1
+   iterations a time point and 65 points a ring cycle, and 20 windows at
+   N = 8 hold 160 ring cycles, about 600 s before the search. The bench is
+   given 30 minutes in ``signoff/ruban.toml``, and the 5-minute target is
+   not met.

@@ -102,6 +102,11 @@ def main(argv=None):
         figures = figures_from(folder / "run", supply(chosen), args.divide, search["windows_from_s"])
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"comparator bench failed: {error}", file=sys.stderr)
+        log_path = folder / "run" / "ngspice.log"
+        if log_path.exists():
+            for line in log_path.read_text(errors="replace").splitlines():
+                if line.startswith("search_"):
+                    print(line, file=sys.stderr)
         return 1
     figures.update(divide=args.divide, code=search["code"], vctrl_mv=search["vctrl_mv"],
                    ring_mhz=search["search_f_mhz"], target_mhz=search["target_f_mhz"])
