@@ -450,3 +450,18 @@ Bench CPU
    N = 8 hold 160 ring cycles, about 600 s before the search. The bench is
    given 30 minutes in ``signoff/ruban.toml``, and the 5-minute target is
    not met.
+
+Divider and sampler at 1.4 GHz (open)
+   The widened ring reaches about 1.4 GHz at fast, so the divider and
+   sampler must work there at ff, 1.26 V, -40 C and at ff, 1.14 V, 125 C,
+   driven through the core's clock buffer. Neither is shown yet, and no
+   maximum frequency is recorded at typical, slow or fast. A scratch deck
+   that bisects the clock, with a ring stand-in through the clock buffer,
+   was run once at ff, 1.14 V, 125 C (``python3 -m ruban.sim
+   bench/divider_fmax.sp --corner fast --vdd 1.14 --temp 125 --cells
+   divider,clock_buf``). At 1.6 GHz its waveform shows the count stepping by
+   one on every clock (read over the first ten samples of each ratio) and fb
+   periods of exactly 8 and 11 clocks, but the deck's own pass test failed
+   every trial, so the deck was not kept and the result stands as unchecked.
+   The sampler's bench still drives phases and clocks from kit inverters and
+   has not been run above 1.1 GHz.
