@@ -20,7 +20,7 @@ $(BUILD)/netlists/%.spice: cells/%.sch cells/xschemrc
 	  -o $(abspath $(@D)) -N $(@F) $< >$(BUILD)/netlists/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-va: $(BUILD)/va/ring_model.osdi
+va: $(BUILD)/va/ring_model.osdi $(BUILD)/va/ring_fitted.osdi
 
 $(BUILD)/va/%.osdi: model/%.va
 	@mkdir -p $(@D)
@@ -36,10 +36,10 @@ $(BUILD)/rtl/ruban_ctrl_cosim.vvp: model/ruban_ctrl_cosim.sv $(RTL)
 
 .PHONY: model-coldstart
 
-# cold start of the behavioural loop at both ends of N, figures in build/sim/loop-N-typical
-model-coldstart: va rtl $(BUILD)/netlists/lpf.spice
-	$(PYTHON) -m ruban.model --n 8 --corner typical
-	$(PYTHON) -m ruban.model --n 12 --corner typical
+# the model bench outside signoff at typical: block fits, cold starts for N = 8 to 12,
+# phase margin and drift margin, runs in build/model/typical
+model-coldstart: all $(BUILD)/requirements.done
+	$(PYTHON) -m ruban.model --corner typical
 
 # python packages of the benches and tests
 $(BUILD)/requirements.done: requirements.txt

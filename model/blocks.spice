@@ -1,4 +1,4 @@
-.subckt pfd_model ref fb en up dn
+.subckt pfd_model ref fb en up dn flop_delay=49p clear_delay=49p reset_delay=180p
 * the flops load en and are cleared while en is low
 aup en ref NULL clear up NULL pfd_flop
 adn en fb NULL clear dn NULL pfd_flop
@@ -6,8 +6,9 @@ aboth [up dn] both pfd_and
 aoff en off pfd_inverter
 aclear [both off] clear pfd_or
 * 50 ps to the output, 180 ps in the reset gate and 20 ps in the or make 250 ps reset pulses
-.model pfd_flop d_dff clk_delay=49p reset_delay=49p set_delay=49p rise_delay=1p fall_delay=1p
-.model pfd_and d_and rise_delay=180p fall_delay=180p
+.model pfd_flop d_dff clk_delay={flop_delay} reset_delay={clear_delay} set_delay={clear_delay}
++ rise_delay=1p fall_delay=1p
+.model pfd_and d_and rise_delay={reset_delay} fall_delay={reset_delay}
 .model pfd_or d_or rise_delay=20p fall_delay=20p
 .model pfd_inverter d_inverter rise_delay=20p fall_delay=20p
 .ends
@@ -26,7 +27,7 @@ stie_vc1 vc1 vmid hold_on vss tie
 .model tie sw vt=0.5 vh=0 ron=1k roff=1e12
 .ends
 
-.subckt divider_model clk rst n0 n1 n2 n3 fb c0 c1 c2 c3 c4 c5
+.subckt divider_model clk rst n0 n1 n2 n3 fb c0 c1 c2 c3 c4 c5 flop_delay=49p count_delay=49p
 * count q runs from 0 to N - 1 and restarts at rst
 aq0 d0 clk NULL rst q0 NULL divider_flop
 aq1 d1 clk NULL rst q1 NULL divider_flop
@@ -55,7 +56,7 @@ ad3 [s3 advance] d3 divider_and
 afb wrap clk NULL rst fb NULL divider_flop
 
 * free-running count c
-ac0 nc0 clk NULL NULL c0 nc0 divider_flop
+ac0 nc0 clk NULL NULL c0 nc0 count_flop
 ac1 c0 clk NULL NULL c1 NULL divider_toggle
 ac2 [c0 c1] t2 divider_and
 ac2t t2 clk NULL NULL c2 NULL divider_toggle
@@ -66,8 +67,12 @@ ac4t t4 clk NULL NULL c4 NULL divider_toggle
 ac5 [t4 c4] t5 divider_and
 ac5t t5 clk NULL NULL c5 NULL divider_toggle
 
-.model divider_flop d_dff clk_delay=49p reset_delay=49p set_delay=49p rise_delay=1p fall_delay=1p
-.model divider_toggle d_tff clk_delay=49p reset_delay=49p set_delay=49p rise_delay=1p fall_delay=1p
+.model divider_flop d_dff clk_delay={flop_delay} reset_delay={flop_delay} set_delay={flop_delay}
++ rise_delay=1p fall_delay=1p
+.model count_flop d_dff clk_delay={count_delay} reset_delay={count_delay} set_delay={count_delay}
++ rise_delay=1p fall_delay=1p
+.model divider_toggle d_tff clk_delay={count_delay} reset_delay={count_delay} set_delay={count_delay}
++ rise_delay=1p fall_delay=1p
 .model divider_inverter d_inverter rise_delay=10p fall_delay=10p
 .model divider_and d_and rise_delay=10p fall_delay=10p
 .model divider_xor d_xor rise_delay=10p fall_delay=10p
@@ -75,7 +80,7 @@ ac5t t5 clk NULL NULL c5 NULL divider_toggle
 .ends
 
 .subckt sampler_model ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk4 c0 c1 c2 c3 c4 c5
-+ s0 s1 s2 s3 s4 s5 s6 s7 k0 k1 k2 k3 k4 k5 j0 j1 j2 j3 j4 j5
++ s0 s1 s2 s3 s4 s5 s6 s7 k0 k1 k2 k3 k4 k5 j0 j1 j2 j3 j4 j5 flop_delay=49p
 * phases at the reference edge
 as0 ph0 ref NULL NULL s0 NULL sampler_flop
 as1 ph1 ref NULL NULL s1 NULL sampler_flop
@@ -114,5 +119,6 @@ aj3 cj3 ref NULL NULL j3 NULL sampler_flop
 aj4 cj4 ref NULL NULL j4 NULL sampler_flop
 aj5 cj5 ref NULL NULL j5 NULL sampler_flop
 
-.model sampler_flop d_dff clk_delay=49p reset_delay=49p set_delay=49p rise_delay=1p fall_delay=1p
+.model sampler_flop d_dff clk_delay={flop_delay} reset_delay={flop_delay} set_delay={flop_delay}
++ rise_delay=1p fall_delay=1p
 .ends

@@ -1,51 +1,46 @@
-"""Cold start of the behavioural Ruban loop at one N and corner."""
+"""Model bench: the blocks fitted on transistors at one corner, the behavioural
+loop's cold start for N = 8 to 12, phase margin and drift margin."""
 
 import argparse
+import math
+import os
 import resource
 import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from ruban import sim
+from ruban import fit, loopgain, sim
+from ruban.measure import MeasurementError
 
 DECK = sim.ROOT / "model" / "loop.sp"
 BLOCKS = sim.ROOT / "model" / "blocks.spice"
-OSDI = sim.ROOT / "build" / "va" / "ring_model.osdi"
+OSDI = sim.ROOT / "build" / "va" / "ring_fitted.osdi"
 CONTROLLER = sim.ROOT / "build" / "rtl" / "ruban_ctrl_cosim.vvp"
 
 F_REF = 50e6
+DIVIDES = range(8, 13)
 T_REF_EDGE = 10e-9
 T_RESET = 50e-9
-T_RING_START = 0.2e-6
-T_FIXED_HOLD = 1.0e-6
+DETECTOR_LAG = 1e-9
+PUMP_STRIDE = 4
+COLD_START = 10.2e-6
+ACQUISITION = 4.5e-6
+AFTER_LOCK = 2e-6
+AFTER_RELEASE = 0.1e-6
+NEVER = 1.0
 CONTROLLER_DELAY = 200e-12
 LOCK_TOLERANCE = 100e-12
 LOCK_CYCLES = 64
-
-# first values, to be replaced by fits of the ring bench at each corner
-RING = {
-    "f_band0": 290.0e6, "f_band1": 329.7e6, "f_band2": 374.9e6, "f_band3": 426.3e6,
-    "f_band4": 484.7e6, "f_band5": 551.1e6, "f_band6": 626.6e6, "f_band7": 712.4e6,
-    "fine": 0.23, "kv": 0.3,
-}
+RING_POINTS = 50
+WORKERS = 2
+CELLS = ["bias", "pfd", "cp", "lpf", "ring", "ring_ctrl", "phase_buf", "clock_buf", "divider", "sampler"]
 
 CODE_BITS = ["n0", "n1", "n2", "n3", "n4"]
 BAND_BITS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6"]
-
-
-class MeasurementError(RuntimeError):
-    pass
-
-
-def ring_frequency(code, vctrl=0.6, ring=RING):
-    band, fine_code = divmod(code, 32)
-    return ring[f"f_band{band}"] * (1 + ring["fine"] * fine_code / 31) * (1 + ring["kv"] * (vctrl - 0.6))
-
-
-def nearest_code(target, ring=RING):
-    return min(range(256), key=lambda code: abs(ring_frequency(code, ring=ring) - target))
 
 
 # files written by the deck
@@ -199,11 +194,35 @@ def code_at(events, moment):
     return 32 * band + fine_code
 
 
-def measure(events, vectors, ndiv, t_reset=T_RESET, f_ref=F_REF):
-    """Cold-start figures from the deck's events and vectors."""
+def truncate(events, vectors, until):
+    """Events and vectors up to a moment."""
+    events = {name: (times[times <= until], states[:int(np.count_nonzero(times <= until))])
+              for name, (times, states) in events.items()}
+    keep = vectors["time"] <= until
+    return events, {name: values[keep] for name, values in vectors.items()}
+
+
+def stop_time(events, after_lock, after_release, t_reset=T_RESET):
+    """When the deck stopped the ring: after the first lock or after the first hand-over."""
+    moments = []
+    locked = transitions(events, "lock", "1")
+    locked = locked[locked > t_reset]
+    if len(locked):
+        moments.append(locked[0] + after_lock)
+    released = transitions(events, "hold", "0")
+    released = released[released > t_reset]
+    if len(released):
+        moments.append(released[0] + after_release)
+    return min(moments) if moments else None
+
+
+def measure(events, vectors, ndiv, t_reset=T_RESET, f_ref=F_REF, until=None):
+    """Cold-start figures from the deck's events and vectors, up to a moment where one is given."""
     for name in ["time", "vctrl"]:
         if name not in vectors:
             raise MeasurementError(f"no vector {name}")
+    if until is not None:
+        events, vectors = truncate(events, vectors, until)
 
     # hand-over and the last window before it
     released = transitions(events, "hold", "0")
@@ -245,44 +264,236 @@ def measure(events, vectors, ndiv, t_reset=T_RESET, f_ref=F_REF):
 
 # running the deck
 
-def controller_model(ndiv, preset=None):
+def controller_model(ndiv):
     arguments = [str(CONTROLLER), f"+ndiv={ndiv}"]
-    if preset is not None:
-        arguments.append(f"+preset={preset}")
     quoted = " ".join(f'"{argument}"' for argument in arguments)
     return (f".model ruban_ctrl d_cosim simulation=\"ivlng\" sim_args=[{quoted}]"
             f" delay={CONTROLLER_DELAY:g}\n")
 
 
-def deck_parameters(ndiv, length, code=None, ring=RING):
-    params = dict(ring)
-    params.update(ndiv=ndiv, f_ref=F_REF, t_ref=T_REF_EDGE, t_reset=T_RESET, t_stop=T_RESET + length)
-    if code is None:
-        params.update(controller=1, code=0, t_start=0, t_release=0)
-    else:
-        release_edge = np.ceil((T_RESET + T_FIXED_HOLD - T_REF_EDGE) * F_REF)
-        params.update(controller=0, code=code, t_start=T_RESET + T_RING_START,
-                      t_release=T_REF_EDGE + release_edge / F_REF + CONTROLLER_DELAY)
+@dataclass
+class Blocks:
+    """Everything the behavioural loop and the small-signal loop take from the transistor runs."""
+    temperature: float
+    vdd: float
+    bands: dict
+    pumps: dict
+    reset_pulse: float
+    detector_delay: float
+    divider_delay: float
+    count_delay: float
+    sampler_delay: float
+    clock_delay: float
+    r: float
+    c1: float
+    c2: float
+    control_load: float
+
+    @property
+    def pump(self):
+        return self.pumps[self.temperature]
+
+    @property
+    def vmid(self):
+        return self.pump.vmid
+
+    @property
+    def loop_delay(self):
+        """Half a reference period for the sampling, then the detector, clock buffer and divider."""
+        return 0.5 / F_REF + self.detector_delay + self.clock_delay + self.divider_delay
+
+
+def pump_netlist(pump):
+    """pump_fitted: the up and down currents as tables in vctrl, and the hold ties of pump_model."""
+    def table(currents):
+        points = list(zip(pump.vctrl, currents))
+        points = points[::PUMP_STRIDE] + ([points[-1]] if (len(points) - 1) % PUMP_STRIDE else [])
+        return ", ".join(f"{volts:.4f}, {amperes:.5e}" for volts, amperes in points)
+    return "\n".join([
+        ".subckt pump_fitted up dn hold vctrl vc1 vmid vdd vss",
+        "abridge [up dn hold] [up_on dn_on hold_on] switch_level",
+        ".model switch_level dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p",
+        f"bup vdd vctrl i = (1 - v(hold_on))*v(up_on)*pwl(v(vctrl), {table(pump.up)})",
+        f"bdown vctrl vss i = (1 - v(hold_on))*v(dn_on)*pwl(v(vctrl), {table(pump.down)})",
+        "stie_vctrl vctrl vmid hold_on vss tie",
+        "stie_vc1 vc1 vmid hold_on vss tie",
+        ".model tie sw vt=0.5 vh=0 ron=1k roff=1e12",
+        ".ends", ""])
+
+
+def deck_parameters(blocks, bands, ndiv, length, after_lock=AFTER_LOCK, after_release=NEVER):
+    params = {"ndiv": ndiv, "stop_after_lock": after_lock, "stop_after_release": after_release, "f_ref": F_REF, "t_ref": T_REF_EDGE, "t_reset": T_RESET, "t_stop": T_RESET + length,
+              "vmid": blocks.vmid, "points": RING_POINTS,
+              "clock_delay": blocks.clock_delay - 1e-12, "divider_delay": blocks.divider_delay - 1e-12,
+              "count_delay": blocks.count_delay - 1e-12, "sampler_delay": blocks.sampler_delay - 1e-12,
+              "detector_delay": blocks.detector_delay - 1e-12, "control_load": blocks.control_load}
+    # the model's reset passes the and gate, the or gate (20 ps) and the flop's clear (1 ps, and
+    # 1 ps to the output), so the and gate takes the rest of the measured pulse
+    params["clear_delay"] = 1e-12
+    params["reset_delay"] = blocks.reset_pulse - 22e-12
+    if params["reset_delay"] <= 0 or min(params[name] for name in ["clock_delay", "divider_delay", "count_delay",
+                                                                     "sampler_delay", "detector_delay"]) <= 0:
+        raise MeasurementError(f"a fitted delay leaves no delay for its model gate: {params}")
+    for band, fitted in bands.items():
+        params.update({f"f{band}_n0": fitted.f_n0, f"f{band}_n16": fitted.f_n16, f"f{band}_n31": fitted.f_n31,
+                       f"kv{band}": fitted.kv, f"kq{band}": fitted.kq})
     return {key: f"{value:.10g}" for key, value in params.items()}
 
 
-def run(ndiv, chosen, folder, length=10e-6, code=None, preset=None):
-    for path, rule in [(OSDI, "make va"), (sim.NETLISTS / "lpf.spice", "make netlists")]:
+def cold_start(blocks, bands, pump, ndiv, folder, header, acquisition=False):
+    """One behavioural run from reset; its figures.
+
+    A run for the acquired code alone stops the ring shortly after hand-over,
+    a cold start stops it a while after lock.
+    """
+    after_lock, after_release = (NEVER, AFTER_RELEASE) if acquisition else (AFTER_LOCK, NEVER)
+    length = ACQUISITION if acquisition else COLD_START
+    for path, rule in [(OSDI, "make va"), (CONTROLLER, "make rtl")]:
         if not path.exists():
             raise sim.SimulationError(f"{path} is missing; run {rule}")
-    if code is None and not CONTROLLER.exists():
-        raise sim.SimulationError(f"{CONTROLLER} is missing; run make rtl, or give --code")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ["loop.vcd", "loop.raw"]:
         (folder / stale).unlink(missing_ok=True)
     shutil.copy(BLOCKS, folder / BLOCKS.name)
-    text = sim.assemble(DECK, chosen, ["lpf"], deck_parameters(ndiv, length, code))
-    if code is None:
-        title, body = text.split("\n", 1)
-        text = title + "\n" + controller_model(ndiv, preset) + body
+    (folder / "pump.spice").write_text(pump_netlist(pump))
+    lines = DECK.read_text().splitlines(keepends=True)
+    params = deck_parameters(blocks, bands, ndiv, length, after_lock=after_lock, after_release=after_release)
+    text = lines[0] + controller_model(ndiv) + header
+    text += sim.cell_netlists(["lpf"])
+    text += "".join(f".param {key}={value}\n" for key, value in params.items()) + "".join(lines[1:])
     sim.run(text, folder, [OSDI])
-    return read_vcd(folder / "loop.vcd"), read_raw(folder / "loop.raw")
+    events, vectors = read_vcd(folder / "loop.vcd"), read_raw(folder / "loop.raw")
+    released = transitions(events, "hold", "0")
+    if not np.any(released > T_RESET):
+        # acquisition never handed over, so there is no residual to measure
+        failed = float(len(transitions(events, "cal_fail", "1")) > 0)
+        return {"acquired": 0.0, "cal_fail": failed, "measured_us": length * 1e6}
+    until = stop_time(events, after_lock, after_release)
+    figures = measure(events, vectors, ndiv, until=until)
+    figures["acquired"] = 1.0
+    figures["measured_us"] = ((until if until is not None else length + T_RESET) - T_RESET) * 1e6
+    return figures
+
+
+# fits
+
+def fit_blocks(folder, chosen, pool):
+    """Every block measurement at the corner, then the ring at its temperature."""
+    folder = Path(folder)
+    temperature = fit.corner_temperature(chosen)
+    vdd = float(chosen["vdd"]) if chosen is not None else float(os.environ["SIGNOFF_VDD"])
+    pump = pool.submit(run_pump, folder / f"pump_{temperature:g}", chosen, temperature).result()
+    probes = [pool.submit(fit.probe_ring, folder / f"ring_{name}", chosen, pump.vmid, vdd, name)
+              for name in fit.PROBES]
+    probe = {code: frequency for run in probes for code, frequency in run.result().items()}
+    small = pool.submit(run_small, folder, chosen)
+    groups = {}
+    for name, bands in [("high", range(4, 8)), ("low", range(0, 4))]:
+        plan = fit.ring_plan(bands, fit.FULL_BANDS)
+        expected = [fit.expected_frequency(probe, band, fine) for band, fine, _ in plan]
+        groups[name] = pool.submit(fit.run_ring, folder / f"ring_{name}", chosen, plan, pump.vmid, vdd, expected)
+    pump_runs = {temp: pool.submit(run_pump, folder / f"pump_{temp:g}", chosen, temp)
+                 for temp in fit.TEMPERATURE_ENDS if temp != temperature}
+    figures = small.result()
+    high_points, high_delay = groups["high"].result()
+    low_points, low_delay = groups["low"].result()
+    pumps = {temperature: pump, **{temp: run.result() for temp, run in pump_runs.items()}}
+    bands = fit.fill_bands({**high_points, **low_points}, pump.vmid)
+    return Blocks(temperature=temperature, vdd=vdd, bands=bands, pumps=pumps,
+                  clock_delay=0.5 * (high_delay + low_delay), **figures)
+
+
+def run_pump(folder, chosen, temp):
+    log = fit.run_deck("fit_pump.sp", folder, chosen, ["bias", "cp", "lpf"], temp=temp)
+    vmid = sim.parse_figures(log).get("vmid_v")
+    if vmid is None:
+        raise MeasurementError(f"the pump run at {temp:g} C printed no vmid")
+    vctrl, up = fit.read_sweep(Path(folder) / "pump_up.txt")
+    down_vctrl, down = fit.read_sweep(Path(folder) / "pump_down.txt")
+    if not np.allclose(vctrl, down_vctrl):
+        raise MeasurementError("the pump's up and down sweeps differ in vctrl")
+    # the forcing source takes what up sources and gives what down sinks
+    return fit.fit_pump(vctrl, up, -down, vmid)
+
+
+def run_small(folder, chosen):
+    figures = fit.filter_figures(fit.run_deck("fit_filter.sp", folder / "filter", chosen,
+                                              ["bias", "cp", "lpf", "ring", "ring_ctrl"]))
+    vdd = float(chosen["vdd"]) if chosen is not None else float(os.environ["SIGNOFF_VDD"])
+    detector_folder = folder / "detector"
+    fit.run_deck("fit_detector.sp", detector_folder, chosen, ["bias", "pfd", "cp", "lpf"], {"lag": DETECTOR_LAG})
+    time, (ref, _, up, upb, dn, dnb) = fit.measure.read_wrdata(detector_folder / "detector.txt", 6)
+    detector = fit.detector_figures(time, ref, up, upb, dn, dnb, vdd, 1 / F_REF, DETECTOR_LAG)
+    counter_folder = folder / "counter"
+    fit.run_deck("fit_counter.sp", counter_folder, chosen, ["pfd", "divider", "sampler"])
+    time, columns = fit.measure.read_wrdata(counter_folder / "counter.txt", 14)
+    counter = fit.counter_figures(time, columns, vdd)
+    return {"r": figures["r_ohm"], "c1": figures["c1_f"], "c2": figures["c2_f"],
+            "control_load": figures["load_f"], "reset_pulse": detector["reset_pulse"],
+            "detector_delay": detector["delay"], "divider_delay": counter["divider"],
+            "count_delay": counter["count"], "sampler_delay": counter["sampler"]}
+
+
+# loop figures
+
+def loops(blocks):
+    """The small-signal loop at every N in every band that holds N f_ref inside the pump's range."""
+    found = {}
+    for ndiv in DIVIDES:
+        target = ndiv * F_REF
+        for band, fitted in blocks.bands.items():
+            low = fitted.at_code(0) * fitted.gain(blocks.pump.low - blocks.vmid)
+            high = fitted.at_code(31) * fitted.gain(blocks.pump.high - blocks.vmid)
+            if low <= target <= high:
+                found[ndiv, band] = loopgain.Loop(icp=blocks.pump.icp, r=blocks.r, c1=blocks.c1,
+                                                  c2=blocks.c2 + blocks.control_load, kvco=target * fitted.kv,
+                                                  n=ndiv, f_ref=F_REF, delay=blocks.loop_delay)
+    missing = [ndiv for ndiv in DIVIDES if not any(key[0] == ndiv for key in found)]
+    if missing:
+        raise MeasurementError(f"no band holds N = {missing} times the reference inside the pump's range")
+    return found
+
+
+def worst(values, lowest=True):
+    """The key and value of the least (or greatest) value."""
+    if not values:
+        raise MeasurementError("nothing to take the worst of")
+    key = (min if lowest else max)(values, key=lambda item: values[item])
+    return key, values[key]
+
+
+def drift_margins(blocks, bands_at, codes_at, divides=DIVIDES):
+    """Least distance from the holding vctrl to the pump's working range, for each N.
+
+    codes_at maps an acquisition temperature to {N: code}; the code is held at
+    every measured temperature, with the ring and pump measured there.
+    """
+    margins = {}
+    for ndiv in divides:
+        cases = {}
+        for acquired, codes in codes_at.items():
+            band, fine = divmod(codes[ndiv], 32)
+            for held, bands in bands_at.items():
+                pump = blocks.pumps[held]
+                volts = fit.holding_voltage(bands[band], fine, ndiv * F_REF, blocks.vmid)
+                cases[acquired, held] = min(volts - pump.low, pump.high - volts)
+        margins[ndiv] = worst(cases)
+    return margins
+
+
+def jitter_figures(loops_by_divide, folder, chosen):
+    """Random jitter from ruban.jitter, which takes the fitted loop at each N.
+
+    The estimate is printed as rj_ps by ruban.jitter's estimate(); without that
+    module no rj_ps is printed, so its row fails as unmeasured.
+    """
+    try:
+        from ruban import jitter
+    except ImportError:
+        print("ruban.jitter is not in this checkout, so rj_ps is not estimated", file=sys.stderr)
+        return {}
+    return jitter.estimate(loops_by_divide, Path(folder) / "jitter", chosen)
 
 
 def cpu_seconds():
@@ -291,45 +502,125 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def bench(folder, chosen):
+    folder = Path(folder)
+    header = fit.header(chosen)
+    figures = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        blocks = fit_blocks(folder / "fit", chosen, pool)
+        figures.update(icp_ua=blocks.pump.icp * 1e6, vmid_v=blocks.vmid, pump_low_v=blocks.pump.low,
+                       pump_high_v=blocks.pump.high, r_kohm=blocks.r / 1e3, c1_pf=blocks.c1 * 1e12,
+                       c2_pf=(blocks.c2 + blocks.control_load) * 1e12, reset_pulse_ps=blocks.reset_pulse * 1e12,
+                       detector_delay_ps=blocks.detector_delay * 1e12, clock_delay_ps=blocks.clock_delay * 1e12,
+                       divider_delay_ps=blocks.divider_delay * 1e12, sampler_delay_ps=blocks.sampler_delay * 1e12)
+        for band, fitted in sorted(blocks.bands.items()):
+            figures[f"ring_m{band}_n0_mhz"] = fitted.f_n0 / 1e6
+            figures[f"ring_m{band}_n31_mhz"] = fitted.f_n31 / 1e6
+            figures[f"ring_m{band}_kv_per_v"] = fitted.kv
+
+        # cold starts at the corner
+        runs = {ndiv: pool.submit(cold_start, blocks, blocks.bands, blocks.pump, ndiv,
+                                  folder / f"coldstart_{ndiv}", header) for ndiv in DIVIDES}
+        starts = {ndiv: run.result() for ndiv, run in runs.items()}
+
+        # the ring at the other ends of the temperature range, at the codes acquired
+        acquired = {ndiv: int(start["code"]) for ndiv, start in starts.items() if start["acquired"]}
+        if not acquired:
+            raise MeasurementError("acquisition handed over at no N, so no band is known to measure")
+        codes = sorted(set(acquired.values()), reverse=True)
+        others = [temp for temp in fit.TEMPERATURE_ENDS if temp != blocks.temperature]
+        plan = [(code // 32, code % 32, "mid") for code in codes]
+        expected = [blocks.bands[band].at_code(fine) for band, fine, _ in plan]
+        ring_runs = {temp: pool.submit(fit.run_ring, folder / "fit" / f"ring_{temp:g}", chosen, plan,
+                                       blocks.vmid, blocks.vdd, expected, temp) for temp in others}
+        bands_at = {blocks.temperature: blocks.bands}
+        for temp, run in ring_runs.items():
+            measured = run.result()[0]
+            points = {32 * band + fine: value for band, found in measured.items() for (fine, _), value in found.items()}
+            bands_at[temp] = fit.shift_to_points(blocks.bands, points, blocks.vmid)
+
+        # acquisition at the ends of the range that the corner does not sit on
+        codes_at = {}
+        if blocks.temperature in fit.TEMPERATURE_ENDS:
+            codes_at[blocks.temperature] = acquired
+        acquisitions = {(temp, ndiv): pool.submit(cold_start, blocks, bands_at[temp], blocks.pumps[temp], ndiv,
+                                                  folder / f"acquire_{temp:g}_{ndiv}", fit.header(chosen, temp), True)
+                        for temp in others for ndiv in DIVIDES}
+        for (temp, ndiv), run in acquisitions.items():
+            result = run.result()
+            figures[f"acquired_n{ndiv}_at_{temp:g}"] = result["acquired"]
+            if result["acquired"]:
+                codes_at.setdefault(temp, {})[ndiv] = int(result["code"])
+
+    for ndiv, start in starts.items():
+        figures[f"acquired_n{ndiv}"] = start["acquired"]
+        figures[f"cal_fail_n{ndiv}"] = start["cal_fail"]
+        if not start["acquired"]:
+            print(f"N = {ndiv}: acquisition never handed over, so it has no residual and no lock", file=sys.stderr)
+            figures[f"lock_time_us_n{ndiv}"] = start["measured_us"]
+            continue
+        if "lock_time_us" not in start:
+            print(f"N = {ndiv} did not lock within {start['measured_us']:g} us; its lock time is the run's length",
+                  file=sys.stderr)
+        figures[f"residual_lsb_n{ndiv}"] = start["residual_lsb"]
+        figures[f"lock_time_us_n{ndiv}"] = start.get("lock_time_us", start["measured_us"])
+        figures[f"lol_seen_n{ndiv}"] = start["lol_seen"]
+        figures[f"code_n{ndiv}"] = start["code"]
+    for temp, codes in codes_at.items():
+        for ndiv, code in codes.items():
+            figures[f"code_n{ndiv}_at_{temp:g}"] = code
+
+    # small-signal loop
+    loop_set = loops(blocks)
+    margins = {key: loopgain.phase_margin(loop) for key, loop in loop_set.items()}
+    for ndiv in DIVIDES:
+        (_, band), value = worst({key: margin for key, margin in margins.items() if key[0] == ndiv})
+        figures[f"phase_margin_deg_n{ndiv}"] = value
+        figures[f"phase_margin_band_n{ndiv}"] = band
+        figures[f"bandwidth_mhz_n{ndiv}"] = loopgain.bandwidth(loop_set[ndiv, band]) / 1e6
+
+    # drift over temperature, for each N acquired at both ends
+    complete = {temp: codes for temp, codes in codes_at.items()}
+    drift_divides = [ndiv for ndiv in DIVIDES if all(ndiv in codes for codes in complete.values())]
+    drift = drift_margins(blocks, bands_at, complete, drift_divides)
+    for ndiv, (_, value) in drift.items():
+        figures[f"drift_margin_mv_n{ndiv}"] = value * 1e3
+
+    # worst of N, left out where an N has no figure, so that its row fails as unmeasured
+    for name, pick in [("residual_lsb", max), ("lock_time_us", max), ("phase_margin_deg", min),
+                       ("drift_margin_mv", min), ("lol_seen", max)]:
+        values = [figures.get(f"{name}_n{ndiv}") for ndiv in DIVIDES]
+        if any(value is None for value in values):
+            print(f"{name} is not printed: N = {[n for n, v in zip(DIVIDES, values) if v is None]} "
+                  f"has no figure", file=sys.stderr)
+            continue
+        figures[name] = pick(values)
+
+    # jitter estimate on the fitted loop, in the band each N acquired
+    chosen_loops = {ndiv: loop_set.get((ndiv, code // 32)) for ndiv, code in acquired.items()}
+    if any(loop is None for loop in chosen_loops.values()):
+        raise MeasurementError("an acquired band does not hold its N inside the pump's range")
+    figures.update(jitter_figures(chosen_loops, folder, chosen))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.model", description=__doc__)
-    parser.add_argument("--n", type=int, required=True, choices=range(8, 13), metavar="8..12")
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--length-us", type=float, default=10.0, help="simulated time after reset release")
-    group = parser.add_mutually_exclusive_group()
-    group.add_argument("--code", type=int, choices=range(256), metavar="0..255",
-                       help="fixed code and sequence without the controller")
-    group.add_argument("--preset", type=int, choices=range(256), metavar="0..255",
-                       help="controller preset, which skips acquisition")
-    parser.add_argument("--out", help="run folder (default build/sim/loop-N-CORNER)")
+    parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args(argv)
-
+    chosen = sim.corner(args.corner) if args.corner else None
+    if chosen is None and sim.signoff_header() is None:
+        parser.error("give --corner outside a signoff run")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "model" / str(args.corner))
     start = cpu_seconds()
-    tag = args.corner
-    if args.vdd is not None:
-        tag += f"-{args.vdd:g}V"
-    if args.temp is not None:
-        tag += f"-{args.temp:g}C"
-    folder = Path(args.out) if args.out else sim.ROOT / "build" / "sim" / f"loop-{args.n}-{tag}"
     try:
-        chosen = sim.corner(args.corner, args.vdd, args.temp)
-        events, vectors = run(args.n, chosen, folder, args.length_us * 1e-6, args.code, args.preset)
-        figures = measure(events, vectors, args.n)
-    except (sim.SimulationError, MeasurementError) as error:
-        print(error, file=sys.stderr)
+        figures = bench(folder, chosen)
+    except (sim.SimulationError, MeasurementError, loopgain.LoopError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     figures["cpu_s"] = cpu_seconds() - start
-    lines = [f"{name} = {value:.6g}\n" for name, value in figures.items()]
-    (folder / "figures.txt").write_text("".join(lines))
-    print("".join(lines), end="", flush=True)
-    print(f"run folder: {folder}", file=sys.stderr)
-    missing = [name for name in ["phase_lock_time_us"] + ([] if args.code is not None else ["lock_time_us"])
-               if name not in figures]
-    if missing:
-        print(f"no {', '.join(missing)}: the loop did not lock in {args.length_us:g} us", file=sys.stderr)
-        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ruban import model
+from ruban import fit, model
 from ruban.model import MeasurementError
 
 F_REF = 50e6
@@ -228,12 +228,90 @@ def test_cold_start_without_hand_over_or_vector_fails():
         model.measure({key: value for key, value in events.items() if key != "ph0"}, vectors, 8, T_RESET)
 
 
-# code and frequency of the ring
+# fitted blocks and the figures taken from them
 
-def test_ring_frequency_of_codes():
-    assert model.ring_frequency(0) == pytest.approx(290e6)
-    assert model.ring_frequency(31) == pytest.approx(290e6 * 1.23)
-    assert model.ring_frequency(32 * 7 + 31) == pytest.approx(712.4e6 * 1.23)
-    assert model.ring_frequency(128, vctrl=0.7) == pytest.approx(484.7e6 * 1.03)
-    assert model.nearest_code(400e6) == 73
-    assert model.nearest_code(600e6) == 172
+BAND = fit.Band(f_n0=430e6, f_n16=545e6, f_n31=615e6, kv=0.32, kq=-0.1)
+
+
+def pump(low=0.26, high=1.05, vmid=0.6, current=18e-6):
+    vctrl = np.linspace(0, 1.2, 241)
+    flat = np.full(vctrl.size, current)
+    return fit.Pump(tuple(vctrl), tuple(flat), tuple(flat), vmid, low, high)
+
+
+def blocks(bands=None, pumps=None, temperature=27.0, reset_pulse=250e-12):
+    return model.Blocks(temperature=temperature, vdd=1.2, bands=bands or {4: BAND},
+                        pumps=pumps or {temperature: pump()}, reset_pulse=reset_pulse, detector_delay=450e-12,
+                        divider_delay=390e-12, count_delay=135e-12, sampler_delay=360e-12, clock_delay=390e-12,
+                        r=29e3, c1=25e-12, c2=0.49e-12, control_load=45e-15)
+
+
+def test_loop_delay_adds_half_a_reference_period_to_the_path():
+    assert blocks().loop_delay == pytest.approx(10e-9 + 450e-12 + 390e-12 + 390e-12)
+
+
+def test_loops_take_each_band_that_holds_n_and_its_gain():
+    wide = fit.Band(f_n0=300e6, f_n16=450e6, f_n31=700e6, kv=0.3, kq=0.0)
+    found = model.loops(blocks(bands={4: wide}))
+    assert sorted(found) == [(ndiv, 4) for ndiv in model.DIVIDES]
+    assert found[12, 4].kvco == pytest.approx(600e6 * 0.3)
+    assert found[8, 4].c2 == pytest.approx(0.49e-12 + 45e-15)
+    narrow = fit.Band(f_n0=500e6, f_n16=520e6, f_n31=540e6, kv=0.1, kq=0.0)
+    with pytest.raises(MeasurementError):
+        model.loops(blocks(bands={4: narrow}))
+
+
+def test_worst_picks_the_least_in_either_order():
+    assert model.worst({"a": 61.0, "b": 57.0}) == ("b", 57.0)
+    assert model.worst({"b": 57.0, "a": 61.0}) == ("b", 57.0)
+    assert model.worst({"a": 0.2, "b": 0.7}, lowest=False) == ("b", 0.7)
+    with pytest.raises(MeasurementError):
+        model.worst({})
+
+
+def test_drift_margin_is_the_least_distance_to_either_end_in_either_order():
+    cold = fit.Band(f_n0=430e6 * 0.97, f_n16=545e6 * 0.97, f_n31=615e6 * 0.97, kv=0.32, kq=0.0)
+    hot = fit.Band(f_n0=430e6 * 1.02, f_n16=545e6 * 1.02, f_n31=615e6 * 1.02, kv=0.32, kq=0.0)
+    linear = fit.Band(430e6, 545e6, 615e6, 0.32, 0.0)
+    pumps = {27.0: pump(), -40.0: pump(low=0.45), 125.0: pump(high=0.95)}
+    bands_at = {27.0: {4: linear}, -40.0: {4: cold}, 125.0: {4: hot}}
+    codes = {ndiv: 4 * 32 + 16 for ndiv in model.DIVIDES}
+    for order in [[-40.0, 125.0], [125.0, -40.0]]:
+        margins = model.drift_margins(blocks(pumps=pumps), {key: bands_at[key] for key in order + [27.0]},
+                                      {key: codes for key in order})
+        # code 144 at 545 MHz, N = 11 wants 550 MHz: cold needs the most vctrl, 0.6 + (550/528.65 - 1)/0.32
+        volts = 0.6 + (550e6 / (545e6 * 0.97) - 1) / 0.32
+        (case, margin) = margins[11]
+        assert margin == pytest.approx(min(volts - 0.45, 1.05 - volts), abs=1e-9)
+        assert case[1] == -40.0
+
+
+def test_pump_netlist_tables_both_currents():
+    text = model.pump_netlist(pump(current=18.5e-6))
+    assert ".subckt pump_fitted up dn hold vctrl vc1 vmid vdd vss" in text
+    assert "1.8500e-05" in text.replace("1.85000e-05", "1.8500e-05")
+    assert text.count("pwl(v(vctrl), 0.0000, ") == 2
+    assert "1.2000, " in text
+
+
+def test_deck_parameters_carry_the_fit_and_refuse_a_short_reset():
+    params = model.deck_parameters(blocks(), {4: BAND}, 12, 5e-6)
+    assert float(params["f4_n31"]) == pytest.approx(615e6)
+    assert float(params["kq4"]) == pytest.approx(-0.1)
+    assert float(params["reset_delay"]) == pytest.approx(250e-12 - 22e-12)
+    assert float(params["vmid"]) == pytest.approx(0.6)
+    with pytest.raises(MeasurementError):
+        model.deck_parameters(blocks(reset_pulse=20e-12), {4: BAND}, 12, 5e-6)
+
+
+def test_stop_time_is_the_earlier_of_lock_and_hand_over_plus_their_waits():
+    events = {"lock": steps((3e-6, "1")), "hold": steps((20e-9, "1"), (2e-6, "0"))}
+    assert model.stop_time(events, 2e-6, 1.0) == pytest.approx(5e-6)
+    assert model.stop_time(events, 1.0, 0.1e-6) == pytest.approx(2.1e-6)
+    assert model.stop_time({"lock": steps(), "hold": steps((20e-9, "1"))}, 2e-6, 1.0) is None
+
+
+def test_measure_ignores_what_follows_the_stop():
+    events, vectors, _, _ = cold_start(lol_at=4e-6)
+    assert model.measure(events, vectors, 8, T_RESET, until=3.5e-6)["lol_seen"] == 0
+    assert model.measure(events, vectors, 8, T_RESET, until=4.5e-6)["lol_seen"] == 1
