@@ -351,3 +351,139 @@ Direct run cost
    default truncation control (``make loop-direct-default``) ran its 2.04 us
    in 6877 CPU seconds, about four times faster, and gives the direct figures
    in the datasheet draft.
+
+Model bench
+-----------
+
+The ``model`` bench (``python3 -m ruban.model``, every analog cell) measures
+the blocks on transistors at the signoff corner, fits the behavioural loop
+from those runs alone and runs it. Outside signoff the same command takes
+``--corner``, and ``make model-coldstart`` runs it at typical.
+
+============================ =================================================== ==============================================
+Deck                         Measures                                            Model parameter
+============================ =================================================== ==============================================
+``bench/fit_pump.sp``        up and down current against vctrl from rail to      pump tables, Icp at vmid, working range, vmid
+                             rail (DC), at the corner and at -40 and 125 C
+``bench/fit_filter.sp``      R, C1, C2 of the lpf netlist and the pump and       small-signal filter, vctrl load
+                             ring_ctrl load on vctrl (AC at 1 MHz)
+``bench/fit_detector.sp``    reset pulse in lock, ref to up delay, and the       detector flop and reset gate delays
+                             up-minus-down width against a 1 ns lag
+``bench/fit_counter.sp``     clk0 to fb and to c0, ref to the sampler outputs    divider, count and sampler flop delays
+``bench/fit_ring.sp``        ring frequency at stepped band, fine code and       ``model/ring_fitted.va`` per band, clock
+                             vctrl, with the core's node loads; clk0 delay       buffer delay
+============================ =================================================== ==============================================
+
+Each band is fitted from codes 0 and 31 at vmid. Bands 0 and 7 also have
+code 16 at 0.35 V, vmid and 0.85 V, which give the gain in vctrl and the
+curvature in the fine code. The bands between take both linear in band
+index. The model's frequency is quadratic in the fine code through codes 0,
+16 and 31, and quadratic in vctrl. At the other ends of the temperature
+range the codes acquired at the corner are measured again, and each band is
+scaled by the ratio of its nearest measured code. The behavioural loop uses
+the kit filter from the netlist itself.
+
+The bench prints each figure for N = 8 to 12 and the worst under the plain
+name. ``residual_lsb`` is the frequency error in the last window before
+hand-over. ``lock_time_us`` runs from reset release to lock; the bias wait
+of 50 reference cycles covers the bias start-up (645 ns, bias notes).
+``phase_margin_deg`` is the least over every band that holds N times the
+reference inside the pump's working range, with the loop of
+``ruban/loopgain.py``: Icp at vmid, R, C1, C2 plus the vctrl load, Kvco as
+N f_ref times the band's gain in vctrl, and a delay of half a reference
+period plus the detector, clock buffer and divider delays.
+``drift_margin_mv`` holds each code acquired at -40 C and at 125 C at every
+measured temperature and takes the least distance of its vctrl from the
+ends of the pump's working range there. Where an N has no figure, the worst
+is not printed, so its row fails as unmeasured.
+
+Random jitter comes from ``ruban.jitter``: ``estimate(loops, folder,
+chosen)`` takes a ``loopgain.Loop`` for each N, in the band that N acquired,
+and returns figures with ``rj_ps``. Without that module the bench prints no
+``rj_ps``.
+
+Core loads at a tenth of the cost
+   The first ring fit ran the whole analog core, with the divider and the
+   sampler on the ring: one band (five points in 85 ns) took 267 CPU
+   seconds at typical, 16 times the bench's share for eight bands at three
+   temperatures. The fit deck now has ring, ring_ctrl, bias, the eight phase
+   buffers, the clock buffers and dummies, and the stand-ins of the ring fit
+   for the flop and PHY inputs and the clk0 and clk4 loads. Band 7 at codes
+   0, 16 and 31 reads 0.5 to 0.9 % faster than in the whole core (scratch
+   runs of both decks at typical, the core's still creeping after 10 ns).
+
+Unsettled ring points
+   With 6 ns of settling after each step, band 4 code 16 read 565 MHz
+   against 545 MHz in the ring bench, and the fit's fine-code curve sent
+   N = 8 and 9 to cal_fail and N = 10 to hand-over at 1.8 LSB. After a band
+   or a fine code change the ring takes four cycles to settle to 0.3 %, and
+   after start-up it creeps 0.5 % over 20 cycles. Step times are now set in
+   cycles of a frequency expected from a probe of the highest and the
+   lowest code, codes zigzag so that each step is small, and the first
+   point waits 12 cycles.
+
+Too few steps a cycle
+   The largest time step came from the highest expected frequency, which
+   the probe's interpolation put up to 12 % low at band 3 code 31, so that
+   window had 47 to 49 points a cycle. The step now has a margin of 1.3, and every window
+   is checked for 50 points a cycle.
+
+Pump range at the rail
+   The down current stays within 10 % of its vmid value up to vdd, so its
+   working range has no upper end inside the sweep. The sweep runs from rail
+   to rail and an end that is never left is the rail.
+
+Detector delay longer than its pulse
+   The detector takes 457 ps from ref to the up switch, longer than its
+   255 ps reset pulse at typical. The behavioural detector's flops now have a
+   separate clear delay, so the reset gate takes the rest of the pulse.
+
+Ring stop after lock
+   The cold starts stop the behavioural ring 2 us after lock, and the
+   acquisition runs 0.1 us after hand-over, to save time points. Without a
+   latch the controller dropped lock when the ring stopped, and the ring
+   started again. The stop is latched, and nothing after it is measured.
+
+Fine DAC step at low codes
+   The fine current DAC gives a concave curve: 1.8 % a code at fine code 0
+   and 0.6 % at 31 at typical (ring bench points of band 4), which is 1.2 LSB
+   at N = 8 and 1.8 LSB at N = 12 near code 0 of a band. A model with a
+   linear fine range of 23 % would have put every step below 0.5 LSB.
+   Acquisition still ends within the row at typical, since the exit takes a
+   four-window sum and the codes acquired lie at fine codes 10 to 16. At
+   fast, N = 11 and 12 hunt between codes 128 and 137, near fine code 0 of
+   band 4, and end in cal_fail after 64 windows; at slow N = 9 ends the
+   same way. This is the first cause to look at for the residual row.
+
+Trapezoidal frequency error at 50 points a cycle
+   The behavioural ring now runs at 50 points a cycle. The trapezoidal rule
+   runs it slow by about 1e-3, 0.06 LSB at N = 8, which the residual
+   measured on the waveform includes.
+
+Results
+   ``signoff sim signoff/ruban.toml model --corner CORNER`` at each corner,
+   from the schematic through the fitted model. A dash is a figure the bench
+   does not print, because some N has none.
+
+   ======================== ============ ============ ============
+   Figure                   typical      slow         fast
+   ======================== ============ ============ ============
+   residual_lsb (worst)     0.34         \-           \-
+   residual_lsb, other N    0.03 to 0.34 0.07 to 0.27 0.02 to 0.27
+   lock_time_us (worst)     3.36         10.2         10.2
+   phase_margin_deg         67.1         68.7         66.5
+   bandwidth_mhz            2.2 to 2.4   1.1 to 1.3   2.7
+   drift_margin_mv, per N   -333 to -430 -1386, -1437 -3.5 to -15
+   Icp (uA)                 18.6         20.7         18.5
+   cpu_s                    839          621          707
+   ======================== ============ ============ ============
+
+   The N without a residual end in cal_fail: N = 9 at slow, N = 11 and 12 at
+   fast (their lock time is the run's 10.2 us). lol was set within 2 us of
+   lock at slow for N = 10 and 11, and never at typical. The drift margin is
+   printed only for N acquired at both ends: at typical N = 10 did not hand
+   over at 125 C nor N = 12 at -40 C, at slow N = 8, 9 and 12 did not at
+   -40 C, and at fast N = 12 did not at 125 C. The ring at a held code still
+   moves with the bias over temperature, so these rows stay open until the
+   temperature-compensated ring is merged. rj_ps is not printed, since
+   ``ruban.jitter`` is not in this checkout.

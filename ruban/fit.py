@@ -22,7 +22,7 @@ FULL_BANDS = (0, 7)
 LEAD_CYCLES = 12
 SETTLE_CYCLES = 4
 WINDOW_CYCLES = 3
-STEP_MARGIN = 1.1
+STEP_MARGIN = 1.3
 PROBES = {"top": (7, 31, 12e-9, 5e-9, 14e-12), "bottom": (0, 0, 25e-9, 12e-9, 40e-12)}
 STEPS_A_CYCLE = 50
 RING_CELLS = ["bias", "ring", "ring_ctrl", "phase_buf", "clock_buf"]
@@ -259,13 +259,15 @@ def shift_to_points(bands, points, vmid):
 
 
 def holding_voltage(band, fine, target, vmid):
-    """vctrl at which a code runs at the target frequency, on the branch through vmid."""
+    """vctrl at which a code runs at the target frequency, on the branch through vmid.
+
+    Where the target lies beyond the top of the fitted curve, no vctrl holds
+    it, and the linear gain alone places it, far outside the pump's range.
+    """
     need = target / band.at_code(fine) - 1
-    if abs(band.kq) < 1e-12:
-        return vmid + need / band.kv
     discriminant = band.kv ** 2 + 4 * band.kq * need
-    if discriminant < 0:
-        raise MeasurementError(f"no vctrl holds fine code {fine} at {target / 1e6:.1f} MHz")
+    if abs(band.kq) < 1e-12 or discriminant < 0:
+        return vmid + need / band.kv
     return vmid + (-band.kv + math.sqrt(discriminant)) / (2 * band.kq)
 
 

@@ -2,7 +2,6 @@
 loop's cold start for N = 8 to 12, phase margin and drift margin."""
 
 import argparse
-import math
 import os
 import resource
 import shutil
@@ -37,7 +36,6 @@ LOCK_TOLERANCE = 100e-12
 LOCK_CYCLES = 64
 RING_POINTS = 50
 WORKERS = 2
-CELLS = ["bias", "pfd", "cp", "lpf", "ring", "ring_ctrl", "phase_buf", "clock_buf", "divider", "sampler"]
 
 CODE_BITS = ["n0", "n1", "n2", "n3", "n4"]
 BAND_BITS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6"]
@@ -322,7 +320,8 @@ def pump_netlist(pump):
 
 
 def deck_parameters(blocks, bands, ndiv, length, after_lock=AFTER_LOCK, after_release=NEVER):
-    params = {"ndiv": ndiv, "stop_after_lock": after_lock, "stop_after_release": after_release, "f_ref": F_REF, "t_ref": T_REF_EDGE, "t_reset": T_RESET, "t_stop": T_RESET + length,
+    params = {"ndiv": ndiv, "stop_after_lock": after_lock, "stop_after_release": after_release,
+              "f_ref": F_REF, "t_ref": T_REF_EDGE, "t_reset": T_RESET, "t_stop": T_RESET + length,
               "vmid": blocks.vmid, "points": RING_POINTS,
               "clock_delay": blocks.clock_delay - 1e-12, "divider_delay": blocks.divider_delay - 1e-12,
               "count_delay": blocks.count_delay - 1e-12, "sampler_delay": blocks.sampler_delay - 1e-12,

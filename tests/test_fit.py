@@ -187,8 +187,9 @@ def test_holding_voltage_runs_the_code_at_the_target():
     assert fit.holding_voltage(BAND, 16, 580e6, VMID) > VMID > fit.holding_voltage(BAND, 16, 520e6, VMID)
     linear = Band(430e6, 545e6, 615e6, 0.3, 0.0)
     assert fit.holding_voltage(linear, 16, 545e6 * 1.03, VMID) == pytest.approx(VMID + 0.1)
-    with pytest.raises(MeasurementError):
-        fit.holding_voltage(Band(430e6, 545e6, 615e6, 0.3, -1.0), 16, 545e6 * 1.5, VMID)
+    # beyond the top of the curve the linear gain places it
+    assert fit.holding_voltage(Band(430e6, 545e6, 615e6, 0.3, -1.0), 16, 545e6 * 1.5, VMID) == pytest.approx(
+        VMID + 0.5 / 0.3)
 
 
 # pump

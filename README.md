@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model; nothing is drawn yet, so no figure comes from an extracted layout. Each figure names its run. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). `signoff run` is `signoff run signoff/ruban.toml`, which runs the `ring` and `loop` benches at all three corners; `make model-coldstart` runs the behavioural loop at typical only.
+Figures come from the schematic with estimated wire loads or from the behavioural model; nothing is drawn yet, so no figure comes from an extracted layout. Each figure names its run. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). `signoff run` is `signoff run signoff/ruban.toml`, which runs the `ring`, `loop` and `model` benches at all three corners; `make model-coldstart` runs the model bench at typical outside signoff.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
@@ -32,10 +32,10 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | band_overlap_cold | ≥ 30 %, slow at −40 °C | 47.2 % | schematic | `signoff sim signoff/ruban.toml ring --corner slow --at temp=-40` |
 | band_overlap_hot | ≥ 30 %, fast at 125 °C | 194.5 % | schematic | `signoff sim signoff/ruban.toml ring --corner fast --at temp=125` |
 | count_error | ≤ 1 LSB | not yet measured |  | comparator bench not built |
-| residual_error | ≤ 1 LSB | not yet measured as a row; 0.18 LSB at N = 8, 0.08 LSB at N = 12, typical only | model | `make model-coldstart` |
-| lock_time | ≤ 10 µs | not yet measured as a row; 2.64 µs at N = 8, 2.72 µs at N = 12, typical only | model | `make model-coldstart` |
-| drift_margin | ≥ 50 mV | not yet measured |  | model bench not built |
-| phase_margin | ≥ 55° | not yet measured |  | model bench not built |
+| residual_error | ≤ 1 LSB | 0.34 LSB at typical; not printed at slow and fast, where N = 9 (slow) and N = 11, 12 (fast) end in cal_fail | model | `signoff sim signoff/ruban.toml model` at each corner |
+| lock_time | ≤ 10 µs | 3.36 / 10.2 (missed) / 10.2 (missed) µs | model | `signoff sim signoff/ruban.toml model` at each corner |
+| drift_margin | ≥ 50 mV | not printed at any corner (some N not acquired at an end); worst among the N acquired at both ends −430 / −1437 / −15 mV | model | `signoff sim signoff/ruban.toml model` at each corner |
+| phase_margin | ≥ 55° | 67.1 / 68.7 / 66.5° | model | `signoff sim signoff/ruban.toml model` at each corner |
 | random_jitter | ≤ 15 ps | not yet measured |  | model bench not built |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `signoff sim signoff/ruban.toml loop` at each corner |
 | lock | ≥ 64 cycles | 195 / 190 / 196 cycles | schematic, split run | `signoff sim signoff/ruban.toml loop` at each corner |
