@@ -402,11 +402,11 @@ chosen)`` takes a ``loopgain.Loop`` for each N, in the band that N acquired,
 and returns figures with ``rj_ps``. Without that module the bench prints no
 ``rj_ps``.
 
-Core loads at a tenth of the cost
+Ring fit without the divider and sampler
    The first ring fit ran the whole analog core, with the divider and the
    sampler on the ring: one band (five points in 85 ns) took 267 CPU
-   seconds at typical, 16 times the bench's share for eight bands at three
-   temperatures. The fit deck now has ring, ring_ctrl, bias, the eight phase
+   seconds at typical, so eight bands at three temperatures would have
+   taken seven times the bench's whole share. The fit deck now has ring, ring_ctrl, bias, the eight phase
    buffers, the clock buffers and dummies, and the stand-ins of the ring fit
    for the flop and PHY inputs and the clk0 and clk4 loads. Band 7 at codes
    0, 16 and 31 reads 0.5 to 0.9 % faster than in the whole core (scratch
