@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ruban import fit, loopgain, sim
+from ruban import fit, jitter, loopgain, sim
 from ruban.measure import MeasurementError
 
 DECK = sim.ROOT / "model" / "loop.sp"
@@ -27,7 +27,8 @@ T_RESET = 50e-9
 DETECTOR_LAG = 1e-9
 PUMP_STRIDE = 4
 COLD_START = 10.2e-6
-ACQUISITION = 4.5e-6
+# start-up waits of 184 reference cycles plus the 64-window time-out, with room
+ACQUISITION = 6.5e-6
 AFTER_LOCK = 2e-6
 AFTER_RELEASE = 0.1e-6
 NEVER = 1.0
@@ -481,18 +482,15 @@ def drift_margins(blocks, bands_at, codes_at, divides=DIVIDES):
     return margins
 
 
-def jitter_figures(loops_by_divide, folder, chosen):
-    """Random jitter from ruban.jitter, which takes the fitted loop at each N.
+def jitter_figures(loop, folder, chosen):
+    """Random jitter at N = 12 from ruban.jitter on the fitted loop of the band that N acquired.
 
-    The estimate is printed as rj_ps by ruban.jitter's estimate(); without that
-    module no rj_ps is printed, so its row fails as unmeasured.
+    The detector's reset pulse is left to the estimate's own deck, which
+    measures it with the pump's noise.
     """
-    try:
-        from ruban import jitter
-    except ImportError:
-        print("ruban.jitter is not in this checkout, so rj_ps is not estimated", file=sys.stderr)
-        return {}
-    return jitter.estimate(loops_by_divide, Path(folder) / "jitter", chosen)
+    values = {"icp_a": loop.icp, "r_ohm": loop.r, "c1_f": loop.c1, "c2_f": loop.c2,
+              "kvco_hz_per_v": loop.kvco, "n": loop.n, "f_ref_hz": loop.f_ref, "pulse_s": None}
+    return jitter.estimate(Path(folder) / "jitter", chosen, values, workers=2)
 
 
 def cpu_seconds():
@@ -599,7 +597,7 @@ def bench(folder, chosen):
     chosen_loops = {ndiv: loop_set.get((ndiv, code // 32)) for ndiv, code in acquired.items()}
     if any(loop is None for loop in chosen_loops.values()):
         raise MeasurementError("an acquired band does not hold its N inside the pump's range")
-    figures.update(jitter_figures(chosen_loops, folder, chosen))
+    figures.update(jitter_figures(chosen_loops[max(DIVIDES)], folder, chosen))
     return figures
 
 
