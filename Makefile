@@ -34,7 +34,13 @@ $(BUILD)/rtl/ruban_ctrl_cosim.vvp: model/ruban_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s ruban_ctrl_cosim $^
 
-.PHONY: model-coldstart
+.PHONY: model-coldstart ring-temperature
+
+# held codes nearest 400 and 600 MHz at -40, 27 and 125 C at every corner's process
+# and supply, drift printed in percent; about 40 CPU minutes on two cores
+ring-temperature: all $(BUILD)/requirements.done
+	$(PYTHON) -m ruban.ring --temperature
+
 
 # cold start of the behavioural loop at both ends of N, figures in build/sim/loop-N-typical
 model-coldstart: va rtl $(BUILD)/netlists/lpf.spice

@@ -1,6 +1,7 @@
-bias generator with its loads, start-up and noise
+bias generator with its loads, start-up, hold settling and noise
 .options method=trap
-.param running=1
+.param running=1 closed=1 thold=20n vstart=0.35
+.csparam thold={thold}
 
 vsupply vdd 0 {vdd}
 vload vddl 0 {vdd}
@@ -9,16 +10,23 @@ vload vddl 0 {vdd}
 vpdin pdin 0 pulse({vdd*running} {vdd} 100n 50p 50p 10u 20u)
 xdrive pd pdin vddl 0 sg13g2_inv_2
 
-xbias vdd 0 pd nb pb vmid bias
+xbias vdd 0 pd nb pb vmid nbp bias
 
-* pump mirrors, two nmos units, the first one measured at 0.6 V of drain
-xpump1 sense nb 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpump2 drain nb 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ring_ctrl unit mirrors, the first one measured at 0.6 V of drain
+xunit1 sense nb 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xunit2 drain nb 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 vsense sense 0 0.6
 vdrain drain 0 0.6
 hsense current 0 vsense 1
 
-* ring_ctrl mirrors, six nmos units
+* pump mirrors on the rppd core, six nmos units, the first one measured
+xpump1 psense_n nbp 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpump2 drain nbp 0 0 sg13_lv_nmos w=8u l=1u ng=4 as=1.82p ad=1.52p ps=13.64u pd=11.04u
+xpump3 drain nbp 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vpsense_n psense_n 0 0.6
+
+* ring_ctrl mirrors, seven nmos units
+xring0 drain nb 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xring1 drain nb 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xring2 drain nb 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xring3 drain nb 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -35,15 +43,28 @@ hpsense pcurrent 0 vpsense 1
 
 * routes, about 400 um to the pump and ring_ctrl and 200 um to the buffers
 xwire1 nb 0 cparasitic C=40f
+xwire4 nbp 0 cparasitic C=40f
 xwire2 pb 0 cparasitic C=20f
 xwire3 vmid 0 cparasitic C=30f
 
-* pump hold gates onto the loop filter, held closed
-xholdn1 vmid vddl vctrl 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xholdp1 vmid 0 vctrl vddl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xholdn2 vmid vddl vc1 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xholdp2 vmid 0 vc1 vddl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* the pump's hold gates onto the loop filter, sized as in cp, closed unless a hold
+* test opens them until thold; the test precharges vctrl and vc1 to vstart first
+vhold holdin 0 pwl(0 {vdd*(1 - closed)} {thold} {vdd*(1 - closed)} {thold + 50p} 0)
+xhold hold holdin vddl 0 sg13g2_inv_2
+xhold_bar hold_bar hold vddl 0 sg13g2_inv_2
+xholdn1 vmid hold vctrl 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdp1 vmid hold_bar vctrl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdn2 vmid hold vc1 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xholdp2 vmid hold_bar vc1 vddl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xfilter vctrl vc1 0 lpf
+vprecharge pre 0 {vstart}
+vloadin loadin 0 pwl(0 {vdd*(1 - closed)} {thold - 1n} {vdd*(1 - closed)} {thold - 1n + 50p} 0)
+xload load_bar loadin vddl 0 sg13g2_inv_2
+xload_bar load load_bar vddl 0 sg13g2_inv_2
+xloadn1 pre load vctrl 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xloadp1 pre load_bar vctrl vddl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xloadn2 pre load vc1 0 sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xloadp2 pre load_bar vc1 vddl sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 
 * a unit whose gate is an ideal copy of nb, for the consumer's own noise
 xown odrain ogate 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -58,6 +79,8 @@ rnoise nin 0 1meg
 op
 set opplot = $curplot
 let iop = -i(vsense)
+let i_pump_unit_ua = -i(vpsense_n)*1e6
+echo "i_pump_unit_ua = $&i_pump_unit_ua"
 let ipop = i(vpsense)
 let vnbop = v(nb)
 let vmidop = v(vmid)
@@ -162,6 +185,23 @@ echo "bias_rel_ppm = $&bias_rel_ppm"
 echo "ip_rel_ppm = $&ip_rel_ppm"
 echo "jitter_unit_ps = $&jitter_unit_ps"
 echo "jitter_bias_ps = $&jitter_bias_ps"
+
+* hold from either end of the control range, 25.5 pF in all, to 1 % of vmid
+alterparam closed=0
+foreach start 0.35 0.85
+  alterparam vstart=$start
+  reset
+  tran 0.2n 400n 0 0.5n
+  let target = v(vmid)[length(v(vmid)) - 1]
+  let away = (abs(v(vc1) - target) gt 0.01*target) + (abs(v(vctrl) - target) gt 0.01*target)
+  let settle = (vecmax(time*(away gt 0)) - thold)*1e9
+  if $start = 0.35
+    echo "hold_from_low_ns = $&settle"
+  else
+    echo "hold_from_high_ns = $&settle"
+  end
+end
+alterparam closed=1
 
 * power-down state
 alterparam running=0

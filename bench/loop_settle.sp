@@ -37,9 +37,9 @@ xfb_wire fb 0 cparasitic c=10f
 
 .if (behavioural == 0)
 
-xbias vdd 0 low nb pb vmid bias
+xbias vdd 0 low nb pb vmid nbp bias
 xpfd vdd 0 ref fb pfd_en up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb vctrl vc1 nb low vmid cp
+xcp vdd 0 up upb dn dnb vctrl vc1 nbp low vmid cp
 xctrl vdd 0 nb low low low low low vctrl tail ring_ctrl
 
 .else

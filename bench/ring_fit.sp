@@ -1,11 +1,14 @@
-ring fit at one code: frequency at three vctrl points with the buffers as loads
+ring fit at one code: frequency at three vctrl points with the core's loads
 * parameters from ruban.loop: code, fit_low, fit_mid, fit_high (mV)
 .options method=trap
 .param lead=20n dwell=30n settle=10n periods=8
 .csparam lead={lead} dwell={dwell} settle={settle} periods={periods}
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 0 nb pb vmid bias
+xbias vdd 0 0 nb pb vmid nbp bias
+xw_nb nb 0 cparasitic c=20f
+xw_nbp nbp 0 cparasitic c=20f
+xw_vmid vmid 0 cparasitic c=15f
 
 * code bits as synthesised logic drives them
 .param band={floor(code/32)} fine={code - 32*floor(code/32)}
@@ -37,7 +40,20 @@ xring vdd 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xw_tail tail 0 cparasitic c=10f
 xw_vctrl vctrl 0 cparasitic c=10f
 
-* buffers as in the core, each with its next stage
+* the core's loads: a phase buffer on each node pair with a phy clock input and a
+* sampler flop behind it, clock buffers on nodes 0 and 4 with the divider and the
+* count captures behind them, dummies on the other six, wires as in the core
+.subckt gate_load in vdd vss wn=1u wp=1u c=1f
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xwire in vss cparasitic c={c}
+.ends
+.subckt phase_load in vdd vss
+xphy phy in vdd vss sg13g2_inv_4
+xphy_wire in vss cparasitic c=20f
+xflop in vdd vss gate_load wn=1.6u wp=0.3u c=2f
+xwire in vss cparasitic c=8f
+.ends
 xph0 vdd 0 p0 p4 ph0 phase_buf
 xph1 vdd 0 p1 p5 ph1 phase_buf
 xph2 vdd 0 p2 p6 ph2 phase_buf
@@ -46,11 +62,6 @@ xph4 vdd 0 p4 p0 ph4 phase_buf
 xph5 vdd 0 p5 p1 ph5 phase_buf
 xph6 vdd 0 p6 p2 ph6 phase_buf
 xph7 vdd 0 p7 p3 ph7 phase_buf
-.subckt phase_load in vdd vss
-xphy phy in vdd vss sg13g2_inv_4
-xflop flop in vdd vss sg13g2_inv_1
-xwire in vss cparasitic c=28f
-.ends
 xl0 ph0 vdd 0 phase_load
 xl1 ph1 vdd 0 phase_load
 xl2 ph2 vdd 0 phase_load
@@ -67,8 +78,11 @@ xdum3 vdd 0 p3 p7 dummy3 clock_buf
 xdum5 vdd 0 p5 p1 dummy5 clock_buf
 xdum6 vdd 0 p6 p2 dummy6 clock_buf
 xdum7 vdd 0 p7 p3 dummy7 clock_buf
-xw_clk0 clk0 0 cparasitic c=70f
-xw_clk4 clk4 0 cparasitic c=40f
+xdivider clk0 vdd 0 gate_load wn=22.5u wp=7.3u c=12f
+xcapture0 clk0 vdd 0 gate_load wn=6.6u wp=5.4u c=8f
+xcapture4 clk4 vdd 0 gate_load wn=6.6u wp=5.4u c=8f
+xw_clk0 clk0 0 cparasitic c=15f
+xw_clk4 clk4 0 cparasitic c=15f
 
 .ic v(p0)={vdd - 0.1} v(p4)={vdd - 0.6}
 .tran 10p {lead + 3*dwell} 0 15p

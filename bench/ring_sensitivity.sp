@@ -22,41 +22,49 @@ xwire_vctrl vctrl 0 cparasitic c=10f
 vfilter filter 0 dc {control} ac 1
 xfilter filter vctrl 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
 
-* the same node loads as the tuning bench
-xphase0 vdd_buffers 0 p0 p4 ph0 phase_buf
-xphase1 vdd_buffers 0 p1 p5 ph1 phase_buf
-xphase2 vdd_buffers 0 p2 p6 ph2 phase_buf
-xphase3 vdd_buffers 0 p3 p7 ph3 phase_buf
-xphase4 vdd_buffers 0 p4 p0 ph4 phase_buf
-xphase5 vdd_buffers 0 p5 p1 ph5 phase_buf
-xphase6 vdd_buffers 0 p6 p2 ph6 phase_buf
-xphase7 vdd_buffers 0 p7 p3 ph7 phase_buf
-xclock0 vdd_buffers 0 p0 p4 clk0 clock_buf
-xclock4 vdd_buffers 0 p4 p0 clk4 clock_buf
-xdummy1 vdd_buffers 0 p1 p5 open1 clock_buf
-xdummy2 vdd_buffers 0 p2 p6 open2 clock_buf
-xdummy3 vdd_buffers 0 p3 p7 open3 clock_buf
-xdummy5 vdd_buffers 0 p5 p1 open5 clock_buf
-xdummy6 vdd_buffers 0 p6 p2 open6 clock_buf
-xdummy7 vdd_buffers 0 p7 p3 open7 clock_buf
-xroute0 p0 0 cparasitic c=5f
-xroute1 p1 0 cparasitic c=5f
-xroute2 p2 0 cparasitic c=5f
-xroute3 p3 0 cparasitic c=5f
-xroute4 p4 0 cparasitic c=5f
-xroute5 p5 0 cparasitic c=5f
-xroute6 p6 0 cparasitic c=5f
-xroute7 p7 0 cparasitic c=5f
-xload_ph0 ph0 0 cparasitic c=30f
-xload_ph1 ph1 0 cparasitic c=30f
-xload_ph2 ph2 0 cparasitic c=30f
-xload_ph3 ph3 0 cparasitic c=30f
-xload_ph4 ph4 0 cparasitic c=30f
-xload_ph5 ph5 0 cparasitic c=30f
-xload_ph6 ph6 0 cparasitic c=30f
-xload_ph7 ph7 0 cparasitic c=30f
-xload_clk0 clk0 0 cparasitic c=60f
-xload_clk4 clk4 0 cparasitic c=30f
+* the core's loads: a phase buffer on each node pair with a phy clock input and a
+* sampler flop behind it, clock buffers on nodes 0 and 4 with the divider and the
+* count captures behind them, dummies on the other six, wires as in the core
+.subckt gate_load in vdd vss wn=1u wp=1u c=1f
+xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xwire in vss cparasitic c={c}
+.ends
+.subckt phase_load in vdd vss
+xphy phy in vdd vss sg13g2_inv_4
+xphy_wire in vss cparasitic c=20f
+xflop in vdd vss gate_load wn=1.6u wp=0.3u c=2f
+xwire in vss cparasitic c=8f
+.ends
+xph0 vdd_buffers 0 p0 p4 ph0 phase_buf
+xph1 vdd_buffers 0 p1 p5 ph1 phase_buf
+xph2 vdd_buffers 0 p2 p6 ph2 phase_buf
+xph3 vdd_buffers 0 p3 p7 ph3 phase_buf
+xph4 vdd_buffers 0 p4 p0 ph4 phase_buf
+xph5 vdd_buffers 0 p5 p1 ph5 phase_buf
+xph6 vdd_buffers 0 p6 p2 ph6 phase_buf
+xph7 vdd_buffers 0 p7 p3 ph7 phase_buf
+xl0 ph0 vdd_buffers 0 phase_load
+xl1 ph1 vdd_buffers 0 phase_load
+xl2 ph2 vdd_buffers 0 phase_load
+xl3 ph3 vdd_buffers 0 phase_load
+xl4 ph4 vdd_buffers 0 phase_load
+xl5 ph5 vdd_buffers 0 phase_load
+xl6 ph6 vdd_buffers 0 phase_load
+xl7 ph7 vdd_buffers 0 phase_load
+xclk0 vdd_buffers 0 p0 p4 clk0 clock_buf
+xclk4 vdd_buffers 0 p4 p0 clk4 clock_buf
+xdum1 vdd_buffers 0 p1 p5 dummy1 clock_buf
+xdum2 vdd_buffers 0 p2 p6 dummy2 clock_buf
+xdum3 vdd_buffers 0 p3 p7 dummy3 clock_buf
+xdum5 vdd_buffers 0 p5 p1 dummy5 clock_buf
+xdum6 vdd_buffers 0 p6 p2 dummy6 clock_buf
+xdum7 vdd_buffers 0 p7 p3 dummy7 clock_buf
+xdivider clk0 vdd 0 gate_load wn=22.5u wp=7.3u c=12f
+xcapture0 clk0 vdd 0 gate_load wn=6.6u wp=5.4u c=8f
+xcapture4 clk4 vdd 0 gate_load wn=6.6u wp=5.4u c=8f
+xw_clk0 clk0 0 cparasitic c=15f
+xw_clk4 clk4 0 cparasitic c=15f
 
 * static codes through kit inverters
 .func bit(value, k) {floor(value/pow(2, k)) - 2*floor(value/pow(2, k + 1))}

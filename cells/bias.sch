@@ -10,6 +10,7 @@ C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=pd}
 C {devices/opin.sym} -400 -310 0 0 {name=p4 lab=nb}
 C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=pb}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=vmid}
+C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=nbp}
 T {beta multiplier} -40 -200 0 0 0.3 0.3 {}
 C {devices/pmos4.sym} 0 -80 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=12u l=1u m=1 extra="ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u"}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l1 lab=vdd}
@@ -35,10 +36,10 @@ C {devices/lab_pin.sym} 280 110 0 1 {name=l14 lab=degen}
 C {devices/lab_pin.sym} 240 80 0 0 {name=l15 lab=ncore}
 C {devices/lab_pin.sym} 280 80 0 1 {name=l16 lab=vss}
 T {four times wider for the vgs step} 230 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 280 200 0 0 {name=R1 w=1e-6 l=20.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 200 0 0 {name=R1 w=0.5e-6 l=37e-6 model=rsil body=vss spiceprefix=X b=9 m=1}
 C {devices/lab_pin.sym} 280 170 0 1 {name=l17 lab=degen}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l18 lab=vss}
-T {5.3 kOhm, 10 uA a unit at 0.6 V of drain} 250 260 0 0 0.2 0.2 {}
+T {rsil, 5.5 kOhm, its slope holds the ring flat over temperature} 250 260 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 520 80 0 0 {name=MN3 model=sg13_lv_nmos spiceprefix=X w=4u l=1u m=1 extra="ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
 C {devices/lab_pin.sym} 540 50 0 1 {name=l19 lab=pgen}
 C {devices/lab_pin.sym} 540 110 0 1 {name=l20 lab=vss}
@@ -60,10 +61,10 @@ C {devices/lab_pin.sym} 820 -80 0 1 {name=l30 lab=vdd}
 T {long and weak, 0.6 uA pull-up} 770 -20 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 800 80 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=1u l=1u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 C {devices/lab_pin.sym} 820 50 0 1 {name=l31 lab=kick}
-C {devices/lab_pin.sym} 820 110 0 1 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 820 110 0 1 {name=l32 lab=kickfoot}
 C {devices/lab_pin.sym} 780 80 0 0 {name=l33 lab=ncore}
 C {devices/lab_pin.sym} 820 80 0 1 {name=l34 lab=vss}
-T {pulls kick low once running} 770 140 0 0 0.2 0.2 {}
+T {pulls kick low once this core runs} 770 140 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1060 0 0 0 {name=MS3 model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 C {devices/lab_pin.sym} 1080 -30 0 1 {name=l35 lab=pcore}
 C {devices/lab_pin.sym} 1080 30 0 1 {name=l36 lab=ncore}
@@ -227,24 +228,24 @@ C {devices/lab_pin.sym} 840 1410 0 1 {name=l131 lab=vss}
 C {devices/lab_pin.sym} 800 1380 0 0 {name=l132 lab=nb}
 C {devices/lab_pin.sym} 840 1380 0 1 {name=l133 lab=vss}
 T {one nmos unit} 790 1440 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1080 1220 0 0 {name=MV9 model=sg13_lv_nmos spiceprefix=X w=64u l=0.5u m=1 extra="ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u"}
+C {devices/nmos4.sym} 1080 1220 0 0 {name=MV9 model=sg13_lv_nmos spiceprefix=X w=256u l=0.5u m=1 extra="ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u"}
 C {devices/lab_pin.sym} 1100 1190 0 1 {name=l134 lab=vdd}
 C {devices/lab_pin.sym} 1100 1250 0 1 {name=l135 lab=vmid}
 C {devices/lab_pin.sym} 1060 1220 0 0 {name=l136 lab=drive}
 C {devices/lab_pin.sym} 1100 1220 0 1 {name=l137 lab=vss}
-T {twice the replica, drives the 25 pF} 1050 1280 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1080 1380 0 0 {name=MV10 model=sg13_lv_nmos spiceprefix=X w=2u l=1u m=1 extra="ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
+T {eight times the replica, drives the 25 pF} 1050 1280 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1080 1380 0 0 {name=MV10 model=sg13_lv_nmos spiceprefix=X w=8u l=1u m=1 extra="ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u"}
 C {devices/lab_pin.sym} 1100 1350 0 1 {name=l138 lab=vmid}
 C {devices/lab_pin.sym} 1100 1410 0 1 {name=l139 lab=vss}
 C {devices/lab_pin.sym} 1060 1380 0 0 {name=l140 lab=nb}
 C {devices/lab_pin.sym} 1100 1380 0 1 {name=l141 lab=vss}
-T {nmos unit sink} 1050 1440 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1340 1380 0 0 {name=MV11 model=sg13_lv_nmos spiceprefix=X w=2u l=1u m=1 extra="ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
+T {four nmos units sink} 1050 1440 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1340 1380 0 0 {name=MV11 model=sg13_lv_nmos spiceprefix=X w=8u l=1u m=1 extra="ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u"}
 C {devices/lab_pin.sym} 1360 1350 0 1 {name=l142 lab=vmid}
 C {devices/lab_pin.sym} 1360 1410 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 1320 1380 0 0 {name=l144 lab=nb}
 C {devices/lab_pin.sym} 1360 1380 0 1 {name=l145 lab=vss}
-T {nmos unit sink} 1310 1440 0 0 0.2 0.2 {}
+T {four nmos units sink} 1310 1440 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1600 1220 0 0 {name=MV12 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {devices/lab_pin.sym} 1620 1190 0 1 {name=l146 lab=drive}
 C {devices/lab_pin.sym} 1620 1250 0 1 {name=l147 lab=vss}
@@ -338,3 +339,72 @@ C {sg13g2_pr/cap_cpara.sym} 1440 2000 0 0 {name=CW20 model=cparasitic C=10f spic
 C {devices/lab_pin.sym} 1440 1970 0 1 {name=l192 lab=vmid}
 C {devices/lab_pin.sym} 1440 2030 0 1 {name=l193 lab=vss}
 T {follower to pin} 1410 2060 0 0 0.2 0.2 {}
+T {pump core, rppd only} 2160 -200 0 0 0.3 0.3 {}
+C {devices/pmos4.sym} 2200 -80 0 0 {name=MP1P model=sg13_lv_pmos spiceprefix=X w=12u l=1u m=1 extra="ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u"}
+C {devices/lab_pin.sym} 2220 -110 0 0 {name=l10001 lab=vdd}
+C {devices/lab_pin.sym} 2220 -50 0 0 {name=l10002 lab=nbp}
+C {devices/lab_pin.sym} 2180 -80 0 0 {name=l10003 lab=pcorep}
+C {devices/lab_pin.sym} 2220 -80 0 0 {name=l10004 lab=vdd}
+T {two pmos units, mirror} 2240 -45 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2460 -80 0 0 {name=MP2P model=sg13_lv_pmos spiceprefix=X w=12u l=1u m=1 extra="ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u"}
+C {devices/lab_pin.sym} 2480 -110 0 0 {name=l10005 lab=vdd}
+C {devices/lab_pin.sym} 2480 -50 0 0 {name=l10006 lab=pcorep}
+C {devices/lab_pin.sym} 2440 -80 0 0 {name=l10007 lab=pcorep}
+C {devices/lab_pin.sym} 2480 -80 0 0 {name=l10008 lab=vdd}
+T {two pmos units, diode} 2500 -45 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2200 80 0 0 {name=MN1P model=sg13_lv_nmos spiceprefix=X w=4u l=1u m=1 extra="ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
+C {devices/lab_pin.sym} 2220 50 0 0 {name=l10009 lab=nbp}
+C {devices/lab_pin.sym} 2220 110 0 0 {name=l10010 lab=vss}
+C {devices/lab_pin.sym} 2180 80 0 0 {name=l10011 lab=nbp}
+C {devices/lab_pin.sym} 2220 80 0 0 {name=l10012 lab=vss}
+T {two nmos units, 10 uA each} 2240 115 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2460 80 0 0 {name=MN2P model=sg13_lv_nmos spiceprefix=X w=16u l=1u m=1 extra="ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u"}
+C {devices/lab_pin.sym} 2480 50 0 0 {name=l10013 lab=pcorep}
+C {devices/lab_pin.sym} 2480 110 0 0 {name=l10014 lab=degenp}
+C {devices/lab_pin.sym} 2440 80 0 0 {name=l10015 lab=nbp}
+C {devices/lab_pin.sym} 2480 80 0 0 {name=l10016 lab=vss}
+T {four times wider for the vgs step} 2500 115 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2480 200 0 0 {name=R1P w=1e-6 l=20.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2480 170 0 0 {name=l10017 lab=degenp}
+C {devices/lab_pin.sym} 2480 230 0 0 {name=l10018 lab=vss}
+T {5.3 kOhm, the pump current times the filter resistor follows 1/mobility} 2500 235 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2720 80 0 0 {name=MS2P model=sg13_lv_nmos spiceprefix=X w=1u l=1u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 2740 50 0 0 {name=l10019 lab=kickfoot}
+C {devices/lab_pin.sym} 2740 110 0 0 {name=l10020 lab=vss}
+C {devices/lab_pin.sym} 2700 80 0 0 {name=l10021 lab=nbp}
+C {devices/lab_pin.sym} 2740 80 0 0 {name=l10022 lab=vss}
+T {pulls kick low once the pump core runs too} 2760 115 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2720 -80 0 0 {name=MS3P model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 2740 -110 0 0 {name=l10023 lab=pcorep}
+C {devices/lab_pin.sym} 2740 -50 0 0 {name=l10024 lab=nbp}
+C {devices/lab_pin.sym} 2700 -80 0 0 {name=l10025 lab=kick}
+C {devices/lab_pin.sym} 2740 -80 0 0 {name=l10026 lab=vss}
+T {kicks the pump core} 2760 -45 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2980 80 0 0 {name=MD1P model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {devices/lab_pin.sym} 3000 50 0 0 {name=l10027 lab=nbp}
+C {devices/lab_pin.sym} 3000 110 0 0 {name=l10028 lab=vss}
+C {devices/lab_pin.sym} 2960 80 0 0 {name=l10029 lab=pd}
+C {devices/lab_pin.sym} 3000 80 0 0 {name=l10030 lab=vss}
+T {minimum switch} 3020 115 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2980 -80 0 0 {name=MD2P model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {devices/lab_pin.sym} 3000 -110 0 0 {name=l10031 lab=vdd}
+C {devices/lab_pin.sym} 3000 -50 0 0 {name=l10032 lab=pcorep}
+C {devices/lab_pin.sym} 2960 -80 0 0 {name=l10033 lab=pdb}
+C {devices/lab_pin.sym} 3000 -80 0 0 {name=l10034 lab=vdd}
+T {minimum switch} 3020 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 -80 0 0 {name=CW21 model=cparasitic C=20f spiceprefix=X}
+C {devices/lab_pin.sym} 3200 -110 0 0 {name=l10035 lab=nbp}
+C {devices/lab_pin.sym} 3200 -50 0 0 {name=l10036 lab=vss}
+T {400 um to the pump} 3220 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3350 -80 0 0 {name=CW22 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 3350 -110 0 0 {name=l10037 lab=pcorep}
+C {devices/lab_pin.sym} 3350 -50 0 0 {name=l10038 lab=vss}
+T {50 um, core node} 3370 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 -80 0 0 {name=CW23 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 3500 -110 0 0 {name=l10039 lab=degenp}
+C {devices/lab_pin.sym} 3500 -50 0 0 {name=l10040 lab=vss}
+T {20 um} 3520 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3650 -80 0 0 {name=CW24 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 3650 -110 0 0 {name=l10041 lab=kickfoot}
+C {devices/lab_pin.sym} 3650 -50 0 0 {name=l10042 lab=vss}
+T {local wire} 3670 -45 0 0 0.2 0.2 {}

@@ -351,3 +351,123 @@ Direct run cost
    default truncation control (``make loop-direct-default``) ran its 2.04 us
    in 6877 CPU seconds, about four times faster, and gives the direct figures
    in the datasheet draft.
+
+Ring bias, control and range over temperature
+---------------------------------------------
+
+The ring's bias core now has a silicide resistor, its control path is a
+degenerated pair against a ground-referenced voltage, the pump has a bias
+core of its own, and the tuning benches carry the core's own loads. Figures
+in this section come from the schematic with estimated wire loads.
+
+Held code rises 22 % from -40 to 125 C
+   With the rppd beta multiplier a held code (band 4, fine code 16, vctrl
+   tied to vmid) ran 514 MHz at -40 C and 627 MHz at 125 C at typical
+   (scratch copies of ``bench/ring_fit.sp`` with the bias inline). The
+   unit current rose about 50 % over the range, and the single degenerated
+   control device added the fall of its own threshold, 5 % of frequency at
+   0.3 f per volt. Three steps were run:
+
+   * 1.0 and 2.2 kOhm of rsil in series with rppd, 5.3 kOhm in all: 17.5 %
+     and 12.4 % end to end at typical.
+   * All rsil (5.5 kOhm): 1.7 % at typical, 16.4 % at slow, -2.1 % at fast.
+     The slow corner kept its slope because the control device at 0.6 V
+     sits near its threshold at ss, where it carries a few percent of the
+     mirror at -40 C and several times more at 125 C.
+   * All rsil with the control device replaced by a pair against a
+     ground-referenced 0.6 V (a unit of nb into 60 kOhm of rppd): -1.0 %
+     at typical, +15 % at slow. At ss, 1.14 V and -40 C the ring's tail
+     sits at 0.07 to 0.10 V of drain, in triode, so the ring's current is
+     set by headroom, not by its bias. Twice the tail width (96 um) brought
+     this to +10 % with a 48 um input pair, which cost 15 % of speed, and
+     to +18 % with the 24 um pair kept.
+
+   The bias core's resistor is now rsil alone (``R1``, 0.5 by 37 um in ten
+   segments) and the tails are 96 um wide. The held-code drift at every
+   corner is recorded below under ``make ring-temperature``. At ss and cold
+   the ring is still limited by headroom (next note).
+
+Ring starved of headroom at ss, 1.14 V and -40 C (open)
+   At ss, 1.14 V and -40 C the diode load, the input device and the tail
+   need more than the supply at the top codes: the fine range falls to 5 to
+   14 % and band 4 runs slower at fine code 31 (363 MHz) than at 16
+   (372 MHz). The ring reaches 545 MHz, and the least band overlap is
+   -59.5 % (``signoff sim -j 1 signoff/ruban.toml ring --corner slow --at
+   temp=-40``). The first ring reached 539 MHz there with 47 % overlap,
+   because its bias current fell with temperature and so left headroom when
+   cold. Compensating the bias removes that relief, so the cold overlap row
+   is now missed as well. The fix is a stage that needs less than 1.14 V at
+   its full current when cold (a lower-Vsg load with a replica-set swing,
+   or a tail-less stage), which was not attempted here.
+
+Pump current on its own core
+   The pump takes nbp from a second beta multiplier with rppd alone, started
+   by the same kick through a series pair, so kick falls only once both cores
+   run. Its unit is 6.4 uA at ss, 1.14 V and -40 C, where the ring's unit is
+   8.5 uA (``python3 -m ruban.sim bench/bias.sp --corner slow --temp -40
+   --cells bias,lpf``). bias gained the port nbp at the end of its list, and
+   the pump's nb is wired to it in ``spice/pll_core.spice`` and
+   ``bench/loop_settle.sp``.
+
+Control gain
+   The pair (16/0.5 um a side, two 27 kOhm rppd, two units of tail) adds
+   half its tail at vctrl equal to the reference and about 1/(54 kOhm) per
+   volt around it. The ring bench gives kvco_per_f 0.294 at typical, 0.239
+   at slow and 0.297 at fast, a fast-to-slow ratio of 1.24. The slow figure
+   is 0.4 % under the 0.24 target; a 12 um resistor segment would raise all
+   three by about 8 % and was not run.
+
+DAC switches
+   The select switches now scale with their bit's weight (1, 2, 4, 8 and
+   16 um at 0.13 um). The step from fine code 15 to 16 in band 4 is -0.08
+   LSB at typical, -0.28 LSB at slow and -0.03 LSB at fast against the
+   band's mean step, where the 1 um bit-4 switch gave -0.32 to -0.37 LSB.
+   The remaining negative step at slow follows the bending of frequency
+   against current at the top of the band.
+
+Range
+   The band capacitors are 10 % larger and the mirror diode has 10 fingers
+   in place of 12, so band 0 at fine code 0 and band 7 at fine code 31 run
+   266 and 982 MHz at typical, 197 and 727 MHz at slow, 390 and 1361 MHz at
+   fast and 383 and 1263 MHz at ff, 1.26 V and 125 C. Band steps are 14.7 to
+   17.3 % at typical (the largest between bands 6 and 7), the least fine
+   range 33.7 % at typical and 26.4 % at slow, and the least overlap 117 %,
+   69 % and 196 % at the three corners and 169 % fast and hot.
+
+Supply sensitivity (open)
+   A 25 mV step of the whole supply either way at band 4, fine code 16 and
+   fixed vctrl moves the ring by 0.93 f per volt at typical, 1.30 at slow,
+   0.61 at fast and 0.44 fast and hot (ring bench, supply_sensitivity_per_v).
+   With an ideal unit current, the ring alone gives 0.54 and ring_ctrl alone
+   0.20 at typical, so the tails riding on vdd minus the loads' Vsg and the
+   PMOS mirrors of the DAC both count. A longer or cascoded tail costs the
+   headroom that the slow cold corner already lacks, and was not attempted.
+
+Crossing slope (open)
+   The differential crossing slope at 600 MHz is 1.14 mV/ps at typical,
+   1.33 mV/ps at slow and 1.41 mV/ps at fast (ring bench,
+   crossing_slope_mv_per_ps, from the 40 mV around the rising crossing),
+   short of 2 mV/ps at slow. A larger swing needs the same headroom as the
+   previous notes and was not attempted.
+
+Tuning bench loads and cost
+   ``bench/ring_tune.sp``, ``bench/ring_fit.sp`` and ``bench/ring_held.sp``
+   carry the core's loads: a phy clock input and a sampler flop behind each
+   phase buffer, the divider's and both count captures' clock gates behind
+   the clock buffers (their gate widths summed from the cells' netlists),
+   and the core's wire estimates, with no route capacitance that the core
+   lacks. The tuning deck runs in two halves side by side (bands 7 to 4 with
+   the control, supply and DAC points, and bands 4 to 0) with 2 periods
+   measured after 5 ns of settling, 8 ns more after a band change. A signoff
+   run of the ring bench took 570 CPU seconds at typical, 470 at slow and
+   537 at fast, 493 and 508 at the two crossings.
+
+Hold settling at ss, 1.14 V and -40 C (open)
+   The vmid follower now sinks eight units with a follower eight times the
+   replica. With the pump's own hold gates (1 um on vctrl, 8 um on vc1),
+   vctrl and vc1 come to within 1 % of vmid in 348 ns from 0.35 V and in
+   380 ns from 0.85 V at ss, 1.14 V and -40 C (``bench/bias.sp``,
+   hold_from_low_ns and hold_from_high_ns). The rise from 0.35 V, where the
+   follower sources, is as slow as the fall, so the mid-rail transmission
+   gates of the pump, nearly off at 1.14 V and cold, set the time rather
+   than the follower. The gates belong to cp.

@@ -1,17 +1,25 @@
-"""Ring tuning at one corner: range, band overlaps and gain at the acquisition point."""
+"""Ring tuning at one corner: range, band overlaps, gain, supply sensitivity,
+crossing slope and DAC step at the acquisition point."""
 
 import argparse
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ruban import measure, sim
 
 CELLS = ["bias", "ring", "ring_ctrl", "phase_buf", "clock_buf"]
 DECK = sim.ROOT / "bench" / "ring_tune.sp"
+HELD = sim.ROOT / "bench" / "ring_held.sp"
 POINT = re.compile(r"^f_m(\d)_n(\d+)_v(\d+)$")
+SLOPE = re.compile(r"^slope_f_m(\d)_n(\d+)_v(\d+)$")
 ACQUISITION_MV = 600
+SUPPLY_STEP_V = 0.025
+SLOPE_MHZ = 600.0
+HALVES = (0, 1)
+TEMPERATURES = (-40, 27, 125)
 
 
 def tuning(figures):
@@ -22,6 +30,39 @@ def tuning(figures):
         if match:
             table[tuple(int(group) for group in match.groups())] = value
     return table
+
+
+def slopes(figures):
+    """Differential crossing slopes in mV/ps keyed like the tuning table."""
+    table = {}
+    for name, value in figures.items():
+        match = SLOPE.match(name)
+        if match:
+            table[tuple(int(group) for group in match.groups())] = value
+    return table
+
+
+def slope_at(table, crossing, target=SLOPE_MHZ):
+    """Crossing slope at the target frequency and the frequency it was taken at.
+
+    Between the two acquisition points that bracket the target the slope is
+    interpolated in frequency; outside the tuning range the nearest point is used.
+    """
+    pairs = sorted((table[key], crossing[key]) for key in crossing
+                   if key in table and key[2] == ACQUISITION_MV)
+    if not pairs:
+        raise measure.MeasurementError("ring tuning has no crossing slopes")
+    if any(value <= 0 for _, value in pairs):
+        raise measure.MeasurementError("a crossing slope is not positive")
+    below = [pair for pair in pairs if pair[0] <= target]
+    above = [pair for pair in pairs if pair[0] >= target]
+    if below and above:
+        (f0, s0), (f1, s1) = below[-1], above[0]
+        if f1 == f0:
+            return s0, target
+        return s0 + (s1 - s0) * (target - f0) / (f1 - f0), target
+    nearest = min(pairs, key=lambda pair: abs(pair[0] - target))
+    return nearest[1], nearest[0]
 
 
 def summary(table):
@@ -52,8 +93,8 @@ def summary(table):
         raise measure.MeasurementError("vctrl points must lie on both sides of the acquisition value")
     centre = dict(points)[ACQUISITION_MV]
     (low_mv, low_f), (high_mv, high_f) = points[0], points[-1]
-    slopes = [(b[1] - a[1]) / (b[0] - a[0]) * 1e3 for a, b in zip(points, points[1:])]
-    if min(slopes) <= 0:
+    gains = [(b[1] - a[1]) / (b[0] - a[0]) * 1e3 for a, b in zip(points, points[1:])]
+    if min(gains) <= 0:
         raise measure.MeasurementError("frequency does not rise with vctrl")
     kvco = (high_f - low_f) / (high_mv - low_mv) * 1e3
     figures["kvco_mhz_per_v"] = kvco
@@ -62,24 +103,147 @@ def summary(table):
     return figures
 
 
-def run(folder, chosen=None):
+def dac_step(table, band, code):
+    """DNL in LSB of the fine step from code - 1 to code, against the band's mean step."""
+    try:
+        low, high = table[band, 0, ACQUISITION_MV], table[band, 31, ACQUISITION_MV]
+        before, after = table[band, code - 1, ACQUISITION_MV], table[band, code, ACQUISITION_MV]
+    except KeyError as missing:
+        raise measure.MeasurementError(f"ring tuning has no point {missing}") from None
+    mean = (high - low) / 31
+    if mean <= 0:
+        raise measure.MeasurementError(f"band {band} does not rise with its fine code")
+    return (after - before) / mean - 1
+
+
+def supply_sensitivity(figures, band, code):
+    """Relative frequency change per volt of supply from the two stepped points."""
+    try:
+        centre = figures[f"f_m{band}_n{code}_v{ACQUISITION_MV}"]
+        up = figures[f"f_m{band}_n{code}_v{ACQUISITION_MV}_up"]
+        down = figures[f"f_m{band}_n{code}_v{ACQUISITION_MV}_down"]
+    except KeyError as missing:
+        raise measure.MeasurementError(f"ring tuning has no supply point {missing}") from None
+    return (up - down) / (2 * SUPPLY_STEP_V) / centre
+
+
+def run_figures(folder, chosen=None, halves=HALVES):
+    """Both halves of the tuning deck side by side; figures of both in one dictionary."""
     cells = CELLS if chosen is not None else ()
-    log = sim.run(sim.assemble(DECK, chosen, cells), folder)
-    return tuning(sim.parse_figures(log))
+    folder = Path(folder)
+
+    def one(half):
+        text = sim.assemble(DECK, chosen, cells, {"half": half})
+        return sim.parse_figures(sim.run(text, folder / f"half{half}"))
+
+    figures = {}
+    with ThreadPoolExecutor(max_workers=len(halves)) as pool:
+        for part in pool.map(one, halves):
+            figures.update(part)
+    return figures
+
+
+def run(folder, chosen=None):
+    """Tuning table of both halves, keyed as tuning() keys it."""
+    return tuning(run_figures(folder, chosen))
+
+
+def report(figures):
+    table = tuning(figures)
+    result = summary(table)
+    slope, where = slope_at(table, slopes(figures))
+    result["crossing_slope_mv_per_ps"] = slope
+    result["crossing_slope_at_mhz"] = where
+    result["dnl_15_16_lsb"] = dac_step(table, 4, 16)
+    result["supply_sensitivity_per_v"] = supply_sensitivity(figures, 4, 16)
+    for name in ("power_ring_mw", "power_ctrl_mw"):
+        if name not in figures:
+            raise measure.MeasurementError(f"ring tuning printed no {name}")
+        result[name] = figures[name]
+    return table, result
+
+
+def nearest_code(table, target_mhz):
+    """Code whose tuning at the acquisition point lies nearest the target, by interpolation."""
+    best = None
+    for band in range(8):
+        low, high = table[band, 0, ACQUISITION_MV], table[band, 31, ACQUISITION_MV]
+        if not low <= target_mhz <= high:
+            continue
+        fine = round(31 * (target_mhz - low) / (high - low))
+        distance = abs(fine - 15.5)
+        if best is None or distance < best[0]:
+            best = (distance, 32 * band + fine)
+    if best is None:
+        raise measure.MeasurementError(f"no band reaches {target_mhz:.1f} MHz")
+    return best[1]
+
+
+def drift_pct(frequencies):
+    """Largest move either way from the middle temperature, in percent, and the end-to-end move."""
+    if set(frequencies) != set(TEMPERATURES):
+        raise measure.MeasurementError(f"drift needs the temperatures {TEMPERATURES}, got {sorted(frequencies)}")
+    if min(frequencies.values()) <= 0:
+        raise measure.MeasurementError("a held-code frequency is not positive")
+    middle = frequencies[27]
+    moves = [100.0 * (frequencies[t] / middle - 1) for t in TEMPERATURES]
+    return max(moves, key=abs), 100.0 * (frequencies[125] / frequencies[-40] - 1)
+
+
+def temperature(corner_names, folder):
+    """Held codes nearest 400 and 600 MHz at 27 C, run at -40, 27 and 125 C at each corner."""
+    rows = []
+    for name in corner_names:
+        table = run(folder / name / "27", sim.corner(name, temp=27))
+        codes = {target: nearest_code(table, target) for target in (400.0, 600.0)}
+        held = {code: {} for code in codes.values()}
+        jobs = [(code, temp) for code in held for temp in TEMPERATURES]
+
+        def one(job):
+            code, temp = job
+            text = sim.assemble(HELD, sim.corner(name, temp=temp), CELLS, {"code": code})
+            figures = sim.parse_figures(sim.run(text, folder / name / f"held-{code}-{temp}"))
+            if "f_held" not in figures:
+                raise measure.MeasurementError(f"held code {code} at {temp} C printed {sorted(figures)}")
+            return code, temp, figures["f_held"]
+
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for code, temp, value in pool.map(one, jobs):
+                held[code][temp] = value
+        for target, code in codes.items():
+            worst, end_to_end = drift_pct(held[code])
+            rows.append((name, target, code, held[code], worst, end_to_end))
+    return rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.ring", description=__doc__)
     parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--temperature", action="store_true",
+                        help="held codes near 400 and 600 MHz over -40, 27 and 125 C at every corner")
     args = parser.parse_args(argv)
+
+    if args.temperature:
+        names = [args.corner] if args.corner else list(sim.corners())
+        try:
+            rows = temperature(names, sim.ROOT / "build" / "ring-temperature")
+        except (sim.SimulationError, measure.MeasurementError) as error:
+            print(f"ring temperature sweep failed: {error}", file=sys.stderr)
+            return 1
+        for name, target, code, held, worst, end_to_end in rows:
+            points = " ".join(f"{held[t]:.1f}" for t in TEMPERATURES)
+            print(f"{name} near {target:.0f} MHz: code {code}, {points} MHz at -40/27/125 C, "
+                  f"drift {worst:+.2f} % from 27 C, {end_to_end:+.2f} % end to end")
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+        return 0
 
     chosen = sim.corner(args.corner) if args.corner else None
     if chosen is None and sim.signoff_header() is None:
         parser.error("give --corner outside a signoff run")
     folder = Path(sim.os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "ring" / args.corner)
     try:
-        table = run(folder / "tune", chosen)
-        figures = summary(table)
+        table, figures = report(run_figures(folder / "tune", chosen))
     except (sim.SimulationError, measure.MeasurementError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         return 1

@@ -6,12 +6,12 @@
 + s0 s1 s2 s3 s4 s5 s6 s7 k0 k1 k2 k3 k4 k5 j0 j1 j2 j3 j4 j5
 + fb vctrl
 
-* bias
-xbias vdd vss pd nb pb vmid bias
+* bias, the ring from nb and the pump from its own rppd core on nbp
+xbias vdd vss pd nb pb vmid nbp bias
 
 * detector, pump, filter
 xpfd vdd vss ref fb pfd_en up upb dn dnb pfd
-xcp vdd vss up upb dn dnb vctrl vc1 nb hold vmid cp
+xcp vdd vss up upb dn dnb vctrl vc1 nbp hold vmid cp
 xlpf vctrl vc1 vss lpf
 
 * oscillator
@@ -45,6 +45,7 @@ xsmp vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk4 c0 c1 c2 c3 c4 c5
 
 * wire estimates between blocks
 xw_nb nb vss cparasitic c=20f
+xw_nbp nbp vss cparasitic c=20f
 xw_vmid vmid vss cparasitic c=15f
 xw_up up vss cparasitic c=4f
 xw_upb upb vss cparasitic c=4f

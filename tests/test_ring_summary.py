@@ -52,3 +52,83 @@ def test_summary_refuses_a_missing_band_or_a_falling_gain():
     falling[4, 16, 350], falling[4, 16, 850] = falling[4, 16, 850], falling[4, 16, 350]
     with pytest.raises(MeasurementError):
         ring.summary(falling)
+
+
+def test_crossing_slope_is_interpolated_at_600_mhz():
+    table = {(4, 0, 600): 500.0, (4, 31, 600): 700.0, (4, 16, 350): 550.0}
+    crossing = {(4, 0, 600): 1.0, (4, 31, 600): 2.0, (4, 16, 350): 9.0}
+    slope, where = ring.slope_at(table, crossing)
+    assert slope == pytest.approx(1.5)
+    assert where == 600.0
+    crossing = {(4, 0, 600): 2.0, (4, 31, 600): 1.0}
+    assert ring.slope_at(table, crossing)[0] == pytest.approx(1.5)
+
+
+def test_crossing_slope_outside_the_range_names_its_frequency():
+    table = {(7, 31, 600): 580.0, (7, 0, 600): 450.0}
+    slope, where = ring.slope_at(table, {(7, 31, 600): 1.8, (7, 0, 600): 1.1})
+    assert (slope, where) == (1.8, 580.0)
+
+
+def test_crossing_slope_refuses_missing_or_negative_values():
+    with pytest.raises(MeasurementError):
+        ring.slope_at({(4, 0, 600): 500.0}, {})
+    with pytest.raises(MeasurementError):
+        ring.slope_at({(4, 0, 600): 500.0}, {(4, 0, 600): -1.0})
+
+
+def test_slopes_read_point_names():
+    parsed = ring.slopes({"slope_f_m4_n16_v600": 1.2, "f_m4_n16_v600": 600.0})
+    assert parsed == {(4, 16, 600): 1.2}
+
+
+def test_dac_step_of_an_even_dac_and_of_a_short_or_long_step():
+    points = table()
+    low, high = points[4, 0, 600], points[4, 31, 600]
+    step = (high - low) / 31
+    points[4, 15, 600] = low + 15 * step
+    points[4, 16, 600] = low + 16 * step
+    assert ring.dac_step(points, 4, 16) == pytest.approx(0.0, abs=1e-9)
+    points[4, 16, 600] = low + 15.5 * step
+    assert ring.dac_step(points, 4, 16) == pytest.approx(-0.5)
+    points[4, 16, 600] = low + 17 * step
+    assert ring.dac_step(points, 4, 16) == pytest.approx(1.0)
+    del points[4, 15, 600]
+    with pytest.raises(MeasurementError):
+        ring.dac_step(points, 4, 16)
+
+
+def test_supply_sensitivity_of_a_known_step_and_its_sign():
+    figures = {"f_m4_n16_v600": 600.0, "f_m4_n16_v600_up": 603.0, "f_m4_n16_v600_down": 597.0}
+    assert ring.supply_sensitivity(figures, 4, 16) == pytest.approx(0.2)
+    figures["f_m4_n16_v600_up"], figures["f_m4_n16_v600_down"] = 597.0, 603.0
+    assert ring.supply_sensitivity(figures, 4, 16) == pytest.approx(-0.2)
+    del figures["f_m4_n16_v600_up"]
+    with pytest.raises(MeasurementError):
+        ring.supply_sensitivity(figures, 4, 16)
+
+
+def test_drift_takes_the_larger_move_in_either_order():
+    worst, end_to_end = ring.drift_pct({-40: 594.0, 27: 600.0, 125: 603.0})
+    assert worst == pytest.approx(-1.0)
+    assert end_to_end == pytest.approx(100 * (603 / 594 - 1))
+    worst, _ = ring.drift_pct({-40: 603.0, 27: 600.0, 125: 594.0})
+    assert worst == pytest.approx(-1.0)
+    worst, _ = ring.drift_pct({-40: 597.0, 27: 600.0, 125: 612.0})
+    assert worst == pytest.approx(2.0)
+
+
+def test_drift_refuses_a_missing_temperature():
+    with pytest.raises(MeasurementError):
+        ring.drift_pct({-40: 594.0, 27: 600.0})
+    with pytest.raises(MeasurementError):
+        ring.drift_pct({-40: 0.0, 27: 600.0, 125: 600.0})
+
+
+def test_nearest_code_puts_the_target_inside_a_band():
+    points = table()
+    code = ring.nearest_code(points, 290.0 * 1.137 ** 3 * 1.115)
+    assert code // 32 == 3
+    assert abs(code % 32 - 15.5) < 1
+    with pytest.raises(MeasurementError):
+        ring.nearest_code(points, 10000.0)
