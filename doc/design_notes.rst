@@ -471,3 +471,38 @@ Hold settling at ss, 1.14 V and -40 C (open)
    follower sources, is as slow as the fall, so the mid-rail transmission
    gates of the pump, nearly off at 1.14 V and cold, set the time rather
    than the follower. The gates belong to cp.
+
+Held-code drift over temperature (open)
+   ``make ring-temperature`` finds at 27 C, from the tuning bench, the codes
+   nearest 400 and 600 MHz at each corner's process and supply, then runs
+   each held code with vctrl tied to vmid (``bench/ring_held.sp``) at -40,
+   27 and 125 C. Its run gave, in MHz at -40, 27 and 125 C:
+
+   ========  ======  =====  =====  =====  ============  ==========
+   Corner    Target  Code   -40 C  27 C   125 C         End to end
+   ========  ======  =====  =====  =====  ============  ==========
+   typical   400     74     427.7  413.5  427.8         +0.0 %
+   typical   600     150    636.4  620.1  637.0         +0.1 %
+   slow      400     152    372.8  411.9  463.2         +24.3 %
+   slow      600     243    560.9  626.6  685.5         +22.2 %
+   fast      400     5      431.7  411.2  419.0         -2.9 %
+   fast      600     81     657.4  623.9  631.0         -4.0 %
+   ========  ======  =====  =====  =====  ============  ==========
+
+   The typical corner stays within 3.5 % over the range but bows, with its
+   least frequency at 27 C (+2.7 and +3.5 % at both ends), so it misses
+   1.5 % either way from 27 C while meeting 3 % end to end. The fast corner
+   moves +5.4 % and -4 %, and the slow corner about 23 % end to end, set by
+   the headroom of the cold stage. The sweep took 2299 CPU seconds on two
+   cores.
+
+Ring bench against the core
+   At typical, code 150 with vctrl held at vmid runs 620.1 MHz in
+   ``bench/ring_held.sp`` (from the temperature sweep's 27 C run) and
+   616.4 MHz in the whole core with the detector off and hold asserted
+   (``python3 -m ruban.sim bench/ring_core.sp --corner typical --cells
+   bias,pfd,cp,lpf,ring,ring_ctrl,phase_buf,clock_buf,divider,sampler
+   --param code=150``), both at vctrl 0.609 V. The bench runs 0.61 % fast,
+   where the first benches disagreed with the core by 2.6 to 5 %. The
+   divider and count-capture stand-ins are inverters of the summed gate
+   widths, so the remaining difference is left to their dynamic clock load.

@@ -180,14 +180,16 @@ def nearest_code(table, target_mhz):
 
 
 def drift_pct(frequencies):
-    """Largest move either way from the middle temperature, in percent, and the end-to-end move."""
+    """Largest move from the middle temperature, the end-to-end move and the spread, in percent."""
     if set(frequencies) != set(TEMPERATURES):
         raise measure.MeasurementError(f"drift needs the temperatures {TEMPERATURES}, got {sorted(frequencies)}")
     if min(frequencies.values()) <= 0:
         raise measure.MeasurementError("a held-code frequency is not positive")
     middle = frequencies[27]
     moves = [100.0 * (frequencies[t] / middle - 1) for t in TEMPERATURES]
-    return max(moves, key=abs), 100.0 * (frequencies[125] / frequencies[-40] - 1)
+    values = frequencies.values()
+    spread = 100.0 * (max(values) / min(values) - 1)
+    return max(moves, key=abs), 100.0 * (frequencies[125] / frequencies[-40] - 1), spread
 
 
 def temperature(corner_names, folder):
@@ -211,8 +213,7 @@ def temperature(corner_names, folder):
             for code, temp, value in pool.map(one, jobs):
                 held[code][temp] = value
         for target, code in codes.items():
-            worst, end_to_end = drift_pct(held[code])
-            rows.append((name, target, code, held[code], worst, end_to_end))
+            rows.append((name, target, code, held[code], *drift_pct(held[code])))
     return rows
 
 
@@ -230,10 +231,10 @@ def main(argv=None):
         except (sim.SimulationError, measure.MeasurementError) as error:
             print(f"ring temperature sweep failed: {error}", file=sys.stderr)
             return 1
-        for name, target, code, held, worst, end_to_end in rows:
+        for name, target, code, held, worst, end_to_end, spread in rows:
             points = " ".join(f"{held[t]:.1f}" for t in TEMPERATURES)
             print(f"{name} near {target:.0f} MHz: code {code}, {points} MHz at -40/27/125 C, "
-                  f"drift {worst:+.2f} % from 27 C, {end_to_end:+.2f} % end to end")
+                  f"drift {worst:+.2f} % from 27 C, {end_to_end:+.2f} % end to end, spread {spread:.2f} %")
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
         return 0

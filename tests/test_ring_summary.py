@@ -109,13 +109,16 @@ def test_supply_sensitivity_of_a_known_step_and_its_sign():
 
 
 def test_drift_takes_the_larger_move_in_either_order():
-    worst, end_to_end = ring.drift_pct({-40: 594.0, 27: 600.0, 125: 603.0})
+    worst, end_to_end, spread = ring.drift_pct({-40: 594.0, 27: 600.0, 125: 603.0})
     assert worst == pytest.approx(-1.0)
     assert end_to_end == pytest.approx(100 * (603 / 594 - 1))
-    worst, _ = ring.drift_pct({-40: 603.0, 27: 600.0, 125: 594.0})
+    assert spread == pytest.approx(100 * (603 / 594 - 1))
+    worst, end_to_end, _ = ring.drift_pct({-40: 603.0, 27: 600.0, 125: 594.0})
     assert worst == pytest.approx(-1.0)
-    worst, _ = ring.drift_pct({-40: 597.0, 27: 600.0, 125: 612.0})
+    assert end_to_end == pytest.approx(100 * (594 / 603 - 1))
+    worst, _, spread = ring.drift_pct({-40: 612.0, 27: 600.0, 125: 612.0})
     assert worst == pytest.approx(2.0)
+    assert spread == pytest.approx(2.0)
 
 
 def test_drift_refuses_a_missing_temperature():
