@@ -39,7 +39,7 @@ T {four times wider for the vgs step} 230 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 280 200 0 0 {name=R1 w=0.5e-6 l=37e-6 model=rsil body=vss spiceprefix=X b=9 m=1}
 C {devices/lab_pin.sym} 280 170 0 1 {name=l17 lab=degen}
 C {devices/lab_pin.sym} 280 230 0 1 {name=l18 lab=vss}
-T {rsil, 5.5 kOhm, its slope holds the ring flat over temperature} 250 260 0 0 0.2 0.2 {}
+T {rsil, 5.1 kOhm, its rise with temperature offsets the ring speeding up} 250 260 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 520 80 0 0 {name=MN3 model=sg13_lv_nmos spiceprefix=X w=4u l=1u m=1 extra="ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
 C {devices/lab_pin.sym} 540 50 0 1 {name=l19 lab=pgen}
 C {devices/lab_pin.sym} 540 110 0 1 {name=l20 lab=vss}

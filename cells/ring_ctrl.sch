@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1720 90 0 0 {name=l31 lab=bit0}
 C {devices/lab_pin.sym} 1720 150 0 0 {name=l32 lab=tail}
 C {devices/lab_pin.sym} 1680 120 0 0 {name=l33 lab=n0_bar}
 C {devices/lab_pin.sym} 1720 120 0 0 {name=l34 lab=vdd}
-T {1 um, one per unit finger, drop under 20 mV} 1740 155 0 0 0.2 0.2 {}
+T {1 um, width scaled with the bit weight} 1740 155 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1660 300 0 0 {name=xselect0 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l35 lab=n0}
 C {devices/lab_pin.sym} 1700 300 0 0 {name=l36 lab=n0_bar}
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 2070 90 0 0 {name=l45 lab=bit1}
 C {devices/lab_pin.sym} 2070 150 0 0 {name=l46 lab=tail}
 C {devices/lab_pin.sym} 2030 120 0 0 {name=l47 lab=n1_bar}
 C {devices/lab_pin.sym} 2070 120 0 0 {name=l48 lab=vdd}
-T {2 um, one per unit finger, drop under 20 mV} 2090 155 0 0 0.2 0.2 {}
+T {2 um, width scaled with the bit weight} 2090 155 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2010 300 0 0 {name=xselect1 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 1970 300 0 0 {name=l49 lab=n1}
 C {devices/lab_pin.sym} 2050 300 0 0 {name=l50 lab=n1_bar}
@@ -103,7 +103,7 @@ C {devices/lab_pin.sym} 2420 90 0 0 {name=l59 lab=bit2}
 C {devices/lab_pin.sym} 2420 150 0 0 {name=l60 lab=tail}
 C {devices/lab_pin.sym} 2380 120 0 0 {name=l61 lab=n2_bar}
 C {devices/lab_pin.sym} 2420 120 0 0 {name=l62 lab=vdd}
-T {4 um, one per unit finger, drop under 20 mV} 2440 155 0 0 0.2 0.2 {}
+T {4 um, width scaled with the bit weight} 2440 155 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2360 300 0 0 {name=xselect2 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 2320 300 0 0 {name=l63 lab=n2}
 C {devices/lab_pin.sym} 2400 300 0 0 {name=l64 lab=n2_bar}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 2770 90 0 0 {name=l73 lab=bit3}
 C {devices/lab_pin.sym} 2770 150 0 0 {name=l74 lab=tail}
 C {devices/lab_pin.sym} 2730 120 0 0 {name=l75 lab=n3_bar}
 C {devices/lab_pin.sym} 2770 120 0 0 {name=l76 lab=vdd}
-T {8 um, one per unit finger, drop under 20 mV} 2790 155 0 0 0.2 0.2 {}
+T {8 um, width scaled with the bit weight} 2790 155 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2710 300 0 0 {name=xselect3 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 2670 300 0 0 {name=l77 lab=n3}
 C {devices/lab_pin.sym} 2750 300 0 0 {name=l78 lab=n3_bar}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 3120 90 0 0 {name=l87 lab=bit4}
 C {devices/lab_pin.sym} 3120 150 0 0 {name=l88 lab=tail}
 C {devices/lab_pin.sym} 3080 120 0 0 {name=l89 lab=n4_bar}
 C {devices/lab_pin.sym} 3120 120 0 0 {name=l90 lab=vdd}
-T {16 um, one per unit finger, drop under 20 mV} 3140 155 0 0 0.2 0.2 {}
+T {16 um, width scaled with the bit weight} 3140 155 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 3060 300 0 0 {name=xselect4 VDD=vdd VSS=vss prefix=sg13g2_ }
 C {devices/lab_pin.sym} 3020 300 0 0 {name=l91 lab=n4}
 C {devices/lab_pin.sym} 3100 300 0 0 {name=l92 lab=n4_bar}
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 620 470 0 0 {name=l10001 lab=mirror}
 C {devices/lab_pin.sym} 620 530 0 0 {name=l10002 lab=plus}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l10003 lab=vctrl}
 C {devices/lab_pin.sym} 620 500 0 0 {name=l10004 lab=vss}
-T {8 um2, near weak inversion, 20 fF on vctrl} 640 535 0 0 0.2 0.2 {}
+T {8 um2, near weak inversion} 640 535 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 900 500 0 0 {name=Mminus model=sg13_lv_nmos spiceprefix=X w=16u l=0.5u m=1 extra="ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u"}
 C {devices/lab_pin.sym} 920 470 0 0 {name=l10005 lab=vdd}
 C {devices/lab_pin.sym} 920 530 0 0 {name=l10006 lab=minus}
