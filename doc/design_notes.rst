@@ -506,3 +506,13 @@ Ring bench against the core
    where the first benches disagreed with the core by 2.6 to 5 %. The
    divider and count-capture stand-ins are inverters of the summed gate
    widths, so the remaining difference is left to their dynamic clock load.
+
+Loop on the new ring
+   ``signoff sim signoff/ruban.toml loop --corner typical`` (schematic,
+   split run) locks for 195 cycles with the settling run at code 74
+   (411.2 MHz, 0.346 f per volt from the fit), 4.4 ps of static phase and
+   1.6 % between the model and the transistors on the step. The ten
+   transistor cycles at code 150 (616.6 MHz) count 0 LSB with a correction of
+   the right sign, and their detector error goes from 75.8 to 89.9 ps. Power
+   is 6.37 mW. The run took 2585 CPU seconds and 1604 s of wall time. It was
+   run at typical only.
