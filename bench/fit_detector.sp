@@ -33,8 +33,8 @@ xwire_dnb dnb 0 cparasitic c=4f
 * the pump and filter as its load, with the bias cell
 vpd pd_bar 0 {vdd}
 xpd pd pd_bar vdd_logic 0 sg13g2_inv_2
-xbias vdd 0 pd nb pb vmid bias
-xcp vdd 0 up upb dn dnb vctrl vc1 nb hold vmid cp
+xbias vdd 0 pd nb pb vmid nbp bias
+xcp vdd 0 up upb dn dnb vctrl vc1 nbp hold vmid cp
 xlpf vctrl vc1 0 lpf
 
 * flops start reset so that the operating point converges

@@ -21,11 +21,11 @@ xfilter_b ctrl_b c1_b 0 lpf
 * bias, the ring at a mid code and the pump's switches off
 vpd pd_bar 0 {vdd}
 xpd pd pd_bar vdd_logic 0 sg13g2_inv_2
-xbias vdd 0 pd nb pb vmid bias
+xbias vdd 0 pd nb pb vmid nbp bias
 xwire_nb nb 0 cparasitic c=20f
 vlow low 0 0
 vhigh high 0 {vdd}
-xcp vdd 0 low high low high ctrl_c c1_c nb low vmid cp
+xcp vdd 0 low high low high ctrl_c c1_c nbp low vmid cp
 vheld_pump c1_c 0 dc 0.6
 vdrive_load ctrl_c 0 dc 0.6 ac 1
 xctrl vdd 0 nb low low low low high ctrl_c tail ring_ctrl

@@ -10,7 +10,7 @@ vlogic vdd_logic 0 {vdd}
 * bias powered up through a kit inverter
 vpd pd_bar 0 {vdd}
 xpd pd pd_bar vdd_logic 0 sg13g2_inv_2
-xbias vdd 0 pd nb pb vmid bias
+xbias vdd 0 pd nb pb vmid nbp bias
 xwire_nb nb 0 cparasitic c=20f
 xwire_vmid vmid 0 cparasitic c=15f
 
@@ -24,7 +24,7 @@ xdn dn dnb vdd_logic 0 sg13g2_inv_1
 vhold hold_bar 0 {vdd}
 xhold hold hold_bar vdd_logic 0 sg13g2_inv_1
 
-xcp vdd 0 up upb dn dnb vctrl vc1 nb hold vmid cp
+xcp vdd 0 up upb dn dnb vctrl vc1 nbp hold vmid cp
 xfilter vctrl vc1 0 lpf
 vforce vctrl 0 0.6
 

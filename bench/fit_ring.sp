@@ -12,7 +12,7 @@ vlogic vdd 0 {vdd}
 * bias cell, powered up from the start
 vpd pd_bar 0 {vdd}
 xdrive_pd pd pd_bar vdd 0 sg13g2_inv_2
-xbias vdd 0 pd nb pb vmid bias
+xbias vdd 0 pd nb pb vmid nbp bias
 xwire_nb nb 0 cparasitic c=20f
 
 * code bits through kit inverters, so each source carries the complement

@@ -5,7 +5,7 @@ detector reset pulse with both inputs stepping together, the pump as its load
 vsupply vdd 0 {vdd}
 vpd pd_bar 0 {vdd}
 xdrive_pd pd pd_bar vdd 0 sg13g2_inv_2
-xbias vdd 0 pd nb pb vmid bias
+xbias vdd 0 pd nb pb vmid nbp bias
 xw_nb nb 0 cparasitic c=20f
 vhold hold 0 0
 
@@ -23,7 +23,7 @@ xw_up pup 0 cparasitic c=4f
 xw_upb pupb 0 cparasitic c=4f
 xw_dn pdn 0 cparasitic c=4f
 xw_dnb pdnb 0 cparasitic c=4f
-xload vdd 0 pup pupb pdn pdnb load_out load_c1 nb hold vmid cp
+xload vdd 0 pup pupb pdn pdnb load_out load_c1 nbp hold vmid cp
 vload_out load_out 0 {control}
 vload_c1 load_c1 0 {control}
 

@@ -7,12 +7,12 @@ vin in 0 dc 0 ac 1
 rin in 0 1meg
 vpd pd_bar 0 {vdd}
 xdrive_pd pd pd_bar vdd 0 sg13g2_inv_2
-xbias vdd 0 pd nb pb vmid bias
+xbias vdd 0 pd nb pb vmid nbp bias
 xw_nb nb 0 cparasitic c=20f
 vhold hold 0 0
 
 * static pump, switches set by the sources, output held at the control voltage
-xpump vdd 0 up upb dn dnb out c1 nb hold vmid cp
+xpump vdd 0 up upb dn dnb out c1 nbp hold vmid cp
 vup up 0 {vdd}
 vupb upb 0 0
 vdn dn 0 {vdd}

@@ -7,7 +7,7 @@ ring with bias, ring control, buffers and the core's loads: kicks, tail and vctr
 vsupply vdd 0 {vdd}
 vpd pd_bar 0 {vdd}
 xdrive_pd pd pd_bar vdd 0 sg13g2_inv_2
-xbias vdd 0 pd nb pb vmid bias
+xbias vdd 0 pd nb pb vmid nbp bias
 xw_nb nb 0 cparasitic c=20f
 
 * static code bits through kit inverters, so each source carries the complement

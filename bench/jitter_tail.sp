@@ -7,11 +7,11 @@ vin in 0 dc 0 ac 1
 rin in 0 1meg
 vpd pd_bar 0 {vdd}
 xdrive_pd pd pd_bar vdd 0 sg13g2_inv_2
-xbias vdd 0 pd nb pb vmid bias
+xbias vdd 0 pd nb pb vmid nbp bias
 xw_nb nb 0 cparasitic c=20f
 
 * the pump's mirrors on nb, as in the core
-xpump vdd 0 up upb dn dnb pump_out pump_c1 nb hold vmid cp
+xpump vdd 0 up upb dn dnb pump_out pump_c1 nbp hold vmid cp
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0

@@ -4,7 +4,7 @@ eight phases at one code and vctrl, each buffer loaded by its next stage
 
 vsupply vdd 0 {vdd}
 vphase vdd_phase 0 {vdd}
-xbias vdd 0 0 nb pb vmid bias
+xbias vdd 0 0 nb pb vmid nbp bias
 
 * code bits as synthesised logic drives them
 .param band={floor(code/32)} fine={code - 32*floor(code/32)}

@@ -9,7 +9,7 @@ vdrive drive 0 {vdd}
 * bias running at the operating point
 vpdin pdin 0 {vdd}
 xpddrive pd pdin drive 0 sg13g2_inv_2
-xbias vdd 0 pd nb pb vmid bias
+xbias vdd 0 pd nb pb vmid nbp bias
 xholddrive hold holdin drive 0 sg13g2_inv_1
 vholdin holdin 0 {vdd}
 
@@ -40,7 +40,7 @@ xupdrive up upin drive 0 sg13g2_inv_1
 xupbdrive upb upbin drive 0 sg13g2_inv_1
 xdndrive dn dnin drive 0 sg13g2_inv_1
 xdnbdrive dnb dnbin drive 0 sg13g2_inv_1
-xcp vdd 0 up upb dn dnb pumpout vc1 nb hold vmid cp
+xcp vdd 0 up upb dn dnb pumpout vc1 nbp hold vmid cp
 xlpf pumpout vc1 0 lpf
 vforce pumpout 0 0.6
 
