@@ -4,7 +4,10 @@ Design review
 The architecture was reviewed before design work by working concrete failing
 cases through it. Each finding below changed the plan as stated, and no limit of
 the specification was eased. A later reading of the plan added findings 12 to 15.
-"Pending" names the part of the work that will build the covering test.
+The review of the first transistor loop added findings L1 to L10 (from the
+loop) and A1 to A5 (from the revised plan). "Pending" names the part of the
+work that will build the covering test, and "open" a finding whose fix is not
+yet met.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +44,9 @@ the specification was eased. A later reading of the plan added findings 12 to 15
      - Each phase buffer drives one sampler flop and one PHY clock input.
        Separate clock buffers on nodes 0 and 4 feed the divider and the
        retimes, with identical dummies on the other six nodes.
-     - Built into ``spice/pll_core.spice``. Pending: the ``phases`` bench.
+     - Built into ``spice/pll_core.spice``. ``phases`` bench, equal loads on
+       all eight nodes (0.09 ps worst spacing error without mismatch,
+       ``make phases-nominal``).
    * - 4
      - With a single count capture, a reference edge inside its setup window
        resolves to c or c + 1 whatever p says, so Q reads +8 then -8.
@@ -49,7 +54,8 @@ the specification was eased. A later reading of the plan added findings 12 to 15
      - Two captures, retimed on ring nodes 0 and 4, reach the comparator
        logic, which takes the one half a cycle from the sampled edge and
        corrects it by p.
-     - Built into the sampler and fcomp. Pending: the ``comparator`` bench.
+     - Built into the sampler and fcomp. ``comparator`` bench, row
+       ``count_error``.
    * - 5
      - At code 255 with the ring 0.6 LSB slow, Q alternates 0 and -1, so the
        four-window sum never ends the fine phase and cal_fail never fires.
@@ -79,8 +85,8 @@ the specification was eased. A later reading of the plan added findings 12 to 15
      - medium
      - The filter has a third port at the R-C1 node, and hold ties both
        vctrl and vc1 to vmid.
-     - Built into cp and lpf. Pending: the ``model`` bench cold start at
-       slow and fast.
+     - Built into cp and lpf. ``model`` bench cold starts for N = 8 to 12 at
+       every corner.
    * - 8
      - Q of window k is known only after edge k, so the window after an
        update ran on the old code and a dead-beat gain oscillates.
@@ -104,14 +110,14 @@ the specification was eased. A later reading of the plan added findings 12 to 15
      - medium
      - The count error compares Q with the phase edges counted in the
        waveform over the same window.
-     - Pending: the ``comparator`` bench.
+     - ``comparator`` bench, row ``count_error``.
    * - 11
      - A 1.2 MHz crossover gives a 1.6 MHz closed-loop bandwidth, not about
        2 MHz.
      - low
      - Crossover 1.4 MHz with R = 29 kOhm, C1 = 25 pF and C2 = C1/40.
-     - Built into lpf. Pending: the ``model`` bench prints bandwidth beside
-       phase margin.
+     - Built into lpf. The ``model`` bench prints the bandwidth beside the
+       phase margin for every N.
    * - 12
      - The jitter budget lists ring, resistor, pump, reference path and
        divider, but not the bias current that sets the ring's frequency. One
@@ -128,8 +134,9 @@ the specification was eased. A later reading of the plan added findings 12 to 15
        proportional path does not scale with nb, so the estimate holds with
        a factor of two to spare. The ring_ctrl mirror, which averages two
        units, is not yet counted.
-     - Pending: ``model.rj_ps`` with bias and ring_ctrl noise through the
-       ring's simulated current sensitivity.
+     - ``model.rj_ps`` (``ruban/jitter.py``), with bias and ring_ctrl noise
+       through the ring's simulated tail-current sensitivity, an estimate.
+       Open: ring_ctrl's share is 15 to 16 ps.
    * - 13
      - After hand-over at N = 8, a write of N = 12 (or a reference shift of
        more than the control range) leaves the codes at 400 MHz. vctrl
@@ -175,5 +182,121 @@ the specification was eased. A later reading of the plan added findings 12 to 15
        changed so that a code held from any temperature and supply keeps
        vctrl within 0.35 to 0.85 V. That change moves Kvco, the filter and
        the jitter, so it is made with the model bench.
-     - Pending: ``drift_tracking``, a ``ring`` bench run that holds the
-       acquired code at each process corner over temperature and supply.
+     - ``make ring-temperature`` holds the codes nearest 400 and 600 MHz at
+       each corner's process and supply over temperature; see L1.
+   * - L1
+     - A held code ran about 30 % faster at 125 C than at -40 C, because the
+       beta multiplier's rppd current rose with temperature, so the ring missed
+       600 MHz at ss, 1.14 V, -40 C (539 MHz) and could not hold lock over
+       temperature.
+     - high
+     - The ring's bias core is rsil alone, and ring_ctrl's proportional path is a
+       degenerated pair against a ground-referenced 0.6 V. Open at slow: a held
+       code still moves about 23 % end to end there, and at ss, 1.14 V, -40 C
+       the stage runs out of headroom at its top currents (545 MHz).
+     - ``make ring-temperature``; rows ``range_high_cold``, ``range_low_hot``,
+       ``band_overlap_cold``, ``band_overlap_hot`` (``ring`` bench at the
+       crossings) and ``drift_margin`` (``model`` bench).
+   * - L2
+     - Buffer delay sigma was 11 to 13 ps at slow against a budget near 1 ps,
+       because the ring's 0.3 V differential swing crossed at 0.7 to 1.0 mV/ps.
+     - high
+     - Open. A buffer with an 8/0.4 um pair halved the delay sigma (4.8 ps at
+       1.25 mV/ps) but added four to five times the pin capacitance and was
+       not kept. The ring's crossing slope is 1.1 to 1.4 mV/ps.
+     - ``phases`` bench, row ``phase_spacing`` (30 samples at slow).
+   * - L3
+     - The ten transistor cycles started in lock drifted out of the lock window
+       (74 to 323 ps at slow), because the probe that placed the reference
+       measured a ring that had not settled.
+     - high
+     - See ``doc/design_notes.rst`` (the loop bench's start) for the cause and the
+       warm-up before the ten cycles.
+     - ``loop`` bench, rows ``lock_count``, ``lock_sign``, ``lock_hold``.
+   * - L4
+     - After lol or a new N, acquisition measured on a control still settling
+       from hold (17 windows at typical, 32 at ss, -40 C).
+     - high
+     - Every entry to acquisition holds vctrl and vc1 at vmid for 64 reference
+       cycles first, and the vmid follower sinks eight units.
+     - ``logic`` bench cases re-acquiring from vctrl at either end of its range,
+       which check that no window is used on a moving control;
+       ``bench/bias.sp`` hold settling (348 and 380 ns at ss, 1.14 V, -40 C,
+       against 200 ns, set by the pump's hold gates).
+   * - L5
+     - The ring benches did not carry the core's loads, so the core's ring ran
+       2.6 to 5 % faster than the tuning bench at the same code.
+     - medium
+     - ``bench/ring_tune.sp`` and ``bench/ring_fit.sp`` carry the core's loads.
+     - ``bench/ring_core.sp`` against the tuning bench: 0.61 % at code 150 at
+       typical, short of the 0.5 % aim.
+   * - L6
+     - With dn alone on, the dump follower sank one unit against the two-unit
+       source, so dump rose to 1.0 to 1.18 V and shared charge into vctrl.
+     - medium
+     - The follower sinks three units. Dump stays within 4.6 mV of vctrl at five
+       corners with either switch alone on. A lone 5 ns pulse still moves dump
+       by up to 92 mV (open, in the design notes).
+     - ``pump`` bench (``python3 -m ruban.pump``) with up alone, dn alone, both
+       and neither.
+   * - L7
+     - The model's pump and detector were nominal values, and the settling run
+       compared the model with itself on the ring.
+     - medium
+     - The ``model`` bench fits ring, pump, filter, detector and counters at the
+       corner from its own transistor runs.
+     - ``model`` bench; ``make loop-direct-default`` at typical (11.6 % from the
+       model); ``make loop-direct`` has no result (pending ``direct_run``).
+   * - L8
+     - A loop that handed over and never locked restarted every 256 cycles with
+       every flag low.
+     - medium
+     - The third restart in a row ends in cal_fail.
+     - ``logic`` bench case never_locks.
+   * - L9
+     - The DAC's bit-4 switch dropped 0.35 to 0.43 V, for -0.32 to -0.37 LSB of
+       DNL at codes 15 to 16.
+     - low
+     - Switch widths scale with bit weight (1 to 16 um).
+     - ``ring`` bench DNL at 15 to 16: -0.08, -0.28 and -0.03 LSB at typical,
+       slow and fast.
+   * - L10
+     - The ring moved 4.4 % for 50 mV of supply (0.88 f_out per volt at
+       typical).
+     - high
+     - Open. The ring bench prints the sensitivity (0.93 f_out per volt at
+       typical). A replica-set load was not built.
+     - ``ring`` bench (supply_sensitivity); the ``supply`` bench is not built.
+   * - A1
+     - Flat over temperature, 290 to 880 MHz gives 587 MHz at slow and 406 MHz at
+       fast.
+     - high
+     - 266 to 982 MHz at typical, band steps 14.7 to 17.3 %, fine range at least
+       33.7 % at typical and 26.4 % at slow. The divider and sampler are not yet
+       shown at 1.4 GHz.
+     - ``ring`` bench at every corner and crossing.
+   * - A2
+     - A temperature-sloped bias shared with the pump spread the loop gain to 0.38
+       to 2.65 of design.
+     - high
+     - The pump has its own rppd bias core (port nbp). Kvco is 0.294, 0.239 and
+       0.297 f_out per volt at typical, slow and fast, a fast-to-slow ratio of
+       1.24.
+     - ``model`` bench, row ``phase_margin`` at every corner, N and band.
+   * - A3
+     - The drift budget did not close: 7.6 % of need against 4.8 % of range.
+     - high
+     - Drift target 1.5 % either way with a 0.5 LSB residual target. Open while
+       L1 is open at slow.
+     - ``model`` bench, row ``drift_margin``.
+   * - A4
+     - The phase-spacing budget left out that a spacing holds two buffer delays.
+     - high
+     - Budget of ring 1.2 ps and buffer 1.0 ps. Open with L2.
+     - ``phases`` bench, row ``phase_spacing``.
+   * - A5
+     - From a start within 10 ps, ten cycles move vc1 below the simulator's
+       tolerance, so the correction's sign is not meaningful.
+     - medium
+     - The ten cycles start about 80 ps from lock.
+     - ``loop`` bench, row ``lock_sign``.
