@@ -1,5 +1,5 @@
 ruban loop on transistors, started in lock
-* parameters from ruban.loop: ndiv, code, vstart, t_release, t_enable, t_ref, tstop
+* parameters from ruban.loop: ndiv, code, vstart, running, t_release, t_enable, t_ref, tstop, step
 * the analog core is spice/pll_core.spice, the code and control are tied off
 
 .include pll_core.spice
@@ -47,8 +47,9 @@ xhold hold vdd 0 tie level=0
 venable enable_bar 0 pwl(0 {vdd} {t_enable} {vdd} {t_enable + 50p} 0)
 xenable pfd_en enable_bar vdd 0 sg13g2_inv_1
 
-* divider restart once the ring runs, as the sequencer does
-vrestart restart_bar 0 pwl(0 0 {t_release} 0 {t_release + 50p} {vdd})
+* divider restart once the ring runs, as the sequencer does; a run that
+* continues from a saved state starts with the divider running
+vrestart restart_bar 0 pwl(0 {vdd*running} {t_release} {vdd*running} {t_release + 50p} {vdd})
 xrestart div_rst restart_bar vdd 0 sg13g2_inv_1
 
 vcore vdd_core 0 {vdd}
@@ -70,20 +71,23 @@ xphy5 ph5 vdd 0 phy_clock
 xphy6 ph6 vdd 0 phy_clock
 xphy7 ph7 vdd 0 phy_clock
 
-* start the ring off balance, the filter at its lock value
-.ic v(vctrl)={vstart} v(xcore.vc1)={vstart} v(xcore.p0)={vdd - 0.1} v(xcore.p4)={vdd - 0.6}
+* start state written by ruban.loop: the ring off balance with the filter at
+* vstart, or the node voltages at the end of an earlier run with vctrl and vc1
+* set to vstart
+.include start.ic
 
 * only what the measurement reads is kept: a 2 us run of the whole core would
 * otherwise hold every node, several GB
 .save v(ref) v(fb) v(vctrl) i(vcore) v(ph0) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 + v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(j0) v(j1) v(j2) v(j3) v(j4) v(j5)
 
-.tran 10p {tstop} 0 20p
+.tran 10p {tstop} 0 {step}
 
 .control
 run
 wrdata edges.txt v(ref) v(fb) v(vctrl) i(vcore) v(ph0)
 wrdata words.txt v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 + v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(j0) v(j1) v(j2) v(j3) v(j4) v(j5)
+wrnodev final.ic
 .endc
 .end

@@ -351,3 +351,84 @@ Direct run cost
    default truncation control (``make loop-direct-default``) ran its 2.04 us
    in 6877 CPU seconds, about four times faster, and gives the direct figures
    in the datasheet draft.
+
+Ten cycles in lock
+------------------
+
+Ring still settling when the reference starts
+   The ten transistor cycles at N = 12 started from the operating point, and
+   the ring was still slowing down when the reference began. A copy of
+   ``bench/loop_lock.sp`` with the detector off and more nodes saved (a
+   scratch deck, not kept in the project) ran 200 ns at typical, code 176,
+   with vctrl at 0.4905 V. Averaged over 20 ns windows, the ring fell from
+   601.8 to 599.0 MHz, and the plate of an open band capacitor rose from
+   0.77 to 0.87 V and was still rising by 4 mV every 20 ns at the end. nb,
+   pb, the tail, vmid, the ring control's mirror and degeneration, the
+   buffers' bias nodes, the ring nodes' mean level, vctrl and vc1 all stayed
+   within 1 mV, and the plate of a connected capacitor stayed at 0 V.
+
+   An open plate is held only by its 0.3 um lift follower, which conducts
+   near the troughs of the swing that the band capacitor couples onto the
+   plate. The plate therefore charges like a peak detector through a device
+   in weak inversion, ever more slowly, and the ring slows as it does. The
+   cause is in the ring cell, not in the bench: every band change in
+   operation is followed by the same drift, which the analog loop tracks.
+   The lock codes agree with it. Slow (code 217) leaves six of the seven
+   capacitors of a node open, typical (176) five and fast (114) three, and
+   the first warm-up at vctrl = 0.6 V lost 3000, 1800 and 660 ppm over its
+   last 120 ns at slow, typical and fast.
+
+Saved state and the filter
+   A run that continued from the node voltages that ``wrnodev`` wrote, with
+   vctrl and vc1 set to a new value, had vctrl back near the old value one
+   time step later, and the vctrl search ran away to -1.4 V. Each cap_cmim
+   has a series node of its own, and its saved voltage pulled the filter
+   back. The saved state now leaves the filter's inner nodes to the
+   operating point whenever vctrl is changed, and keeps every node when it
+   is not. A vctrl outside the supply now fails the bench.
+
+Time step and frequency
+   From one saved state at typical, the ring ran at 598.98 MHz with a 20 ps
+   largest step and at 598.44 MHz with 33 ps, which is 50 steps a cycle.
+   Every run of the lock chain (warm-ups, trims, probe and the ten cycles)
+   therefore uses the same largest step, 1/50 of the target's period, so
+   that the frequency the probe sets is the one the ten cycles run at.
+
+Warm start
+   Warm-up runs of eight reference periods with the detector off each
+   continue from the state that the last one saved. After each, the ring's
+   frequency over its last two periods is compared with the two periods
+   before. That drift, scaled to the length of the ten-cycle run, must stay
+   within 3e-4, and the frequency must lie within 1.5e-4 of the target.
+   Where the frequency does not, a trim run of 1.5 periods from the same
+   state at a vctrl corrected by the fitted gain gives a second point, and
+   the next warm-up continues at the secant's vctrl. A ring not settled
+   after four warm-ups fails the bench. A probe from the settled state
+   checks the frequency within 3e-4 and places the reference 100 ps ahead
+   of the first feedback edge. The lock code's frequency at vctrl = 0.6 V
+   (lock_f_mhz) is now the first warm-up's, measured on the core's own
+   ring, and the separate fit of the lock code is no longer run.
+
+   ``signoff sim signoff/ruban.toml loop --corner typical`` (schematic)
+   needed three warm-ups and two trims. It printed a projected drift of
+   204 ppm, a start 32 ppm below the target, an error of 74.2 ps at the
+   first reference edge and -14.8 ps at the tenth, at most 14.8 ps over the
+   last five, count error 0, a vctrl change of 0.26 mV and sign +1, with
+   every settling figure as before (195 locked cycles, -1.8 ps static
+   phase, 2.7 % from the model) and 5.63 mW. The bench took 3440 CPU
+   seconds (3181 s wall).
+
+   The lock chain alone (a scratch script calling the bench's lock run at
+   the code that the slow corner's earlier bench run chose, 217) ran at
+   slow with three warm-ups: start 61 ppm below the target, projected drift
+   23 ppm, error from 76.3 to 9.4 ps, at most 29.8 ps over the last five,
+   count error 0, vctrl change 1.2 mV and sign +1, in 1755 CPU seconds.
+
+Lagging start
+   ``python3 -m ruban.loop --corner CORNER --lagging`` adds a second
+   ten-cycle run beside the first, from the same settled state, with the
+   reference 100 ps behind the first feedback edge, and lock_correction_sign
+   and lock_error_end_ps become the worse of the two. A ten-cycle run costs
+   about 10 CPU minutes, and the bench at typical already takes 57, so the
+   signoff bench runs the leading start only. The lagging start has not
+   been run.

@@ -9,6 +9,7 @@ on transistors. The direct run is `make loop-direct`.
 
 import argparse
 import os
+import re
 import resource
 import shutil
 import sys
@@ -34,12 +35,20 @@ FIT_MV = (450, 600, 750)
 PROBE = 100e-9
 PROBE_REFERENCE = 95e-9
 SOURCE_EDGE = 50e-12
-LOCK_PROBE = 46e-9
-LOCK_PROBE_REFERENCE = 42e-9
-PROBE_SPAN = 20e-9
 LOCK_COLUMNS = 5
-LOCK_PROBES = 3
 LOCK_LEAD = 100e-12
+LOCK_END = 5
+WARM_PERIODS = 8
+WARM_RUNS = 4
+DRIFT_PERIODS = 2
+SETTLED = 3e-4
+TRIM_PERIODS = 1.5
+STEPS_PER_CYCLE = 50
+DIRECT_LOCK_STEP = 20e-12
+COLD_START = ".ic v(vctrl)={vstart} v(xcore.vc1)={vstart} v(xcore.p0)={vdd - 0.1} v(xcore.p4)={vdd - 0.6}\n"
+START_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
+FILTER_NODES = ("vctrl", "xcore.vc1")
+FILTER_INSIDE = "xcore.xlpf."
 ENABLE_LEAD = 5e-9
 # pump charge to a fraction of a ps of static phase needs tight truncation control
 ACCURATE = "trtol=1 reltol=1e-4"
@@ -95,11 +104,13 @@ class Bench:
         self.cells = CELLS if chosen is not None else ()
         self.timeout = 3600
 
-    def run(self, deck, name, params, extra=(), options=""):
+    def run(self, deck, name, params, extra=(), options="", start=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for path in extra:
             shutil.copy(path, folder)
+        if start is not None:
+            (folder / "start.ic").write_text(start)
         text = sim.assemble(sim.ROOT / "bench" / deck, self.chosen, self.cells, params, options=options)
         sim.run(text, folder, extra_osdi=[OSDI] if OSDI.exists() else (), timeout=self.timeout)
         return folder
@@ -167,50 +178,185 @@ def settle(bench, centre, kv, model):
     return measure.phase_errors(ref_edges, fb_edges)
 
 
-def ring_frequency(folder, since):
-    """Ring frequency from the rising edges of ph0 after the given time."""
+def ring_edges(folder):
+    """Rising edges of ph0."""
     time, (*_, phase) = measure.read_wrdata(folder / "edges.txt", LOCK_COLUMNS)
-    return measure.frequency(measure.crossings(time, phase, 0.5 * float(np.max(phase))), start=since)
+    return measure.crossings(time, phase, 0.5 * float(np.max(phase)))
 
 
-def lock_run(bench, code, centre, kv, divide=LOCK_DIVIDE, lead=LOCK_LEAD, cycles=LOCK_CYCLES, name="lock",
-             options=""):
-    """The whole loop on transistors, the reference leading the first feedback edge by lead.
+def frequency_drift(edges, stop, span):
+    """Relative change of frequency from the window span before the last one to the last one, ending at stop."""
+    if span <= 0:
+        raise measure.MeasurementError(f"a drift window of {span} s is not positive")
+    early = measure.frequency(edges, stop - 2 * span, stop - span)
+    late = measure.frequency(edges, stop - span, stop)
+    return late / early - 1
 
-    The ring in the core carries other loads than in the fit, so a probe with
-    the detector off measures its frequency at the fitted vctrl, vctrl is
-    corrected by the fitted gain, and a second probe gives the secant for a
-    last correction. The third probe checks the frequency and places the
-    reference.
+
+def start_state(text, vstart=None):
+    """.ic lines for a run that continues from the node voltages that wrnodev wrote.
+
+    With vstart given, vctrl and vc1 start there instead, so that the filter
+    can be trimmed without losing the ring's settled state. The filter's own
+    inner nodes (the capacitors' series nodes) are then left to the operating
+    point, since a saved value there would pull vctrl back to where it was.
     """
-    target = divide * REFERENCE
-    params = {"ndiv": divide, "code": code, "f_ref": REFERENCE, "t_release": RELEASE}
-    probe_params = dict(params, t_enable=1.0, t_ref=LOCK_PROBE_REFERENCE, tstop=LOCK_PROBE)
-    core = [sim.ROOT / "spice" / "pll_core.spice"]
-    voltages = [lock_voltage(centre, kv, target)]
-    running = []
-    for index in range(LOCK_PROBES):
-        if index == 1:
-            voltages.append(voltages[0] + (target / running[0] - 1) / kv)
-        elif index == 2:
-            slope = (running[1] - running[0]) / (voltages[1] - voltages[0])
-            if slope <= 0:
-                raise measure.MeasurementError(f"ring frequency does not rise with vctrl in {name}-probe")
-            voltages.append(voltages[1] + (target - running[1]) / slope)
-        suffix = "" if index == 0 else str(index + 1)
-        probe = bench.run("loop_lock.sp", f"{name}-probe{suffix}", dict(probe_params, vstart=f"{voltages[-1]:.5f}"),
-                          core)
-        running.append(ring_frequency(probe, LOCK_PROBE - PROBE_SPAN))
-    params["vstart"] = f"{voltages[-1]:.5f}"
-    offset = running[-1] / target - 1
-    start = (feedback_edges(probe, LOCK_COLUMNS, 1)[0] - lead
-             - reference_delay(probe, LOCK_COLUMNS, LOCK_PROBE_REFERENCE))
-    tstop = start + (cycles + 0.6) / REFERENCE
-    folder = bench.run("loop_lock.sp", name, dict(params, t_enable=f"{start - ENABLE_LEAD:.6e}",
-                                                   t_ref=f"{start:.6e}", tstop=f"{tstop:.6e}"), core,
-                       options)
-    errors, counts, change, power = lock_figures(folder, divide, bench_vdd(bench))
-    return errors, counts, change, power, offset
+    lines, found = [], set()
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = START_LINE.match(line)
+        if not match:
+            raise measure.MeasurementError(f"unreadable line in the saved state: {line!r}")
+        node = match.group(1)
+        if node in FILTER_NODES:
+            found.add(node)
+        if vstart is not None and node.startswith(FILTER_INSIDE):
+            continue
+        if vstart is not None and node in FILTER_NODES:
+            line = f".ic v({node}) = {vstart}"
+        lines.append(line)
+    missing = set(FILTER_NODES) - found
+    if missing:
+        raise measure.MeasurementError(f"the saved state has no {sorted(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def end_error(errors, count=LOCK_END):
+    """Largest magnitude of the last count phase errors."""
+    errors = np.asarray(errors, dtype=float)
+    if count < 1 or errors.size < count:
+        raise measure.MeasurementError(f"{errors.size} phase errors, the last {count} are needed")
+    if not np.all(np.isfinite(errors[-count:])):
+        raise measure.MeasurementError("a phase error is not finite")
+    return float(np.max(np.abs(errors[-count:])))
+
+
+def worst_sign(signs):
+    """The lower of the correction signs of several runs."""
+    signs = [float(sign) for sign in signs]
+    if not signs or any(sign not in (-1.0, 1.0) for sign in signs):
+        raise measure.MeasurementError(f"signs of +1 or -1 are needed, not {signs}")
+    return min(signs)
+
+
+def next_voltage(voltages, frequencies, kv, target):
+    """vctrl for the target from the last two (vctrl, frequency) points, or from the fitted gain."""
+    if len(voltages) >= 2 and voltages[-1] != voltages[-2]:
+        slope = (frequencies[-1] - frequencies[-2]) / (voltages[-1] - voltages[-2])
+        if slope <= 0:
+            raise measure.MeasurementError("ring frequency does not rise with vctrl")
+        return voltages[-1] + (target - frequencies[-1]) / slope
+    return voltages[-1] + (target / frequencies[-1] - 1) / kv
+
+
+class LockStart:
+    """Warm-up runs with the detector off, each continuing from the last.
+
+    The open band capacitors' plates charge for hundreds of ns after the ring
+    starts, and the ring slows as they do, so the ring runs until its frequency
+    stays within SETTLED over the length of the lock run. A short trim run from
+    the same state, whose frequency is measured against the last warm-up's,
+    sets vctrl for the target. A last probe from the settled state at that
+    vctrl checks the frequency and places the reference.
+    """
+
+    def __init__(self, bench, code, voltage, kv, divide, name, step, options=""):
+        self.bench = bench
+        self.options = options
+        self.target = divide * REFERENCE
+        self.kv = kv
+        self.name = name
+        self.length = (LOCK_CYCLES + 0.6) / REFERENCE + ENABLE_LEAD
+        self.params = {"ndiv": divide, "code": code, "f_ref": REFERENCE, "t_release": RELEASE,
+                       "t_enable": 1.0, "t_ref": 1.0, "step": f"{step:.4g}"}
+        self.core = [sim.ROOT / "spice" / "pll_core.spice"]
+        self.voltages = [voltage]
+        self.frequencies = []
+        self.drift = None
+        self.warm_runs = 0
+
+    def run(self, name, voltage, tstop, start, running=1, **extra):
+        if not 0 < voltage < bench_vdd(self.bench):
+            raise measure.MeasurementError(f"vctrl of {voltage:.3f} V for {self.name}-{name} is outside the supply")
+        params = dict(self.params, vstart=f"{voltage:.6f}", running=running, tstop=f"{tstop:.6e}", **extra)
+        return self.bench.run("loop_lock.sp", f"{self.name}-{name}", params, self.core, self.options, start)
+
+    def settle(self):
+        """The saved state of a settled ring on target, and its vctrl."""
+        duration = WARM_PERIODS / REFERENCE
+        span = DRIFT_PERIODS / REFERENCE
+        start, running = COLD_START, 0
+        for index in range(WARM_RUNS):
+            voltage = self.voltages[-1]
+            folder = self.run(f"warm{index + 1}", voltage, duration, start, running)
+            edges = ring_edges(folder)
+            frequency = measure.frequency(edges, duration - span)
+            self.drift = frequency_drift(edges, duration, span) * self.length / span
+            self.warm_runs = index + 1
+            saved, running = (folder / "final.ic").read_text(), 1
+            self.frequencies.append(frequency)
+
+            # half the tolerance on target leaves the probe room for the restart
+            on_target = abs(frequency / self.target - 1) <= SETTLED / 2
+            if on_target and abs(self.drift) <= SETTLED:
+                return start_state(saved), voltage
+            if on_target or index == WARM_RUNS - 1:
+                self.voltages.append(voltage)
+                start = start_state(saved)
+                continue
+
+            # a short trim run from the same state gives the slope for the secant
+            start = start_state(saved, "{vstart}")
+            trim = next_voltage(self.voltages[-1:], self.frequencies[-1:], self.kv, self.target)
+            folder = self.run(f"trim{index + 1}", trim, TRIM_PERIODS / REFERENCE, start)
+            self.voltages.append(trim)
+            self.frequencies.append(measure.frequency(ring_edges(folder), ENABLE_LEAD))
+            self.voltages.append(next_voltage(self.voltages, self.frequencies, self.kv, self.target))
+        raise measure.MeasurementError(
+            f"ring not settled on {self.target / 1e6:.1f} MHz after {WARM_RUNS} warm-up runs: "
+            f"{self.frequencies[-1] / 1e6:.4f} MHz, drift {self.drift:.2e} over the lock run")
+
+    def probe(self, start, voltage):
+        """Frequency offset from the target, first usable feedback edge and reference delay."""
+        period = 1 / REFERENCE
+        tstop = 2 * ENABLE_LEAD + 1.2 * period
+        folder = self.run("probe", voltage, tstop, start, t_ref=f"{tstop - 0.1 * period:.6e}")
+        offset = measure.frequency(ring_edges(folder), ENABLE_LEAD) / self.target - 1
+        if abs(offset) > SETTLED:
+            raise measure.MeasurementError(f"ring {offset * 1e6:.0f} ppm from the target in {self.name}-probe")
+        edges = feedback_edges(folder, LOCK_COLUMNS, 1)
+        edges = edges[edges > 2 * ENABLE_LEAD]
+        if edges.size == 0:
+            raise measure.MeasurementError(f"no feedback edge after {2 * ENABLE_LEAD * 1e9:.0f} ns in {self.name}-probe")
+        first = float(edges[0])
+        return offset, first, reference_delay(folder, LOCK_COLUMNS, tstop - 0.1 * period)
+
+
+def lock_run(bench, code, voltage, kv, divide=LOCK_DIVIDE, leads=(LOCK_LEAD,), cycles=LOCK_CYCLES, name="lock",
+             options="", step=None, workers=1):
+    """The whole loop on transistors from a settled ring, once for each lead of the reference.
+
+    voltage and kv start the search for the vctrl that puts the ring on
+    target. A positive lead puts the reference ahead of the first feedback edge.
+    """
+    if step is None:
+        step = 1 / (STEPS_PER_CYCLE * divide * REFERENCE)
+    chain = LockStart(bench, code, voltage, kv, divide, name, step, options)
+    start, voltage = chain.settle()
+    offset, first, delay = chain.probe(start, voltage)
+
+    def one(lead, tag):
+        t_ref = first - lead - delay
+        folder = chain.run(tag, voltage, t_ref + (cycles + 0.6) / REFERENCE, start,
+                           t_enable=f"{t_ref - ENABLE_LEAD:.6e}", t_ref=f"{t_ref:.6e}")
+        return lock_figures(folder, divide, bench_vdd(bench))
+
+    tags = ["lead" if lead > 0 else "lag" for lead in leads]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = list(pool.map(one, leads, tags))
+    return runs, offset, chain
 
 
 def lock_figures(folder, divide, vdd):
@@ -279,8 +425,10 @@ def direct(bench, folder, chosen, options=ACCURATE):
         table = ring.run(folder / "tune", chosen)
         code = preset_code(table, SETTLE_DIVIDE * REFERENCE / 1e6)
         centre, kv = bench.fit(code)
-        errors, counts, _, power, offset = lock_run(bench, code, centre, kv, SETTLE_DIVIDE, STEP, DIRECT_CYCLES,
-                                                    "direct", options)
+        start = lock_voltage(centre, kv, SETTLE_DIVIDE * REFERENCE)
+        runs, offset, _ = lock_run(bench, code, start, kv, SETTLE_DIVIDE, (STEP,), DIRECT_CYCLES, "direct",
+                                   options, DIRECT_LOCK_STEP)
+        errors, counts, _, power = runs[0]
         _, model_errors = settle(bench, centre, kv, True)
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"direct loop run failed: {error}", file=sys.stderr)
@@ -310,12 +458,18 @@ def main(argv=None):
     parser.add_argument("--default-truncation", action="store_true",
                         help="the direct run with ngspice's default truncation control instead of "
                              "trtol=1 reltol=1e-4: about four times faster, with a less exact static phase")
+    parser.add_argument("--lagging", action="store_true",
+                        help="a second ten-cycle run beside the first, with the reference lagging feedback; "
+                             "about ten CPU minutes more")
     args = parser.parse_args(argv)
     chosen = sim.corner(args.corner) if args.corner else None
     if chosen is None and sim.signoff_header() is None:
         parser.error("give --corner outside a signoff run")
     if args.default_truncation and not args.direct:
         parser.error("--default-truncation applies to --direct only")
+    if args.lagging and args.direct:
+        parser.error("--lagging applies to the split run only")
+    leads = (LOCK_LEAD, -LOCK_LEAD) if args.lagging else (LOCK_LEAD,)
     tag = f"direct-{args.corner}" if args.direct else args.corner
     if args.default_truncation:
         tag = f"direct-default-{args.corner}"
@@ -330,18 +484,18 @@ def main(argv=None):
         settle_code = preset_code(table, SETTLE_DIVIDE * REFERENCE / 1e6)
         lock_code = preset_code(table, LOCK_DIVIDE * REFERENCE / 1e6)
 
-        # independent runs go side by side, one ngspice thread each
+        # independent runs go side by side, one ngspice thread each; the lock
+        # runs start from vmid with the settling code's gain and measure their
+        # own ring, whose loads the fit bench does not carry
+        centre, kv = bench.fit(settle_code)
         with ThreadPoolExecutor(max_workers=3) as pool:
-            settle_fit = pool.submit(bench.fit, settle_code)
-            lock_fit = pool.submit(bench.fit, lock_code)
-            centre, kv = settle_fit.result()
             transistor = pool.submit(settle, bench, centre, kv, False)
             behavioural = pool.submit(settle, bench, centre, kv, True)
-            lock_centre, _ = lock_fit.result()
-            locked = pool.submit(lock_run, bench, lock_code, *lock_fit.result())
+            locked = pool.submit(lock_run, bench, lock_code, ring.ACQUISITION_MV / 1e3, kv,
+                                 leads=leads, workers=len(leads))
             _, errors = transistor.result()
             _, model_errors = behavioural.result()
-            lock_errors, counts, change, power, offset = locked.result()
+            runs, offset, chain = locked.result()
 
         static = measure.static_phase(errors, LOCKED_NEEDED)
         figures.update(settle_code=settle_code, settle_f_mhz=centre / 1e6, settle_kv_per_v=kv)
@@ -352,14 +506,22 @@ def main(argv=None):
         figures["model_tail_ps"] = measure.static_phase(model_errors, LOCKED_NEEDED) * 1e12
         figures["model_error_pct"] = model_error(errors, model_errors)
 
-        figures.update(lock_code=lock_code, lock_f_mhz=lock_centre / 1e6, lock_windows=len(counts))
-        figures["lock_q_max_lsb"] = max(abs(q) for q in counts)
-        figures["lock_error_first_ps"] = lock_errors[0] * 1e12
-        figures["lock_error_last_ps"] = lock_errors[-1] * 1e12
+        figures.update(lock_code=lock_code, lock_f_mhz=chain.frequencies[0] / 1e6, lock_warm_runs=chain.warm_runs)
+        figures["lock_warm_drift_ppm"] = chain.drift * 1e6
         figures["lock_start_offset_ppm"] = offset * 1e6
-        figures["lock_vctrl_change_mv"] = change * 1e3
-        figures["lock_correction_sign"] = correction_sign(lock_errors, change)
-        figures["power_mw"] = power * 1e3
+        signs = []
+        for lead, (lock_errors, counts, change, _) in zip(leads, runs):
+            prefix = "lock" if lead > 0 else "lock_lag"
+            signs.append(correction_sign(lock_errors, change))
+            figures[f"{prefix}_windows"] = len(counts)
+            figures[f"{prefix}_error_first_ps"] = lock_errors[0] * 1e12
+            figures[f"{prefix}_error_last_ps"] = lock_errors[-1] * 1e12
+            figures[f"{prefix}_vctrl_change_mv"] = change * 1e3
+            figures[f"lock_{'lead' if lead > 0 else 'lag'}_sign"] = signs[-1]
+        figures["lock_q_max_lsb"] = max(abs(q) for _, counts, _, _ in runs for q in counts)
+        figures["lock_error_end_ps"] = max(end_error(lock_errors) for lock_errors, _, _, _ in runs) * 1e12
+        figures["lock_correction_sign"] = worst_sign(signs)
+        figures["power_mw"] = runs[0][3] * 1e3
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

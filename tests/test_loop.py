@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ruban import loop
+from ruban import loop, measure
 from ruban.measure import MeasurementError
 
 MV = loop.ring.ACQUISITION_MV
@@ -69,22 +69,24 @@ def write_edges(path, time, vectors):
     np.savetxt(path, np.column_stack(columns))
 
 
-def test_ring_frequency_reads_the_phase_column(tmp_path):
+def test_ring_edges_read_the_phase_column(tmp_path):
     time = np.arange(0, 50e-9, 5e-12)
     phase = 0.6 + 0.6 * np.sin(2 * np.pi * 600e6 * time)
     other = np.zeros_like(time)
     write_edges(tmp_path / "edges.txt", time, [other, other, other, other, phase])
-    assert loop.ring_frequency(tmp_path, 20e-9) == pytest.approx(600e6, rel=1e-4)
+    edges = loop.ring_edges(tmp_path)
+    assert edges.size == 30
+    assert measure.frequency(edges, 20e-9) == pytest.approx(600e6, rel=1e-4)
 
 
-def test_ring_frequency_refuses_a_file_without_the_phase(tmp_path):
+def test_ring_edges_refuse_a_file_without_the_phase(tmp_path):
     time = np.arange(0, 50e-9, 5e-12)
     phase = 0.6 + 0.6 * np.sin(2 * np.pi * 600e6 * time)
     write_edges(tmp_path / "edges.txt", time, [phase, phase, phase, phase])
     with pytest.raises(MeasurementError):
-        loop.ring_frequency(tmp_path, 20e-9)
+        loop.ring_edges(tmp_path)
     with pytest.raises(MeasurementError):
-        loop.ring_frequency(tmp_path / "missing", 20e-9)
+        loop.ring_edges(tmp_path / "missing")
 
 
 def test_vctrl_change_has_the_sign_of_the_move():
@@ -130,3 +132,103 @@ def test_model_error_refuses_empty_or_zero_step():
         loop.model_error(np.array([]), np.array([1e-12]))
     with pytest.raises(MeasurementError):
         loop.model_error(np.array([0.0, 1e-12]), np.array([0.0, 2e-12]))
+
+
+def test_frequency_drift_reads_a_slowing_ring():
+    # 600 MHz for the first 40 ns, then 599.4 MHz: 1000 ppm slower in the last window
+    first = np.arange(0, 40e-9, 1 / 600e6)
+    second = first[-1] + np.arange(1, 30) / 599.4e6
+    edges = np.concatenate([first, second])
+    drift = loop.frequency_drift(edges, 80e-9, 40e-9)
+    assert drift == pytest.approx(-1e-3, rel=0.02)
+    # the same ring speeding up gives the opposite sign
+    faster = np.concatenate([np.arange(0, 40e-9, 1 / 599.4e6), 40e-9 + np.arange(1, 30) / 600e6])
+    assert loop.frequency_drift(faster, 80e-9, 40e-9) == pytest.approx(1e-3, rel=0.02)
+    steady = np.arange(0, 80e-9, 1 / 600e6)
+    assert abs(loop.frequency_drift(steady, 80e-9, 40e-9)) < 1e-9
+
+
+def test_frequency_drift_refuses_short_or_empty_windows():
+    edges = np.arange(0, 30e-9, 1 / 600e6)
+    with pytest.raises(MeasurementError):
+        loop.frequency_drift(edges, 80e-9, 40e-9)
+    with pytest.raises(MeasurementError):
+        loop.frequency_drift(edges, 30e-9, 0.0)
+
+
+SAVED = """* Intermediate Transient Solution
+* Circuit: ruban loop on transistors, started in lock
+* Recorded at simulation time: 2e-07
+.ic v(vdd) = 1.2
+.ic v(xcore.xring.plate0_0) = 0.742725
+.ic v(vctrl) = 0.490497
+.ic v(xcore.vc1) = 0.490506
+.ic v(xcore.xlpf.xc1.1) = 0.490506
+.ic v(b0) = -1.81767e-05
+"""
+
+
+def test_start_state_keeps_every_node():
+    lines = loop.start_state(SAVED).splitlines()
+    assert lines == [line for line in SAVED.splitlines() if line.startswith(".ic")]
+
+
+def test_start_state_resets_the_filter_and_leaves_its_inner_nodes_to_the_operating_point():
+    lines = loop.start_state(SAVED, "{vstart}").splitlines()
+    assert lines == [".ic v(vdd) = 1.2", ".ic v(xcore.xring.plate0_0) = 0.742725", ".ic v(vctrl) = {vstart}",
+                     ".ic v(xcore.vc1) = {vstart}", ".ic v(b0) = -1.81767e-05"]
+    assert ".ic v(vctrl) = 0.5" in loop.start_state(SAVED, "0.5")
+
+
+def test_start_state_refuses_a_garbled_or_incomplete_state():
+    with pytest.raises(MeasurementError):
+        loop.start_state(SAVED.replace("0.742725", "0.74x"))
+    with pytest.raises(MeasurementError):
+        loop.start_state(SAVED.replace(".ic v(xcore.vc1) = 0.490506\n", ""))
+    with pytest.raises(MeasurementError):
+        loop.start_state("")
+
+
+def test_end_error_takes_the_largest_magnitude_of_the_last_five():
+    errors = np.array([300e-12, 80e-12, 60e-12, 40e-12, -95e-12, 20e-12, 10e-12, 5e-12])
+    assert loop.end_error(errors) == pytest.approx(95e-12)
+    assert loop.end_error(-errors) == pytest.approx(95e-12)
+    # the first cycles are not judged, and the largest of the last five is found in either order
+    assert loop.end_error(np.array([1e-12, 2e-12, 3e-12, 4e-12, 150e-12])) == pytest.approx(150e-12)
+    assert loop.end_error(np.array([150e-12, 4e-12, 3e-12, 2e-12, 1e-12])) == pytest.approx(150e-12)
+
+
+def test_end_error_refuses_a_short_or_broken_run():
+    with pytest.raises(MeasurementError):
+        loop.end_error(np.array([50e-12, 40e-12, 30e-12, 20e-12]))
+    with pytest.raises(MeasurementError):
+        loop.end_error(np.array([50e-12, 40e-12, np.nan, 30e-12, 20e-12]))
+
+
+def test_worst_sign_takes_the_lower_in_either_order():
+    assert loop.worst_sign([1, 1]) == 1
+    assert loop.worst_sign([1, -1]) == -1
+    assert loop.worst_sign([-1, 1]) == -1
+
+
+def test_worst_sign_refuses_no_sign_or_a_value_that_is_not_a_sign():
+    with pytest.raises(MeasurementError):
+        loop.worst_sign([])
+    with pytest.raises(MeasurementError):
+        loop.worst_sign([1, 0])
+    with pytest.raises(MeasurementError):
+        loop.worst_sign([2, 1])
+
+
+def test_next_voltage_uses_the_fitted_gain_then_the_secant():
+    # 1 % slow at 0.5 V with 0.4 per volt needs 25 mV more
+    assert loop.next_voltage([0.5], [594e6], 0.4, 600e6) == pytest.approx(0.5 + (600 / 594 - 1) / 0.4)
+    # a secant through two points with 120 MHz/V lands on the target
+    assert loop.next_voltage([0.5, 0.52], [594e6, 596.4e6], 0.4, 600e6) == pytest.approx(0.55)
+    # a fast ring moves vctrl down
+    assert loop.next_voltage([0.5], [606e6], 0.4, 600e6) < 0.5
+
+
+def test_next_voltage_refuses_a_falling_secant():
+    with pytest.raises(MeasurementError):
+        loop.next_voltage([0.5, 0.52], [596.4e6, 594e6], 0.4, 600e6)
