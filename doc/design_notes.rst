@@ -375,8 +375,8 @@ Ring still settling when the reference starts
    operation is followed by the same drift, which the analog loop tracks.
    The lock codes agree with it. Slow (code 217) leaves six of the seven
    capacitors of a node open, typical (176) five and fast (114) three, and
-   the first warm-up at vctrl = 0.6 V lost 3000, 1800 and 660 ppm over its
-   last 120 ns at slow, typical and fast.
+   the first warm-up at vctrl = 0.6 V lost 3100, 1900 and 660 ppm over its
+   last 120 ns at slow, typical and fast (the runs named under Warm start).
 
 Saved state and the filter
    A run that continued from the node voltages that ``wrnodev`` wrote, with
@@ -407,7 +407,10 @@ Warm start
    checks the frequency within 3e-4 and places the reference 100 ps ahead
    of the first feedback edge. The lock code's frequency at vctrl = 0.6 V
    (lock_f_mhz) is now the first warm-up's, measured on the core's own
-   ring, and the separate fit of the lock code is no longer run.
+   ring, and the separate fit of the lock code is no longer run. The
+   bench's time-out in ``signoff/ruban.toml`` is 90 minutes of wall time,
+   since the chain runs one deck after another. ``make loop-direct`` uses
+   the same chain with its own 20 ps step and has not been rerun with it.
 
    ``signoff sim signoff/ruban.toml loop --corner typical`` (schematic)
    needed three warm-ups and two trims. It printed a projected drift of
@@ -418,11 +421,24 @@ Warm start
    phase, 2.7 % from the model) and 5.63 mW. The bench took 3440 CPU
    seconds (3181 s wall).
 
+   ``signoff sim signoff/ruban.toml loop --corner slow`` (schematic) also
+   needed three warm-ups. It printed a projected drift of 13 ppm, a start
+   33 ppm below the target, an error of 76.3 ps at the first reference edge
+   and 9.7 ps at the tenth, at most 30.0 ps over the last five, count error
+   0, a vctrl change of 1.2 mV and sign +1, with the settling figures as
+   before (190 locked cycles, -4.7 ps static phase, 3.9 % from the model).
+   The bench took 2925 CPU seconds (2307 s wall). The bench has not been run
+   at fast with the warm start.
+
    The lock chain alone (a scratch script calling the bench's lock run at
    the code that the slow corner's earlier bench run chose, 217) ran at
    slow with three warm-ups: start 61 ppm below the target, projected drift
    23 ppm, error from 76.3 to 9.4 ps, at most 29.8 ps over the last five,
-   count error 0, vctrl change 1.2 mV and sign +1, in 1755 CPU seconds.
+   count error 0, vctrl change 1.2 mV and sign +1, in 1755 CPU seconds. The
+   same script at fast and code 114 also needed three warm-ups: start
+   23 ppm below the target, projected drift 24 ppm, error from 72.8 to
+   -17.2 ps, at most 17.2 ps over the last five, count error 1 in one
+   window, vctrl change 0.17 mV and sign +1, in 1970 CPU seconds.
 
 Lagging start
    ``python3 -m ruban.loop --corner CORNER --lagging`` adds a second
