@@ -597,7 +597,10 @@ def bench(folder, chosen):
     chosen_loops = {ndiv: loop_set.get((ndiv, code // 32)) for ndiv, code in acquired.items()}
     if any(loop is None for loop in chosen_loops.values()):
         raise MeasurementError("an acquired band does not hold its N inside the pump's range")
-    figures.update(jitter_figures(chosen_loops[max(DIVIDES)], folder, chosen))
+    if max(DIVIDES) in chosen_loops:
+        figures.update(jitter_figures(chosen_loops[max(DIVIDES)], folder, chosen))
+    else:
+        print(f"rj_ps is not printed: N = {max(DIVIDES)} was not acquired", file=sys.stderr)
     return figures
 
 
