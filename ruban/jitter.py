@@ -530,8 +530,14 @@ class Estimate:
             raise measure.MeasurementError("the tail spectra differ in frequency")
         bias = total ** 2 - own ** 2
         # the two analyses agree to rounding where the bias filter leaves nothing
+        self.figures["tail_split"] = 1.0
         if np.any(bias < -1e-3 * own ** 2):
-            raise measure.MeasurementError("the ring control alone is noisier than with its bias")
+            # with nb held ideal the ring control's own noise reaches the tail by another path than on
+            # the bias's nb, so the difference is no share of its own: the whole tail noise is counted once
+            print("tail noise not split: the ring control on an ideal nb is noisier than on the bias, "
+                  "so rj_ctrl_ps holds the whole tail noise and rj_bias_ps none", file=sys.stderr)
+            self.figures["tail_split"] = 0.0
+            return frequency, np.full(frequency.shape, 1e-40), total ** 2
         return frequency, np.maximum(bias, 1e-40), own ** 2
 
 
