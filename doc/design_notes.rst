@@ -1530,3 +1530,30 @@ Lagging start
    about 10 CPU minutes, and the bench at typical already takes 57, so the
    signoff bench runs the leading start only. The lagging start has not
    been run.
+
+Acquisition that never ends on the wider fine range (open)
+----------------------------------------------------------
+
+With the ring of the temperature repair, the model bench's cold starts
+(``signoff run signoff/ruban.toml``, model bench, schematic fits) never hand
+over at one N a corner: N = 10 at typical, N = 9 at slow and N = 10 at fast.
+At typical and N = 10 the code settles into band 3 and then moves between
+neighbouring fine codes around 15 and 16 from 3.59 us until the 64-window
+time-out sets cal_fail at 4.63 us (``coldstart_10/loop.vcd`` of that run).
+
+The cause is the fine step against the exit test. The fine range grew from
+23 % to 33.7 % at typical, so a fine code now moves the output by about 1.1 %,
+which is 0.7 LSB at N = 8 and 1.05 LSB at N = 12. Acquisition ends when the
+four-window sum of Q is within one LSB, that is when the code's mean error is
+within about 0.25 LSB. Where the target falls near the middle between two
+codes, neither code meets that, and the loop steps between them until it
+times out. The first ring's 0.63 LSB step at N = 12 left the same case open
+at a smaller share of targets.
+
+Two mends are open. The controller can end the fine phase once the sign of
+the four-window sum has turned between two adjacent codes, keeping the code
+with the smaller sum, which bounds the residual by half a step (0.53 LSB at
+N = 12, inside the 1 LSB row). A sixth fine bit would halve the step but moves
+the DAC, the registers and the code arithmetic. The model's fine-code fit takes
+three codes (0, 16, 31) a band, which is enough to show the case but not the
+DAC's local steps.
