@@ -180,13 +180,13 @@ Ring tuning
 -----------
 
 The ``ring`` bench holds ring, ring control, bias and the sixteen buffers
-with their loads, and steps band ends, fine codes and vctrl in one transient.
-Frequencies are at vctrl = 0.6 V. The gain is taken in band 4 at fine code 16
-over vctrl = 0.35 to 0.85 V. Corner figures are from ``signoff run``, the
-crossings at 1.14 V from ``python3 -m ruban.sim bench/ring_tune.sp`` with
-``--vdd`` and ``--temp``, the crossing rows (ss, 1.14 V, -40 C and ff, 1.26 V,
-125 C) from ``signoff sim signoff/ruban.toml ring`` with ``--at temp=-40`` at
-slow and ``--at temp=125`` at fast (schematic).
+with the core's own loads, and steps band ends, fine codes and vctrl in two
+transients run side by side. Frequencies are at vctrl = 0.6 V. The gain is
+taken in band 4 at fine code 16 over vctrl = 0.35 to 0.85 V, the supply
+sensitivity there from the supply stepped 25 mV either way, and the step
+from fine code 15 to 16 in units of the band's mean step. All figures are from
+the whole run of ``.ci/run`` at commit 870acd7 (``signoff run``, schematic),
+the crossings from its ``at`` rows.
 
 .. list-table::
    :header-rows: 1
@@ -199,71 +199,82 @@ slow and ``--at temp=125`` at fast (schematic).
      - Least fine range (%)
      - Gain (MHz/V)
      - Gain (f/V)
+     - Crossing slope at 600 MHz (mV/ps)
+     - Supply sensitivity (f/V)
+     - Step 15 to 16 (LSB)
    * - typical
-     - 255.9
-     - 900.2
-     - 139.9
-     - 13.9 to 16.3
-     - 35.5
-     - 199
-     - 0.37
+     - 266.3
+     - 982
+     - 116.9
+     - 14.7 to 17.3
+     - 33.7
+     - 172
+     - 0.29
+     - 1.14
+     - 0.93
+     - -0.08
    * - slow
-     - 218.0
-     - 702.4
-     - 53.3
-     - 14.8 to 15.2
-     - 20.8
-     - 79
-     - 0.17
+     - 197.2
+     - 727.2
+     - 68.9
+     - 14.9 to 17.7
+     - 26.4
+     - 105
+     - 0.24
+     - 1.33
+     - 1.30
+     - -0.28
    * - fast
-     - 323.2
-     - 1111.7
-     - 223.9
-     - 12.8 to 14.6
-     - 44.4
-     - 317
-     - 0.47
+     - 390.0
+     - 1361
+     - 196.3
+     - 13.6 to 14.7
+     - 40.2
+     - 246
+     - 0.30
+     - 1.41
+     - 0.61
+     - -0.03
    * - ss, 1.14 V, -40 C
-     - 159.9
-     - 538.9
-     - 47.2
-     - 14.9 to 17.3
-     - 21.0
-     - 121
-     - 0.35
-   * - ff, 1.14 V, 125 C
-     - 375.8
-     - 1094.0
-     - 154.7
-     - 11.5 to 13.1
-     - 29.1
-     - 145
-     - 0.20
+     - 181.5
+     - 544.7
+     - -59.5
+     - 13.2 to 18.6
+     - 4.8
+     - 35
+     - 0.09
+     - 1.92 (at 544.7 MHz)
+     - 3.96
+     - -0.44
    * - ff, 1.26 V, 125 C
-     - 400.6
-     - 1220.2
-     - 194.5
-     - 11.7 to 13.0
-     - 34.6
-     - 184
+     - 382.6
+     - 1263
+     - 168.6
+     - 12.8 to 14.4
+     - 35.8
+     - 178
      - 0.23
+     - 0.97
+     - 0.44
+     - -0.16
 
-The least overlap is always between bands 6 and 7. At ss, 1.14 V and -40 C the
-ring misses 600 MHz (row range_high_cold), and at ff, 1.26 V and 125 C its
-lowest frequency stays above 400 MHz (row range_low_hot), because its current
-rises steeply with temperature. Both rows are open in ``signoff/pending``. At typical in band 4 at fine code 16
-(545 MHz) the ring draws 2.49 mW and its control 0.16 mW.
-
-``bench/ring_sensitivity.sp`` at typical (band 4, fine code 27, 616 MHz) gives
-a relative frequency sensitivity of 0.25 to the bias unit current and 0.49 to
-the ring's tail current, and 17 fF on vctrl.
+At ss, 1.14 V and -40 C the stage needs more than the supply at its top
+currents, so the fine range collapses and the ring misses 600 MHz and the
+band overlap (rows range_high_cold and band_overlap_cold, open in
+``signoff/pending``). The ring's bias core is rsil alone, and a held code
+moves +2.7 % and +3.5 % from 27 C to either end of -40 to 125 C at typical,
++5.4 % and -4.0 % at fast and about 23 % end to end at slow
+(``make ring-temperature``, schematic), against 1.5 % either way. The ring
+draws 2.91 mW and its control 0.22 mW at typical in band 4 at fine code 16.
+The supply sensitivity is far above the 0.15 f_out per volt of the plan.
 
 Closed loop on transistors
 --------------------------
 
-The loop bench (``signoff sim signoff/ruban.toml loop`` at each corner,
-schematic) uses the two-run split. Settling at N = 8 from a 0.5 ns phase
-step, with ring and divider behavioural and fitted at the corner:
+The loop bench uses the two-run split. Its figures are from the whole run of
+``.ci/run`` at commit 870acd7 (``signoff run``, schematic). Settling at N = 8
+from a 0.5 ns phase step, with ring and divider behavioural and fitted at the
+corner:
 
 .. list-table::
    :header-rows: 1
@@ -276,72 +287,78 @@ step, with ring and divider behavioural and fitted at the corner:
      - Power at 600 MHz (mW)
    * - typical
      - 195
-     - -1.8
-     - -2.7
-     - 2.7
-     - 5.6
+     - -4.3
+     - -2.4
+     - 1.6
+     - 6.4
    * - slow
-     - 190
-     - -4.7
-     - -7.8
-     - 3.9
-     - 4.6
+     - 195
+     - -5.3
+     - -2.9
+     - 5.0
+     - 4.75
    * - fast
-     - 196
-     - -0.3
-     - -0.9
-     - 3.4
-     - 8.2
+     - 194
+     - -1.8
+     - -1.2
+     - 2.4
+     - 9.14
 
-Ten cycles on transistors at N = 12, started with the reference 100 ps ahead
-of feedback (same runs, schematic), gave these figures. The error is the
-detector's phase error at the first and the tenth reference edge.
+Ten cycles on transistors at N = 12 start from a ring settled by warm-up runs
+with the detector off, each continuing from the last one's node voltages,
+until its drift over the ten cycles is within 3e-4. A probe then places the
+reference about 75 ps ahead of the first feedback edge. The error is the
+detector's phase error at the first and the tenth reference edge, and the end
+error the largest over the last five.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code
+     - Warm-up runs
      - Start offset (ppm)
      - Largest count error (LSB)
      - Error, first to tenth (ps)
+     - End error (ps)
      - vctrl change (mV)
      - Correction sign
    * - typical
-     - 176
-     - -6.8
+     - 150
+     - 3
+     - -48.5
      - 0
-     - 75.7 to 106.8
-     - 2.4
+     - 75.8 to -7.8
+     - 11.1
+     - 0.49
      - +1
    * - slow
-     - 217
-     - -46.0
-     - 1
-     - 76.1 to 324.6
-     - 7.4
+     - 216
+     - 3
+     - -29.9
+     - 0
+     - 75.6 to -10.2
+     - 12.1
+     - 0.78
      - +1
    * - fast
-     - 114
-     - 40.8
-     - 0
-     - 75.8 to 25.7
-     - 0.8
+     - 77
+     - 3
+     - -16.3
+     - 1
+     - 74.7 to -12.4
+     - 12.4
+     - 0.35
      - +1
 
-At typical and slow the phase error grows over the ten cycles although vctrl
-moves the right way. The start offset that the probes leave is not the whole
-cause: at slow, 46 ppm over the ten cycles would move the error by about
-92 ps, and it moved 249 ps, so the ring in the closed run is still settling
-when the reference starts. The row lock_hold, which needs the error of the last five cycles
-within 100 ps, is open in ``signoff/pending`` until a warm-up run settles the
-ring first.
+The bench's CPU was 3228 s at typical, 3037 s at slow, 3393 s at fast.
 
 Direct run
 ~~~~~~~~~~
 
-The direct run has every block on transistors: 100 reference cycles at
-N = 8, code 79, from a phase step with the reference about 0.5 ns ahead of
+The direct run was made on the first ring, before the ring's bias and
+control were repaired for temperature, and has not been repeated since. It
+has every block on transistors: 100 reference cycles at N = 8, code 79, from a phase step with the reference about 0.5 ns ahead of
 feedback, at typical (schematic), after the ring bench, the fit and three
 probes that set vctrl to 0.50038 V. The model's run on the same fit and step
 is the behavioural settling run of the loop bench.
@@ -392,10 +409,37 @@ transistor loop's slow approach. Under default truncation the static phase is
 less exact than in the settling run, whose first runs at default truncation
 ended tens of ps off (design notes, False static phase).
 
+Other benches
+-------------
+
+The counting comparator (``comparator`` bench, ring, buffers, divider and
+sampler on transistors, Q from the controller's fcomp under Icarus against the
+phase edges counted in the waveform over 20 windows at N = 8) gave a largest
+count error of 1 LSB at typical and slow in the whole run at commit 870acd7.
+Its fast run passed the bench's 30-minute time-out there, which is now an
+hour, and gave 1 LSB on the first ring (``signoff sim signoff/ruban.toml
+comparator --corner fast``).
+
+The phases bench gave 69.5 ps of spacing error at slow (mean 34.6 ps plus
+three times 11.7 ps over 30 mismatch samples, same run), against 10 ps. The
+ring crosses at 1.2 to 1.3 mV/ps there.
+
+The random jitter at typical is estimated at 28.6 ps from 10 kHz to 25 MHz
+(``python3 -m ruban.jitter --corner typical --workers 1``, schematic, an
+estimate from 20 charge kicks for the ring's impulse sensitivity and .noise at
+16 bias points along the cycle, shaped by the loop's transfer). The ring's own
+devices give 22.1 ps with their flicker noise counted as an upper bound (8.3 ps
+white alone), the tail current from ring control and bias 18.1 ps, the filter
+resistor 1.2 ps and the pump 1.0 ps.
+
+The logic bench closes the controller around a behavioural ring, divider,
+sampler and analog loop in Icarus and runs 28 cases with no failure and no
+unknown output bit after reset.
+
 Not yet measured
 ----------------
 
-The model bench (residual error over N, cold start at every corner, phase
-margin, random jitter), the comparator bench, the phases bench and the
-controller's flow are not built yet. ``signoff/pending`` lists
-each with its reason.
+The controller's flow, the reference spur and the supply jitter are not built
+yet, nor the drawn ring. The model bench's residual error, lock time and
+drift margin are not printed while one N a corner does not end acquisition
+(design notes). ``signoff/pending`` lists each open item with its reason.

@@ -204,15 +204,20 @@ yet met.
      - Open. A buffer with an 8/0.4 um pair halved the delay sigma (4.8 ps at
        1.25 mV/ps) but added four to five times the pin capacitance and was
        not kept. The ring's crossing slope is 1.1 to 1.4 mV/ps.
-     - ``phases`` bench, row ``phase_spacing`` (30 samples at slow).
+     - ``phases`` bench, row ``phase_spacing`` (30 samples at slow): 69.5 ps
+       with the first buffer on the present ring, open.
    * - L3
      - The ten transistor cycles started in lock drifted out of the lock window
        (74 to 323 ps at slow), because the probe that placed the reference
        measured a ring that had not settled.
      - high
-     - See ``doc/design_notes.rst`` (the loop bench's start) for the cause and the
-       warm-up before the ten cycles.
-     - ``loop`` bench, rows ``lock_count``, ``lock_sign``, ``lock_hold``.
+     - An open band capacitor's plate, held only by its small lift device,
+       charges slowly after start-up and pulls the ring's frequency down.
+       Warm-up runs with the detector off, each continuing from the last
+       one's node voltages, settle the ring before the reference starts.
+     - ``loop`` bench, rows ``lock_count``, ``lock_sign``, ``lock_hold``:
+       end errors of 11.1, 12.1 and 12.4 ps at typical, slow and fast in the
+       whole run at commit 870acd7.
    * - L4
      - After lol or a new N, acquisition measured on a control still settling
        from hold (17 windows at typical, 32 at ss, -40 C).

@@ -20,44 +20,44 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model; nothing is drawn yet, so no figure comes from an extracted layout. Each figure names its run. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). `signoff run` is `signoff run signoff/ruban.toml`, which runs the `ring`, `loop` and `model` benches at all three corners; `make model-coldstart` runs the model bench at typical outside signoff.
+Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Unless a row names another run, its figures come from the whole run of `.ci/run` on a clean clone of commit 870acd7, whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once. The benches that gave these figures did not change after that commit. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
-| range_low | ≤ 400 MHz | 255.9 / 218.0 / 323.2 MHz | schematic | `signoff sim signoff/ruban.toml ring` at each corner |
-| range_high | ≥ 600 MHz | 900.2 / 702.4 / 1111.7 MHz | schematic | `signoff sim signoff/ruban.toml ring` at each corner |
-| band_overlap | ≥ 30 % | 139.9 / 53.3 / 223.9 % | schematic | `signoff sim signoff/ruban.toml ring` at each corner |
-| range_high_cold | ≥ 600 MHz, slow at −40 °C | 538.9 MHz (missed) | schematic | `signoff sim signoff/ruban.toml ring --corner slow --at temp=-40` |
-| range_low_hot | ≤ 400 MHz, fast at 125 °C | 400.6 MHz (missed) | schematic | `signoff sim signoff/ruban.toml ring --corner fast --at temp=125` |
-| band_overlap_cold | ≥ 30 %, slow at −40 °C | 47.2 % | schematic | `signoff sim signoff/ruban.toml ring --corner slow --at temp=-40` |
-| band_overlap_hot | ≥ 30 %, fast at 125 °C | 194.5 % | schematic | `signoff sim signoff/ruban.toml ring --corner fast --at temp=125` |
-| count_error | ≤ 1 LSB | not yet measured |  | comparator bench not built |
-| residual_error | ≤ 1 LSB | 0.34 LSB at typical; not printed at slow and fast, where N = 9 (slow) and N = 11, 12 (fast) end in cal_fail | model | `signoff sim signoff/ruban.toml model` at each corner |
-| lock_time | ≤ 10 µs | 3.36 / 10.2 (missed) / 10.2 (missed) µs | model | `signoff sim signoff/ruban.toml model` at each corner |
-| drift_margin | ≥ 50 mV | not printed at any corner (some N not acquired at an end); worst among the N acquired at both ends −430 / −1437 / −15 mV | model | `signoff sim signoff/ruban.toml model` at each corner |
-| phase_margin | ≥ 55° | 67.1 / 68.7 / 66.5° | model | `signoff sim signoff/ruban.toml model` at each corner |
-| random_jitter | ≤ 15 ps | not yet measured |  | model bench not built |
-| lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `signoff sim signoff/ruban.toml loop` at each corner |
-| lock | ≥ 64 cycles | 195 / 190 / 196 cycles | schematic, split run | `signoff sim signoff/ruban.toml loop` at each corner |
-| static_phase_error | ≤ 40 ps | 1.8 / 4.7 / 0.3 ps | schematic, split run | `signoff sim signoff/ruban.toml loop` at each corner |
-| model_agreement | ≤ 20 % | 2.7 / 3.9 / 3.4 % | schematic against model | `signoff sim signoff/ruban.toml loop` at each corner |
-| power | ≤ 14 mW at typical | 5.6 mW at typical | schematic | `signoff sim signoff/ruban.toml loop` at each corner (ten cycles at 600 MHz) |
-| lock_count | ≤ 1 LSB | 0 / 1 / 0 LSB | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner |
-| lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner |
-| lock_hold | ≤ 100 ps | not yet measured as a row; the error at the tenth cycle is 107 / 325 / 26 ps | schematic, ten cycles started in lock | `signoff sim signoff/ruban.toml loop` at each corner (lock_error_last_ps) |
-| phase_spacing | ≤ 10 ps, 3σ, slow | 23.27 ps at slow with a larger buffer that is not kept (missed); the first buffer in CI | schematic | `signoff sim -j 1 signoff/ruban.toml phases --corner slow --samples 30` |
-| logic_bench | 0 failures | 0 failures at typical | RTL around the behavioural loop | `signoff sim signoff/ruban.toml logic --corner typical` |
-| logic_cases | ≥ 10 cases | 26 cases at typical | RTL around the behavioural loop | `signoff sim signoff/ruban.toml logic --corner typical` |
-| reset_unknowns | 0 bits | 0 bits at typical | RTL in Icarus | `signoff sim signoff/ruban.toml logic --corner typical` |
+| range_low | ≤ 400 MHz | 266.3 / 197.2 / 390.0 MHz | schematic | `ring` bench |
+| range_high | ≥ 600 MHz | 982 / 727.2 / 1361 MHz | schematic | `ring` bench |
+| band_overlap | ≥ 30 % | 116.9 / 68.9 / 196.3 % | schematic | `ring` bench |
+| range_high_cold | ≥ 600 MHz, slow at −40 °C | 544.7 MHz (missed) | schematic | `ring` bench, slow at −40 °C |
+| range_low_hot | ≤ 400 MHz, fast at 125 °C | 382.6 MHz | schematic | `ring` bench, fast at 125 °C |
+| band_overlap_cold | ≥ 30 %, slow at −40 °C | −59.5 % (missed) | schematic | `ring` bench, slow at −40 °C |
+| band_overlap_hot | ≥ 30 %, fast at 125 °C | 168.6 % | schematic | `ring` bench, fast at 125 °C |
+| count_error | ≤ 1 LSB | 1 / 1 LSB at typical and slow; at fast the run passed its 30-minute time-out (now 60) | schematic | `comparator` bench; fast earlier gave 1 LSB in `signoff sim signoff/ruban.toml comparator --corner fast` on the first ring |
+| residual_error | ≤ 1 LSB | not printed (missed): N = 10 at typical, N = 9 at slow and N = 10 at fast never hand over | model | `model` bench |
+| lock_time | ≤ 10 µs | not printed (missed), for the same N | model | `model` bench |
+| drift_margin | ≥ 50 mV | not printed (missed): some N are not acquired at one end of the temperature range | model | `model` bench |
+| phase_margin | ≥ 55° | not printed in that run, whose model bench stopped in the jitter estimate (since mended); 67.1 / 68.7 / 66.5° on the first ring | model | `signoff sim signoff/ruban.toml model` at each corner on the first ring |
+| random_jitter | ≤ 15 ps | 28.6 ps at typical (missed), an estimate from .noise and impulse sensitivity: ring 22.1 ps (flicker as an upper bound), ring control and bias 18.1 ps | model | `python3 -m ruban.jitter --corner typical --workers 1` |
+| lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `loop` bench |
+| lock | ≥ 64 cycles | 195 / 195 / 194 cycles | schematic, split run | `loop` bench |
+| static_phase_error | ≤ 40 ps | 4.3 / 5.3 / 1.8 ps | schematic, split run | `loop` bench |
+| model_agreement | ≤ 20 % | 1.6 / 5.0 / 2.4 % | schematic against model | `loop` bench |
+| power | ≤ 14 mW at typical | 6.4 mW at typical | schematic | `loop` bench (ten cycles at 600 MHz) |
+| lock_count | ≤ 1 LSB | 0 / 0 / 1 LSB | schematic, ten cycles started in lock | `loop` bench |
+| lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `loop` bench |
+| lock_hold | ≤ 100 ps | 11.1 / 12.1 / 12.4 ps | schematic, ten cycles started in lock | `loop` bench |
+| phase_spacing | ≤ 10 ps, 3σ, slow | 69.5 ps at slow (missed): mean 34.6 ps, σ 11.7 ps | schematic | `phases` bench, 30 samples |
+| logic_bench | 0 failures | 0 failures | RTL around the behavioural loop | `logic` bench |
+| logic_cases | ≥ 10 cases | 28 cases | RTL around the behavioural loop | `logic` bench |
+| reset_unknowns | 0 bits | 0 bits | RTL in Icarus | `logic` bench |
 | setup_slack | ≥ 0 ns | not yet measured |  | flow script not built |
 | hold_slack | ≥ 0 ns | not yet measured |  | flow script not built |
 | route_violations | 0 | not yet measured |  | flow script not built |
-| reference_spur (stretch) | ≤ −35 dBc | not yet measured |  |  |
-| supply_jitter (stretch) | ≤ 40 ps p-p | not yet measured |  |  |
+| reference_spur (stretch) | ≤ −35 dBc | not yet measured |  | the `pump` bench does not compute the spur yet |
+| supply_jitter (stretch) | ≤ 40 ps p-p | not yet measured |  | supply bench not built |
 
-The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started in lock at N = 12, show the count and the sign of the correction. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), is `make loop-direct`; with its settling run's truncation control it needs about 7.7 CPU hours, past its six-hour time-out, and has no result. With ngspice's default truncation (`make loop-direct-default`, 2.3 CPU hours in all) its main run took 1.9 CPU hours: 94 of 101 cycles within 100 ps, −6.0 ps of static phase over the last 64 cycles, count error 0, and at most 11.6 % of the step from the model on the same step (the datasheet draft has the figures).
+The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), is `make loop-direct`; on the first ring, with its settling run's truncation control, it needed about 7.7 CPU hours, past its six-hour time-out, and has no result. With ngspice's default truncation (`make loop-direct-default`, 2.3 CPU hours in all) its main run on the first ring took 1.9 CPU hours: 94 of 101 cycles within 100 ps, −6.0 ps of static phase over the last 64 cycles, count error 0, and at most 11.6 % of the step from the model on the same step (the datasheet draft has the figures). Neither has been run on the present ring.
 
-Open items, with their reasons, are listed in `signoff/pending`. The largest are a ring frequency that rises about 30 % from −40 to 125 °C (so a held code does not follow temperature, and the ring reaches only 539 MHz at ss, 1.14 V, −40 °C), the buffers' delay mismatch against the phase spacing limit, and the model, comparator and phases benches, which are not built yet.
+Open items, with their reasons, are listed in `signoff/pending`. The largest are the ring at ss, 1.14 V, −40 °C, which runs out of headroom at its top currents (range_high_cold, band_overlap_cold) and still drifts about 23 % end to end over temperature at slow, the phase spacing, the random jitter, and an acquisition that never ends at one N a corner because the wider fine range made a fine step larger than the four-window exit resolves (residual_error, lock_time, drift_margin).
 
 ## Getting started
 
