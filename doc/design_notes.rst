@@ -1557,3 +1557,32 @@ N = 12, inside the 1 LSB row). A sixth fine bit would halve the step but moves
 the DAC, the registers and the code arithmetic. The model's fine-code fit takes
 three codes (0, 16, 31) a band, which is enough to show the case but not the
 DAC's local steps.
+
+Planted circuit faults
+----------------------
+
+One circuit fault is planted under ``tests/faults/``: a fourth C1 plate on
+vctrl instead of vc1 leaves about 19 pF for C1 and 7 pF for C2, for which the
+small-signal loop gives about 30 degrees of phase margin, so the model bench's
+fit of the filter fails ``phase_margin``.
+
+A second circuit fault, in ring_ctrl and aimed at the ring bench, is not
+planted yet. Three tries on patched copies (``signoff sim
+signoff/ruban.toml ring``) gave no usable fault:
+
+* The bit-4 select switch's gate on n4 instead of n4_bar makes a band's
+  frequency fall with the fine code at every corner, and the ring bench stops
+  on it, which is a crash and not a failed row.
+* The DAC's mirror diode with 20 fingers instead of 10 halves the tail
+  current, and band 0 at slow then runs below the bench's measuring window, a
+  crash again.
+* With 14 fingers the ring at slow still reaches 669.4 MHz, so ``range_high``
+  holds and nothing is caught, and at ss, 1.14 V, -40 C the bench again stops
+  below its window.
+
+The 20-finger copy also showed that at ss, 1.14 V, -40 C the ring at half its
+tail current keeps 136.9 % of band overlap and reaches 527.9 MHz, where the
+design's current gives -59.5 % and 544.7 MHz. Less current with smaller band
+capacitors is therefore one way out of the headroom limit there. The ring
+bench's measuring window, which fails below about 120 MHz, is also worth
+widening, so that a slow ring reads as a missed row.
