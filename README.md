@@ -63,7 +63,7 @@ Open items, with their reasons, are listed in `signoff/pending`. The largest are
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, OpenVAF, Icarus Verilog, Yosys, Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in `signoff/pending`.
 
-On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 35 minutes on three cores):
+On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 55 minutes on three cores, from the loop bench's own timing at typical):
 
     make loop
 
@@ -85,4 +85,4 @@ CI runs `.ci/run`, which installs the Python packages, builds everything, prints
 | `ruban/` | Python benches, measurements and runner |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design notes and design review |
-| `tests/` | tests of the measurements, the model and the controller |
+| `tests/` | tests of the measurements, the model and the controller, their inputs under `tests/cases/` and the planted faults under `tests/faults/` |
