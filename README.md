@@ -35,7 +35,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | residual_error | ≤ 1 LSB | not printed (missed): N = 10 at typical, N = 9 at slow and N = 10 at fast never hand over | model | `model` bench |
 | lock_time | ≤ 10 µs | not printed (missed), for the same N | model | `model` bench |
 | drift_margin | ≥ 50 mV | not printed (missed): some N are not acquired at one end of the temperature range | model | `model` bench |
-| phase_margin | ≥ 55° | not printed in that run, whose model bench stopped in the jitter estimate (since mended); 67.1 / 68.7 / 66.5° on the first ring | model | `signoff sim signoff/ruban.toml model` at each corner on the first ring |
+| phase_margin | ≥ 55° | 67.9° at typical after the jitter estimate was mended (that run's model bench stopped in it); 67.1 / 68.7 / 66.5° on the first ring | model | `signoff sim -j 1 signoff/ruban.toml model --corner typical` at commit 009b787; the first ring's at each corner |
 | random_jitter | ≤ 15 ps | 28.6 ps at typical (missed), an estimate from .noise and impulse sensitivity: ring 22.1 ps (flicker as an upper bound), ring control and bias 18.1 ps | model | `python3 -m ruban.jitter --corner typical --workers 1` |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `loop` bench |
 | lock | ≥ 64 cycles | 195 / 195 / 194 cycles | schematic, split run | `loop` bench |
