@@ -63,24 +63,8 @@ def cpu_seconds():
 
 
 def preset_code(table, target_mhz):
-    """Code whose tuning at vctrl = vmid lies nearest the target, inside a band's fine range.
-
-    The fine code is interpolated linearly between the band's ends, and of the
-    bands that reach the target the one that puts it nearest mid-range is taken.
-    """
-    best = None
-    for band in range(8):
-        low = table[band, 0, ring.ACQUISITION_MV]
-        high = table[band, 31, ring.ACQUISITION_MV]
-        if not low <= target_mhz <= high:
-            continue
-        fine = round(31 * (target_mhz - low) / (high - low))
-        distance = abs(fine - 15.5)
-        if best is None or distance < best[0]:
-            best = (distance, 32 * band + fine)
-    if best is None:
-        raise measure.MeasurementError(f"no band reaches {target_mhz:.1f} MHz")
-    return best[1]
+    """Code whose tuning at vctrl = vmid lies nearest the target, inside a band's fine range."""
+    return ring.nearest_code(table, target_mhz)
 
 
 def fit_line(points):
