@@ -41,7 +41,9 @@ xlpf vctrl vc1 0 lpf
 .nodeset v(xpfd.resetb)=0
 .ic v(vctrl)=0.6 v(vc1)=0.6
 .save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb)
-.tran 10p {2n + 8*period} 0 20p
+* the run ends a quarter period before the ninth reference edge: a source edge at the
+* stop time left ngspice a 2.5e-23 s step at ss, 125 C, with a larger C2 on vctrl
+.tran 10p {2n + 7.75*period} 0 20p
 
 .control
 run
