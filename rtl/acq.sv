@@ -27,6 +27,10 @@ module acq (
     logic       strike;
     logic [6:0] windows;
     logic signed [11:0] sum;
+    // the last fine sum, kept to see the sign turn between adjacent codes
+    logic signed [11:0] last;
+    logic       stepped_once;
+    logic       back;
 
     logic [7:0]  code_next;
     logic [1:0]  skip_next;
@@ -34,6 +38,10 @@ module acq (
     logic        strike_next;
     mode_t       mode_next;
     logic signed [11:0] sum_next;
+    logic signed [11:0] last_next;
+    logic        stepped_once_next;
+    logic        back_next;
+    logic        turned;
     logic signed [11:0] total;
     logic [4:0]  gain;
     logic [7:0]  stepped;
@@ -70,6 +78,10 @@ module acq (
             return 8'(result);
     endfunction
 
+    function automatic logic [11:0] size(input logic signed [11:0] value);
+        return value < 0 ? 12'(-value) : 12'(value);
+    endfunction
+
     function automatic logic in_range(input logic signed [11:0] value, input int limit);
         return value >= -limit && value <= limit;
     endfunction
@@ -86,6 +98,8 @@ module acq (
     assign stepped = coarse(code, mode == FINE ? total : 12'(q), gain, mode == FINE);
     assign top = code == 8'd255;
     assign bottom = code == 8'd0;
+    // the sum changed sign since the last fine step, so the target lies between this code and the last
+    assign turned = stepped_once && ((total > 0) != (last > 0));
 
     // one window a cycle
     always_comb begin
@@ -95,6 +109,9 @@ module acq (
         strike_next = strike;
         mode_next = mode;
         sum_next = sum;
+        last_next = last;
+        stepped_once_next = stepped_once;
+        back_next = back;
         done = 1'b0;
         fail = 1'b0;
 
@@ -110,6 +127,8 @@ module acq (
                     mode_next = FINE;
                     sum_next = 12'(q);
                     summed_next = 2'd1;
+                    stepped_once_next = 1'b0;
+                    back_next = 1'b0;
                 end else begin
                     code_next = stepped;
                     skip_next = DISCARD;
@@ -135,9 +154,24 @@ module acq (
                     mode_next = COARSE;
                     code_next = stepped;
                     skip_next = DISCARD;
+                end else if (back) begin
+                    // back on the code whose sum was the smaller, measured afresh
+                    done = 1'b1;
+                end else if (turned) begin
+                    // one fine step can exceed the exit's one LSB of sum (up to 1.05 LSB of
+                    // output at N = 12), so the code with the smaller sum ends the search
+                    if (size(total) <= size(last)) begin
+                        done = 1'b1;
+                    end else begin
+                        code_next = last > 0 ? code + 8'd1 : code - 8'd1;
+                        skip_next = DISCARD;
+                        back_next = 1'b1;
+                    end
                 end else begin
                     code_next = total > 0 ? code - 8'd1 : code + 8'd1;
                     skip_next = DISCARD;
+                    last_next = total;
+                    stepped_once_next = 1'b1;
                 end
             end
 
@@ -153,6 +187,8 @@ module acq (
             strike_next = 1'b0;
             mode_next = COARSE;
             sum_next = '0;
+            stepped_once_next = 1'b0;
+            back_next = 1'b0;
         end
     end
 
@@ -165,6 +201,9 @@ module acq (
             summed <= 2'd0;
             strike <= 1'b0;
             sum <= '0;
+            last <= '0;
+            stepped_once <= 1'b0;
+            back <= 1'b0;
             windows <= '0;
         end else begin
             code <= code_next;
@@ -174,6 +213,9 @@ module acq (
             summed <= summed_next;
             strike <= strike_next;
             sum <= sum_next;
+            last <= last_next;
+            stepped_once <= stepped_once_next;
+            back <= back_next;
             if (!run)
                 windows <= '0;
             else if (valid && windows != 7'(WINDOWS - 1))

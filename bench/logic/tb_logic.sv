@@ -382,12 +382,22 @@ module tb_logic;
     endtask
 
     task automatic cold_start(input integer divide, input real ring_scale, input real reference);
-        integer start, handover, locked, code, first;
-        real error;
         if (reference == REFERENCE)
-            begin_case($sformatf("cold_n%0d", divide));
+            started($sformatf("cold_n%0d", divide), divide, ring_scale, reference);
         else
-            begin_case($sformatf("cold_n%0d_%.0fmhz", divide, 1000.0 / reference));
+            started($sformatf("cold_n%0d_%.0fmhz", divide, 1000.0 / reference), divide, ring_scale, reference);
+    endtask
+
+    // a ring scale that puts the target half-way between two fine codes of the only band
+    // that reaches it, where no code's four-window sum is within the exit's one LSB
+    task automatic between(input integer divide, input real ring_scale);
+        started($sformatf("between_n%0d", divide), divide, ring_scale, REFERENCE);
+    endtask
+
+    task automatic started(input string name, input integer divide, input real ring_scale, input real reference);
+        integer start, handover, locked, code, first;
+        real error, step;
+        begin_case(name);
         power_up(divide, ring_scale, reference);
         start = edges;
         await(HANDOVER, LIMIT_CYCLES, handover);
@@ -395,8 +405,12 @@ module tb_logic;
         check_window("power-up");
         code = present_code();
         error = residual();
+        // one fine step at the code, in phase steps a window; the nearer code is within half of it
+        step = (code_ghz(code + 1) - code_ghz(code)) * period * 8.0;
         check(handover >= 0 && !cal_fail, "no hand-over");
         check(error < 0.5 && error > -0.5, $sformatf("residual %.2f LSB", error));
+        check(error < 0.5 * step + 0.05 && error > -0.5 * step - 0.05,
+              $sformatf("residual %.2f LSB against a fine step of %.2f LSB", error, step));
         await(LOCKED, LIMIT_CYCLES, locked);
         check(locked >= 0, "no lock");
         check((locked - start) * period < COLD_START_NS, $sformatf("lock %.0f ns after reset", (locked - start) * period));
@@ -803,6 +817,8 @@ module tb_logic;
         out_of_range("reference_low", 8, 1000.0 / 40.0, 1.40, 0);
         out_of_range("reference_far_high", 12, 1000.0 / 90.0, 1.0, 255);
         cold_start(8, 1.0, 10.0);
+        between(9, 0.9455);
+        between(12, 0.7015);
         missing_reference();
         missing_in_acquisition();
         relock();
