@@ -1531,8 +1531,8 @@ Lagging start
    signoff bench runs the leading start only. The lagging start has not
    been run.
 
-Acquisition that never ends on the wider fine range (open)
-----------------------------------------------------------
+Acquisition that never ended on the wider fine range
+----------------------------------------------------
 
 With the ring of the temperature repair, the model bench's cold starts
 (``signoff run signoff/ruban.toml``, model bench, schematic fits) never hand
@@ -1550,13 +1550,26 @@ codes, neither code meets that, and the loop steps between them until it
 times out. The first ring's 0.63 LSB step at N = 12 left the same case open
 at a smaller share of targets.
 
-Two mends are open. The controller can end the fine phase once the sign of
-the four-window sum has turned between two adjacent codes, keeping the code
-with the smaller sum, which bounds the residual by half a step (0.53 LSB at
-N = 12, inside the 1 LSB row). A sixth fine bit would halve the step but moves
-the DAC, the registers and the code arithmetic. The model's fine-code fit takes
-three codes (0, 16, 31) a band, which is enough to show the case but not the
-DAC's local steps.
+Two mends were open. A sixth fine bit would halve the step but moves the
+DAC, the registers and the code arithmetic. The mend built is in
+``rtl/acq.sv``: the fine phase keeps the last four-window sum, and once the
+sum of the next code has the other sign, the target lies between the two
+adjacent codes. The code with the smaller sum ends the search. Where that is
+the previous code, the controller steps back, discards two windows as after
+any step, and hands over after one more four-window sum on it. The residual
+is then bounded by half a fine step plus the sum's quantisation, about
+0.53 + 0.25 LSB at N = 12, inside the 1 LSB row.
+
+The logic bench gained two cases that place the target half-way between two
+fine codes on its 30 % fine range, with ring scales found by a search over
+the bench's ring for a target whose only reaching band puts it at fine
+code x.5 (0.9455 for N = 9, 0.7015 for N = 12). Before the mend
+``between_n12`` never handed over (``python3 -m ruban.logic`` on a copy with
+the previous ``rtl/acq.sv``: 30 cases, 3 failures, all in that case). After it
+both cases hand over within half a step (0.19 and 0.40 LSB) and lock in 4.4
+and 4.7 us, and the bench gives 30 cases and no failure. The model's
+fine-code fit still takes three codes (0, 16, 31) a band, which shows the
+case but not the DAC's local steps.
 
 Planted circuit faults
 ----------------------
@@ -1579,6 +1592,14 @@ signoff/ruban.toml ring``) gave no usable fault:
 * With 14 fingers the ring at slow still reaches 669.4 MHz, so ``range_high``
   holds and nothing is caught, and at ss, 1.14 V, -40 C the bench again stops
   below its window.
+
+* The bit-6 band capacitor of every node placed twice (m=2) was meant to
+  double the step from band 6 to band 7. On the copy, ``signoff sim -j 1
+  signoff/ruban.toml ring --corner slow`` gave band 0 at 185.1 MHz (197.2 on
+  the design) but band 6 faster, 503.3 to 689.2 MHz against 488.9 to
+  635.0 MHz, and the least overlap 70.6 %, so nothing was caught. The
+  multiplier on the kit's capacitor call does not simply double that
+  capacitance behind its switch, and the try was dropped.
 
 The 20-finger copy also showed that at ss, 1.14 V, -40 C the ring at half its
 tail current keeps 136.9 % of band overlap and reaches 527.9 MHz, where the

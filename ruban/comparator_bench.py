@@ -9,7 +9,6 @@ compared with the phase steps counted in the waveform over the same window.
 
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
@@ -94,7 +93,9 @@ def main(argv=None):
     params = {"ndiv": args.divide, "f_ref": REFERENCE, "offset_steps": OFFSET_STEPS, "windows": WINDOWS}
     try:
         text = sim.assemble(DECK, chosen, CELLS if chosen is not None else (), params)
-        log = sim.run(text, folder / "run", timeout=1800)
+        # at fast the search takes seven passes and the run about 650 ns, which took 1800 s of
+        # wall time on a loaded machine; the bench's own limit stays under signoff's 60 minutes
+        log = sim.run(text, folder / "run", timeout=3300)
         search = sim.parse_figures(log)
         for name in ("code", "vctrl_mv", "search_f_mhz", "target_f_mhz", "windows_from_s"):
             if name not in search:
@@ -112,8 +113,7 @@ def main(argv=None):
                    ring_mhz=search["search_f_mhz"], target_mhz=search["target_f_mhz"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     return 0
 

@@ -10,7 +10,6 @@ device noise, never the jitter of a noiseless run.
 import argparse
 import math
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -629,11 +628,6 @@ def resistor_spectrum(bench, control):
     return values, frequency, density ** 2
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.jitter", description=__doc__)
     parser.add_argument("--corner", help="run outside signoff at this corner")
@@ -654,10 +648,7 @@ def main(argv=None):
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"jitter estimate failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
-    print(f"wall_s = {time.monotonic() - started:.0f}")
+    sim.print_figures(figures, started)
     return 0
 
 

@@ -7,7 +7,6 @@ No process corner bears on it, so --corner is accepted and changes nothing.
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -124,8 +123,7 @@ def main(argv=None):
             print(line)
     for name, value in figures.items():
         print(f"{name} = {value}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 0
 
 

@@ -10,7 +10,6 @@ on transistors. The direct run is `make loop-direct`.
 import argparse
 import os
 import re
-import resource
 import shutil
 import sys
 import time
@@ -55,11 +54,6 @@ ACCURATE = "trtol=1 reltol=1e-4"
 RELEASE = 8e-9
 CELLS = ["bias", "pfd", "cp", "lpf", "ring", "ring_ctrl", "phase_buf", "clock_buf", "divider", "sampler"]
 OSDI = sim.ROOT / "build" / "va" / "ring_model.osdi"
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def preset_code(table, target_mhz):
@@ -428,7 +422,7 @@ def direct(bench, folder, chosen, options=ACCURATE):
     print(f"direct_model_error_pct = {model_error(errors, model_errors):.4g}")
     print(f"direct_q_max_lsb = {max(abs(q) for q in counts[-LOCKED_NEEDED:])}")
     print(f"direct_power_mw = {power * 1e3:.4g}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     print(f"wall_s = {time.monotonic() - started:.0f}")
     np.savetxt(folder / "direct_errors_ps.txt", errors * 1e12, fmt="%.3f")
     return 0
@@ -509,10 +503,7 @@ def main(argv=None):
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
-    print(f"wall_s = {time.monotonic() - started:.0f}")
+    sim.print_figures(figures, started)
     return 0
 
 

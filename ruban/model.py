@@ -3,7 +3,6 @@ loop's cold start for N = 8 to 12, phase margin and drift margin."""
 
 import argparse
 import os
-import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -493,12 +492,6 @@ def jitter_figures(loop, folder, chosen):
     return jitter.estimate(Path(folder) / "jitter", chosen, values, workers=2)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def bench(folder, chosen):
     folder = Path(folder)
     header = fit.header(chosen)
@@ -612,13 +605,13 @@ def main(argv=None):
     if chosen is None and sim.signoff_header() is None:
         parser.error("give --corner outside a signoff run")
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "model" / str(args.corner))
-    start = cpu_seconds()
+    start = sim.cpu_seconds(own=True)
     try:
         figures = bench(folder, chosen)
     except (sim.SimulationError, MeasurementError, loopgain.LoopError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
-    figures["cpu_s"] = cpu_seconds() - start
+    figures["cpu_s"] = sim.cpu_seconds(own=True) - start
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -6,7 +6,6 @@ the buffer shows at speed, later stages included.
 """
 
 import argparse
-import resource
 import statistics
 import sys
 
@@ -64,8 +63,7 @@ def main(argv=None):
         print(f"delay_slope{tag}_ps = {delay:.2f}")
         print(f"delay_sigma_slope{tag}_ps = {jitter:.3f}")
         print(f"offset_at_speed_slope{tag}_mv = {jitter * slope:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 0
 
 

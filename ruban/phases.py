@@ -7,7 +7,6 @@ Outside signoff, --seed draws one mismatch sample from the kit's statistical mod
 import argparse
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -41,11 +40,6 @@ MEASURE_CYCLES = 6
 DROPPED_CYCLES = 2
 COARSE_STEPS = 50
 FINE_STEPS = 200
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def cycle_edges(edges, start=None):
@@ -260,7 +254,7 @@ def main(argv=None):
     print(f"crossing_slope_mv_per_ps = {found['slope'] * 1e-9:.3f}")
     print(f"buffer_power_uw = {1e6 * found['power']:.1f}")
     print(f"runs = {bench.runs}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 0
 
 

@@ -1,7 +1,6 @@
 """Charge pump at one corner: up and down currents, dump follower, working range and step charge."""
 
 import argparse
-import resource
 import sys
 from pathlib import Path
 
@@ -208,10 +207,7 @@ def main(argv=None):
     except (sim.SimulationError, measure.MeasurementError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    sim.print_figures(figures)
     return 0
 
 

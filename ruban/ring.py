@@ -3,7 +3,6 @@ crossing slope and DAC step at the acquisition point."""
 
 import argparse
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -235,8 +234,7 @@ def main(argv=None):
             points = " ".join(f"{held[t]:.1f}" for t in TEMPERATURES)
             print(f"{name} near {target:.0f} MHz: code {code}, {points} MHz at -40/27/125 C, "
                   f"drift {worst:+.2f} % from 27 C, {end_to_end:+.2f} % end to end, spread {spread:.2f} %")
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+        print(f"cpu_s = {sim.cpu_seconds():.0f}")
         return 0
 
     chosen = sim.corner(args.corner) if args.corner else None
@@ -250,10 +248,7 @@ def main(argv=None):
         return 1
     for (band, fine, millivolts), value in sorted(table.items()):
         print(f"f_m{band}_n{fine}_v{millivolts} = {value:.2f}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    sim.print_figures(figures)
     return 0
 
 

@@ -3,7 +3,9 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
+import time
 import sys
 import tomllib
 from pathlib import Path
@@ -127,6 +129,25 @@ def spiceinit(extra_osdi=()):
     lines += [f"osdi '{osdi / name}'" for name in OSDI]
     lines += [f"osdi '{Path(name).resolve()}'" for name in extra_osdi]
     return "\n".join(lines) + "\n"
+
+
+def cpu_seconds(own=False):
+    """CPU of the simulator runs this process waited for, and its own where asked."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = usage.ru_utime + usage.ru_stime
+    if own:
+        usage = resource.getrusage(resource.RUSAGE_SELF)
+        seconds += usage.ru_utime + usage.ru_stime
+    return seconds
+
+
+def print_figures(figures, started=None, own=False):
+    """A bench's figures as name = number, then its CPU and, from a start, its wall time."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {cpu_seconds(own):.0f}")
+    if started is not None:
+        print(f"wall_s = {time.monotonic() - started:.0f}")
 
 
 def parse_figures(text):
