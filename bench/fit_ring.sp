@@ -75,11 +75,11 @@ xload_clk0 clk0 0 cparasitic c=70f
 xload_clk4 clk4 0 cparasitic c=40f
 
 .ic v(p0)={vdd - 0.1} v(p4)={vdd - 0.6}
-.save v(p0) v(p4) v(vctrl) v(clk0)
+.save v(p0) v(p4) v(vctrl) v(clk0) v(ph0)
 .tran 10p {stop} 0 {maxstep}
 
 .control
 run
-wrdata ring.txt v(p0) v(p4) v(vctrl) v(clk0)
+wrdata ring.txt v(p0) v(p4) v(vctrl) v(clk0) v(ph0)
 .endc
 .end

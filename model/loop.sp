@@ -25,11 +25,16 @@ aref [ref_level] [ref] threshold
 + f7_n0={f7_n0} f7_n16={f7_n16} f7_n31={f7_n31} kv7={kv7} kq7={kq7}
 nring vdd 0 vctrl pd_level b0_level b1_level b2_level b3_level b4_level b5_level b6_level
 + n0_level n1_level n2_level n3_level n4_level p0 p1 p2 p3 p4 p5 p6 p7 ring
-aphase [p0 p1 p2 p3 p4 p5 p6 p7] [ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7] threshold
+* the phase buffers delay the ring's nodes to the sampler as on the transistors, where the
+* clock buffers also take the ring's nodes, so the sampled phase and the count captures keep
+* their measured timing against each other
+aphase [p0 p1 p2 p3 p4 p5 p6 p7] [ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7] phase_buffer
+.model phase_buffer adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay={phase_delay} fall_delay={phase_delay}
 
 * clock buffers to the divider and the count captures
-aclock0 ph0 clk0 clock_buffer
-aclock4 ph4 clk4 clock_buffer
+aring [p0 p4] [ring0 ring4] threshold
+aclock0 ring0 clk0 clock_buffer
+aclock4 ring4 clk4 clock_buffer
 .model clock_buffer d_buffer rise_delay={clock_delay} fall_delay={clock_delay}
 
 * divider, sampler, detector, pump and filter

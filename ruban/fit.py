@@ -291,7 +291,7 @@ def ring_plan(bands, full=()):
 
 
 def run_ring(folder, chosen, plan, vmid, vdd, expected, temp=None):
-    """One stepped ring run: per band the points of fit_band, and the clock buffer delay.
+    """One stepped ring run: per band the points of fit_band, and the clock and phase buffer delays.
 
     expected gives each point's frequency, from the probe or from an earlier
     fit, and sets the times and the largest time step.
@@ -300,11 +300,11 @@ def run_ring(folder, chosen, plan, vmid, vdd, expected, temp=None):
     points = [(band, fine, levels[label]) for band, fine, label in plan]
     steps = ring_steps(points, expected)
     maxstep = 1 / (STEPS_A_CYCLE * STEP_MARGIN * max(expected))
-    found, clock = stepped_run(folder, chosen, steps, vdd, maxstep, temp)
+    found, delays = stepped_run(folder, chosen, steps, vdd, maxstep, temp)
     by_band = {}
     for (band, fine, label), value in zip(plan, found):
         by_band.setdefault(band, {})[fine, label] = value
-    return by_band, clock
+    return by_band, delays
 
 
 def probe_ring(folder, chosen, vmid, vdd, name, temp=None):
@@ -325,10 +325,10 @@ def stepped_run(folder, chosen, steps, vdd, maxstep, temp):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "steps.spice").write_text(steps_netlist(steps, vdd, maxstep))
     run_deck("fit_ring.sp", folder, chosen, RING_CELLS, temp=temp)
-    time, (p0, p4, control, clock) = measure.read_wrdata(folder / "ring.txt", 4)
+    time, (p0, p4, control, clock, phase) = measure.read_wrdata(folder / "ring.txt", 5)
     found = ring_points(time, p0 - p4, control, steps)
     resolution(time, steps, found)
-    return found, clock_delay(time, p0 - p4, clock, vdd)
+    return found, (clock_delay(time, p0 - p4, clock, vdd), clock_delay(time, p0 - p4, phase, vdd))
 
 
 def resolution(time, steps, found, least=STEPS_A_CYCLE):
@@ -342,7 +342,7 @@ def resolution(time, steps, found, least=STEPS_A_CYCLE):
 
 
 def clock_delay(time, difference, clock, vdd):
-    """Mean delay from the ring's rising zero crossing to the next rising clk0 crossing."""
+    """Median delay from the ring's rising zero crossing to the next rising crossing of a buffer output."""
     ring = measure.crossings(time, difference, 0.0, "rise")
     buffered = measure.crossings(time, clock, vdd / 2, "rise")
     delays = []

@@ -282,6 +282,7 @@ class Blocks:
     count_delay: float
     sampler_delay: float
     clock_delay: float
+    phase_delay: float
     r: float
     c1: float
     c2: float
@@ -323,15 +324,17 @@ def deck_parameters(blocks, bands, ndiv, length, after_lock=AFTER_LOCK, after_re
     params = {"ndiv": ndiv, "stop_after_lock": after_lock, "stop_after_release": after_release,
               "f_ref": F_REF, "t_ref": T_REF_EDGE, "t_reset": T_RESET, "t_stop": T_RESET + length,
               "vmid": blocks.vmid, "points": RING_POINTS,
-              "clock_delay": blocks.clock_delay - 1e-12, "divider_delay": blocks.divider_delay - 1e-12,
+              "clock_delay": blocks.clock_delay - 1e-12, "phase_delay": blocks.phase_delay,
+              "divider_delay": blocks.divider_delay - 1e-12,
               "count_delay": blocks.count_delay - 1e-12, "sampler_delay": blocks.sampler_delay - 1e-12,
               "detector_delay": blocks.detector_delay - 1e-12, "control_load": blocks.control_load}
     # the model's reset passes the and gate, the or gate (20 ps) and the flop's clear (1 ps, and
     # 1 ps to the output), so the and gate takes the rest of the measured pulse
     params["clear_delay"] = 1e-12
     params["reset_delay"] = blocks.reset_pulse - 22e-12
-    if params["reset_delay"] <= 0 or min(params[name] for name in ["clock_delay", "divider_delay", "count_delay",
-                                                                     "sampler_delay", "detector_delay"]) <= 0:
+    if params["reset_delay"] <= 0 or min(params[name] for name in ["clock_delay", "phase_delay", "divider_delay",
+                                                                     "count_delay", "sampler_delay",
+                                                                     "detector_delay"]) <= 0:
         raise MeasurementError(f"a fitted delay leaves no delay for its model gate: {params}")
     for band, fitted in bands.items():
         params.update({f"f{band}_n0": fitted.f_n0, f"f{band}_n16": fitted.f_n16, f"f{band}_n31": fitted.f_n31,
@@ -395,12 +398,13 @@ def fit_blocks(folder, chosen, pool):
     pump_runs = {temp: pool.submit(run_pump, folder / f"pump_{temp:g}", chosen, temp)
                  for temp in fit.TEMPERATURE_ENDS if temp != temperature}
     figures = small.result()
-    high_points, high_delay = groups["high"].result()
-    low_points, low_delay = groups["low"].result()
+    high_points, (high_clock, high_phase) = groups["high"].result()
+    low_points, (low_clock, low_phase) = groups["low"].result()
     pumps = {temperature: pump, **{temp: run.result() for temp, run in pump_runs.items()}}
     bands = fit.fill_bands({**high_points, **low_points}, pump.vmid)
     return Blocks(temperature=temperature, vdd=vdd, bands=bands, pumps=pumps,
-                  clock_delay=0.5 * (high_delay + low_delay), **figures)
+                  clock_delay=0.5 * (high_clock + low_clock), phase_delay=0.5 * (high_phase + low_phase),
+                  **figures)
 
 
 def run_pump(folder, chosen, temp):
@@ -502,6 +506,7 @@ def bench(folder, chosen):
                        pump_high_v=blocks.pump.high, r_kohm=blocks.r / 1e3, c1_pf=blocks.c1 * 1e12,
                        c2_pf=(blocks.c2 + blocks.control_load) * 1e12, reset_pulse_ps=blocks.reset_pulse * 1e12,
                        detector_delay_ps=blocks.detector_delay * 1e12, clock_delay_ps=blocks.clock_delay * 1e12,
+                       phase_delay_ps=blocks.phase_delay * 1e12,
                        divider_delay_ps=blocks.divider_delay * 1e12, sampler_delay_ps=blocks.sampler_delay * 1e12)
         for band, fitted in sorted(blocks.bands.items()):
             figures[f"ring_m{band}_n0_mhz"] = fitted.f_n0 / 1e6

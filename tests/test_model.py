@@ -1,3 +1,4 @@
+import dataclasses
 import numpy as np
 import pytest
 
@@ -242,7 +243,7 @@ def pump(low=0.26, high=1.05, vmid=0.6, current=18e-6):
 def blocks(bands=None, pumps=None, temperature=27.0, reset_pulse=250e-12):
     return model.Blocks(temperature=temperature, vdd=1.2, bands=bands or {4: BAND},
                         pumps=pumps or {temperature: pump()}, reset_pulse=reset_pulse, detector_delay=450e-12,
-                        divider_delay=390e-12, count_delay=135e-12, sampler_delay=360e-12, clock_delay=390e-12,
+                        divider_delay=390e-12, count_delay=135e-12, sampler_delay=360e-12, clock_delay=390e-12, phase_delay=400e-12,
                         r=29e3, c1=25e-12, c2=0.49e-12, control_load=45e-15)
 
 
@@ -302,6 +303,14 @@ def test_deck_parameters_carry_the_fit_and_refuse_a_short_reset():
     assert float(params["vmid"]) == pytest.approx(0.6)
     with pytest.raises(MeasurementError):
         model.deck_parameters(blocks(reset_pulse=20e-12), {4: BAND}, 12, 5e-6)
+
+
+def test_deck_parameters_carry_the_phase_buffer_delay_apart_from_the_clock_buffer():
+    params = model.deck_parameters(dataclasses.replace(blocks(), clock_delay=600e-12), {4: BAND}, 12, 5e-6)
+    assert float(params["phase_delay"]) == pytest.approx(400e-12)
+    assert float(params["clock_delay"]) == pytest.approx(599e-12)
+    with pytest.raises(MeasurementError):
+        model.deck_parameters(dataclasses.replace(blocks(), phase_delay=0.0), {4: BAND}, 12, 5e-6)
 
 
 def test_stop_time_is_the_earlier_of_lock_and_hand_over_plus_their_waits():
