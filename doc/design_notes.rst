@@ -1571,6 +1571,42 @@ and 4.7 us, and the bench gives 30 cases and no failure. The model's
 fine-code fit still takes three codes (0, 16, 31) a band, which shows the
 case but not the DAC's local steps.
 
+Model sampler without the phase buffers' delay
+----------------------------------------------
+
+With the fine-phase mend, ``signoff sim -j 1 signoff/ruban.toml model
+--corner slow`` (commit 0aa54e6) acquired every N but handed over at N = 9
+with 1.23 LSB of residual, and flagged lol in lock at N = 9 and 11. The
+cold start's waveform (``coldstart_9/loop.vcd``) shows code 147 with the ring
+0.70 LSB slow, and the controller stepping down to 146 (1.23 LSB slow), which
+only a four-window sum about 8 LSB too high explains: one window had counted a
+whole ring cycle too many.
+
+The cause was in the model deck (``model/loop.sp``), not in the controller.
+The sampler took the phases straight from the ring's nodes, and the count
+captures' clocks through the clock buffers' fitted delay, while on the
+transistors both the phase buffers and the clock buffers take the ring's
+nodes. The sampled phase therefore led the count captures by the phase
+buffers' delay, 645 ps at slow (0.29 of a cycle at 450 MHz), and the
+controller's choice of the count capture half a cycle from its edge picked
+the one that was changing. The fit now measures the phase buffers' delay in
+the same ring runs as the clock buffers' (ring zero crossing to ph0), and the
+model delays the phases by it.
+
+After the mend (commit 894811e), the model bench's cold starts give:
+
+========  ==============  ============  ============  ======================
+Corner    residual (LSB)  lock (us)     lol in lock   phase buffer delay
+========  ==============  ============  ============  ======================
+typical   0.39 (N = 9)    4.82 (N = 12)  none          421.7 ps
+slow      0.54 (N = 11)   4.60 (N = 10)  none          645.5 ps
+========  ==============  ============  ============  ======================
+
+from ``signoff sim -j 1 signoff/ruban.toml model --corner typical`` and
+``--corner slow``, schematic fits. The comparator bench on transistors at
+N = 8 (402 MHz) had not shown the slip, since there the controller's choice
+and the true capture timing agree.
+
 Planted circuit faults
 ----------------------
 
