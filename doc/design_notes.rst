@@ -1603,9 +1603,9 @@ slow      0.54 (N = 11)   4.60 (N = 10)  none          645.5 ps
 ========  ==============  ============  ============  ======================
 
 from ``signoff sim -j 1 signoff/ruban.toml model --corner typical`` and
-``--corner slow``, schematic fits. The comparator bench on transistors at
-N = 8 (402 MHz) had not shown the slip, since there the controller's choice
-and the true capture timing agree.
+``--corner slow``, schematic fits. The comparator bench, on transistors,
+counts at N = 8 (402 MHz) only, where it showed no whole-cycle slip; N = 9
+to 12 are not run on transistors.
 
 Planted circuit faults
 ----------------------
