@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Unless a row names another run, its figures come from the whole run of `.ci/run` on a clean clone of commit 870acd7, whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once. The benches that gave these figures did not change after that commit. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Unless a row names another run, its figures come from the whole run of `.ci/run` on a clean clone of commit 870acd7, whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once. The ring, loop, phases and pump benches and the blocks they run did not change after that commit; the controller's acquisition, the model's sampler timing, the comparator's time limit and the logic bench did, and their rows name the later runs. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
@@ -31,12 +31,12 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | range_low_hot | ≤ 400 MHz, fast at 125 °C | 382.6 MHz | schematic | `ring` bench, fast at 125 °C |
 | band_overlap_cold | ≥ 30 %, slow at −40 °C | −59.5 % (missed) | schematic | `ring` bench, slow at −40 °C |
 | band_overlap_hot | ≥ 30 %, fast at 125 °C | 168.6 % | schematic | `ring` bench, fast at 125 °C |
-| count_error | ≤ 1 LSB | 1 / 1 LSB at typical and slow; at fast the run passed its 30-minute time-out (now 60) | schematic | `comparator` bench; fast earlier gave 1 LSB in `signoff sim signoff/ruban.toml comparator --corner fast` on the first ring |
-| residual_error | ≤ 1 LSB | not printed (missed): N = 10 at typical, N = 9 at slow and N = 10 at fast never hand over | model | `model` bench |
-| lock_time | ≤ 10 µs | not printed (missed), for the same N | model | `model` bench |
-| drift_margin | ≥ 50 mV | not printed (missed): some N are not acquired at one end of the temperature range | model | `model` bench |
-| phase_margin | ≥ 55° | 67.9° at typical after the jitter estimate was mended (that run's model bench stopped in it); 67.1 / 68.7 / 66.5° on the first ring | model | `signoff sim -j 1 signoff/ruban.toml model --corner typical` at commit 009b787; the first ring's at each corner |
-| random_jitter | ≤ 15 ps | 28.6 ps at typical (missed), an estimate from .noise and impulse sensitivity: ring 22.1 ps (flicker as an upper bound), ring control and bias 18.1 ps | model | `python3 -m ruban.jitter --corner typical --workers 1` |
+| count_error | ≤ 1 LSB | 1 / 1 / 1 LSB | schematic | `comparator` bench; typical and slow from the run at 870acd7, fast from `signoff sim -j 1 signoff/ruban.toml comparator --corner fast` at commit eb7e0f9 (1795 CPU s) |
+| residual_error | ≤ 1 LSB | 0.39 / 0.54 / 0.62 LSB, worst of N = 8 to 12 | model | `signoff sim -j 1 signoff/ruban.toml model --corner CORNER` at commit 894811e |
+| lock_time | ≤ 10 µs | 4.82 / 4.60 / 4.86 µs, worst N | model | same runs |
+| drift_margin | ≥ 50 mV | 280.3 / −573.7 (missed) / 157.8 mV | model | same runs |
+| phase_margin | ≥ 55° | 67.9 / 68.0 / 66.4° | model | same runs |
+| random_jitter | ≤ 15 ps | 29.1 / 28.2 / 26.4 ps (missed), an estimate from .noise and impulse sensitivity; at typical ring 22.5 ps (flicker as an upper bound), ring control and bias 18.4 ps | model | same runs |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `loop` bench |
 | lock | ≥ 64 cycles | 195 / 195 / 194 cycles | schematic, split run | `loop` bench |
 | static_phase_error | ≤ 40 ps | 4.3 / 5.3 / 1.8 ps | schematic, split run | `loop` bench |
@@ -46,8 +46,8 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `loop` bench |
 | lock_hold | ≤ 100 ps | 11.1 / 12.1 / 12.4 ps | schematic, ten cycles started in lock | `loop` bench |
 | phase_spacing | ≤ 10 ps, 3σ, slow | 69.5 ps at slow (missed): mean 34.6 ps, σ 11.7 ps | schematic | `phases` bench, 30 samples |
-| logic_bench | 0 failures | 0 failures | RTL around the behavioural loop | `logic` bench |
-| logic_cases | ≥ 10 cases | 28 cases | RTL around the behavioural loop | `logic` bench |
+| logic_bench | 0 failures | 0 failures | RTL around the behavioural loop | `python3 -m ruban.logic` at commit 0aa54e6 |
+| logic_cases | ≥ 10 cases | 30 cases | RTL around the behavioural loop | `python3 -m ruban.logic` at commit 0aa54e6 |
 | reset_unknowns | 0 bits | 0 bits | RTL in Icarus | `logic` bench |
 | setup_slack | ≥ 0 ns | not yet measured |  | flow script not built |
 | hold_slack | ≥ 0 ns | not yet measured |  | flow script not built |
@@ -57,7 +57,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 
 The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), is `make loop-direct`; on the first ring, with its settling run's truncation control, it needed about 7.7 CPU hours, past its six-hour time-out, and has no result. With ngspice's default truncation (`make loop-direct-default`, 2.3 CPU hours in all) its main run on the first ring took 1.9 CPU hours: 94 of 101 cycles within 100 ps, −6.0 ps of static phase over the last 64 cycles, count error 0, and at most 11.6 % of the step from the model on the same step (the datasheet draft has the figures). Neither has been run on the present ring.
 
-Open items, with their reasons, are listed in `signoff/pending`. The largest are the ring at ss, 1.14 V, −40 °C, which runs out of headroom at its top currents (range_high_cold, band_overlap_cold) and still drifts about 23 % end to end over temperature at slow, the phase spacing, the random jitter, and an acquisition that never ends at one N a corner because the wider fine range made a fine step larger than the four-window exit resolves (residual_error, lock_time, drift_margin).
+Open items, with their reasons, are listed in `signoff/pending`. The largest are the ring at ss, 1.14 V, −40 °C, which runs out of headroom at its top currents (range_high_cold, band_overlap_cold) and still drifts about 23 % end to end over temperature at slow, the phase spacing, the random jitter, and the drift margin at slow, where a code acquired at one end of the temperature range needs a control voltage far outside the pump's working range at the other (drift_margin).
 
 ## Getting started
 
