@@ -415,31 +415,60 @@ Other benches
 The counting comparator (``comparator`` bench, ring, buffers, divider and
 sampler on transistors, Q from the controller's fcomp under Icarus against the
 phase edges counted in the waveform over 20 windows at N = 8) gave a largest
-count error of 1 LSB at typical and slow in the whole run at commit 870acd7.
-Its fast run passed the bench's 30-minute time-out there, which is now an
-hour, and gave 1 LSB on the first ring (``signoff sim signoff/ruban.toml
-comparator --corner fast``).
+count error of 1 LSB at typical and slow in the whole run at commit 870acd7,
+and 1 LSB at fast in ``signoff sim -j 1 signoff/ruban.toml comparator
+--corner fast`` at commit eb7e0f9 (1795 CPU seconds).
+
+The model bench fits every block at the corner and runs cold starts for N = 8
+to 12 on the behavioural loop with the controller's RTL. In ``signoff sim -j 1
+signoff/ruban.toml model --corner CORNER`` at commit 894811e (schematic fits)
+it gave:
+
+.. list-table:: Model bench, worst of N = 8 to 12
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Residual after acquisition (LSB)
+     - 0.39
+     - 0.54
+     - 0.62
+   * - Cold start to lock (us)
+     - 4.82
+     - 4.60
+     - 4.86
+   * - Phase margin (degrees)
+     - 67.9
+     - 68.0
+     - 66.4
+   * - Drift margin (mV)
+     - 280.3
+     - -573.7
+     - 157.8
+   * - Random jitter, estimate (ps)
+     - 29.1
+     - 28.2
+     - 26.4
+
+The drift margin at slow is missed because the ring at a held code still moves
+about 23 % end to end over temperature there. The random jitter is an
+estimate from .noise and impulse sensitivity, shaped by the fitted loop at
+N = 12; at typical the ring gives 22.5 ps with its flicker noise counted as an
+upper bound and the tail current from ring control and bias 18.4 ps.
 
 The phases bench gave 69.5 ps of spacing error at slow (mean 34.6 ps plus
 three times 11.7 ps over 30 mismatch samples, same run), against 10 ps. The
 ring crosses at 1.2 to 1.3 mV/ps there.
 
-The random jitter at typical is estimated at 28.6 ps from 10 kHz to 25 MHz
-(``python3 -m ruban.jitter --corner typical --workers 1``, schematic, an
-estimate from 20 charge kicks for the ring's impulse sensitivity and .noise at
-16 bias points along the cycle, shaped by the loop's transfer). The ring's own
-devices give 22.1 ps with their flicker noise counted as an upper bound (8.3 ps
-white alone), the tail current from ring control and bias 18.1 ps, the filter
-resistor 1.2 ps and the pump 1.0 ps.
-
 The logic bench closes the controller around a behavioural ring, divider,
-sampler and analog loop in Icarus and runs 28 cases with no failure and no
-unknown output bit after reset.
+sampler and analog loop in Icarus and runs 30 cases with no failure and no
+unknown output bit after reset (``python3 -m ruban.logic`` at commit 0aa54e6).
 
 Not yet measured
 ----------------
 
 The controller's flow, the reference spur and the supply jitter are not built
-yet, nor the drawn ring. The model bench's residual error, lock time and
-drift margin are not printed while one N a corner does not end acquisition
-(design notes). ``signoff/pending`` lists each open item with its reason.
+yet, nor the drawn ring. ``signoff/pending`` lists each open item with its
+reason.
