@@ -153,6 +153,12 @@ registers are 8 bits wide.
      - 0
      - last Q in phase steps, saturated to a signed byte
 
+Acquisition steps the code from the Q of one window until that Q is within
+one phase step, then sums Q over four windows for each fine code. It hands
+over when the sum is within one phase step, or when the sum has turned sign
+between two adjacent codes, on the code with the smaller sum; at code 0 or
+255 the sum itself decides.
+
 Every entry to acquisition holds vctrl and vc1 at vmid for 64 reference
 cycles before the first window is used, counted at power-up from the end of
 the bias wait. The reset values of the two waits and this hold cover the bias
