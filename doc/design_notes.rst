@@ -1586,3 +1586,146 @@ design's current gives -59.5 % and 544.7 MHz. Less current with smaller band
 capacitors is therefore one way out of the headroom limit there. The ring
 bench's measuring window, which fails below about 120 MHz, is also worth
 widening, so that a slow ring reads as a missed row.
+
+Tail-current noise of the ring control
+--------------------------------------
+
+On the ring of the temperature repair, ``python3 -m ruban.jitter --corner
+typical --workers 1`` (schematic) estimated 28.6 ps: 22.1 ps from the ring
+with flicker as an upper bound (8.3 ps with white noise alone), 18.1 ps from
+the tail current, 1.2 ps from the filter resistor and 1.0 ps from the pump.
+The ring sat at code 148 and vctrl 0.556 V, with kvco_per_f 0.281 and a tail
+sensitivity of 1.835 MHz/uA, and the run took 364 CPU seconds. The estimate
+printed that the ring control on an ideal nb reads noisier than on the bias,
+so ``rj_ctrl_ps`` holds the bias's share as well.
+
+The per-device spectra of the same .noise run (``bench/jitter_tail.sp``),
+weighted as the estimate weights the tail noise, give the sources below. This
+split was read from the run's vectors outside the estimate and is not a
+figure the project prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Share
+   * - Mreference, DAC mirror diode
+     - 10/0.5 um, about 28 uA
+     - 12.6 ps (flicker 10.1 ps, white 6.8 ps)
+   * - Mreplica, tail replica diode
+     - 16/0.26 um, about 143 uA
+     - 8.0 ps (flicker 7.4 ps)
+   * - Munit0 and Munit1, nb units
+     - 2/1 um each
+     - 5.0 ps each
+   * - Mbase
+     - 29/0.5 um
+     - 4.5 ps
+   * - Mbit4
+     - 16/0.5 um
+     - 3.3 ps
+   * - Reference path (sink, diode, copy, resistor)
+     - one unit into 59 kOhm
+     - 3.0 ps together
+   * - Bias filter resistor R2
+     - 4 MOhm rhigh
+     - 2.0 ps
+
+A branch's relative current noise falls as its current grows at a fixed
+current density, since its white noise goes as (gm/I)/I and its flicker noise
+as (gm/I)^2/(WL). The mirror diode and the nb units carry about three units
+against the DAC's fourteen, which is why they lead. The replica must keep the
+ring tail's 0.26 um length to copy it, so only a smaller tail ratio lowers
+its share. A filter on the mirror gate was not tried: the proportional path
+enters at the same node, and a pole low enough to matter against a loop near
+1.2 MHz would sit inside the loop.
+
+Attempt 1, every branch four times over
+   Every device of the ring control was made four times as wide with four
+   times the fingers (diode 40/0.5 um, base 116 fingers, bits of 4 to 64
+   fingers, replica 64/0.26 um for a tail ratio of 6, pair 64/0.5 um, four
+   units a branch, reference diode and copy 24/1 um, 600 fF on the
+   reference). The rppd resistors were widened to 2 um at their old lengths.
+   The estimate gave 29.6 ps: ring 25.1 ps (white 9.0 ps), tail 15.6 ps,
+   resistor 1.1 ps, pump 1.0 ps, at code 149 and vctrl 0.548 V, kvco_per_f
+   0.229 and 0.675 MHz/uA (446 CPU seconds). The total rose, for two causes.
+   A 2 um rppd reads 945 Ohm plus 517 Ohm per um of length, so the widened
+   resistors came out 11 % above a quarter of their old values, and the gain
+   fell by a fifth, which narrowed the loop and added 3 ps to the ring's
+   share. The tail sensitivity read 0.675 MHz/uA where a quarter of 1.835
+   MHz/uA was expected, probably because the estimate's 4 uA tail step is only 0.7 %
+   of the new 570 uA tail current, and the 0.3 % frequency step it reads is
+   near the settling error of its three-cycle windows. The ring bench was
+   not run.
+
+Attempt 2, four times the front end with 1 um mirrors
+   The nb units, the pair with its tail and resistors, and the reference
+   path were made four times as large, with the resistors sized to a
+   quarter of their old values (2 um wide, 11.55 um for 6.91 kOhm and
+   26.68 um for 14.7 kOhm). The mirror diode became 40/1 um and the base and
+   DAC devices kept their widths at 1 um length, so the tail ratio stayed at
+   24. The estimate gave 28.4 ps: ring 24.5 ps (white 9.8 ps), tail 14.3 ps,
+   resistor 1.1 ps, pump 1.0 ps, at code 167 (band 5, fine code 7) and vctrl
+   0.618 V, kvco_per_f 0.265 and 2.881 MHz/uA (391 CPU seconds). The 1 um
+   DAC loses about 3 % of current to its lower output conductance, so the
+   estimate took band 5 at a low fine code, where the ring's own share is
+   larger (impulse sensitivity 2.06 ps/fC rms against 1.58). ``signoff sim
+   -j 1 signoff/ruban.toml ring --corner typical`` gave 261.8 to 974.4 MHz,
+   124.6 % least overlap, kvco_per_f 0.263 and supply_sensitivity_per_v
+   1.174 (644 CPU seconds), and at -40 C 270.2 to 974.1 MHz, 129.9 %,
+   0.282 and 1.345; its 125 C point and the slow corner were stopped. The
+   gain at typical fell 10 % against the 0.294 recorded under control gain,
+   which at slow would leave it under the 0.239 that the loop needs. The
+   longer diode needs 60 mV more source-gate voltage, so the mirror node,
+   which is Mplus's drain, falls from 0.67 to 0.61 V and Mplus nears triode
+   at the top of the control range: band 4 at fine code 16 rose 43.5 MHz from
+   0.35 to 0.6 V and only 32.3 MHz from 0.6 to 0.85 V. At DC between 0.55 and
+   0.65 V the ring control's relative gain was unchanged (0.678 against
+   0.671 per volt with the tail held).
+
+Attempt 3, four times the front end and a tail ratio of 12
+   As attempt 2, but the mirrors stay at 0.5 um: the diode is 40/0.5 um, the
+   base 58 fingers, the bits 2 to 32 fingers with select switches of 2 to
+   32 um, and the replica 32/0.26 um (eight fingers), so the DAC carries
+   twice its old current and the tail multiplies by 12. The estimate gave
+   21.2 ps: ring 19.8 ps (white 7.9 ps), tail 7.5 ps, resistor 1.2 ps, pump
+   1.1 ps, at code 148 and vctrl 0.557 V, kvco_per_f 0.309 and 0.710 MHz/uA
+   (322 CPU seconds).
+
+   ``python3 -m ruban.ring --corner typical`` gave 266.5 to 981.3 MHz,
+   119.6 % least overlap, 33.7 % least fine range, kvco_per_f 0.267,
+   supply_sensitivity_per_v 1.05, a crossing slope of 1.15 mV/ps and
+   0.588 mW in the ring control (831 CPU seconds). ``python3 -m ruban.ring
+   --corner slow`` gave 197.5 to 726.7 MHz, 71.5 % least overlap, 26.3 %
+   least fine range, kvco_per_f 0.218, supply_sensitivity_per_v 1.44 and
+   0.448 mW in the ring control (665 CPU seconds). Range and overlap hold at
+   both corners, but the gain at slow is under the 0.239 that the loop
+   design needs, so the schematic was not kept. Both runs were made outside
+   signoff because ``signoff sim`` at typical also runs the ring at -40 and
+   125 C, about three times as long. The unchanged schematic on the same
+   slow command gave 197.2 to 727.2 MHz, 68.9 % overlap, kvco_per_f 0.239,
+   supply_sensitivity_per_v 1.30 and 0.172 mW in the ring control (566 CPU
+   seconds). Band 4 at fine code 16 rose 29.8 and 22.7 MHz over the two
+   quarter-volt steps there, against 27.9 and 19.9 MHz in this attempt, so
+   the gain fell on both sides of the acquisition point. The relative DC
+   transfer at typical had not changed, and the cause at slow is not known
+   yet. The resistors keep their quarter ratio within 0.1 %
+   at res_wcs and 125 C.
+
+   The code and vctrl of the estimate are those of the unchanged design, and
+   the ring control's relative DC transfer is the same, yet the estimate
+   read 10 % more gain and 23 % less tail sensitivity than the 0.918 MHz/uA
+   (half of 1.835) expected, both from its three-cycle windows. With the
+   unchanged design's gain and half its tail sensitivity, the per-device
+   weighting above gives 10.4 ps for the tail and 24.4 ps in all, which is
+   the fairer figure for this design. The estimate's fixed 4 uA tail step
+   is 1.4 % of this design's tail current, and a step that follows the tail
+   current would remove the doubt.
+
+None of the three schematics is kept, so ``random_jitter`` stays at 28.6 ps
+on the unchanged ring control. The tail share can be cut to about 10 ps by
+four times the front end and a tail ratio of 12, at 0.28 mW more in the ring
+control at slow, once the gain at slow is recovered, for example by a pair
+resistance a few percent lower, which was not run. The ring's own share of
+20 to 25 ps (flicker as an upper bound) then sets the total.
