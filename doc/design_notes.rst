@@ -1586,3 +1586,111 @@ design's current gives -59.5 % and 544.7 MHz. Less current with smaller band
 capacitors is therefore one way out of the headroom limit there. The ring
 bench's measuring window, which fails below about 120 MHz, is also worth
 widening, so that a slow ring reads as a missed row.
+
+Ring headroom at ss, 1.14 V and -40 C
+-------------------------------------
+
+Three attempts were made to bring the ring to 600 MHz with 30 % of band
+overlap at ss, 1.14 V and -40 C (rows ``range_high_cold`` and
+``band_overlap_cold``) while keeping the range rows at the other corners. None
+of them met every row, so the schematics are unchanged and the two rows stay
+open. Figures come from the schematic with estimated wire loads. Held-code
+figures come from a scratch copy of ``bench/ring_held.sp`` that also measured
+the tail drain, the node levels and the supply current (not kept in the
+project), run as ``python3 -m ruban.sim DECK --corner slow --temp -40 --cells
+bias,ring,ring_ctrl,phase_buf,clock_buf --param code=N`` with the changed
+netlists.
+
+What limits the ring when cold
+   At code 255 the present ring runs 546.1 MHz with its tail drain at 0.134 V
+   on average (0.042 V least) and its nodes between 0.36 and 0.93 V. Code 224
+   runs 514.6 MHz, so doubling the fine current adds 6 %. In band 4, code 159
+   runs 365.3 MHz and code 144 runs 372.4 MHz, because the swing grows faster
+   than the current. A 144 um tail with a 24 um replica gave 555.6 and
+   502.1 MHz at codes 255 and 224, so the tail's drop is a small part of the
+   limit. A shorter diode load moved it a lot: 32 um at 0.22, 0.20 and 0.18 um
+   gave 643.1, 701.0 and 765.7 MHz at code 255. The ring is therefore limited
+   when cold by the pull-up strength of its diode load against the node
+   capacitance, which the raised thresholds weaken, more than by the tail.
+
+   Held-code tries that were dropped before a bench run:
+
+   ===================================  ===============  ===============
+   Change                               Code 255 (MHz)   Code 224 (MHz)
+   ===================================  ===============  ===============
+   cross pair 20 um                     385.4            no oscillation
+   load 48 um with cross pair 16 um     501.9            416.6
+   load 32 um at 0.13 um                no oscillation   no oscillation
+   input pair 24 um at 0.13 um          400.7            431.3
+   load 32/0.13 um, cross pair 14 um    555.0            not run
+   ===================================  ===============  ===============
+
+Attempt 1, load 32/0.22 um and a 24-finger DAC base
+   The diode loads went from 0.26 to 0.22 um at 32 um, and the DAC base
+   (``Mbase``) from 29 to 24 fingers to keep the low end of band 0 and to widen
+   the fine current ratio from 2.07 to 2.29. ``signoff sim -j 1
+   signoff/ruban.toml ring --corner slow --at temp=-40`` met both cold rows:
+
+   ===========================  ============================
+   Figure                       Value
+   ===========================  ============================
+   fmax_mhz                     650.1
+   overlap_pct (bands 6, 7)     56.86
+   fmin_mhz                     184.1
+   fine_range_min_pct           20.68
+   band steps                   14.69 to 17.48 %
+   kvco_per_f                   0.2393 (100.7 MHz/V, band 4)
+   crossing_slope_mv_per_ps     1.287 at 600 MHz
+   supply_sensitivity_per_v     3.18
+   dnl_15_16_lsb                -0.266
+   power_ring_mw                1.439
+   cpu_s                        678
+   ===========================  ============================
+
+   ``signoff sim -j 1 signoff/ruban.toml ring --corner fast --at temp=125``
+   then stopped with a failed measure in the band-0 step, so no row was
+   measured there. The held code 0 at ff, 1.26 V and 125 C decays to a steady
+   0.766 V within 60 ns: the stronger diode lowers the stage gain below what
+   the ring needs at ff and hot. The slow, typical and fast runs were not
+   made.
+
+Attempt 2, load 28/0.22 um
+   The load kept its old W/L (28 um at 0.22 um, 7 fingers) with less gate
+   area, and the DAC base stayed at 24 fingers. The held code 0 at ff, 1.26 V
+   and 125 C oscillates at 373.2 MHz with 0.19 V of swing, but code 255 at ss,
+   1.14 V and -40 C runs 534.1 MHz, slower than the present ring. The speed of
+   attempt 1 came from the load's strength and not from its smaller
+   capacitance. The signoff bench was not run on this attempt.
+
+Attempt 3, load 32/0.22 um with a 28 um input pair
+   The input pair went from 24 to 28 um (7 fingers) to restore the gain that
+   the stronger load took away, with the load and DAC base of attempt 1.
+   ``signoff sim -j 1 signoff/ruban.toml ring --corner slow --at temp=-40``
+   met both cold rows with 667.0 MHz and 78.54 % (bands 6 and 7), a least
+   fine range of 25.14 %, band steps of 14.56 to 17.07 %, kvco_per_f 0.271
+   (115 MHz/V), a crossing slope of 1.197 mV/ps at 600 MHz, a supply
+   sensitivity of 2.922 per volt, a DNL of -0.083 LSB, 1.479 mW in the ring
+   and 654 CPU seconds. Against attempt 1, the control gain rose 13 %, the
+   crossing slope fell 7 % and the supply sensitivity fell 8 %.
+   ``signoff sim -j 1 signoff/ruban.toml ring --corner fast --at temp=125``
+   stopped in the band-0 step as attempt 1 did. The held code 0 at ff,
+   1.26 V and 125 C read 420.9 MHz with 77 mV of swing at 60 ns, above the
+   400 MHz of ``range_low_hot`` even where it still runs, with little gain
+   left. The slow, typical and fast runs were not made.
+
+Outcome
+   With a diode load and a cross-coupled pair, the load's strength sets both
+   the rising edge when cold and the stage gain at ff and hot, and no size
+   tried serves both. A load whose swing is set by a replica (a biased PMOS
+   beside the diode, its gate from a replica stage) would separate the two,
+   and was not built. Supply sensitivity, the control gain and the crossing
+   slope were printed only for attempts 1 and 3 at ss, 1.14 V and -40 C. The
+   present ring's figures at that crossing are not recorded, so their
+   movement against the present ring is not known.
+
+Held-code bench reads a dying ring
+   A held code read after 20 ns reported 407.5 MHz for code 0 at ff, 1.26 V
+   and 125 C with the sizes of attempt 1, with 26 mV of swing. Run to 60 ns,
+   the same ring had stopped. ``bench/ring_held.sp`` checks only that a period
+   was found, so a decaying ring can pass as a frequency. A check on the
+   swing in the measured window would catch it, and was not added.
