@@ -1615,9 +1615,12 @@ vctrl instead of vc1 leaves about 19 pF for C1 and 7 pF for C2, for which the
 small-signal loop gives about 30 degrees of phase margin, so the model bench's
 fit of the filter fails ``phase_margin``.
 
-A second circuit fault, in ring_ctrl and aimed at the ring bench, is not
-planted yet. Three tries on patched copies (``signoff sim
-signoff/ruban.toml ring``) gave no usable fault:
+A second circuit fault is planted in the sampler: its clk4 retime block keeps
+the clk0 labels of the block it was copied from, so both count captures change
+together. On a patched copy, ``signoff sim -j 1 signoff/ruban.toml
+comparator --corner typical`` gave a count error of 8 LSB (Q from -7 to 8
+over the 20 windows), against 1 LSB on the design, so ``count_error`` catches
+it. Four earlier tries, aimed at the ring bench, gave no usable fault:
 
 * The bit-4 select switch's gate on n4 instead of n4_bar makes a band's
   frequency fall with the fine code at every corner, and the ring bench stops
@@ -1628,7 +1631,10 @@ signoff/ruban.toml ring``) gave no usable fault:
 * With 14 fingers the ring at slow still reaches 669.4 MHz, so ``range_high``
   holds and nothing is caught, and at ss, 1.14 V, -40 C the bench again stops
   below its window.
-
+* The bias core's rsil resistor drawn 41.5 um long in place of 37 um lowered
+  the ring only to 712.8 MHz at slow, so ``range_high`` held, and at ss,
+  1.14 V, -40 C it raised the least overlap from -59.5 % to -13.5 %, a hint
+  that less current eases the cold corner.
 * The bit-6 band capacitor of every node placed twice (m=2) was meant to
   double the step from band 6 to band 7. On the copy, ``signoff sim -j 1
   signoff/ruban.toml ring --corner slow`` gave band 0 at 185.1 MHz (197.2 on
@@ -1894,3 +1900,30 @@ Held-code bench reads a dying ring
    the same ring had stopped. ``bench/ring_held.sp`` checks only that a period
    was found, so a decaying ring can pass as a frequency. A check on the
    swing in the measured window would catch it, and was not added.
+
+Runs at the crossings
+---------------------
+
+The shortest benches of the pump and of the counting path were run once at
+the two transistor crossings, outside CI, on the schematic at commit
+894811e:
+
+* ``signoff sim -j 1 signoff/ruban.toml pump --corner slow --at temp=-40``
+  (ss, 1.14 V, -40 C): working range 254.5 to 1034 mV, pump current 11.3 uA
+  (about 0.6 of typical), mismatch at most 0.12 %, dump within 1.6 mV of
+  vctrl, 56 CPU seconds.
+* ``signoff sim -j 1 signoff/ruban.toml pump --corner fast --at temp=125
+  --at vdd=1.14`` (ff, 1.14 V, 125 C): working range 266.2 to 926.1 mV,
+  29.4 uA, mismatch at most 1.7 % (at 850 mV), dump within 4.8 mV, 17 CPU
+  seconds.
+* ``signoff sim -j 1 signoff/ruban.toml comparator --corner slow --at
+  temp=-40``: count error 1 LSB (8 of 20 windows off by one), code 164,
+  995 CPU seconds.
+* ``signoff sim -j 1 signoff/ruban.toml comparator --corner fast --at
+  temp=125 --at vdd=1.14``: count error 0 LSB, code 9, 1079 CPU seconds.
+
+The pump current at ss, 1.14 V, -40 C is 0.6 of its typical value, which
+narrows the loop there; the model bench fits the loop at the corner's own
+temperature only, so the phase margin at that crossing is not computed. The
+passives at their wcs and bcs against the opposite transistor corner, and
+the divider and sampler at 1.4 GHz, are not run.
