@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Unless a row names another run, its figures come from the whole run of `.ci/run` on a clean clone of commit 870acd7, whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once. The ring, loop, phases and pump benches and the blocks they run did not change after that commit; the controller's acquisition, the model's sampler timing, the comparator's time limit and the logic bench did, and their rows name the later runs. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Unless a row names another run, its figures come from the whole run of `.ci/run` on a clean clone of commit 870acd7, whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once. The ring, loop, phases and pump benches and the blocks they run did not change after that commit; the controller's acquisition, the model's sampler timing, the comparator's time limit and the logic bench did, and their rows name the later runs. A second whole run of `.ci/run` on a clean clone of commit ec7b62a gave the same ring, loop, phases, comparator and model figures as the rows name, and ended its spec check OPEN with 20 of 28 items passed and every failing item in `signoff/pending`. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
