@@ -328,7 +328,7 @@ def stepped_run(folder, chosen, steps, vdd, maxstep, temp):
     time, (p0, p4, control, clock, phase) = measure.read_wrdata(folder / "ring.txt", 5)
     found = ring_points(time, p0 - p4, control, steps)
     resolution(time, steps, found)
-    return found, (clock_delay(time, p0 - p4, clock, vdd), clock_delay(time, p0 - p4, phase, vdd))
+    return found, (buffer_delay(time, p0 - p4, clock, vdd), buffer_delay(time, p0 - p4, phase, vdd))
 
 
 def resolution(time, steps, found, least=STEPS_A_CYCLE):
@@ -341,21 +341,21 @@ def resolution(time, steps, found, least=STEPS_A_CYCLE):
                                    f"fine code {step.fine}; {least} are needed")
 
 
-def clock_delay(time, difference, clock, vdd):
+def buffer_delay(time, difference, output, vdd):
     """Median delay from the ring's rising zero crossing to the next rising crossing of a buffer output."""
     ring = measure.crossings(time, difference, 0.0, "rise")
-    buffered = measure.crossings(time, clock, vdd / 2, "rise")
+    buffered = measure.crossings(time, output, vdd / 2, "rise")
     delays = []
     for edge in ring[1:]:
         later = buffered[buffered > edge]
         if later.size:
             delays.append(later[0] - edge)
     if len(delays) < 3:
-        raise MeasurementError("fewer than three clock buffer edges follow the ring")
+        raise MeasurementError("fewer than three buffer edges follow the ring")
     delays = np.array(delays)
     period = float(np.median(np.diff(ring)))
     if np.median(delays) > 0.5 * period:
-        raise MeasurementError("the clock buffer delay is over half a ring period; the edges are paired wrongly")
+        raise MeasurementError("the buffer delay is over half a ring period; the edges are paired wrongly")
     return float(np.median(delays))
 
 

@@ -109,12 +109,12 @@ def test_resolution_fails_on_coarse_steps():
     fit.resolution(fine_time, steps, fit.ring_points(fine_time, fine_wave, np.full(fine_time.size, 0.6), steps))
 
 
-def test_clock_delay_pairs_each_ring_edge_with_the_next_clock_edge():
+def test_buffer_delay_pairs_each_ring_edge_with_the_next_buffer_edge():
     time, wave = square(800e6, 10e-9, points_a_cycle=400)
     clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 800e6 * (time - 90e-12) + 0.3))
-    assert fit.clock_delay(time, wave, clock, 1.2) == pytest.approx(90e-12, abs=5e-12)
+    assert fit.buffer_delay(time, wave, clock, 1.2) == pytest.approx(90e-12, abs=5e-12)
     with pytest.raises(MeasurementError):
-        fit.clock_delay(time[:10], wave[:10], clock[:10], 1.2)
+        fit.buffer_delay(time[:10], wave[:10], clock[:10], 1.2)
 
 
 # band fits
