@@ -1927,3 +1927,29 @@ narrows the loop there; the model bench fits the loop at the corner's own
 temperature only, so the phase margin at that crossing is not computed. The
 passives at their wcs and bcs against the opposite transistor corner, and
 the divider and sampler at 1.4 GHz, are not run.
+
+Detector fit deck stopped at slow with the filter fault
+-------------------------------------------------------
+
+On the copy with the planted filter fault, the model bench stopped at slow in
+its detector fit (``fit/detector``): ngspice reported a time step of
+2.5e-23 s at 82 ns, the stop time, and no result. The deck's reference source
+has a rising edge exactly at the stop time, and with the larger C2 on vctrl
+the step control collapsed there. The run now ends a quarter period before
+that ninth reference edge (``bench/fit_detector.sp``); the eight edges the
+measurement reads are all inside it. On the saved deck of that run the
+shortened stop ran through, and the model bench on the faulty copy at slow
+then gave 29.1 degrees of phase margin (``signoff sim -j 1
+signoff/ruban.toml model --corner slow`` on a patched copy).
+
+Comparator run at fast past the bench's own limit
+-------------------------------------------------
+
+At fast the comparator bench's in-deck search needs seven passes before its
+20 windows, about 650 ns of simulated time in one ngspice run. Under a loaded
+machine that run reached 605 ns at the bench's 1800 s limit and failed, in CI
+and again in ``signoff sim -j 1 signoff/ruban.toml comparator --corner
+fast``. The limit is now 3300 s, under signoff's 60 minutes for the bench;
+the run then took 1857 s alone and 2318 s in the whole run of ``.ci/run`` at
+commit ec7b62a, with a count error of 1 LSB. A shorter search (a start code
+nearer the target) would cut the run and is not built.
