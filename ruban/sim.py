@@ -5,8 +5,8 @@ import os
 import re
 import resource
 import subprocess
-import time
 import sys
+import time
 import tomllib
 from pathlib import Path
 

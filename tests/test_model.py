@@ -243,7 +243,8 @@ def pump(low=0.26, high=1.05, vmid=0.6, current=18e-6):
 def blocks(bands=None, pumps=None, temperature=27.0, reset_pulse=250e-12):
     return model.Blocks(temperature=temperature, vdd=1.2, bands=bands or {4: BAND},
                         pumps=pumps or {temperature: pump()}, reset_pulse=reset_pulse, detector_delay=450e-12,
-                        divider_delay=390e-12, count_delay=135e-12, sampler_delay=360e-12, clock_delay=390e-12, phase_delay=400e-12,
+                        divider_delay=390e-12, count_delay=135e-12, sampler_delay=360e-12, clock_delay=390e-12,
+                        phase_delay=400e-12,
                         r=29e3, c1=25e-12, c2=0.49e-12, control_load=45e-15)
 
 
