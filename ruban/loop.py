@@ -26,7 +26,7 @@ LOCK_DIVIDE = 12
 STEP = 0.5e-9
 LOCK_WINDOW = 100e-12
 LOCKED_NEEDED = 64
-SETTLE_CYCLES = 200
+SETTLE_CYCLES = 100
 DIRECT_CYCLES = 100
 DIRECT_HOURS = 6
 LOCK_CYCLES = 10
@@ -82,7 +82,7 @@ class Bench:
         self.cells = CELLS if chosen is not None else ()
         self.timeout = 3600
 
-    def run(self, deck, name, params, extra=(), options="", start=None):
+    def run(self, deck, name, params, extra=(), options="", start=None, nice=0):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for path in extra:
@@ -90,7 +90,7 @@ class Bench:
         if start is not None:
             (folder / "start.ic").write_text(start)
         text = sim.assemble(sim.ROOT / "bench" / deck, self.chosen, self.cells, params, options=options)
-        sim.run(text, folder, extra_osdi=[OSDI] if OSDI.exists() else (), timeout=self.timeout)
+        sim.run(text, folder, extra_osdi=[OSDI] if OSDI.exists() else (), timeout=self.timeout, nice=nice)
         return folder
 
     def fit(self, code):
@@ -143,7 +143,7 @@ def settle(bench, centre, kv, model):
     tag = "model" if model else "settle"
     probe = bench.run("loop_settle.sp", f"{tag}-probe",
                       dict(params, f_ring=f"{centre:.6e}", t_enable=1.0, t_ref=PROBE_REFERENCE, tstop=PROBE),
-                      blocks, ACCURATE)
+                      blocks, ACCURATE, nice=sim.BACKGROUND_NICE)
     edges = feedback_edges(probe, 3, 3)
     running = SETTLE_DIVIDE / float(np.median(np.diff(edges[1:])))
     corrected = centre * target / running
@@ -151,7 +151,7 @@ def settle(bench, centre, kv, model):
     tstop = start + (SETTLE_CYCLES + 0.5) / REFERENCE
     folder = bench.run("loop_settle.sp", tag,
                        dict(params, f_ring=f"{corrected:.6e}", t_enable=f"{start - ENABLE_LEAD:.6e}",
-                            t_ref=f"{start:.6e}", tstop=f"{tstop:.6e}"), blocks, ACCURATE)
+                            t_ref=f"{start:.6e}", tstop=f"{tstop:.6e}"), blocks, ACCURATE, nice=sim.BACKGROUND_NICE)
     ref_edges, fb_edges, _ = detector_edges(folder, 3)
     return measure.phase_errors(ref_edges, fb_edges)
 
@@ -463,14 +463,16 @@ def main(argv=None):
         lock_code = preset_code(table, LOCK_DIVIDE * REFERENCE / 1e6)
 
         # independent runs go side by side, one ngspice thread each; the lock
-        # runs start from vmid with the settling code's gain and measure their
-        # own ring, whose loads the fit bench does not carry
-        centre, kv = bench.fit(settle_code)
+        # runs, the longest chain, start at once from vmid with the tuning's
+        # relative gain, which their secant corrects, and measure their own
+        # ring, whose loads the fit bench does not carry
+        tuning_kv = ring.summary(table)["kvco_per_f"]
         with ThreadPoolExecutor(max_workers=3) as pool:
+            locked = pool.submit(lock_run, bench, lock_code, ring.ACQUISITION_MV / 1e3, tuning_kv,
+                                 leads=leads, workers=len(leads))
+            centre, kv = bench.fit(settle_code)
             transistor = pool.submit(settle, bench, centre, kv, False)
             behavioural = pool.submit(settle, bench, centre, kv, True)
-            locked = pool.submit(lock_run, bench, lock_code, ring.ACQUISITION_MV / 1e3, kv,
-                                 leads=leads, workers=len(leads))
             _, errors = transistor.result()
             _, model_errors = behavioural.result()
             runs, offset, chain = locked.result()
@@ -485,6 +487,7 @@ def main(argv=None):
         figures["model_error_pct"] = model_error(errors, model_errors)
 
         figures.update(lock_code=lock_code, lock_f_mhz=chain.frequencies[0] / 1e6, lock_warm_runs=chain.warm_runs)
+        figures["lock_start_kv_per_v"] = tuning_kv
         figures["lock_warm_drift_ppm"] = chain.drift * 1e6
         figures["lock_start_offset_ppm"] = offset * 1e6
         signs = []

@@ -223,6 +223,7 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--seed", type=int, help="mismatch sample outside signoff")
     args = parser.parse_args(argv)
+    sim.lower_priority()
 
     chosen = sim.corner(args.corner) if args.corner else None
     if chosen is None and sim.signoff_header() is None:

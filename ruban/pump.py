@@ -192,6 +192,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
     args = parser.parse_args(argv)
+    sim.lower_priority()
 
     chosen = sim.corner(args.corner, args.vdd, args.temp) if args.corner else None
     if chosen is None and sim.signoff_header() is None:

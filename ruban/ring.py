@@ -222,6 +222,7 @@ def main(argv=None):
     parser.add_argument("--temperature", action="store_true",
                         help="held codes near 400 and 600 MHz over -40, 27 and 125 C at every corner")
     args = parser.parse_args(argv)
+    sim.lower_priority()
 
     if args.temperature:
         names = [args.corner] if args.corner else list(sim.corners())

@@ -23,6 +23,8 @@ LIBRARIES = [
     ("cornerHBT.lib", "hbt_{hbt}"),
     ("cornerDIO.lib", "dio_{process}"),
 ]
+# niceness of the benches that fill the cores around the loop's chain
+BACKGROUND_NICE = 10
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -159,10 +161,21 @@ def parse_figures(text):
     return figures
 
 
-def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log"):
+def lower_priority():
+    """Lower this bench's priority and its simulator runs' below the loop's chain.
+
+    signoff starts more benches than there are cores; the loop bench's chain
+    of transistor runs, one after another, is the longest of them, and keeps
+    its priority so that the others fill the cores around it.
+    """
+    os.nice(BACKGROUND_NICE)
+
+
+def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log", nice=0):
     """Run one deck in its own folder and return its log text.
 
-    A non-zero exit, an ngspice error line or a time-out raises SimulationError.
+    nice lowers this run's priority alone. A non-zero exit, an ngspice error
+    line or a time-out raises SimulationError.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -173,7 +186,7 @@ def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log"):
     env = dict(os.environ, PDK=KIT)
     try:
         done = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, env=env,
+            (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", deck.name], cwd=folder, env=env,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout,
         )
     except subprocess.TimeoutExpired as error:
