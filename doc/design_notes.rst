@@ -1953,3 +1953,53 @@ fast``. The limit is now 3300 s, under signoff's 60 minutes for the bench;
 the run then took 1857 s alone and 2318 s in the whole run of ``.ci/run`` at
 commit ec7b62a, with a count error of 1 LSB. A shorter search (a start code
 nearer the target) would cut the run and is not built.
+
+Whole run past CI's two hours
+-----------------------------
+
+The whole ``.ci/run`` on commit b97f08d did not finish within CI's 7200 s:
+its spec check alone printed 5628 s there, and its planted faults were still
+running. The same ``signoff run signoff/ruban.toml`` on that commit, run here
+on a clean clone with one job a core (8), printed 2305 s for the spec check,
+and its faults took about 22 minutes more; CI's machine is therefore about
+2.4 times slower than this one on this work.
+
+The job folders' times show where the spec check's time went. signoff starts
+the benches in the order of the limits' rows: the ring's five runs and the
+comparator's three first, then the model's three and the loop at typical and
+slow as the ring runs end. The loop at fast waited for a free job until
+12.6 minutes in, and its chain of transistor runs, one after another (the
+tuning, 3 minutes; the fit; three warm-ups of 8 periods, two trims and a
+probe; the ten-cycle run, 6.5 minutes) took 26 minutes, so the check ended
+at 38 minutes, while all other benches had ended at 23. Each fault got a
+third of the jobs (``-j 2``), so the comparator's fast corner, 14.5 minutes
+alone, started only after its typical one. CPU of the spec check, from each
+bench's ``cpu_s``: ring 1516 s over five runs, comparator 1986 s, model
+1938 s, phases 1795 s over 30 samples, loop 1937, 1849 and 2129 s, pump 21 s
+and logic 26 s, about 13200 s; the faults rerun the model and the comparator
+at three corners, about 3950 s more.
+
+Three changes, none to a circuit, a bench's method or a limit:
+
+* ``.ci/run`` gives ``signoff run`` twice as many jobs as cores, so that the
+  three loop benches start at once and each fault runs its three corners
+  side by side.
+* The benches lower their priority by their length (``sim.lower_priority``):
+  the loop's chain and the comparator's single run keep theirs, the model
+  bench takes nice 5, and the ring, phases and pump benches and the loop's
+  two settling runs nice 10, so that the longest runs keep a core each while
+  the short ones fill the rest. A first try with the comparator at nice 10
+  starved it: its fast corner still had half its run to go when the loops
+  ended at 28 minutes.
+* The lock chain starts straight after the tuning, beside the fit, with the
+  tuning's relative gain (``kvco_per_f``) for its first trim; the secant
+  that follows corrects it. It no longer waits for the fit of the settling
+  code.
+
+A settling run of 100 reference cycles instead of 200 was tried in the same
+run and is not kept. The loop held the 100 ps window from the sixth cycle
+(94 and 95 locked cycles of 100), but the static phase over the last 64
+cycles rose to 17.1, 20.0 and 15.2 ps at typical, slow and fast: after a
+-50 ps undershoot near cycle 15 the error decays with a time constant of
+about 44 reference cycles (-7.8 ps at cycle 95 at typical), so at 100 cycles
+the run has not settled, and the 200 cycles stay.

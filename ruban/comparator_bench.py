@@ -77,7 +77,6 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--divide", type=int, default=DIVIDE)
     args = parser.parse_args(argv)
-    sim.lower_priority()
     chosen = sim.corner(args.corner, args.vdd, args.temp) if args.corner else None
     if chosen is None and sim.signoff_header() is None:
         parser.error("give --corner outside a signoff run")

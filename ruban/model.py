@@ -606,7 +606,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.model", description=__doc__)
     parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args(argv)
-    sim.lower_priority()
+    sim.lower_priority(sim.LONG_NICE)
     chosen = sim.corner(args.corner) if args.corner else None
     if chosen is None and sim.signoff_header() is None:
         parser.error("give --corner outside a signoff run")

@@ -23,7 +23,9 @@ LIBRARIES = [
     ("cornerHBT.lib", "hbt_{hbt}"),
     ("cornerDIO.lib", "dio_{process}"),
 ]
-# niceness of the benches that fill the cores around the loop's chain
+# niceness of the model bench, and of the short runs that fill the cores
+# around the loop's chain and the comparator's run
+LONG_NICE = 5
 BACKGROUND_NICE = 10
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -161,14 +163,16 @@ def parse_figures(text):
     return figures
 
 
-def lower_priority():
-    """Lower this bench's priority and its simulator runs' below the loop's chain.
+def lower_priority(niceness=BACKGROUND_NICE):
+    """Lower this bench's priority and its simulator runs' below the longest runs.
 
-    signoff starts more benches than there are cores; the loop bench's chain
-    of transistor runs, one after another, is the longest of them, and keeps
-    its priority so that the others fill the cores around it.
+    signoff starts more benches than there are cores. The loop bench's chain
+    of transistor runs, one after another, and the comparator's single run
+    are the longest, and keep their priority; the model bench, next longest,
+    takes LONG_NICE, and the short runs of the other benches fill the cores
+    around them.
     """
-    os.nice(BACKGROUND_NICE)
+    os.nice(niceness)
 
 
 def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log", nice=0):
