@@ -1986,11 +1986,14 @@ Three changes, none to a circuit, a bench's method or a limit:
   side by side.
 * The benches lower their priority by their length (``sim.lower_priority``):
   the loop's chain and the comparator's single run keep theirs, the model
-  bench takes nice 5, and the ring, phases and pump benches and the loop's
-  two settling runs nice 10, so that the longest runs keep a core each while
+  bench and the loop's two settling runs take nice 5, and the ring, phases
+  and pump benches nice 10, so that the longest runs keep a core each while
   the short ones fill the rest. A first try with the comparator at nice 10
   starved it: its fast corner still had half its run to go when the loops
-  ended at 28 minutes.
+  ended at 28 minutes. A second, with the settling runs at nice 10, ended
+  the spec check at 1810 s here (commit f0cb03d), but every loop bench ended
+  within 3 s of 1808 s, waiting for its starved settling run after its chain
+  had ended.
 * The lock chain starts straight after the tuning, beside the fit, with the
   tuning's relative gain (``kvco_per_f``) for its first trim; the secant
   that follows corrects it. It no longer waits for the fit of the settling

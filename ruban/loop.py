@@ -143,7 +143,7 @@ def settle(bench, centre, kv, model):
     tag = "model" if model else "settle"
     probe = bench.run("loop_settle.sp", f"{tag}-probe",
                       dict(params, f_ring=f"{centre:.6e}", t_enable=1.0, t_ref=PROBE_REFERENCE, tstop=PROBE),
-                      blocks, ACCURATE, nice=sim.BACKGROUND_NICE)
+                      blocks, ACCURATE, nice=sim.LONG_NICE)
     edges = feedback_edges(probe, 3, 3)
     running = SETTLE_DIVIDE / float(np.median(np.diff(edges[1:])))
     corrected = centre * target / running
@@ -151,7 +151,7 @@ def settle(bench, centre, kv, model):
     tstop = start + (SETTLE_CYCLES + 0.5) / REFERENCE
     folder = bench.run("loop_settle.sp", tag,
                        dict(params, f_ring=f"{corrected:.6e}", t_enable=f"{start - ENABLE_LEAD:.6e}",
-                            t_ref=f"{start:.6e}", tstop=f"{tstop:.6e}"), blocks, ACCURATE, nice=sim.BACKGROUND_NICE)
+                            t_ref=f"{start:.6e}", tstop=f"{tstop:.6e}"), blocks, ACCURATE, nice=sim.LONG_NICE)
     ref_edges, fb_edges, _ = detector_edges(folder, 3)
     return measure.phase_errors(ref_edges, fb_edges)
 

@@ -23,8 +23,8 @@ LIBRARIES = [
     ("cornerHBT.lib", "hbt_{hbt}"),
     ("cornerDIO.lib", "dio_{process}"),
 ]
-# niceness of the model bench, and of the short runs that fill the cores
-# around the loop's chain and the comparator's run
+# niceness of the model bench and the loop's settling runs, and of the short
+# runs that fill the cores around the loop's chain and the comparator's run
 LONG_NICE = 5
 BACKGROUND_NICE = 10
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -168,9 +168,9 @@ def lower_priority(niceness=BACKGROUND_NICE):
 
     signoff starts more benches than there are cores. The loop bench's chain
     of transistor runs, one after another, and the comparator's single run
-    are the longest, and keep their priority; the model bench, next longest,
-    takes LONG_NICE, and the short runs of the other benches fill the cores
-    around them.
+    are the longest, and keep their priority; the model bench and the loop's
+    settling runs, next longest, take LONG_NICE, and the short runs of the
+    other benches fill the cores around them.
     """
     os.nice(niceness)
 
