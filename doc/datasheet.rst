@@ -278,7 +278,9 @@ Closed loop on transistors
 --------------------------
 
 The loop bench uses the two-run split. Its figures are from the whole run of
-``.ci/run`` at commit 870acd7 (``signoff run``, schematic). Settling at N = 8
+``.ci/run`` at commit f0cb03d (``signoff run``, schematic); the settling
+figures are the same as in the earlier whole runs at 870acd7 and ec7b62a.
+Settling at N = 8
 from a 0.5 ns phase step, with ring and divider behavioural and fitted at the
 corner:
 
@@ -332,32 +334,35 @@ error the largest over the last five.
    * - typical
      - 150
      - 3
-     - -48.5
+     - -1.4
      - 0
-     - 75.8 to -7.8
-     - 11.1
-     - 0.49
+     - 71.9 to -13.3
+     - 13.3
+     - 0.41
      - +1
    * - slow
      - 216
-     - 3
-     - -29.9
+     - 2
+     - -108.2
      - 0
-     - 75.6 to -10.2
-     - 12.1
-     - 0.78
+     - 76.4 to -2.5
+     - 17.6
+     - 0.96
      - +1
    * - fast
      - 77
      - 3
-     - -16.3
+     - 0.05
      - 1
-     - 74.7 to -12.4
-     - 12.4
-     - 0.35
+     - 74.7 to -12.8
+     - 12.8
+     - 0.34
      - +1
 
-The bench's CPU was 3228 s at typical, 3037 s at slow, 3393 s at fast.
+The lock chain's first trim takes the tuning's relative gain (0.294, 0.239
+and 0.297 per volt at typical, slow and fast), so its path differs from the
+earlier runs', which took the settling code's fit. The bench's CPU was 2004 s
+at typical, 1658 s at slow and 2136 s at fast.
 
 Direct run
 ~~~~~~~~~~
@@ -421,9 +426,8 @@ Other benches
 The counting comparator (``comparator`` bench, ring, buffers, divider and
 sampler on transistors, Q from the controller's fcomp under Icarus against the
 phase edges counted in the waveform over 20 windows at N = 8) gave a largest
-count error of 1 LSB at typical and slow in the whole run at commit 870acd7,
-and 1 LSB at fast in ``signoff sim -j 1 signoff/ruban.toml comparator
---corner fast`` at commit eb7e0f9 (1795 CPU seconds).
+count error of 1 LSB at typical, slow and fast in the whole run at commit
+f0cb03d (635, 595 and 917 CPU seconds).
 
 The model bench fits every block at the corner and runs cold starts for N = 8
 to 12 on the behavioural loop with the controller's RTL. In ``signoff sim -j 1

@@ -1999,10 +1999,31 @@ Three changes, none to a circuit, a bench's method or a limit:
   that follows corrects it. It no longer waits for the fit of the settling
   code.
 
-A settling run of 100 reference cycles instead of 200 was tried in the same
-run and is not kept. The loop held the 100 ps window from the sixth cycle
-(94 and 95 locked cycles of 100), but the static phase over the last 64
-cycles rose to 17.1, 20.0 and 15.2 ps at typical, slow and fast: after a
--50 ps undershoot near cycle 15 the error decays with a time constant of
-about 44 reference cycles (-7.8 ps at cycle 95 at typical), so at 100 cycles
-the run has not settled, and the 200 cycles stay.
+A settling run of 100 reference cycles instead of 200 was tried in the first
+try (commit 13d3a52) and is not kept. The loop held the 100 ps window from
+the sixth or seventh cycle (94 and 95 locked cycles of 100), but the static
+phase over the last 64 cycles rose to 17.1, 20.0 and 15.2 ps at typical,
+slow and fast: after a -50 ps undershoot near cycle 15 the error decays with
+a time constant of about 44 reference cycles (-7.8 ps at cycle 95 at
+typical), so at 100 cycles the run has not settled, and the 200 cycles stay.
+
+The whole ``.ci/run`` at commit f0cb03d, on a clean clone with an empty
+HOME, took 2617 s here: the spec check 1810 s, the faults 762 s with each
+fault's corners side by side, ``make test`` 40 s. Its figures equal those of
+the whole run at ec7b62a except the ten cycles started in lock, whose chain
+now starts from the tuning's gain (end error 13.3, 17.6 and 12.8 ps). At the
+ratio of about 2.4 that CI's machine showed, that is about 6300 s, under
+CI's 7200 s with a small margin. The specification's aim of 30 minutes is
+not met (``ci_aim`` in ``signoff/pending``). The next cut would be the
+comparator's single run at fast, the faults' longest job: its 20 windows
+could run as two halves side by side from the state the search leaves, with
+the second half's reference delayed by half the phase sweep; this is not
+built.
+
+The whole ``.ci/run`` at commit 176ac5d, with the loop's settling runs at
+nice 5, took 2635 s here: the spec check 1768 s, the faults 830 s, and
+every figure of the spec check equal to the run at f0cb03d (its
+``values.csv`` compared line by line). The loops ended at 25.7 to 28.5
+minutes, and the phases samples and the ring runs then ran to the check's
+end, so the spec check is now near its CPU of about 13200 s over 8 cores;
+the faults took longer than at f0cb03d with the same jobs.

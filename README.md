@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Unless a row names another run, its figures come from the whole run of `.ci/run` on a clean clone of commit 870acd7, whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once. The ring, loop, phases and pump benches and the blocks they run did not change after that commit; the controller's acquisition, the model's sampler timing, the comparator's time limit and the logic bench did, and their rows name the later runs. A second whole run of `.ci/run` on a clean clone of commit ec7b62a gave the same ring, loop, phases, comparator and model figures as the rows name, and ended its spec check OPEN with 20 of 28 items passed and every failing item in `signoff/pending`. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Every figure below comes from the whole run of `.ci/run` on a clean clone of commit f0cb03d (43.6 minutes on 8 cores), whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once; its spec check ended OPEN with 20 of 28 items passed and every failing item in `signoff/pending`, its faults check passed 3 of 3, and `make test` passed 239 tests. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
@@ -31,12 +31,12 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | range_low_hot | ≤ 400 MHz, fast at 125 °C | 382.6 MHz | schematic | `ring` bench, fast at 125 °C |
 | band_overlap_cold | ≥ 30 %, slow at −40 °C | −59.5 % (missed) | schematic | `ring` bench, slow at −40 °C |
 | band_overlap_hot | ≥ 30 %, fast at 125 °C | 168.6 % | schematic | `ring` bench, fast at 125 °C |
-| count_error | ≤ 1 LSB | 1 / 1 / 1 LSB | schematic | `comparator` bench; typical and slow from the run at 870acd7, fast from `signoff sim -j 1 signoff/ruban.toml comparator --corner fast` at commit eb7e0f9 (1795 CPU s) |
-| residual_error | ≤ 1 LSB | 0.39 / 0.54 / 0.62 LSB, worst of N = 8 to 12 | model | `signoff sim -j 1 signoff/ruban.toml model --corner CORNER` at commit 894811e |
-| lock_time | ≤ 10 µs | 4.82 / 4.60 / 4.86 µs, worst N | model | same runs |
-| drift_margin | ≥ 50 mV | 280.3 / −573.7 (missed) / 157.8 mV | model | same runs |
-| phase_margin | ≥ 55° | 67.9 / 68.0 / 66.4° | model | same runs |
-| random_jitter | ≤ 15 ps | 29.1 / 28.2 / 26.4 ps (missed), an estimate from .noise and impulse sensitivity; at typical ring 22.5 ps (flicker as an upper bound), ring control and bias 18.4 ps | model | same runs |
+| count_error | ≤ 1 LSB | 1 / 1 / 1 LSB | schematic | `comparator` bench (635 / 595 / 917 CPU s) |
+| residual_error | ≤ 1 LSB | 0.39 / 0.54 / 0.62 LSB, worst of N = 8 to 12 | model | `model` bench |
+| lock_time | ≤ 10 µs | 4.82 / 4.60 / 4.86 µs, worst N | model | `model` bench |
+| drift_margin | ≥ 50 mV | 280.3 / −573.7 (missed) / 157.8 mV | model | `model` bench |
+| phase_margin | ≥ 55° | 67.9 / 68.0 / 66.4° | model | `model` bench |
+| random_jitter | ≤ 15 ps | 29.1 / 28.2 / 26.4 ps (missed), an estimate from .noise and impulse sensitivity; at typical ring 22.5 ps (flicker as an upper bound), ring control and bias 18.4 ps | model | `model` bench |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `loop` bench |
 | lock | ≥ 64 cycles | 195 / 195 / 194 cycles | schematic, split run | `loop` bench |
 | static_phase_error | ≤ 40 ps | 4.3 / 5.3 / 1.8 ps | schematic, split run | `loop` bench |
@@ -44,10 +44,10 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | power | ≤ 14 mW at typical | 6.4 mW at typical | schematic | `loop` bench (ten cycles at 600 MHz) |
 | lock_count | ≤ 1 LSB | 0 / 0 / 1 LSB | schematic, ten cycles started in lock | `loop` bench |
 | lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `loop` bench |
-| lock_hold | ≤ 100 ps | 11.1 / 12.1 / 12.4 ps | schematic, ten cycles started in lock | `loop` bench |
+| lock_hold | ≤ 100 ps | 13.3 / 17.6 / 12.8 ps | schematic, ten cycles started in lock | `loop` bench |
 | phase_spacing | ≤ 10 ps, 3σ, slow | 69.5 ps at slow (missed): mean 34.6 ps, σ 11.7 ps | schematic | `phases` bench, 30 samples |
-| logic_bench | 0 failures | 0 failures | RTL around the behavioural loop | `python3 -m ruban.logic` at commit 0aa54e6 |
-| logic_cases | ≥ 10 cases | 30 cases | RTL around the behavioural loop | `python3 -m ruban.logic` at commit 0aa54e6 |
+| logic_bench | 0 failures | 0 failures | RTL around the behavioural loop | `logic` bench |
+| logic_cases | ≥ 10 cases | 30 cases | RTL around the behavioural loop | `logic` bench |
 | reset_unknowns | 0 bits | 0 bits | RTL in Icarus | `logic` bench |
 | setup_slack | ≥ 0 ns | not yet measured |  | flow script not built |
 | hold_slack | ≥ 0 ns | not yet measured |  | flow script not built |
@@ -63,7 +63,7 @@ Open items, with their reasons, are listed in `signoff/pending`. The largest are
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, OpenVAF, Icarus Verilog, Yosys, Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in `signoff/pending`.
 
-On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 55 minutes on three cores, from the loop bench's own timing at typical):
+On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 30 minutes on three cores, from the loop bench's own timing at typical in the whole run above):
 
     make loop
 
@@ -71,7 +71,7 @@ The second does the same set-up and runs the project's tests:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` and then `make test`.
+CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with twice as many jobs as cores and then `make test`. The benches lower their own priority by their length, so that the loop's chains of transistor runs and the comparator's run keep a core each while the shorter runs fill the rest. The whole run takes about 44 minutes on 8 cores, over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_aim).
 
 ## Layout of the repository
 
