@@ -1901,6 +1901,111 @@ Held-code bench reads a dying ring
    was found, so a decaying ring can pass as a frequency. A check on the
    swing in the measured window would catch it, and was not added.
 
+Replica-set ring load
+---------------------
+
+Three attempts were made to hold the ring's held-code frequency over
+temperature at slow (rows ``drift_margin`` and, through the same cause,
+``range_high_cold`` and ``band_overlap_cold``) with a load whose swing a
+replica sets. None is built, so the schematics are unchanged. Every figure
+in this section comes from the schematic with estimated wire loads, run in a
+scratch copy of the project with the changed netlists (not kept).
+
+Why a replica
+   At ss, 1.14 V and -40 C the diode load puts a node's high level at 0.75 V
+   at code 150, so the on device of the pair leaves its tail 0.05 V of
+   drain, and the ring's current falls short of its bias. A PMOS beside each
+   diode load, its gate (vbp) driven by a five-transistor amplifier, pulls
+   the node that is off to vdd and supplies the current the diode cannot.
+   The amplifier holds a replica half stage (input on, a quarter of a
+   stage's tail and load) at vdd minus a swing reference, two units of nb
+   into rppd from vdd. The stage's current and the swing then both follow the
+   bias unit, so the held frequency follows I/(C x swing) and the unit
+   current cancels. The ring gains the port nb.
+
+Held codes
+   A copy of ``bench/ring_held.sp`` with probes on vbp, the replica and the
+   swing reference was run as ``python3 -m ruban.sim DECK --corner C --temp T
+   --vdd V --cells bias,ring,ring_ctrl,phase_buf,clock_buf --param
+   code=150`` for each process at its own supply. Frequencies in MHz:
+
+   ===========  ======  ======  ======  ======  ======  ======  ======
+   Ring         tt -40  tt 27   tt 125  ss -40  ss 125  ff -40  ff 125
+   ===========  ======  ======  ======  ======  ======  ======  ======
+   present      636.4   620.1   637.0   373.7   457.9   893.2   848.4
+   attempt 1    654.7   644.0   564.4   741.2   476.3   657.2   666.6
+   attempt 2    618.8   658.5   612.2   696.7   641.5   644.0   669.3
+   attempt 3    650.0   687.8   640.2   725.6   684.4   678.2   703.0
+   ===========  ======  ======  ======  ======  ======  ======  ======
+
+   From -40 to 125 C at slow the present ring moves +22.5 %, attempt 2
+   -7.9 % and attempt 3 -5.7 %. At typical the replica rings bow the other
+   way from the present one, 6 to 7 % slower at both ends than at 27 C, so
+   none meets 1.5 % either way.
+
+Attempt 1, load 16/0.26 um beside a 16/0.26 um diode
+   With 60 um of rppd in the swing reference, vbp sat at its lowest level
+   (0.22 V) at slow and the replica stayed 90 mV under its reference at
+   125 C. The load was too weak, so the hot ring ran 36 % slower than the
+   cold one at slow.
+
+Attempt 2, load 24/0.13 um
+   The replica now held its reference within 8 to 20 mV at every corner, and
+   code 150 spread only from 612 to 697 MHz over process and temperature
+   (present 374 to 893 MHz). The frequency now follows the current nearly in
+   proportion, so the fine code's 29 to 60 units widen band 0 from 196 to
+   428 MHz at typical. One fine step is then about 3 % of frequency, three
+   times the resolution that ``residual_error`` needs, and this attempt was
+   not taken further.
+
+Attempt 3, attempt 2 with a wider DAC base
+   The DAC base went from 29 to 78 fingers, the tail diode of ring_ctrl from
+   16 to 28 um and the control pair's resistors from 27 to 54 kOhm, so the
+   fine range returns near 40 %. ``signoff sim -j 1 signoff/ruban.toml ring``
+   on the scratch copy gave:
+
+   ==================  ======  ======  ======  ======  ======
+   Figure              tt 27   tt -40  tt 125  ss -40  ff 125
+   ==================  ======  ======  ======  ======  ======
+   fmin_mhz            278.3   259.2   273.0   290.9   321.4
+   fmax_mhz            1324    1299    1192    1398    1213
+   overlap_pct         57.40   59.05   50.42   46.76   61.43
+   band_step_max_pct   29.21   30.56   26.83   28.24   23.13
+   fine_range_min_pct  40.43   43.49   37.42   34.82   35.06
+   kvco_per_f          0.375   0.476   0.264   0.466   0.272
+   crossing, mV/ps     2.138   2.163   2.097   1.078   1.391
+   dnl_15_16_lsb       -1.80   -1.04   -1.34   -1.32   -0.88
+   supply, f per V     1.134   0.933   0.915   0.978   0.727
+   power_ring_mw       4.51    4.46    4.75    3.01    6.53
+   ==================  ======  ======  ======  ======  ======
+
+   The four crossing rows are met on this ring: 1398 MHz and 46.76 % at ss,
+   1.14 V and -40 C, 321.4 MHz and 61.43 % at ff, 1.26 V and 125 C. The
+   held code's -5.7 % at slow needs about 120 mV of control at a gain of
+   0.466 f per volt, well inside the pump's working range, but this is an
+   estimate: ``signoff sim -j 1 signoff/ruban.toml model --corner slow``
+   stopped in its ring fit with "the buffer delay is over half a ring
+   period". The nodes now swing between 0.70 and 1.19 V at typical (present
+   0.46 to 0.79 V), and the phase and clock buffers' input pair, whose
+   drains sit a cascode's gate-source voltage below vdd, leaves saturation
+   near the top of the swing. At ss, 1.14 V and -40 C the output ph0 stays
+   under 0.11 V at code 255 (1355 MHz), and at code 150 the buffer's delay
+   is 0.52 of a period, where the present ring's buffer takes 0.31 of one
+   there (both rings 0.25 at typical). The step from fine code 15 to 16 also falls by 0.9 to 1.8 LSB
+   against the mean step, the control gain moves by 1.8 times over
+   temperature at typical, and the supply sensitivity stays near 1 f per
+   volt.
+
+Outcome
+   The replica-set load removes the cold headroom limit and most of the
+   process spread, and meets the four crossing rows on the ring bench. It is
+   not built because it moves the nodes' common level to where the phase and
+   clock buffers stop working. Building it needs a first buffer stage for an
+   input near vdd, a DAC whose top bit keeps the fine code monotonic, and a
+   control pair whose gain holds over temperature, then the loop, model,
+   comparator, phases and jitter benches on the new ring. ``drift_margin``
+   stays at its present best of -573.7 mV at slow.
+
 Runs at the crossings
 ---------------------
 
@@ -2027,3 +2132,8 @@ every figure of the spec check equal to the run at f0cb03d (its
 minutes, and the phases samples and the ring runs then ran to the check's
 end, so the spec check is now near its CPU of about 13200 s over 8 cores;
 the faults took longer than at f0cb03d with the same jobs.
+
+CI itself ran commit 1695a71, whose benches and scripts equal those of
+176ac5d, in 2568 s from start to verdict. With two jobs a core and the
+priorities above, CI's machine therefore took about as long as this one,
+and the ratio of 2.4 seen at b97f08d does not carry over.
