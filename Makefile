@@ -34,7 +34,7 @@ $(BUILD)/rtl/ruban_ctrl_cosim.vvp: model/ruban_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s ruban_ctrl_cosim $^
 
-.PHONY: model-coldstart phase-buf-offset phases-nominal ring-temperature
+.PHONY: model-coldstart phase-buf-offset phases-nominal ring-temperature counting-fast
 
 # held codes nearest 400 and 600 MHz at -40, 27 and 125 C at every corner's process
 # and supply, drift printed in percent; about 40 CPU minutes on two cores
@@ -74,6 +74,13 @@ phase-buf-offset: $(BUILD)/netlists/phase_buf.spice $(BUILD)/requirements.done
 # the phases bench once without mismatch, for the systematic part of the spacing
 phases-nominal: $(BUILD)/requirements.done $(NETLISTS)
 	$(PYTHON) -m ruban.phases --corner slow
+
+# divider and sampler behind the core's buffers on a 1.4 GHz ring stand-in at N = 8 and 11,
+# at ff, 1.26 V, -40 C and ff, 1.14 V, 125 C; about 10 CPU minutes a run
+COUNTING_CELLS := phase_buf,clock_buf,divider,sampler
+counting-fast: $(NETLISTS)
+	$(PYTHON) -m ruban.sim bench/counting_fast.sp --corner fast --cells $(COUNTING_CELLS)
+	$(PYTHON) -m ruban.sim bench/counting_fast.sp --corner fast --vdd 1.14 --temp 125 --cells $(COUNTING_CELLS)
 
 test: all $(BUILD)/requirements.done
 	$(PYTHON) -m pytest -q tests

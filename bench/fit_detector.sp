@@ -1,7 +1,8 @@
 detector pulses in lock and the reference delay to the pump's switches
 * ref and fb rise together for four cycles, then fb lags by {lag} for four cycles
 .param period=10n edge=50p
-.options method=trap
+* 1 TOhm shunts: without them the operating point fails at ss, 1.14 V and -40 C
+.options method=trap rshunt=1e12
 
 vsupply vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd}

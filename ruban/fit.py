@@ -23,7 +23,9 @@ LEAD_CYCLES = 12
 SETTLE_CYCLES = 4
 WINDOW_CYCLES = 3
 STEP_MARGIN = 1.3
-PROBES = {"top": (7, 31, 12e-9, 5e-9, 14e-12), "bottom": (0, 0, 25e-9, 12e-9, 40e-12)}
+# the bottom window holds two periods down to about 110 MHz; band 0 at 0.35 V
+# runs about 157 MHz at ss, 1.14 V and -40 C, which a 12 ns window missed
+PROBES = {"top": (7, 31, 12e-9, 5e-9, 14e-12), "bottom": (0, 0, 25e-9, 20e-9, 40e-12)}
 STEPS_A_CYCLE = 50
 RING_CELLS = ["bias", "ring", "ring_ctrl", "phase_buf", "clock_buf"]
 

@@ -191,17 +191,16 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--res", help="resistor section in place of the corner's: typ, bcs or wcs")
+    parser.add_argument("--cap", help="cap_cmim section in place of the corner's: typ, bcs or wcs")
     args = parser.parse_args(argv)
     sim.lower_priority()
 
-    chosen = sim.corner(args.corner, args.vdd, args.temp) if args.corner else None
+    replaced = (args.vdd, args.temp, args.res, args.cap)
+    chosen = sim.corner(args.corner, *replaced) if args.corner else None
     if chosen is None and sim.signoff_header() is None:
         parser.error("give --corner outside a signoff run")
-    tag = args.corner or ""
-    if args.vdd is not None:
-        tag += f"-{args.vdd:g}V"
-    if args.temp is not None:
-        tag += f"-{args.temp:g}C"
+    tag = sim.corner_tag(args.corner, *replaced) if args.corner else ""
     folder = Path(sim.os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "pump" / tag)
     try:
         figures = run(folder, chosen)

@@ -27,6 +27,7 @@ LIBRARIES = [
 # runs that fill the cores around the loop's chain and the comparator's run
 LONG_NICE = 5
 BACKGROUND_NICE = 10
+PASSIVE_SECTIONS = ("typ", "bcs", "wcs")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -60,7 +61,8 @@ def corners():
     return found
 
 
-def corner(name, vdd=None, temp=None):
+def corner(name, vdd=None, temp=None, res=None, cap=None):
+    """A corner of the limits, with its supply, temperature or passive sections replaced where given."""
     table = corners()
     if name not in table:
         raise SimulationError(f"unknown corner {name!r}; the limits give {sorted(table)}")
@@ -69,7 +71,27 @@ def corner(name, vdd=None, temp=None):
         chosen["vdd"] = float(vdd)
     if temp is not None:
         chosen["temp"] = float(temp)
+    for key, section in (("res", res), ("cap", cap)):
+        if section is None:
+            continue
+        if section not in PASSIVE_SECTIONS:
+            raise SimulationError(f"unknown {key} section {section!r}; the kit gives {PASSIVE_SECTIONS}")
+        chosen[key] = section
     return chosen
+
+
+def corner_tag(name, vdd=None, temp=None, res=None, cap=None):
+    """Folder name of a corner with its replacements."""
+    tag = name
+    if vdd is not None:
+        tag += f"-{vdd:g}V"
+    if temp is not None:
+        tag += f"-{temp:g}C"
+    if res is not None:
+        tag += f"-res_{res}"
+    if cap is not None:
+        tag += f"-cap_{cap}"
+    return tag
 
 
 def header(chosen, seed=1, mismatch=False):
@@ -226,20 +248,21 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--res", help="rppd, rsil and rhigh section: typ, bcs or wcs")
+    parser.add_argument("--cap", help="cap_cmim section: typ, bcs or wcs")
     parser.add_argument("--cells", default="", help="comma-separated cells under build/netlists")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, repeatable")
     parser.add_argument("--osdi", action="append", default=[])
     parser.add_argument("--out", help="run folder (default build/sim/DECK-CORNER)")
     args = parser.parse_args(argv)
 
-    chosen = corner(args.corner, args.vdd, args.temp)
+    try:
+        chosen = corner(args.corner, args.vdd, args.temp, args.res, args.cap)
+    except SimulationError as error:
+        parser.error(str(error))
     cells = [name for name in args.cells.split(",") if name]
     params = dict(item.split("=", 1) for item in args.param)
-    tag = args.corner
-    if args.vdd is not None:
-        tag += f"-{args.vdd:g}V"
-    if args.temp is not None:
-        tag += f"-{args.temp:g}C"
+    tag = corner_tag(args.corner, args.vdd, args.temp, args.res, args.cap)
     folder = Path(args.out) if args.out else ROOT / "build" / "sim" / f"{Path(args.deck).stem}-{tag}"
     try:
         log = run(assemble(args.deck, chosen, cells, params), folder, args.osdi)
