@@ -15,7 +15,9 @@ divider and sampler at the ring's top rate, fed through the core's phase and clo
 .csparam reference_first={ref_first}
 .csparam short_stop={short_run}
 
-.options method=trap rshunt=1e10
+* 1 TOhm shunts for the divider's floating dynamic nodes at the operating point;
+* 10 GOhm left ff, 1.14 V and 125 C without one
+.options method=trap rshunt=1e12
 
 vsupply vdd 0 {vdd}
 vdrive drive 0 {vdd}
