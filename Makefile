@@ -76,7 +76,7 @@ phases-nominal: $(BUILD)/requirements.done $(NETLISTS)
 	$(PYTHON) -m ruban.phases --corner slow
 
 # divider and sampler behind the core's buffers on a 1.4 GHz ring stand-in at N = 8 and 11,
-# at ff, 1.26 V, -40 C and ff, 1.14 V, 125 C; about 10 CPU minutes a run
+# at ff, 1.26 V, -40 C and ff, 1.14 V, 125 C; about 7 CPU minutes a run
 COUNTING_CELLS := phase_buf,clock_buf,divider,sampler
 counting-fast: $(NETLISTS)
 	$(PYTHON) -m ruban.sim bench/counting_fast.sp --corner fast --cells $(COUNTING_CELLS)

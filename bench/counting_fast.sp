@@ -1,12 +1,12 @@
 divider and sampler at the ring's top rate, fed through the core's phase and clock buffers
 .param rate=1400 amp=0.28 cm=0.7
 .param cycles={floor(rate*20e-3)}
-* the reference moves 1.125 phase steps a window against the ring, so that nine
-* windows pass every phase position
-.param phase_step=1.125
+* the reference moves 0.875 phase steps a window against the ring, so that eleven
+* windows sample every phase position at least once
+.param phase_step=0.875
 .param period={20n/(cycles+phase_step/8)}
 .param freq={1/period}
-.param nbit0=0 nbit1=0 windows=9 short_run=60n
+.param nbit0=0 nbit1=0 windows=11 short_run=70n
 .param edge=50p release=5.2n ref_first=8n
 
 .csparam supply={vdd}
@@ -325,7 +325,7 @@ let phases_seen = 8*mean(phases)
 
 let ring_mhz = 1e-6/ring_period
 let fb_spread_cycles = spread
-let failed = count_fail + (count_pass lt 100) + fb_fail + errors_settle + errors_window + errors_pattern
+let failed = count_fail + (count_pass lt 100) + fb_fail + errors_settle + errors_window + errors_pattern + (phases_seen lt 8)
 echo "ring_mhz = $&ring_mhz"
 echo "count_pass = $&count_pass"
 echo "count_fail = $&count_fail"
