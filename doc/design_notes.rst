@@ -1905,29 +1905,284 @@ Held-code bench reads a dying ring
 Runs at the crossings
 ---------------------
 
-The shortest benches of the pump and of the counting path were run once at
-the two transistor crossings, outside CI, on the schematic at commit
-894811e:
+Each block's shortest bench was run once, outside CI, on the schematic, at
+the crossings that the specification's ranges allow. The transistor
+crossings are ss, 1.14 V, -40 C and ff, 1.14 V, 125 C. At the passive
+crossings the kit's resistor and MIM capacitor sections sit at the other end
+from the transistors: bcs with ss, 1.14 V, 125 C and wcs with ff, 1.26 V,
+-40 C. The kit's resistor section moves rppd, rsil and rhigh together, so
+these runs move the bias cores and the filter resistor at once.
 
-* ``signoff sim -j 1 signoff/ruban.toml pump --corner slow --at temp=-40``
-  (ss, 1.14 V, -40 C): working range 254.5 to 1034 mV, pump current 11.3 uA
-  (about 0.6 of typical), mismatch at most 0.12 %, dump within 1.6 mV of
-  vctrl, 56 CPU seconds.
-* ``signoff sim -j 1 signoff/ruban.toml pump --corner fast --at temp=125
-  --at vdd=1.14`` (ff, 1.14 V, 125 C): working range 266.2 to 926.1 mV,
-  29.4 uA, mismatch at most 1.7 % (at 850 mV), dump within 4.8 mV, 17 CPU
-  seconds.
-* ``signoff sim -j 1 signoff/ruban.toml comparator --corner slow --at
-  temp=-40``: count error 1 LSB (8 of 20 windows off by one), code 164,
-  995 CPU seconds.
-* ``signoff sim -j 1 signoff/ruban.toml comparator --corner fast --at
-  temp=125 --at vdd=1.14``: count error 0 LSB, code 9, 1079 CPU seconds.
+``signoff sim`` does not set the passive sections: ``--at res=bcs --at
+cap=bcs`` is written into the header as ``.param res=bcs`` and ``.param
+cap=bcs`` beside the corner's own res_wcs and cap_wcs sections, and ngspice
+stops with a fatal error. The model, pump and sim commands therefore take
+``--res`` and ``--cap`` (and the model command ``--vdd`` and ``--temp``),
+which replace the corner's sections in the header that ``ruban/sim.py``
+builds.
 
-The pump current at ss, 1.14 V, -40 C is 0.6 of its typical value, which
-narrows the loop there; the model bench fits the loop at the corner's own
-temperature only, so the phase margin at that crossing is not computed. The
-passives at their wcs and bcs against the opposite transistor corner, and
-the divider and sampler at 1.4 GHz, are not run.
+The pump and the comparator at the transistor crossings were run at commit
+894811e, the detector, bias and phase buffers at commit 1695a71 (their decks
+and cells are unchanged since), the pump and the model at the passive
+crossings at a4e496c, the model at ss, 1.14 V, -40 C at ce957cf, the bias and
+buffers at the passive crossings at b01c878, and the divider and sampler at
+9eabc37. The ring bench is not run here: the ring is being changed, and its
+runs at the crossings are left for the new ring.
+
+Transistor crossings
+~~~~~~~~~~~~~~~~~~~~
+
+At ff, 1.14 V, 125 C the commands below take ``--corner fast --vdd 1.14
+--temp 125`` in place of ``--corner slow --temp -40`` (``--corner fast --at
+temp=125 --at vdd=1.14`` for ``signoff sim``). CPU is given for each crossing.
+
+.. list-table:: Commands, one run each
+   :header-rows: 1
+
+   * - Block
+     - Command at ss, 1.14 V, -40 C
+     - CPU s
+   * - Detector
+     - ``python3 -m ruban.sim bench/pfd.sp --corner slow --temp -40 --cells pfd,cp``
+     - 41, 40
+   * - Bias
+     - ``python3 -m ruban.sim bench/bias.sp --corner slow --temp -40 --cells bias,lpf``
+     - 7, 7
+   * - Phase and clock buffers
+     - ``python3 -m ruban.sim bench/phase_buf.sp --corner slow --temp -40 --cells phase_buf,clock_buf``
+     - 20, 17
+   * - Pump
+     - ``signoff sim -j 1 signoff/ruban.toml pump --corner slow --at temp=-40``
+     - 56, 17
+   * - Counting comparator
+     - ``signoff sim -j 1 signoff/ruban.toml comparator --corner slow --at temp=-40``
+     - 995, 1079
+   * - Divider and sampler at 1.4 GHz
+     - ``make counting-fast`` (ff, 1.26 V, -40 C and ff, 1.14 V, 125 C)
+     - 406, 393
+   * - Model (phase margin)
+     - ``signoff sim -j 1 signoff/ruban.toml model --corner slow --at temp=-40``
+     - 257 (one crossing, stopped)
+
+.. list-table:: Figures at the transistor crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.14 V, -40 C
+     - ff, 1.14 V, 125 C
+   * - Detector pulse in lock, up and down (ps)
+     - 332.1, 329.6
+     - 236.2, 234.7
+   * - Detector dead zone, gain error at 10 and 50 ps (ps)
+     - 0, 6.5
+     - 0, 6.3
+   * - Detector gain at 1 ns
+     - 1.016
+     - 1.010
+   * - Bias ring unit, pump unit (uA)
+     - 8.48, 6.38
+     - 12.92, 15.97
+   * - Bias vmid error (mV)
+     - 6.8
+     - 12.9
+   * - Bias start-up, vmid settled (ns)
+     - 567, 576
+     - 423, 187
+   * - Hold from 0.35 V and from 0.85 V (ns)
+     - 348, 380
+     - 56, 95
+   * - Bias jitter share (ps)
+     - 2.44
+     - 3.38
+   * - Bias power, powered down (uW)
+     - 180.8, 0.0003
+     - 308.3, 12.8
+   * - Phase buffer delay rising, falling (ps)
+     - 420.7, 395.0
+     - 322.5, 370.7
+   * - Phase and clock buffer duty at 600 MHz (%)
+     - 48.5, 48.3
+     - 52.9, 53.1
+   * - Phase and clock buffer duty at 1100 MHz (%)
+     - 46.1, 45.6
+     - 53.8, 54.5
+   * - Buffer pin inp, inn (fF)
+     - 7.5, 11.8
+     - 7.9, 12.7
+   * - Pump working range (mV), current (uA)
+     - 254.5 to 1034, 11.3
+     - 266.2 to 926.1, 29.4
+   * - Comparator count error (LSB)
+     - 1
+     - 0
+
+Every detector measure found its edge, both buffers swing rail to rail at
+250, 600 and 1100 MHz, and the bias starts within 567 ns. The hold settling
+at ss, 1.14 V, -40 C (348 and 380 ns) is the open note of that name. The
+powered-down bias draws 12.8 uW at ff, 1.14 V, 125 C, which is leakage; no
+row bears on it.
+
+The model bench stops at ss, 1.14 V, -40 C, so the loop's phase margin
+there, where the pump current is 0.6 of typical, is not computed. Two stops
+came first from the bench and are mended. The ring probe's 12 ns window at
+band 0, fine code 0 and 0.35 V held one period, because the ring runs about
+157 MHz there, and the window is now 20 ns (``ruban/fit.py``). The detector
+fit's operating point failed ("Timestep too small", trouble at ref_mid), and
+``bench/fit_detector.sp`` now carries 1 TOhm shunts, which ``bench/divider.sp``
+already uses. The third stop is the ring itself. Band 7 at vmid runs 513.1,
+560.9 and 547.1 MHz at fine codes 0, 16 and 31, so frequency does not rise
+with the fine code and ``fit_band`` refuses the band ("frequency does not
+rise with the fine code"). This is the headroom limit of rows
+``range_high_cold`` and ``band_overlap_cold``, and the bench is left to run
+there on the new ring. The mended bench gave the figures of the whole run at
+f0cb03d to every printed digit at typical (``signoff sim -j 1
+signoff/ruban.toml model --corner typical`` at commit b01c878, 630 CPU s):
+residual 0.39 LSB, lock time 4.82 us, drift margin 280.3 mV, phase margin
+67.9 degrees and random jitter 29.1 ps.
+
+Divider and sampler at 1.4 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make counting-fast`` runs ``bench/counting_fast.sp`` at both crossings
+(``python3 -m ruban.sim bench/counting_fast.sp --corner fast --cells
+phase_buf,clock_buf,divider,sampler``, then the same with ``--vdd 1.14
+--temp 125``). The stand-in runs at 1405.5 MHz, 28 cycles and 0.875 phase
+steps in each 20 ns reference period, so the decoded total of a window must
+lie 224.875 eighths of a cycle on from the one before. Every window is held
+to the first within two eighths, where a count slip moves it by eight. The
+deck prints ``failed``, the sum of every error and shortfall below.
+
+.. list-table:: Divider and sampler at 1405.5 MHz behind the buffers
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.26 V, -40 C
+     - ff, 1.14 V, 125 C
+   * - Count steps read, wrong
+     - 398, 0
+     - 398, 0
+   * - fb periods read at N = 8 and 11
+     - 36 and 6
+     - 36 and 6
+   * - Largest fb period error (cycles)
+     - 0.0027
+     - 0.0033
+   * - Windows, phase positions decoded
+     - 11, 8 of 8
+     - 11, 8 of 8
+   * - Words not settled 2 ns after ref
+     - 0
+     - 0
+   * - Largest window error (eighths)
+     - -0.5
+     - -1
+   * - failed
+     - 0
+     - 0
+   * - CPU s
+     - 406
+     - 393
+
+The deck's pass test was checked on a scratch copy with the planted sampler
+fault (``tests/faults/sampler_clk4_retime_on_clk0.patch``, the clk4 retime
+block on clk0) at ff, 1.26 V, -40 C. The j capture then reads the count one
+or two cycles early in the windows that use it, every later window misses the
+first by up to 16.4 eighths of a cycle, and the deck prints ``failed`` = 10
+(378 CPU s). The count and fb checks are not tried against a fault.
+
+Passive crossings
+~~~~~~~~~~~~~~~~~
+
+The model bench sets the phase margin from the filter's R and C, and the pump
+bench carries the pump's rppd core and its compensation capacitors. Both were
+run at the two passive crossings:
+
+* ``python3 -m ruban.model --corner slow --res bcs --cap bcs`` (568 CPU s)
+* ``python3 -m ruban.model --corner fast --res wcs --cap wcs`` (632 CPU s)
+* ``python3 -m ruban.pump --corner slow --res bcs --cap bcs`` (6 CPU s)
+* ``python3 -m ruban.pump --corner fast --res wcs --cap wcs`` (7 CPU s)
+
+The slow and fast columns are the whole run at commit f0cb03d; the pump's
+figures at slow and fast are from ``python3 -m ruban.pump --corner slow``
+and ``--corner fast`` at a4e496c.
+
+.. list-table:: Figures at the passive crossings
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - slow, bcs
+     - fast
+     - fast, wcs
+   * - Pump current (uA)
+     - 20.7
+     - 26.5
+     - 18.6
+     - 14.7
+   * - Pump working range (mV)
+     - 245.3 to 939.0
+     - 260.0 to 903.7
+     - 327.7 to 1141
+     - 353.0 to 1156
+   * - Pump mismatch, worst over 0.35 to 0.85 V (%)
+     - 0.87
+     - 3.45
+     - 0.05
+     - 0.04
+   * - Filter R (kOhm), C1 (pF)
+     -
+     - 26.7, 22.5
+     -
+     - 31.7, 27.5
+   * - phase_margin_deg (least of N)
+     - 68.0
+     - 64.1
+     - 66.4
+     - 68.7
+   * - Bandwidth (MHz)
+     -
+     - 1.10 to 1.18
+     -
+     - 1.65 to 1.74
+   * - residual_lsb (worst of N)
+     - 0.54
+     - 0.36
+     - 0.62
+     - 0.59
+   * - lock_time_us (worst of N)
+     - 4.60
+     - 5.28
+     - 4.86
+     - 5.48
+   * - drift_margin_mv (least of N)
+     - -573.7
+     - not printed
+     - 157.8
+     - 247.0
+   * - rj_ps
+     - 28.2
+     - 32.7
+     - 26.4
+     - 30.7
+
+The phase margin stays above 55 degrees at both passive crossings, and the
+residual and lock time rows are met. At slow with the passives at bcs, N = 12
+is not acquired at -40 C, so ``drift_margin`` is not printed (a failed row);
+N = 8 to 11 give -534 to -2074 mV, the same cause as the slow corner's open
+row. The random jitter estimate rises to 32.7 and 30.7 ps, against a row that
+is already missed at every corner. Both are listed in ``signoff/pending`` as
+``passive_crossings``. The comparator, phases and ring benches are not run at
+the passive crossings.
+
+The bias and the buffers carry rsil, rppd, rhigh and cap_cmim as well, and
+their benches were run the same way (``python3 -m ruban.sim bench/bias.sp
+--corner slow --res bcs --cap bcs --cells bias,lpf``, and ``bench/phase_buf.sp``
+with ``--cells phase_buf,clock_buf``, 7 and 20 CPU s a run). The bias starts
+in 532 ns at slow with bcs and 310 ns at fast with wcs (696 and 241 ns with
+the corners' own sections), with the ring unit at 11.86 and 10.10 uA (8.34
+and 14.46 uA) and the pump unit at 14.68 and 7.70 uA (11.36 and 9.83 uA). The
+buffers' duty cycle stays within 49.0 to 50.6 % at 250, 600 and 1100 MHz,
+and their delay moves by less than 15 ps.
 
 Detector fit deck stopped at slow with the filter fault
 -------------------------------------------------------
