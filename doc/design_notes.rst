@@ -2012,9 +2012,12 @@ temp=125 --at vdd=1.14`` for ``signoff sim``). CPU is given for each crossing.
    * - Pump working range (mV), current (uA)
      - 254.5 to 1034, 11.3
      - 266.2 to 926.1, 29.4
-   * - Comparator count error (LSB)
-     - 1
-     - 0
+   * - Pump mismatch (%), dump from vctrl (mV)
+     - 0.12, 1.6
+     - 1.7 (at 850 mV), 4.8
+   * - Comparator count error (LSB), code
+     - 1 (8 of 20 windows off by one), 164
+     - 0, 9
 
 Every detector measure found its edge, both buffers swing rail to rail at
 250, 600 and 1100 MHz, and the bias starts within 567 ns. The hold settling
