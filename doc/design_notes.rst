@@ -21,7 +21,10 @@ Beta-multiplier noise
 Slow start-up
    A 10 pF filter capacitor took 1.4 us at slow, and the bypass opened while
    the core was still settling. 5 pF with 4 MOhm and 2 um bypass switches
-   start within 645 ns at every corner and crossing.
+   start within 696 ns at every corner and crossing: 404, 696 and 241 ns at
+   typical, slow and fast, 567 ns at ss, 1.14 V, -40 C and 423 ns at ff,
+   1.14 V, 125 C (``python3 -m ruban.sim bench/bias.sp --cells bias,lpf``
+   at commit c69717f, startup_ns).
 
 Switch leakage at 125 C
    The bypass PMOS leaked 113 pA into pb at 125 C, 0.17 % of the unit
@@ -1168,7 +1171,7 @@ the kit filter from the netlist itself.
 The bench prints each figure for N = 8 to 12 and the worst under the plain
 name. ``residual_lsb`` is the frequency error in the last window before
 hand-over. ``lock_time_us`` runs from reset release to lock; the bias wait
-of 50 reference cycles covers the bias start-up (645 ns, bias notes).
+of 50 reference cycles covers the bias start-up (at most 696 ns, bias notes).
 ``phase_margin_deg`` is the least over every band that holds N times the
 reference inside the pump's working range, with the loop of
 ``ruban/loopgain.py``: Icp at vmid, R, C1, C2 plus the vctrl load, Kvco as

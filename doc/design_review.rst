@@ -126,7 +126,7 @@ yet met.
        jitter, against 1.1 ps for the filter resistor.
      - high
      - The bias branches carry two units each, and nb and pb are filtered
-       near 8 kHz with a self-timed bypass for start-up (645 ns at slow).
+       near 8 kHz with a self-timed bypass for start-up (696 ns at slow).
        The bias part of the estimate fell from 57 ps to 2.9 ps at typical
        (``bench/bias.sp``, .noise, assuming that frequency follows the
        square root of the unit current). ``bench/ring_sensitivity.sp`` gives
