@@ -367,24 +367,14 @@ at typical, 1658 s at slow and 2136 s at fast.
 Direct run
 ~~~~~~~~~~
 
-The direct run was made on the first ring, before the ring's bias and
-control were repaired for temperature, and has not been repeated since. It
-has every block on transistors: 100 reference cycles at N = 8, code 79, from a phase step with the reference about 0.5 ns ahead of
-feedback, at typical (schematic), after the ring bench, the fit and three
-probes that set vctrl to 0.50038 V. The model's run on the same fit and step
-is the behavioural settling run of the loop bench.
-
-With the truncation control of the settling run (``make loop-direct``,
-``trtol=1 reltol=1e-4``) the run does not end within its six-hour time-out:
-a copy of its deck cut at 126 ns took 1704 CPU seconds, which puts the whole
-run near 7.7 CPU hours (see the design notes). It has no result.
-
-With ngspice's default truncation control (``make loop-direct-default``, the
-same deck without the ``trtol`` and ``reltol`` options) the main run took
-6877 CPU seconds (1.9 hours) and 170 MB, measured with ngspice run on its
-own on the deck that the target writes. The target itself, run at the same
-time, printed the same figures, with 8446 CPU seconds for the whole command
-(ring bench, fit, three probes, the main run and the model's run):
+The direct run has every block on transistors: 100 reference cycles at N = 8
+from a phase step with the reference about 0.5 ns ahead of feedback, at
+typical (schematic), on a ring settled by the same warm-up runs as the ten
+cycles in lock. It was run with ngspice's default truncation control (``make
+loop-direct-default``) at commit 1695a71, at code 74 (band 2, fine code 10).
+The model's run on the same fit and step is the behavioural settling run of
+the loop bench. The whole command, with the ring bench, the fit, the warm-ups,
+the main run and the model's run, took 4746 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -393,32 +383,40 @@ time, printed the same figures, with 8446 CPU seconds for the whole command
      - Transistors
      - Model
    * - First error (ps)
-     - 475.7
+     - 476.1
      - 458.2
    * - Cycles within 100 ps (of 101)
-     - 94
      - 95
-   * - Largest overshoot (ps)
-     - -9.6
-     - -42.5
+     - 95
+   * - Largest undershoot (ps)
+     - -54.6
+     - -44.3
    * - Static phase, last 64 cycles (ps)
-     - -6.0
-     - -11.0
+     - -24.3
+     - -12.2
    * - Largest count error, last 64 cycles (LSB)
      - 0
      - not in the model
    * - Power (mW)
-     - 5.18
+     - 5.52
      - not in the model
 
-The model differs from the transistors by at most 55 ps, 11.6 % of the step,
-at the tenth cycle. The transistor loop settles without the model's
-overshoot, passes zero near cycle 36, and lies between -8.4 and -9.6 ps over
-its last 15 cycles; the model comes back from its overshoot to -5.7 ps. The
-static phase is the mean over the last 64 cycles, so it includes the
-transistor loop's slow approach. Under default truncation the static phase is
-less exact than in the settling run, whose first runs at default truncation
-ended tens of ps off (design notes, False static phase).
+The model differs from the transistors by at most 23.9 ps, 5.0 % of the step,
+at the second cycle. Both cross zero near the ninth cycle. Over the last 15
+cycles the transistor loop lies between -19.3 and -16.6 ps and still moves
+toward zero, the model between -6.1 and -5.4 ps. The static phase is the mean
+over the last 64 cycles, so it includes the transistor loop's slow approach,
+and under default truncation it is less exact than in the settling run, whose
+first runs at default truncation ended tens of ps off (design notes, False
+static phase).
+
+``make loop-direct`` runs the same deck with the settling run's truncation
+control (``trtol=1 reltol=1e-4``). On the first ring, before the ring's bias
+and control were repaired for temperature, a copy of its deck cut at 126 ns
+put the whole run near 7.7 CPU hours, past its six-hour time-out, and it has
+no result. It has not been run on the present ring. The first ring's run at
+default truncation gave 94 of 101 cycles within 100 ps, -6.0 ps of static
+phase and 11.6 % from the model.
 
 Other benches
 -------------

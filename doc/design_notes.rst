@@ -352,8 +352,10 @@ Direct run cost
    run needs about 7.7 CPU hours, more than its time-out; a third run was
    stopped after 53 CPU minutes for that reason. The same deck with ngspice's
    default truncation control (``make loop-direct-default``) ran its 2.04 us
-   in 6877 CPU seconds, about four times faster, and gives the direct figures
-   in the datasheet draft.
+   in 6877 CPU seconds, about four times faster. On the present ring the
+   default-truncation target took 4746 CPU seconds in all at commit 1695a71
+   and gives the direct figures in the datasheet draft, 5.0 % of the step
+   from the model. The accurate target has not been run on the present ring.
 
 Pump dump follower and working range
 ------------------------------------

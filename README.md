@@ -55,7 +55,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | reference_spur (stretch) | ≤ −35 dBc | not yet measured |  | the `pump` bench does not compute the spur yet |
 | supply_jitter (stretch) | ≤ 40 ps p-p | not yet measured |  | supply bench not built |
 
-The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), is `make loop-direct`; on the first ring, with its settling run's truncation control, it needed about 7.7 CPU hours, past its six-hour time-out, and has no result. With ngspice's default truncation (`make loop-direct-default`, 2.3 CPU hours in all) its main run on the first ring took 1.9 CPU hours: 94 of 101 cycles within 100 ps, −6.0 ps of static phase over the last 64 cycles, count error 0, and at most 11.6 % of the step from the model on the same step (the datasheet draft has the figures). Neither has been run on the present ring.
+The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), ran with ngspice's default truncation (`make loop-direct-default`, 4746 CPU seconds in all) at commit 1695a71: 95 of 101 cycles within 100 ps, −24.3 ps of static phase over the last 64 cycles, count error 0, and at most 5.0 % of the step from the model on the same step (the datasheet draft has the figures). `make loop-direct`, the same run with the settling run's truncation control, needed about 7.7 CPU hours on the first ring, past its six-hour time-out, and has not been run on the present ring.
 
 Open items, with their reasons, are listed in `signoff/pending`. The largest are the ring at ss, 1.14 V, −40 °C, where the stage's diode load is too weak at its top currents (range_high_cold, band_overlap_cold; three recorded attempts met both rows there but stopped the ring at ff, 1.26 V, 125 °C) and still drifts about 23 % end to end over temperature at slow, the phase spacing, the random jitter (three recorded attempts on the ring control), and the drift margin at slow, where a code acquired at one end of the temperature range needs a control voltage far outside the pump's working range at the other (drift_margin).
 
