@@ -1910,7 +1910,7 @@ Held-code bench reads a dying ring
 Replica-set ring load
 ---------------------
 
-Three attempts were made to hold the ring's held-code frequency over
+Four attempts were made to hold the ring's held-code frequency over
 temperature at slow (rows ``drift_margin`` and, through the same cause,
 ``range_high_cold`` and ``band_overlap_cold``) with a load whose swing a
 replica sets. None is built, so the schematics are unchanged. Every figure
@@ -2002,15 +2002,60 @@ Attempt 3, attempt 2 with a wider DAC base
    temperature at typical, and the supply sensitivity stays near 1 f per
    volt.
 
+Attempt 4, the whole design on the replica-set load
+   Attempt 3 was taken into the schematics of a copy of the project: the
+   ring with its replica, amplifier and swing reference (port nb), ring_ctrl
+   with the 78-finger base, the 28 um tail diode and 90 kOhm control pair
+   resistors, the phase and clock buffers without their cascodes, so that the
+   input pair's drains sit on the PMOS mirror, and every bench passing nb to
+   the ring. The tuning bench waits 12 ns after a code change in place of
+   5 ns: a fine-code step overshoots by 0.7 % and settles within about three
+   cycles, so the 15 to 16 step had read -1.0 to -1.8 LSB, and reads -0.02 to
+   -0.41 LSB with the longer wait. On the held-code deck the buffers now
+   switch rail to rail at ss, 1.14 V, -40 C up to code 255 (1361 MHz), with
+   a delay of 0.25 of a period at code 150. ``signoff run
+   signoff/ruban.toml`` on that copy gave, on the schematic:
+
+   * ring: 267.3 to 1263 MHz at typical, 244.6 to 1149 MHz at slow, 286 to
+     1201 MHz at fast, least overlap 57.4, 80.9 and 70.2 %; 1356 MHz and
+     51.1 % at ss, 1.14 V, -40 C, and 310.6 MHz and 62.0 % at ff, 1.26 V,
+     125 C, so every range and overlap row, the cold ones too, is met.
+     kvco_per_f 0.350, 0.403 and 0.280, supply sensitivity 0.38, 0.49 and
+     0.42 f per volt (0.93, 1.30 and 0.61 on the present ring).
+   * loop: 195, 197 and 192 locked cycles at typical, slow and fast, static
+     phase 6.5, 2.9 and 3.0 ps, model error 2.2, 6.1 and 1.7 %, ten cycles in
+     lock ending within 10.9, 20.5 and 11.9 ps with a count error of 0, 0
+     and 1 LSB, power 10.53, 7.74 and 13.94 mW.
+   * comparator: count error 1 LSB at typical and 0 at fast; at slow the
+     code search found no code and vctrl for the window offset.
+   * model: residual 0.57 and 0.35 LSB, lock time 5.20 and 5.12 us, phase
+     margin 67.4 and 64.7 degrees, drift margin 47.4 and 74.4 mV at typical
+     and fast; random jitter 111.9 and 57.6 ps, of which the ring's own
+     devices 110.5 and 47.9 ps (37.0 ps white at typical). At slow the bench
+     stopped in its jitter part with a negative ring gain from its tuning.
+   * phases: seven of the first ten samples stopped, five because the
+     measured run was 1 to 6 % off 600 MHz after the code search and two with
+     no edges in the window; the three that ran gave 23.1, 24.9 and 26.3 ps
+     of spacing error with a crossing slope of 1.5 to 1.9 mV/ps.
+
+   The ring's own noise now includes the swing reference and the amplifier,
+   whose small devices (two 2/1 um unit sinks, an 8/0.5 um input pair)
+   modulate the swing, and the frequency follows the swing directly. The
+   drift margin at typical falls 2.6 mV short of its 50 mV, set by the 6 %
+   bow of the held code over temperature. The benches' searches assumed the
+   present ring's settling after a code change. Neither the bench searches
+   nor the noise of the reference have been reworked, so the attempt is not
+   built.
+
 Outcome
    The replica-set load removes the cold headroom limit and most of the
-   process spread, and meets the four crossing rows on the ring bench. It is
-   not built because it moves the nodes' common level to where the phase and
-   clock buffers stop working. Building it needs a first buffer stage for an
-   input near vdd, a DAC whose top bit keeps the fine code monotonic, and a
-   control pair whose gain holds over temperature, then the loop, model,
-   comparator, phases and jitter benches on the new ring. ``drift_margin``
-   stays at its present best of -573.7 mV at slow.
+   process spread, meets the four crossing rows on the ring bench, halves
+   the supply sensitivity and keeps the loop locked at typical and slow.
+   It is not built, because the random jitter estimate rises about fourfold
+   with the swing reference's noise, the drift margin at typical misses by
+   2.6 mV, and the comparator, phases and model benches need their searches
+   reworked for its settling. ``drift_margin`` stays at its present best of
+   -573.7 mV at slow.
 
 Runs at the crossings
 ---------------------
