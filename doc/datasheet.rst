@@ -429,8 +429,8 @@ f0cb03d (635, 595 and 917 CPU seconds).
 
 The model bench fits every block at the corner and runs cold starts for N = 8
 to 12 on the behavioural loop with the controller's RTL. In ``signoff sim -j 1
-signoff/ruban.toml model --corner CORNER`` at commit 894811e (schematic fits)
-it gave:
+signoff/ruban.toml``, run whole by ``.ci/run`` at commit d9dadc8 (schematic
+fits), it gave:
 
 .. list-table:: Model bench, worst of N = 8 to 12
    :header-rows: 1
@@ -441,11 +441,11 @@ it gave:
      - Fast
    * - Residual after acquisition (LSB)
      - 0.39
-     - 0.54
+     - 0.32
      - 0.62
    * - Cold start to lock (us)
      - 4.82
-     - 4.60
+     - 4.62
      - 4.86
    * - Phase margin (degrees)
      - 67.9
@@ -453,7 +453,7 @@ it gave:
      - 66.4
    * - Drift margin (mV)
      - 280.3
-     - -573.7
+     - -297.7
      - 157.8
    * - Random jitter, estimate (ps)
      - 29.1
@@ -461,7 +461,10 @@ it gave:
      - 26.4
 
 The drift margin at slow is missed because the ring at a held code still moves
-about 23 % end to end over temperature there. The random jitter is an
+about 23 % end to end over temperature there. The slow figures moved from
+0.54 LSB, 4.60 us and -573.7 mV at commit 894811e when the model bench's ring
+probe window and detector fit were mended for ss, 1.14 V and -40 C (design
+notes, runs at the crossings); the typical and fast figures are unchanged. The random jitter is an
 estimate from .noise and impulse sensitivity, shaped by the fitted loop at
 N = 12; at typical the ring gives 22.5 ps with its flicker noise counted as an
 upper bound and the tail current from ring control and bias 18.4 ps.

@@ -2055,7 +2055,7 @@ Outcome
    with the swing reference's noise, the drift margin at typical misses by
    2.6 mV, and the comparator, phases and model benches need their searches
    reworked for its settling. ``drift_margin`` stays at its present best of
-   -573.7 mV at slow.
+   -297.7 mV at slow (whole ``.ci/run`` at commit d9dadc8).
 
 Runs at the crossings
 ---------------------
@@ -2198,7 +2198,11 @@ there on a ring that meets those rows. The mended bench gave the figures of the 
 f0cb03d to every printed digit at typical (``signoff sim -j 1
 signoff/ruban.toml model --corner typical`` at commit b01c878, 630 CPU s):
 residual 0.39 LSB, lock time 4.82 us, drift margin 280.3 mV, phase margin
-67.9 degrees and random jitter 29.1 ps.
+67.9 degrees and random jitter 29.1 ps. At slow, whose drift margin fits the
+ring at ss, 1.14 V and -40 C as well, the mends moved the worst residual from
+0.54 to 0.32 LSB, the lock time from 4.60 to 4.62 us and the drift margin
+from -573.7 to -297.7 mV (whole ``.ci/run`` at commit d9dadc8), while the
+fast figures stayed as they were.
 
 Divider and sampler at 1.4 GHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2262,7 +2266,7 @@ run at the two passive crossings:
 * ``python3 -m ruban.pump --corner slow --res bcs --cap bcs`` (6 CPU s)
 * ``python3 -m ruban.pump --corner fast --res wcs --cap wcs`` (7 CPU s)
 
-The slow and fast columns are the whole run at commit f0cb03d; the pump's
+The slow and fast columns are the whole run at commit d9dadc8; the pump's
 figures at slow and fast are from ``python3 -m ruban.pump --corner slow``
 and ``--corner fast`` at a4e496c.
 
@@ -2305,17 +2309,17 @@ and ``--corner fast`` at a4e496c.
      -
      - 1.65 to 1.74
    * - residual_lsb (worst of N)
-     - 0.54
+     - 0.32
      - 0.36
      - 0.62
      - 0.59
    * - lock_time_us (worst of N)
-     - 4.60
+     - 4.62
      - 5.28
      - 4.86
      - 5.48
    * - drift_margin_mv (least of N)
-     - -573.7
+     - -297.7
      - not printed
      - 157.8
      - 247.0
@@ -2443,6 +2447,10 @@ every figure of the spec check equal to the run at f0cb03d (its
 minutes, and the phases samples and the ring runs then ran to the check's
 end, so the spec check is now near its CPU of about 13200 s over 8 cores;
 the faults took longer than at f0cb03d with the same jobs.
+
+The whole ``.ci/run`` at commit d9dadc8, after the model bench's two mends
+for the crossings, took 2075 s here: the spec check 1384 s and the faults
+652 s.
 
 CI itself ran commit 1695a71, whose benches and scripts equal those of
 176ac5d, in 2568 s from start to verdict. With two jobs a core and the

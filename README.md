@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Every figure below comes from the whole run of `.ci/run` on a clean clone of commit f0cb03d (43.6 minutes on 8 cores), whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once; its spec check ended OPEN with 20 of 28 items passed and every failing item in `signoff/pending`, its faults check passed 3 of 3, and `make test` passed 239 tests. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Every figure below comes from the whole run of `.ci/run` on a clean clone of commit d9dadc8 (34.6 minutes on 8 cores), whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once; its spec check ended OPEN with 20 of 28 items passed and every failing item in `signoff/pending`, its faults check passed 3 of 3, and `make test` passed 243 tests. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
@@ -32,9 +32,9 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | band_overlap_cold | ≥ 30 %, slow at −40 °C | −59.5 % (missed) | schematic | `ring` bench, slow at −40 °C |
 | band_overlap_hot | ≥ 30 %, fast at 125 °C | 168.6 % | schematic | `ring` bench, fast at 125 °C |
 | count_error | ≤ 1 LSB | 1 / 1 / 1 LSB | schematic | `comparator` bench (635 / 595 / 917 CPU s) |
-| residual_error | ≤ 1 LSB | 0.39 / 0.54 / 0.62 LSB, worst of N = 8 to 12 | model | `model` bench |
-| lock_time | ≤ 10 µs | 4.82 / 4.60 / 4.86 µs, worst N | model | `model` bench |
-| drift_margin | ≥ 50 mV | 280.3 / −573.7 (missed) / 157.8 mV | model | `model` bench |
+| residual_error | ≤ 1 LSB | 0.39 / 0.32 / 0.62 LSB, worst of N = 8 to 12 | model | `model` bench |
+| lock_time | ≤ 10 µs | 4.82 / 4.62 / 4.86 µs, worst N | model | `model` bench |
+| drift_margin | ≥ 50 mV | 280.3 / −297.7 (missed) / 157.8 mV | model | `model` bench |
 | phase_margin | ≥ 55° | 67.9 / 68.0 / 66.4° | model | `model` bench |
 | random_jitter | ≤ 15 ps | 29.1 / 28.2 / 26.4 ps (missed), an estimate from .noise and impulse sensitivity; at typical ring 22.5 ps (flicker as an upper bound), ring control and bias 18.4 ps | model | `model` bench |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `loop` bench |
@@ -57,7 +57,7 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 
 The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), ran with ngspice's default truncation (`make loop-direct-default`, 4746 CPU seconds in all) at commit 1695a71: 95 of 101 cycles within 100 ps, −24.3 ps of static phase over the last 64 cycles, count error 0, and at most 5.0 % of the step from the model on the same step (the datasheet draft has the figures). `make loop-direct`, the same run with the settling run's truncation control, needed about 7.7 CPU hours on the first ring, past its six-hour time-out, and has not been run on the present ring.
 
-Open items, with their reasons, are listed in `signoff/pending`. The largest are the ring at ss, 1.14 V, −40 °C, where the stage's diode load is too weak at its top currents (range_high_cold, band_overlap_cold; three recorded attempts met both rows there but stopped the ring at ff, 1.26 V, 125 °C) and still drifts about 23 % end to end over temperature at slow, the phase spacing, the random jitter (three recorded attempts on the ring control), and the drift margin at slow, where a code acquired at one end of the temperature range needs a control voltage far outside the pump's working range at the other (drift_margin).
+Open items, with their reasons, are listed in `signoff/pending`. The largest are the ring at ss, 1.14 V, −40 °C, where the stage's diode load is too weak at its top currents (range_high_cold, band_overlap_cold; three recorded attempts on the diode load met both rows there but stopped the ring at ff, 1.26 V, 125 °C, and four on a load whose swing a replica sets met them too, the last with every range row met in a whole run, but raised the random jitter estimate about fourfold) and still drifts about 23 % end to end over temperature at slow, the phase spacing, the random jitter (three recorded attempts on the ring control), and the drift margin at slow, where a code acquired at one end of the temperature range needs a control voltage far outside the pump's working range at the other (drift_margin).
 
 ## Getting started
 
@@ -71,7 +71,7 @@ The second does the same set-up and runs the project's tests:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with twice as many jobs as cores and then `make test`. The benches lower their own priority by their length, so that the loop's chains of transistor runs and the comparator's run keep a core each while the shorter runs fill the rest. The whole run takes about 44 minutes on 8 cores, over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_aim).
+CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with twice as many jobs as cores and then `make test`. The benches lower their own priority by their length, so that the loop's chains of transistor runs and the comparator's run keep a core each while the shorter runs fill the rest. The whole run takes about 35 minutes on 8 cores (2075 s at commit d9dadc8), over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_aim).
 
 ## Layout of the repository
 
