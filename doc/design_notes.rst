@@ -2047,6 +2047,19 @@ Attempt 4, the whole design on the replica-set load
    nor the noise of the reference have been reworked, so the attempt is not
    built.
 
+   Two more runs of the model bench at typical on that copy tried the
+   reference's noise (``signoff sim -j 1 signoff/ruban.toml model --corner
+   typical``). Eight unit sinks with a quarter of the resistor and a 0.9 pF
+   hold capacitor lowered the ring's own share from 110.5 to 61.9 ps (white
+   part 37.0 to 16.8 ps), but the ring control's share rose from 17.1 to
+   83.8 ps, the total to 104.1 ps, and the drift margin fell to 25.7 mV. The
+   same with the amplifier's pair and mirror at 2 um length stopped with a
+   negative ring gain from the jitter part's tuning. That tuning waits three
+   cycles after each step, which the replica loop does not meet, and the
+   ring gain and tail sensitivity on which both shares rest come from it, so
+   these shares are not yet trusted. A longer wait there (ten cycles) left
+   no two edges in its window at all.
+
 Outcome
    The replica-set load removes the cold headroom limit and most of the
    process spread, meets the four crossing rows on the ring bench, halves
