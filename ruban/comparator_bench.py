@@ -82,11 +82,7 @@ def main(argv=None):
         parser.error("give --corner outside a signoff run")
     if not 8 <= args.divide <= 12:
         parser.error("--divide must lie in 8 to 12")
-    tag = args.corner or "signoff"
-    if args.vdd is not None:
-        tag += f"-{args.vdd:g}V"
-    if args.temp is not None:
-        tag += f"-{args.temp:g}C"
+    tag = sim.corner_tag(args.corner or "signoff", args.vdd, args.temp)
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "comparator" / tag)
 
     started = time.monotonic()
