@@ -58,6 +58,7 @@ PER_DECADE = 5
 BAND_START = 10e3
 BAND_STOP = 25e6
 FILTER_MEASURE = 100e3
+PHASE_NOISE = "phase_noise.txt"
 
 NODE_COLUMNS = [f"v(p{k})" for k in range(NODES)]
 
@@ -333,6 +334,41 @@ def pump_timing(frequency, current_psd, f_out, loop):
     return control_timing(frequency, current_psd * impedance, f_out, loop)
 
 
+def phase_noise_dbc(timing_psd, f_out):
+    """Single-sideband phase noise in dBc/Hz of an output timing noise density in s^2/Hz."""
+    return 10 * np.log10(0.5 * (2 * np.pi * f_out) ** 2 * np.asarray(timing_psd, dtype=float))
+
+
+def write_phase_noise(path, frequency, shares, f_out):
+    """Phase noise of each source and of their sum, a row a frequency, for the datasheet's plot."""
+    names = list(shares)
+    columns = [phase_noise_dbc(shares[name], f_out) for name in names]
+    columns.append(phase_noise_dbc(sum(shares.values()), f_out))
+    table = np.column_stack([frequency] + columns)
+    header = f"f_out_hz {f_out:.6g}\nfrequency " + " ".join(names) + " total"
+    np.savetxt(path, table, fmt="%.6g", header=header, comments="")
+
+
+def read_phase_noise(path):
+    """Output frequency, offset frequencies and phase noise by source from write_phase_noise's table."""
+    try:
+        with open(path) as handle:
+            first = handle.readline().split()
+            names = handle.readline().split()
+        data = np.loadtxt(path, skiprows=2, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"cannot read {path}: {error}") from error
+    if len(first) != 2 or first[0] != "f_out_hz" or not names or names[0] != "frequency" or names[-1] != "total":
+        raise measure.MeasurementError(f"{path} does not start with the output frequency and named columns")
+    if data.shape[1] != len(names) or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise measure.MeasurementError(f"{path} holds rows that do not match its columns or values not finite")
+    try:
+        f_out = float(first[1])
+    except ValueError as error:
+        raise measure.MeasurementError(f"{path}: output frequency {first[1]!r} is not a number") from error
+    return f_out, data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index}
+
+
 def first_reaching(frequency_of, count, target):
     """Lowest index whose frequency reaches the target, by bisection over a rising sequence; count if none."""
     low, high = 0, count
@@ -592,6 +628,7 @@ def estimate(folder, chosen, loop, target=None, workers=2):
         figures[f"rj_{name}_ps"] = value * 1e12
         total += value ** 2
     figures["rj_ps"] = math.sqrt(total) * 1e12
+    write_phase_noise(bench.folder / PHASE_NOISE, at, shares, target)
 
     # the ring's share with its flicker left out, from its highest-frequency density
     white = ring_timing(at, np.full(at.shape, ring_rate[-1]), loop)

@@ -185,3 +185,34 @@ def test_waveform_table(tmp_path):
         jitter.read_table(table, ["v(p1)"])
     with pytest.raises(MeasurementError):
         jitter.read_table(tmp_path / "missing.txt", ["v(p0)"])
+
+
+def test_phase_noise_of_a_known_timing_density():
+    # at f_out = 1/(2 pi) Hz the phase density equals the timing density, and L is half of it
+    assert jitter.phase_noise_dbc(2e-10, 1 / (2 * math.pi)) == pytest.approx(-100.0)
+    # twice the output frequency is 6 dB more phase noise for the same timing noise
+    assert jitter.phase_noise_dbc(1e-30, 1.2e9) - jitter.phase_noise_dbc(1e-30, 600e6) == pytest.approx(6.02, abs=0.01)
+
+
+def test_phase_noise_table_round_trip(tmp_path):
+    frequency = np.array([1e4, 1e5, 1e6])
+    shares = {"ring": np.array([4e-30, 2e-31, 1e-32]), "pump": np.array([1e-30, 1e-31, 1e-33])}
+    path = tmp_path / "phase_noise.txt"
+    jitter.write_phase_noise(path, frequency, shares, F0)
+    f_out, offsets, columns = jitter.read_phase_noise(path)
+    assert f_out == pytest.approx(F0)
+    assert list(offsets) == pytest.approx(list(frequency))
+    assert columns["ring"][0] == pytest.approx(jitter.phase_noise_dbc(4e-30, F0), abs=1e-3)
+    assert columns["total"][0] == pytest.approx(jitter.phase_noise_dbc(5e-30, F0), abs=1e-3)
+    assert columns["total"][1] == pytest.approx(jitter.phase_noise_dbc(3e-31, F0), abs=1e-3)
+
+    with pytest.raises(MeasurementError):
+        jitter.read_phase_noise(tmp_path / "missing.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("f_out_hz 6e8\nfrequency ring total\n1e4 -90 -89\n1e5 oops -99\n")
+    with pytest.raises(MeasurementError):
+        jitter.read_phase_noise(garbled)
+    headless = tmp_path / "headless.txt"
+    headless.write_text("1e4 -90 -89\n1e5 -100 -99\n")
+    with pytest.raises(MeasurementError):
+        jitter.read_phase_noise(headless)
