@@ -11,6 +11,30 @@ Every figure below is from the schematic with estimated wire loads, or from
 the behavioural model, as its row says. Nothing is drawn yet, so no figure
 comes from an extracted layout and no area is given.
 
+Block diagram
+-------------
+
+::
+
+    ref ─┬──────────────► pfd ─ up/dn ─► cp ──┬── vctrl ─────────────────────┐
+         │                ▲                   lpf (rppd, cap_cmim), vc1      ▼
+         │                │ fb                hold: vctrl, vc1 = vmid  ring_ctrl ◄─ n[4:0]
+         │             divider ◄── clock buffers on ring nodes 0 and 4      │ tail
+         │             (TSPC /N, count c)     (dummies on the other six)    ▼
+         │                │                    ┌─ ring (4 stages, 7 thermometer caps a node) ◄─ b[6:0]
+         │                ▼                    │ 8 nodes
+         │             sampler ◄── ph[7:0] ── phase_buf x8, equal loads ──► ph[7:0] out
+         └───────────►  (8 phase flops, two count captures) ──► ruban_ctrl (SystemVerilog, ref domain)
+                                                         sequencer, fcomp (Q), acq (m + n/32), lockdet, regs
+    bias (beta multiplier, rppd) ──► nb/pb to every block, vmid 0.6 V
+   ```
+   
+
+The analog core (``spice/pll_core.spice``) holds the bias, the detector, the
+pump and filter, the ring with its control, the sixteen buffers, the divider
+and the sampler. The controller ``ruban_ctrl`` is synthesised logic on the
+reference clock.
+
 Operating conditions
 --------------------
 
@@ -106,6 +130,43 @@ are full CMOS swing.
      - out
      - control voltage, for observation only
 
+Controller pins
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - reference clock, the controller's only clock
+   * - rst_n
+     - in
+     - asynchronous reset, low active
+   * - reg_addr[3:0], reg_wdata[7:0], reg_write
+     - in
+     - register port, written on the rising edge of clk_ref
+   * - reg_rdata[7:0]
+     - out
+     - register read data
+   * - s[7:0], k[5:0], j[5:0]
+     - in
+     - sampled phases and the two count captures from the sampler
+   * - fb
+     - in
+     - divided clock, which clocks the reference watchdog
+   * - b[6:0], n[4:0], ndiv[3:0]
+     - out
+     - band, fine code and divide ratio to the core
+   * - hold, pfd_en, div_rst, pd
+     - out
+     - core controls
+   * - lock, lol, cal_fail
+     - out
+     - status flags, also in register 0x5
+
 Controller registers
 --------------------
 
@@ -153,34 +214,366 @@ registers are 8 bits wide.
      - 0
      - last Q in phase steps, saturated to a signed byte
 
+Modes and sequences
+-------------------
+
+After reset and with enable set, the controller walks through the states
+below on the reference clock. The state reads in bits 4 to 6 of register 0x5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Code
+     - Length
+     - pd
+     - hold
+     - pfd_en
+     - div_rst
+     - Leaves for
+   * - off
+     - 0
+     - one cycle
+     - 1
+     - 1
+     - 0
+     - 1
+     - bias wait
+   * - bias wait
+     - 1
+     - register 0x3 cycles
+     - 0
+     - 1
+     - 0
+     - 1
+     - ring wait
+   * - ring wait
+     - 2
+     - register 0x4 cycles
+     - 0
+     - 1
+     - 0
+     - 1
+     - hold settling (manual mode: tracking)
+   * - hold settling
+     - 6
+     - 64 cycles of hold, counted from the end of the bias wait
+     - 0
+     - 1
+     - 0
+     - 0
+     - acquisition (manual mode: divider release)
+   * - acquisition
+     - 3
+     - until a code is found
+     - 0
+     - 1
+     - 0
+     - 0
+     - divider release, or cal_fail
+   * - divider release
+     - 7
+     - one cycle
+     - 0
+     - 1
+     - 0
+     - 1
+     - tracking
+   * - tracking
+     - 4
+     - while locked
+     - 0
+     - 0
+     - 1
+     - 0
+     - hold settling on lol, a lost reference or no lock in time
+   * - cal_fail
+     - 5
+     - until enable is cleared or a new N is written
+     - 0
+     - 1
+     - 0
+     - 0
+     - off, or hold settling on a new N
+
 Acquisition steps the code from the Q of one window until that Q is within
 one phase step, then sums Q over four windows for each fine code. It hands
 over when the sum is within one phase step, or when the sum has turned sign
-between two adjacent codes, on the code with the smaller sum; at code 0 or
-255 the sum itself decides.
+between two adjacent codes, on the code with the smaller sum. At code 0 or
+255 the sum itself decides, and a reference out of the ring's reach ends in
+cal_fail. The divider is held in reset for one cycle and starts on the
+hand-over edge, so its first output edge comes exactly N ring cycles later.
 
 Every entry to acquisition holds vctrl and vc1 at vmid for 64 reference
-cycles before the first window is used, counted at power-up from the end of
-the bias wait. The reset values of the two waits and this hold cover the bias
-start (1 us), the ring start (200 ns) and the hold's settling for any reference
-up to 100 MHz. After hand-over the controller restarts acquisition if lock is
-not set within 256 reference cycles, and the third such restart in a row ends
-in cal_fail. From lock onward it adds every Q to a running total and sets lol
-when the total passes 8 phase steps either way.
+cycles before the first window is used. The reset values of the two waits and
+this hold cover the bias start (1 us), the ring start (200 ns) and the hold's
+settling for any reference up to 100 MHz.
+
+In tracking, lock is set once 32 windows in a row keep the sampled phase
+within one step of where it settled and the sum of the last four Q is within
+one step. From lock onward every Q is added to a running total, and lol is
+set when the total passes 8 phase steps either way. Acquisition restarts on
+lol, on a lost reference, on a new N, and when lock is not set within 256
+reference cycles of hand-over. The third such time-out in a row ends in
+cal_fail.
 
 A watchdog clocked by fb flags a reference that has given no edge for 16 fb
 cycles. While the reference is missing, hold is high, pfd_en and lock are low
 and cal_fail is high. When the reference returns, status bit 3 is set and
-acquisition restarts from the present code. The state field reads 0 (off),
-1 (bias wait), 2 (ring wait), 3 (acquisition), 4 (tracking), 5 (cal_fail),
-6 (hold settling) or 7 (divider release).
+acquisition restarts from the present code.
 
-Performance
------------
+In manual mode (register 0x0 bit 1) the code of register 0x2 is applied and
+the loop tracks on it from the end of the ring wait, with no acquisition. Lock,
+lol and cal_fail are left as they are. A lost reference passes through hold
+settling and divider release back to tracking.
 
-The rows of the specification with their figures are tabled in the README.
-Figures there name their run and whether they come from the model or the
-schematic.
+Specification rows
+------------------
+
+Every row of the specification with its limit and its figure at each corner.
+All figures are from the whole run of ``.ci/run`` on a clean clone of commit
+d9dadc8, whose ``signoff run signoff/ruban.toml`` ran each bench named in the
+last column at every corner of its row. A row judged at one corner only, or
+at a crossing, has its figure in that corner's column. Nothing is drawn yet,
+so no figure comes from an extracted layout. The random jitter is an
+estimate from .noise and impulse sensitivity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - From
+     - Bench
+   * - range_low
+     - at most 400 MHz
+     - 266.3
+     - 197.2
+     - 390.0
+     - schematic
+     - ring
+   * - range_high
+     - at least 600 MHz
+     - 982
+     - 727.2
+     - 1361
+     - schematic
+     - ring
+   * - band_overlap
+     - at least 30 %
+     - 116.9
+     - 68.9
+     - 196.3
+     - schematic
+     - ring
+   * - range_high_cold
+     - at least 600 MHz at ss, 1.14 V, -40 C
+     -
+     - 544.7 (missed)
+     -
+     - schematic
+     - ring at -40 C
+   * - range_low_hot
+     - at most 400 MHz at ff, 1.26 V, 125 C
+     -
+     -
+     - 382.6
+     - schematic
+     - ring at 125 C
+   * - band_overlap_cold
+     - at least 30 % at ss, 1.14 V, -40 C
+     -
+     - -59.5 (missed)
+     -
+     - schematic
+     - ring at -40 C
+   * - band_overlap_hot
+     - at least 30 % at ff, 1.26 V, 125 C
+     -
+     -
+     - 168.6
+     - schematic
+     - ring at 125 C
+   * - count_error
+     - at most 1 LSB
+     - 1
+     - 1
+     - 1
+     - schematic
+     - comparator
+   * - residual_error
+     - at most 1 LSB
+     - 0.39
+     - 0.32
+     - 0.62
+     - model
+     - model
+   * - lock_time
+     - at most 10 us
+     - 4.82
+     - 4.62
+     - 4.86
+     - model
+     - model
+   * - drift_margin
+     - at least 50 mV
+     - 280.3
+     - -297.7 (missed)
+     - 157.8
+     - model
+     - model
+   * - phase_margin
+     - at least 55 degrees
+     - 67.9
+     - 68.0
+     - 66.4
+     - model
+     - model
+   * - random_jitter
+     - at most 15 ps, estimate
+     - 29.1 (missed)
+     - 28.2 (missed)
+     - 26.4 (missed)
+     - model
+     - model
+   * - lock_typical
+     - at least 64 cycles
+     - 195
+     -
+     -
+     - schematic, split run
+     - loop
+   * - lock
+     - at least 64 cycles
+     - 195
+     - 195
+     - 194
+     - schematic, split run
+     - loop
+   * - lock_count
+     - at most 1 LSB
+     - 0
+     - 0
+     - 1
+     - schematic, ten cycles in lock
+     - loop
+   * - lock_sign
+     - +1
+     - +1
+     - +1
+     - +1
+     - schematic, ten cycles in lock
+     - loop
+   * - lock_hold
+     - at most 100 ps
+     - 13.3
+     - 17.6
+     - 12.8
+     - schematic, ten cycles in lock
+     - loop
+   * - static_phase_error
+     - at most 40 ps
+     - 4.3
+     - 5.3
+     - 1.8
+     - schematic, split run
+     - loop
+   * - model_agreement
+     - at most 20 %
+     - 1.6
+     - 5.0
+     - 2.4
+     - schematic against model
+     - loop
+   * - power
+     - at most 14 mW
+     - 6.4
+     -
+     -
+     - schematic
+     - loop
+   * - phase_spacing
+     - at most 10 ps, 3 sigma
+     -
+     - 69.5 (missed)
+     -
+     - schematic, 30 samples
+     - phases
+   * - logic_bench
+     - 0 failures
+     - 0
+     -
+     -
+     - RTL
+     - logic
+   * - logic_cases
+     - at least 10
+     - 30
+     -
+     -
+     - RTL
+     - logic
+   * - reset_unknowns
+     - 0 bits
+     - 0
+     -
+     -
+     - RTL
+     - logic
+   * - setup_slack
+     - at least 0 ns
+     - not measured
+     -
+     -
+     -
+     - flow not built
+   * - hold_slack
+     - at least 0 ns
+     - not measured
+     -
+     -
+     -
+     - flow not built
+   * - route_violations
+     - 0
+     - not measured
+     -
+     -
+     -
+     - flow not built
+   * - reference_spur (stretch)
+     - at most -35 dBc
+     - not measured
+     -
+     -
+     -
+     - pump bench without the spur
+   * - supply_jitter (stretch)
+     - at most 40 ps peak to peak
+     - not measured
+     -
+     -
+     -
+     - supply bench not built
+
+The crossings are ss, 1.14 V, -40 C in the slow column and ff, 1.26 V,
+125 C in the fast column. Units are those of the limit.
+
+Power and area
+--------------
+
+The whole core draws 6.4 mW at typical at 600 MHz and N = 12, from the
+supply current of the loop bench's ten cycles in lock (schematic, whole run
+at commit d9dadc8), against 14 mW. Of this, the ring draws 2.91 mW and its
+control 0.22 mW in band 4 at fine code 16 and vctrl = 0.6 V (584.8 MHz,
+``ring`` bench, same run). The sixteen buffers, the divider, the sampler and
+the bias with detector and pump are not measured one by one, and together
+draw the remaining 3.3 mW.
+
+Nothing is drawn yet, so no area is given for the analog blocks.
 
 Ring tuning
 -----------
