@@ -34,7 +34,7 @@ $(BUILD)/rtl/ruban_ctrl_cosim.vvp: model/ruban_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s ruban_ctrl_cosim $^
 
-.PHONY: model-coldstart phase-buf-offset phases-nominal ring-temperature counting-fast
+.PHONY: model-coldstart phase-buf-offset phases-nominal ring-temperature counting-fast plots area
 
 # held codes nearest 400 and 600 MHz at -40, 27 and 125 C at every corner's process
 # and supply, drift printed in percent; about 40 CPU minutes on two cores
@@ -81,6 +81,25 @@ COUNTING_CELLS := phase_buf,clock_buf,divider,sampler
 counting-fast: $(NETLISTS)
 	$(PYTHON) -m ruban.sim bench/counting_fast.sp --corner fast --cells $(COUNTING_CELLS)
 	$(PYTHON) -m ruban.sim bench/counting_fast.sp --corner fast --vdd 1.14 --temp 125 --cells $(COUNTING_CELLS)
+
+# area of each analog block estimated from its netlist, until it is drawn
+area: $(NETLISTS)
+	$(PYTHON) -m ruban.area
+
+# datasheet plots: the ring bench at every corner and the model bench at typical,
+# about 40 CPU minutes, then doc/img/tuning.png, lock.png and phase_noise.png
+PLOT_RUNS := $(BUILD)/plots
+plots: all $(BUILD)/requirements.done $(BUILD)/plots-requirements.done
+	for corner in typical slow fast; do \
+	  signoff sim -j 1 signoff/ruban.toml ring --corner $$corner --out $(PLOT_RUNS)/ring_$$corner || exit 1; \
+	done
+	signoff sim -j 1 signoff/ruban.toml model --corner typical --out $(PLOT_RUNS)/model_typical
+	$(PYTHON) -m ruban.plots $(PLOT_RUNS) --out doc/img
+
+$(BUILD)/plots-requirements.done: requirements-plots.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements-plots.txt
+	@touch $@
 
 test: all $(BUILD)/requirements.done
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,7 @@
+MACRO sg13g2_inv_1
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+END sg13g2_inv_1
+MACRO sg13g2_inv_2
+  SIZE 1.92 BY 3.78 ;
+END sg13g2_inv_2
