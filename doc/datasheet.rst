@@ -9,7 +9,7 @@ the ring's control input.
 
 Every figure below is from the schematic with estimated wire loads, or from
 the behavioural model, as its row says. Nothing is drawn yet, so no figure
-comes from an extracted layout and no area is given.
+comes from an extracted layout, and the areas are estimates.
 
 Block diagram
 -------------
@@ -573,7 +573,62 @@ control 0.22 mW in band 4 at fine code 16 and vctrl = 0.6 V (584.8 MHz,
 the bias with detector and pump are not measured one by one, and together
 draw the remaining 3.3 mW.
 
-Nothing is drawn yet, so no area is given for the analog blocks.
+Nothing is drawn yet, so the analog areas below are estimates from the
+schematic netlists (``make area`` at commit ccc35ec). Each counts a
+transistor's gate area with its source and drain areas, a kit resistor or
+MIM capacitor at its drawn width and length, and a kit standard cell at its
+LEF size, and takes the devices to fill half of the block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Devices
+     - Estimated area each (um2)
+   * - bias
+     - 1
+     - 53
+     - 12 296
+   * - pfd
+     - 1
+     - 26
+     - 398
+   * - cp
+     - 1
+     - 36
+     - 3 989
+   * - lpf
+     - 1
+     - 6
+     - 33 944
+   * - ring
+     - 1
+     - 203
+     - 7 103
+   * - ring_ctrl
+     - 1
+     - 31
+     - 626
+   * - phase_buf
+     - 8
+     - 13
+     - 62
+   * - clock_buf
+     - 8
+     - 13
+     - 69
+   * - divider
+     - 1
+     - 202
+     - 278
+   * - sampler
+     - 1
+     - 430
+     - 452
+
+The analog core comes to about 0.060 mm2, of which the loop
+filter's capacitors are more than half.
 
 Ring tuning
 -----------
