@@ -630,6 +630,35 @@ LEF size, and takes the devices to fill half of the block.
 The analog core comes to about 0.060 mm2, of which the loop
 filter's capacitors are more than half.
 
+Plots
+-----
+
+The three plots are written by ``make plots`` (``python3 -m ruban.plots``)
+from ``signoff sim -j 1 signoff/ruban.toml ring`` at typical, slow and fast
+and ``signoff sim -j 1 signoff/ruban.toml model --corner typical``, all run at
+commit 9378172 on the schematic.
+
+.. figure:: img/tuning.png
+
+   Ring frequency against code 32 m + n at vctrl = 0.6 V, band ends and the
+   gain point of band 4, at each corner (ring bench). The band from 400 to
+   600 MHz is shaded.
+
+.. figure:: img/lock.png
+
+   Cold start of the behavioural loop at N = 12 and typical (model bench,
+   blocks fitted at the corner): the controller's code, vctrl and the
+   detector's phase error at each reference edge. The dashed line is lock,
+   4.82 us after power-up.
+
+.. figure:: img/phase_noise.png
+
+   Phase noise at 600 MHz by source at typical, an estimate from .noise and
+   impulse sensitivity shaped by the fitted loop at N = 12 (model bench). The
+   ring and its tail current from the ring control set the total. The bias's
+   share is not split from the ring control's in this run and lies below the
+   plot.
+
 Ring tuning
 -----------
 

@@ -49,6 +49,10 @@ def lock_transient(folder, ndiv=DIVIDE, f_ref=model.F_REF):
     folder = Path(folder)
     events = model.read_vcd(folder / "loop.vcd")
     vectors = model.read_raw(folder / "loop.raw")
+    # the deck stops the ring a while after lock, and what follows is no part of the start
+    until = model.stop_time(events, model.AFTER_LOCK, model.NEVER)
+    if until is not None:
+        events, vectors = model.truncate(events, vectors, until)
     ref = model.transitions(events, "ref", "1")
     if len(ref) < 2:
         raise MeasurementError(f"{folder}: fewer than two reference edges")
@@ -104,6 +108,8 @@ def plot_noise(f_out, offsets, columns, path):
     for name, values in columns.items():
         axis.semilogx(offsets, values, color="k" if name == "total" else None,
                       linewidth=2 if name == "total" else 1, label=name)
+    # a source far below the total is left at the bottom edge
+    axis.set_ylim(float(np.min(columns["total"])) - 50, float(np.max(columns["total"])) + 10)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.set_title(f"estimate from .noise and impulse sensitivity, {f_out / 1e6:.0f} MHz", fontsize=9)
