@@ -15,6 +15,8 @@ CORNERS = ("typical", "slow", "fast")
 BANDS = 8
 FINE_CODES = 32
 DIVIDE = 12
+GENERATED = {"Software": "python3 -m ruban.plots (make plots)",
+             "Description": "generated from bench runs, see doc/datasheet.rst"}
 POINT = re.compile(r"^f_m(\d)_n(\d+)_v(\d+) = ([-+0-9.eE]+)$")
 
 
@@ -78,7 +80,7 @@ def plot_tuning(curves_by_corner, path):
     axis.legend(title="corner", loc="upper left")
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=GENERATED)
     pyplot.close(figure)
 
 
@@ -98,7 +100,7 @@ def plot_lock(transient, path):
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=GENERATED)
     pyplot.close(figure)
 
 
@@ -116,7 +118,7 @@ def plot_noise(f_out, offsets, columns, path):
     axis.legend(loc="lower left", fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata=GENERATED)
     pyplot.close(figure)
 
 
