@@ -5,7 +5,7 @@ BUILD := build
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
 
-.PHONY: all netlists va rtl clean test loop loop-direct loop-direct-default
+.PHONY: all netlists va rtl clean test flow loop loop-direct loop-direct-default
 
 all: netlists va rtl
 
@@ -81,6 +81,12 @@ COUNTING_CELLS := phase_buf,clock_buf,divider,sampler
 counting-fast: $(NETLISTS)
 	$(PYTHON) -m ruban.sim bench/counting_fast.sp --corner fast --cells $(COUNTING_CELLS)
 	$(PYTHON) -m ruban.sim bench/counting_fast.sp --corner fast --vdd 1.14 --temp 125 --cells $(COUNTING_CELLS)
+
+# the controller through the kit's OpenROAD flow in build/flow, then OpenSTA on the
+# routed design at the slow and fast Liberty corners; about 10 CPU minutes on two
+# cores, most of them in detailed routing
+flow: $(BUILD)/requirements.done
+	$(PYTHON) -m ruban.flow
 
 test: all $(BUILD)/requirements.done
 	$(PYTHON) -m pytest -q tests

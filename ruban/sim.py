@@ -167,10 +167,10 @@ def cpu_seconds(own=False):
     return seconds
 
 
-def print_figures(figures, started=None):
+def print_figures(figures, started=None, digits=4):
     """A bench's figures as name = number, then its CPU and, from a start, its wall time."""
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {value:.{digits}g}")
     print(f"cpu_s = {cpu_seconds():.0f}")
     if started is not None:
         print(f"wall_s = {time.monotonic() - started:.0f}")

@@ -1,0 +1,338 @@
+"""Controller flow: ruban_ctrl through the kit's OpenROAD flow from scratch,
+then OpenSTA on the routed design at the slow and the fast Liberty corner,
+one corner at a time, with the flow's extracted parasitics.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from ruban import sim
+from ruban.measure import MeasurementError
+
+FLOW = sim.ROOT / "flow"
+CONFIG = FLOW / "config.mk"
+SDC = FLOW / "ruban_ctrl.sdc"
+TIMING = FLOW / "timing.tcl"
+DESIGN = "ruban_ctrl"
+PLATFORM = "ihp-sg13g2"
+CORNERS = ("slow", "fast")
+FLOW_FOLDERS = ("logs", "objects", "reports", "results")
+FLOW_TIMEOUT = 3600
+STA_TIMEOUT = 600
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
+SECTION = re.compile(r"^== (\w+)$")
+ROUTE = re.compile(rf"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.$")
+ANTENNA = re.compile(r"^\[INFO ANT-0002\] Found (\d+) net violations\.$")
+AREA = re.compile(rf"^Design area ({NUMBER}) um\^2 ({NUMBER})% utilization\.$")
+CELL_ROW = re.compile(rf"^\s+(\S.*?)\s+(\d+)\s+({NUMBER})$")
+UNANNOTATED = re.compile(r"^Found (\d+) (partially )?unannotated drivers\.$")
+POWER_TOTAL = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+100\.0%$")
+# the tree builder's dummy loads drive no net, so they have no parasitics
+DUMMY_LOAD = re.compile(r"^clkload\d+/\w+$")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# report parsers
+
+def worst(values):
+    """The least of the figures of every corner."""
+    values = list(values)
+    if not values:
+        raise MeasurementError("no corner gave a figure")
+    return min(values)
+
+
+def slacks(text):
+    """Worst setup (max) and hold (min) slack in ns from OpenSTA's report_worst_slack lines."""
+    found = {}
+    for line in text.splitlines():
+        match = SLACK.match(line.strip())
+        if not match:
+            continue
+        kind, value = match.groups()
+        if kind in found:
+            raise MeasurementError(f"worst {kind} slack reported twice")
+        if not re.fullmatch(NUMBER, value):
+            raise MeasurementError(f"worst {kind} slack is {value!r}, not a number")
+        found[kind] = float(value)
+    for kind in ("max", "min"):
+        if kind not in found:
+            raise MeasurementError(f"no worst {kind} slack in the timing report")
+    return {"setup": found["max"], "hold": found["min"]}
+
+
+def sections(output):
+    """The timing script's output split at its '== name' markers, which must all be there."""
+    parts = {}
+    name = None
+    for line in output.splitlines():
+        match = SECTION.match(line)
+        if match:
+            name = match.group(1)
+            if name in parts:
+                raise MeasurementError(f"section {name} printed twice")
+            parts[name] = []
+        elif name is not None:
+            parts[name].append(line)
+    for needed in ("annotation", "check_setup", "slack", "paths", "end"):
+        if needed not in parts:
+            raise MeasurementError(f"the timing run stopped before its {needed} section")
+    return {key: "\n".join(lines) for key, lines in parts.items()}
+
+
+def unannotated(text):
+    """Drivers without parasitics, other than the tree builder's dummy loads."""
+    counts = {}
+    listed = []
+    for line in text.splitlines():
+        match = UNANNOTATED.match(line.strip())
+        if match:
+            counts["partial" if match.group(2) else "whole"] = int(match.group(1))
+        elif line.strip():
+            listed.append(line.strip())
+    if set(counts) != {"whole", "partial"}:
+        raise MeasurementError("the parasitic annotation report has no driver counts")
+    if len(listed) != counts["whole"] + counts["partial"]:
+        raise MeasurementError(f"{len(listed)} drivers listed for {counts['whole'] + counts['partial']} counted")
+    return [name for name in listed if not DUMMY_LOAD.match(name)]
+
+
+def timing_figures(output):
+    """Slacks of one corner's timing run, after checking its parasitics and constraints."""
+    bad = [line for line in output.splitlines() if line.startswith(("Warning", "Error"))]
+    if bad:
+        raise MeasurementError(f"the timing run printed {bad[0]!r}")
+    parts = sections(output)
+    missing = unannotated(parts["annotation"])
+    if missing:
+        raise MeasurementError(f"{len(missing)} drivers without parasitics, {missing[0]} first")
+    setup_lines = [line for line in parts["check_setup"].splitlines() if line.strip()]
+    if setup_lines:
+        raise MeasurementError(f"check_setup found {setup_lines[0]!r}")
+    return slacks(parts["slack"])
+
+
+def tagged(lines, tag, pattern):
+    """First group of every line that starts with tag, each of which must match pattern."""
+    found = []
+    for line in lines:
+        if line.startswith(tag):
+            match = pattern.match(line)
+            if not match:
+                raise MeasurementError(f"unreadable line {line!r}")
+            found.append(match.group(1))
+    return found
+
+
+def route_violations(log):
+    """Violations left by the detailed router, from the last count in its log."""
+    lines = log.splitlines()
+    if "[INFO DRT-0198] Complete detail routing." not in lines:
+        raise MeasurementError("the route log has no end of detailed routing")
+    counts = tagged(lines, "[INFO DRT-0199]", ROUTE)
+    if not counts:
+        raise MeasurementError("the route log gives no violation count")
+    return int(counts[-1])
+
+
+def drc_markers(report):
+    """Violations listed in the detailed router's DRC report."""
+    return sum(1 for line in report.splitlines() if line.strip().startswith("violation type:"))
+
+
+def antenna_violations(log):
+    """Nets that break the antenna rule at the route log's last check."""
+    counts = tagged(log.splitlines(), "[INFO ANT-0002]", ANTENNA)
+    if not counts:
+        raise MeasurementError("the route log has no antenna check")
+    return int(counts[-1])
+
+
+def design_area(log):
+    """Standard-cell area in um2 from the final report's report_design_area line."""
+    areas = [float(area) for area in tagged(log.splitlines(), "Design area", AREA)]
+    if not areas:
+        raise MeasurementError("the final report log has no design area")
+    return areas[-1]
+
+
+def cell_count(log):
+    """Cells of the routed design less fill, from the final report's cell type report."""
+    lines = log.splitlines()
+    headings = [index for index, line in enumerate(lines) if line.startswith("Cell type report:")]
+    if not headings:
+        raise MeasurementError("the final report log has no cell type report")
+    rows = {}
+    for line in lines[headings[-1] + 1:]:
+        match = CELL_ROW.match(line)
+        if not match:
+            break
+        rows[match.group(1)] = int(match.group(2))
+    if "Total" not in rows:
+        raise MeasurementError("the cell type report has no total")
+    cells = rows["Total"] - rows.get("Fill cell", 0)
+    if cells <= 0 or sum(count for name, count in rows.items() if name != "Total") != rows["Total"]:
+        raise MeasurementError("the cell type report's rows do not add up to its total")
+    return cells
+
+
+def power(report):
+    """Total power in W at each corner of the final report's report_power section."""
+    lines = report.splitlines()
+    stripped = [line.strip() for line in lines]
+    if "finish report_power" not in stripped:
+        raise MeasurementError("the final report has no report_power section")
+    found = {}
+    corner = None
+    for line in stripped[stripped.index("finish report_power") + 1:]:
+        if line.startswith("====="):
+            break
+        if line.startswith("Corner:"):
+            corner = line.split(":", 1)[1].strip()
+            if corner in found:
+                raise MeasurementError(f"power reported twice at {corner}")
+            continue
+        match = POWER_TOTAL.match(line)
+        if match:
+            if corner is None:
+                raise MeasurementError("a power total with no corner")
+            internal, switching, leakage, total = map(float, match.groups())
+            if abs(internal + switching + leakage - total) > 0.02 * total:
+                raise MeasurementError(f"the power parts at {corner} do not add up to {total:g} W")
+            found[corner] = total
+            corner = None
+    missing = [name for name in CORNERS if name not in found]
+    if missing:
+        raise MeasurementError(f"no total power at {', '.join(missing)}")
+    return found
+
+
+# runs
+
+def flow_command(work, *targets):
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    makefile = flow_home / "Makefile"
+    if not makefile.is_file():
+        raise FlowError(f"no flow Makefile at {makefile}")
+    return ["make", "-f", str(makefile), f"FLOW_HOME={flow_home}", f"DESIGN_CONFIG={CONFIG}",
+            f"WORK_HOME={work}", *targets]
+
+
+def run_flow(work):
+    """The flow from synthesis to the final report, in work and from nothing."""
+    for name in FLOW_FOLDERS:
+        shutil.rmtree(work / name, ignore_errors=True)
+    log = work / "flow.log"
+    try:
+        with log.open("w") as output:
+            done = subprocess.run(flow_command(work, "finish"), cwd=work, stdout=output,
+                                  stderr=subprocess.STDOUT, timeout=FLOW_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise FlowError(f"the flow timed out after {FLOW_TIMEOUT} s, see {log}") from error
+    if done.returncode != 0:
+        tail = "\n".join(log.read_text(errors="replace").splitlines()[-10:])
+        raise FlowError(f"the flow failed (exit {done.returncode}), see {log}:\n{tail}")
+
+
+def liberty(work, corner):
+    """The Liberty files the flow used at a corner."""
+    name = f"{corner.upper()}_LIB_FILES"
+    done = subprocess.run(flow_command(work, "-s", f"print-{name}"), cwd=work, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, timeout=60)
+    prefix = f"{name}: "
+    lines = [line for line in done.stdout.splitlines() if line.startswith(prefix)]
+    if done.returncode != 0 or len(lines) != 1:
+        raise FlowError(f"the flow does not give {name}")
+    files = lines[0][len(prefix):].split()
+    if len(files) != 1 or not Path(files[0]).is_file():
+        raise FlowError(f"{name} is {files}, not one Liberty file")
+    return files[0]
+
+
+def flow_file(folder, name):
+    path = folder / name
+    if not path.is_file():
+        raise MeasurementError(f"the flow left no {path}")
+    return path
+
+
+def time_corner(work, results, corner):
+    """OpenSTA on the routed netlist at one corner; its figures and its output."""
+    if shutil.which("sta") is None:
+        raise FlowError("sta is not installed")
+    env = dict(os.environ, FLOW_LIBERTY=liberty(work, corner), FLOW_SDC=str(SDC),
+               FLOW_NETLIST=str(flow_file(results, "6_final.v")), FLOW_SPEF=str(flow_file(results, "6_final.spef")))
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TIMING)], cwd=work, env=env,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=STA_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise FlowError(f"OpenSTA timed out after {STA_TIMEOUT} s at {corner}") from error
+    (work / f"timing_{corner}.log").write_text(done.stdout)
+    if done.returncode != 0:
+        raise FlowError(f"OpenSTA failed at {corner} (exit {done.returncode}), see {work / f'timing_{corner}.log'}")
+    return timing_figures(done.stdout)
+
+
+def measure(work):
+    folder = f"{PLATFORM}/{DESIGN}/base"
+    results, reports, logs = (work / kind / folder for kind in ("results", "reports", "logs"))
+
+    slack = {corner: time_corner(work, results, corner) for corner in CORNERS}
+
+    route_log = flow_file(logs, "5_2_route.log").read_text()
+    drc = route_violations(route_log)
+    markers = drc_markers(flow_file(reports, "5_route_drc.rpt").read_text())
+    if markers != drc:
+        raise MeasurementError(f"the DRC report lists {markers} violations, the route log {drc}")
+    antennas = antenna_violations(route_log)
+
+    final_log = flow_file(logs, "6_report.log").read_text()
+    watts = power(flow_file(reports, "6_finish.rpt").read_text())
+
+    figures = {
+        "setup_slack_ns": worst(slack[corner]["setup"] for corner in CORNERS),
+        "hold_slack_ns": worst(slack[corner]["hold"] for corner in CORNERS),
+    }
+    for corner in CORNERS:
+        figures[f"setup_slack_{corner}_ns"] = slack[corner]["setup"]
+        figures[f"hold_slack_{corner}_ns"] = slack[corner]["hold"]
+    figures.update({
+        "violations": drc + antennas,
+        "drc_violations": drc,
+        "antenna_violations": antennas,
+        "area_um2": design_area(final_log),
+        "cells": cell_count(final_log),
+    })
+    for corner in CORNERS:
+        figures[f"power_{corner}_mw"] = watts[corner] * 1e3
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ruban.flow", description=__doc__)
+    parser.parse_args(argv)
+
+    work = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "flow").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        run_flow(work)
+        figures = measure(work)
+    except (FlowError, MeasurementError, OSError) as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        return 1
+    sim.print_figures(figures, digits=6)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
