@@ -1,0 +1,126 @@
+from pathlib import Path
+
+import pytest
+
+from ruban import flow
+from ruban.measure import MeasurementError
+
+CASES = Path(__file__).resolve().parent / "cases"
+TIMING = (CASES / "flow_timing_slow.log").read_text()
+ROUTE = (CASES / "flow_route.log").read_text()
+DRC = (CASES / "flow_route_drc.rpt").read_text()
+REPORT = (CASES / "flow_report.log").read_text()
+FINISH = (CASES / "flow_finish.rpt").read_text()
+
+
+def test_timing_run():
+    assert flow.timing_figures(TIMING) == {"setup": 0.819, "hold": 0.2376}
+
+
+def test_negative_slack_keeps_its_sign():
+    text = TIMING.replace("worst slack min 0.2376", "worst slack min -0.0412")
+    assert flow.timing_figures(text)["hold"] == -0.0412
+
+
+@pytest.mark.parametrize("values, answer", [
+    ([0.819, 1.3326], 0.819),
+    ([1.3326, 0.819], 0.819),
+    ([0.2376, -0.0966], -0.0966),
+    ([-0.0966, 0.2376], -0.0966),
+])
+def test_worst_of_corners(values, answer):
+    assert flow.worst(values) == answer
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(MeasurementError):
+        flow.worst([])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("worst slack max 0.8190\n", ""),
+    ("worst slack min 0.2376\n", ""),
+    ("worst slack max 0.8190", "worst slack max INF"),
+    ("worst slack min 0.2376\n", "worst slack min 0.2376\nworst slack min 0.2376\n"),
+    ("== end\n", ""),
+    ("== check_setup\n", "== check_setup\nThere are 3 unclocked register/latch pins.\n"),
+    ("== annotation\n", "== annotation\nWarning: 6_final.spef line 12, net _0412_ not found.\n"),
+    (" clkload1/Y\n", " clkload1/Y\n _0412_/Y\n"),
+    ("Found 2 unannotated drivers.", "Found 3 unannotated drivers."),
+    ("Found 0 partially unannotated drivers.\n", ""),
+])
+def test_garbled_timing_run_raises(old, new):
+    assert old in TIMING
+    with pytest.raises(MeasurementError):
+        flow.timing_figures(TIMING.replace(old, new))
+
+
+def test_empty_timing_run_raises():
+    with pytest.raises(MeasurementError):
+        flow.timing_figures("")
+
+
+def test_route_log():
+    assert flow.route_violations(ROUTE) == 3
+    assert flow.antenna_violations(ROUTE) == 2
+
+
+def test_drc_report():
+    assert flow.drc_markers(DRC) == 3
+    assert flow.drc_markers("") == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("[INFO DRT-0198] Complete detail routing.\n", ""),
+    ("[INFO DRT-0199]   Number of violations = 3.", "[INFO DRT-0199]   Number of violations = three."),
+])
+def test_garbled_route_log_raises(old, new):
+    assert old in ROUTE
+    with pytest.raises(MeasurementError):
+        flow.route_violations(ROUTE.replace(old, new))
+
+
+def test_route_log_without_antenna_check_raises():
+    text = "\n".join(line for line in ROUTE.splitlines() if "ANT-0002" not in line)
+    with pytest.raises(MeasurementError):
+        flow.antenna_violations(text)
+
+
+def test_final_report_log():
+    assert flow.design_area(REPORT) == 43651
+    assert flow.cell_count(REPORT) == 19798 - 16492
+
+
+@pytest.mark.parametrize("parser, old, new", [
+    (flow.design_area, "Design area 43651 um^2 43% utilization.", ""),
+    (flow.design_area, "Design area 43651 um^2", "Design area 43,651 um^2"),
+    (flow.cell_count, "Cell type report:", "Cell report:"),
+    (flow.cell_count, "  Total                                 19798", "  Total                                 19799"),
+    (flow.cell_count, "  Total                                 19798  101657.20\n", ""),
+])
+def test_garbled_final_report_log_raises(parser, old, new):
+    assert old in REPORT
+    with pytest.raises(MeasurementError):
+        parser(REPORT.replace(old, new))
+
+
+def test_power():
+    assert flow.power(FINISH) == {"slow": 1.06e-2, "fast": 1.62e-2}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("finish report_power", "finish report_energy"),
+    ("Corner: fast\n", ""),
+    ("Corner: slow", "Corner: fast"),
+    ("1.62e-02 100.0%", "3.24e-02 100.0%"),
+    ("Total                  4.75e-03", "Total                  4.75e-0x"),
+])
+def test_garbled_power_raises(old, new):
+    assert old in FINISH
+    with pytest.raises(MeasurementError):
+        flow.power(FINISH.replace(old, new))
+
+
+def test_missing_report_raises(tmp_path):
+    with pytest.raises(MeasurementError):
+        flow.flow_file(tmp_path, "5_2_route.log")
