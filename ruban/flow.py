@@ -134,9 +134,18 @@ def tagged(lines, tag, pattern):
     return found
 
 
+def finished(lines, tag):
+    """The step's time line follows the last line with tag, so that the last count is its final one."""
+    ends = [index for index, line in enumerate(lines) if line.startswith("Elapsed time:")]
+    counted = [index for index, line in enumerate(lines) if line.startswith(tag)]
+    if not ends or (counted and counted[-1] > ends[-1]):
+        raise MeasurementError("the route log does not end with the step's time line")
+
+
 def route_violations(log):
     """Violations left by the detailed router, from the last count in its log."""
     lines = log.splitlines()
+    finished(lines, "[INFO DRT-0199]")
     if "[INFO DRT-0198] Complete detail routing." not in lines:
         raise MeasurementError("the route log has no end of detailed routing")
     counts = tagged(lines, "[INFO DRT-0199]", ROUTE)
@@ -152,7 +161,9 @@ def drc_markers(report):
 
 def antenna_violations(log):
     """Nets that break the antenna rule at the route log's last check."""
-    counts = tagged(log.splitlines(), "[INFO ANT-0002]", ANTENNA)
+    lines = log.splitlines()
+    finished(lines, "[INFO ANT-0002]")
+    counts = tagged(lines, "[INFO ANT-0002]", ANTENNA)
     if not counts:
         raise MeasurementError("the route log has no antenna check")
     return int(counts[-1])
@@ -321,6 +332,7 @@ def measure(work):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.flow", description=__doc__)
     parser.parse_args(argv)
+    sim.lower_priority()
 
     work = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)

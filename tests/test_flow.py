@@ -37,29 +37,6 @@ def test_worst_of_nothing_raises():
         flow.worst([])
 
 
-@pytest.mark.parametrize("old, new", [
-    ("worst slack max 0.8190\n", ""),
-    ("worst slack min 0.2376\n", ""),
-    ("worst slack max 0.8190", "worst slack max INF"),
-    ("worst slack min 0.2376\n", "worst slack min 0.2376\nworst slack min 0.2376\n"),
-    ("== end\n", ""),
-    ("== check_setup\n", "== check_setup\nThere are 3 unclocked register/latch pins.\n"),
-    ("== annotation\n", "== annotation\nWarning: 6_final.spef line 12, net _0412_ not found.\n"),
-    (" clkload1/Y\n", " clkload1/Y\n _0412_/Y\n"),
-    ("Found 2 unannotated drivers.", "Found 3 unannotated drivers."),
-    ("Found 0 partially unannotated drivers.\n", ""),
-])
-def test_garbled_timing_run_raises(old, new):
-    assert old in TIMING
-    with pytest.raises(MeasurementError):
-        flow.timing_figures(TIMING.replace(old, new))
-
-
-def test_empty_timing_run_raises():
-    with pytest.raises(MeasurementError):
-        flow.timing_figures("")
-
-
 def test_route_log():
     assert flow.route_violations(ROUTE) == 3
     assert flow.antenna_violations(ROUTE) == 2
@@ -70,55 +47,69 @@ def test_drc_report():
     assert flow.drc_markers("") == 0
 
 
-@pytest.mark.parametrize("old, new", [
-    ("[INFO DRT-0198] Complete detail routing.\n", ""),
-    ("[INFO DRT-0199]   Number of violations = 3.", "[INFO DRT-0199]   Number of violations = three."),
-])
-def test_garbled_route_log_raises(old, new):
-    assert old in ROUTE
-    with pytest.raises(MeasurementError):
-        flow.route_violations(ROUTE.replace(old, new))
-
-
-def test_route_log_without_antenna_check_raises():
-    text = "\n".join(line for line in ROUTE.splitlines() if "ANT-0002" not in line)
-    with pytest.raises(MeasurementError):
-        flow.antenna_violations(text)
-
-
 def test_final_report_log():
     assert flow.design_area(REPORT) == 43651
     assert flow.cell_count(REPORT) == 19798 - 16492
-
-
-@pytest.mark.parametrize("parser, old, new", [
-    (flow.design_area, "Design area 43651 um^2 43% utilization.", ""),
-    (flow.design_area, "Design area 43651 um^2", "Design area 43,651 um^2"),
-    (flow.cell_count, "Cell type report:", "Cell report:"),
-    (flow.cell_count, "  Total                                 19798", "  Total                                 19799"),
-    (flow.cell_count, "  Total                                 19798  101657.20\n", ""),
-])
-def test_garbled_final_report_log_raises(parser, old, new):
-    assert old in REPORT
-    with pytest.raises(MeasurementError):
-        parser(REPORT.replace(old, new))
 
 
 def test_power():
     assert flow.power(FINISH) == {"slow": 1.06e-2, "fast": 1.62e-2}
 
 
-@pytest.mark.parametrize("old, new", [
-    ("finish report_power", "finish report_energy"),
-    ("Corner: fast\n", ""),
-    ("Corner: slow", "Corner: fast"),
-    ("1.62e-02 100.0%", "3.24e-02 100.0%"),
-    ("Total                  4.75e-03", "Total                  4.75e-0x"),
+GARBLED = {
+    flow.timing_figures: (TIMING, [
+        ("worst slack max 0.8190\n", ""),
+        ("worst slack min 0.2376\n", ""),
+        ("worst slack max 0.8190", "worst slack max INF"),
+        ("worst slack min 0.2376\n", "worst slack min 0.2376\nworst slack min 0.2376\n"),
+        ("== end\n", ""),
+        ("== check_setup\n", "== check_setup\nThere are 3 unclocked register/latch pins.\n"),
+        ("== annotation\n", "== annotation\nWarning: 6_final.spef line 12, net _0412_ not found.\n"),
+        (" clkload1/Y\n", " clkload1/Y\n _0412_/Y\n"),
+        ("Found 2 unannotated drivers.", "Found 3 unannotated drivers."),
+        ("Found 0 partially unannotated drivers.\n", ""),
+    ]),
+    flow.route_violations: (ROUTE, [
+        ("Elapsed time:", "elapsed time:"),
+        ("[INFO DRT-0198] Complete detail routing.\n", ""),
+        ("[INFO DRT-0199]   Number of violations = 3.", "[INFO DRT-0199]   Number of violations = three."),
+    ]),
+    flow.antenna_violations: (ROUTE, [
+        ("Elapsed time:", "elapsed time:"),
+        ("[INFO ANT-0002] Found 2 net violations.", "[INFO ANT-0002] Found two net violations."),
+    ]),
+    flow.design_area: (REPORT, [
+        ("Design area 43651 um^2 43% utilization.", ""),
+        ("Design area 43651 um^2", "Design area 43,651 um^2"),
+    ]),
+    flow.cell_count: (REPORT, [
+        ("Cell type report:", "Cell report:"),
+        ("  Total                                 19798", "  Total                                 19799"),
+        ("  Total                                 19798  101657.20\n", ""),
+    ]),
+    flow.power: (FINISH, [
+        ("finish report_power", "finish report_energy"),
+        ("Corner: fast\n", ""),
+        ("Corner: slow", "Corner: fast"),
+        ("1.62e-02 100.0%", "3.24e-02 100.0%"),
+        ("Total                  4.75e-03", "Total                  4.75e-0x"),
+    ]),
+}
+
+
+@pytest.mark.parametrize("parser, text, old, new", [
+    (parser, text, old, new) for parser, (text, edits) in GARBLED.items() for old, new in edits
 ])
-def test_garbled_power_raises(old, new):
-    assert old in FINISH
+def test_garbled_report_raises(parser, text, old, new):
+    assert old in text
     with pytest.raises(MeasurementError):
-        flow.power(FINISH.replace(old, new))
+        parser(text.replace(old, new))
+
+
+@pytest.mark.parametrize("parser", list(GARBLED))
+def test_empty_report_raises(parser):
+    with pytest.raises(MeasurementError):
+        parser("")
 
 
 def test_missing_report_raises(tmp_path):
