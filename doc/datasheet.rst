@@ -7,9 +7,11 @@ phases 45 degrees apart. A counting comparator sets the ring's band and fine
 code in a few reference cycles, and a charge-pump loop then locks the phase on
 the ring's control input.
 
-Every figure below is from the schematic with estimated wire loads, or from
-the behavioural model, as its row says. Nothing is drawn yet, so no figure
-comes from an extracted layout and no area is given.
+Every figure of the analog core below is from the schematic with estimated
+wire loads, or from the behavioural model, as its row says. The core is not
+drawn yet, so none of its figures comes from an extracted layout and no area
+is given for it. The controller's area, power and timing come from its
+routed layout in the kit's OpenROAD flow.
 
 Operating conditions
 --------------------
@@ -477,9 +479,52 @@ The logic bench closes the controller around a behavioural ring, divider,
 sampler and analog loop in Icarus and runs 30 cases with no failure and no
 unknown output bit after reset (``python3 -m ruban.logic`` at commit 0aa54e6).
 
+Controller
+----------
+
+The controller is placed and routed by the kit's OpenROAD flow (``make
+flow``, the ``flow`` bench). The figures below are from the flow's reports
+and from OpenSTA on the routed netlist with the flow's extraction and a 5 %
+derate, in ``signoff sim -j 1 signoff/ruban.toml flow --corner typical`` at
+commit 2f6eb6c. The Liberty corners are the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) views.
+
+.. list-table:: Controller, routed
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 0.819
+     - 1.333
+   * - Hold slack (ns)
+     - 0.238
+     - 0.097
+   * - Power, flow's report (mW)
+     - 10.6
+     - 16.2
+
+.. list-table:: Controller area
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Standard-cell area (um2)
+     - 43651
+   * - Cells, fill excluded
+     - 3306
+   * - Utilisation of the core
+     - 43 %
+   * - Detailed-route and antenna violations
+     - 0
+
+The flow's power rests on OpenSTA's default switching activity propagated
+through the logic, not on a simulated one, and lies far above the
+controller's power in operation (design notes, controller flow).
+
 Not yet measured
 ----------------
 
-The controller's flow, the reference spur and the supply jitter are not built
-yet, nor the drawn ring. ``signoff/pending`` lists each open item with its
-reason.
+The reference spur and the supply jitter are not built yet, nor the drawn
+ring. ``signoff/pending`` lists each open item with its reason.

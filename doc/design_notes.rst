@@ -2469,3 +2469,103 @@ CI itself ran commit 1695a71, whose benches and scripts equal those of
 176ac5d, in 2568 s from start to verdict. With two jobs a core and the
 priorities above, CI's machine therefore took about as long as this one,
 and the ratio of 2.4 seen at b97f08d does not carry over.
+
+Controller flow
+---------------
+
+The controller ``ruban_ctrl`` goes through the kit's stock
+OpenROAD-flow-scripts in ``$FLOW_HOME`` on platform ihp-sg13g2, pointed at
+``flow/config.mk`` by DESIGN_CONFIG, with its results under WORK_HOME.
+``python3 -m ruban.flow`` runs the flow from synthesis to the final report in
+an empty folder (``$SIGNOFF_DIR`` in the ``flow`` bench, ``build/flow`` for
+``make flow``), then OpenSTA on ``6_final.v`` with the flow's OpenRCX
+extraction (``6_final.spef``) and ``flow/ruban_ctrl.sdc``, once with the
+slow Liberty and once with the fast (``flow/timing.tcl``). The flow is given
+no seed (OR_SEED is unset) and its router stops by iteration count. Two runs
+from scratch gave the same routed database.
+
+=========================== ===============================================
+Setting                     Value
+=========================== ===============================================
+synthesis                   Yosys's built-in read_slang, every file of ``rtl/``
+repair corners              CORNERS = slow fast, HOLD_SLACK_MARGIN 0.1 ns,
+                            SETUP_SLACK_MARGIN 0.1 ns
+core                        40 % utilisation, placement density 0.6
+clock tree                  CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um
+repair after the tree       SKIP_CTS_REPAIR_TIMING = 1, ``flow/post_cts.tcl``
+tracks                      0.48 um in x and 0.42 um in y on Metal1 to Metal5
+global routing              layer adjustment 0.3
+fill                        sg13g2_fill_1 and sg13g2_fill_2, no decap cells
+threads                     NUM_CORES = 2
+=========================== ===============================================
+
+The post-tree step sets ``::clock_tree_built``, reads the SDC again by its
+own variable CONTROLLER_SDC (the flow unsets SDC_FILE by then), so that the
+clocks are propagated, and runs repair_timing_helper and detailed_placement.
+
+Sampler input delays
+   No figure of the delay from ref to the sampler's outputs was recorded, and
+   the model bench prints only the slowest. The counter fit deck alone gives
+   every edge (``python3 -m ruban.sim bench/fit_counter.sp --corner CORNER
+   --cells pfd,divider,sampler`` at commit 2d6a0a2, each output edge of s, k0
+   and j0 from its ref edge by ``ruban.fit.edge_delays``):
+
+   ========  ============  ============
+   Corner    Fastest (ps)  Slowest (ps)
+   ========  ============  ============
+   typical   169.2         388.7
+   slow      245.3         516.3
+   fast      118.7         321.2
+   ========  ============  ============
+
+   The SDC takes 0.52 ns as the maximum and 0.11 ns as the minimum input
+   delay on s, k and j. The controller's flops see clk_ref through its own
+   tree, about 0.6 ns at slow, so the fastest inputs need hold repair.
+
+Crossings
+   clk_ref and fb meet only in the watchdog. The Gray count and acknowledge
+   go into fb, and missing comes back into clk_ref and out through hold,
+   pfd_en, lock and cal_fail. Each crossing has ``set_max_delay
+   -ignore_clock_latency`` of one fb period (5.7 ns) and no hold check.
+   rst_n reaches the fb flops while div_rst holds fb still, so its bound
+   there is one reference period.
+
+Dummy loads without parasitics
+   OpenSTA finds 25 drivers without parasitics in the SPEF. They are the
+   outputs of the tree builder's dummy loads (``clkload*``), which drive no
+   net. The bench fails on any other unannotated driver, on any warning of the
+   timing run and on any line from check_setup.
+
+Flow's power
+   The flow's report_power uses OpenSTA's default activity on the inputs,
+   propagated through the logic, not a simulated activity. On the routed
+   design at slow this gives the cell outputs a mean of 277 MHz of toggles,
+   about 5.5 a reference cycle, and some nets more than 4 GHz, so the 10.6 and
+   16.2 mW of the report are far above the controller's own power. A figure
+   from the logic bench's activity is not built.
+
+Route log counts
+   The router prints a violation count after each iteration. A parser that
+   took the last count that it could read fell back on an earlier
+   iteration's count when the last line was garbled, and a log cut short
+   would give the antenna count of the repair loop, not the final check.
+   Every line with the router's or the antenna checker's message tag must now
+   parse, the step's time line must follow the last of them, and the final
+   count must equal the entries of ``5_route_drc.rpt``.
+
+LVS
+   ``make lvs`` is skipped because it compares nothing as installed. The
+   platform's ``config.mk`` leaves KLAYOUT_LVS_FILE unset, so the target
+   writes "LVS not supported on this platform" into ``6_lvs.lvsdb`` and
+   exits 0. The deck that its comment names, ``lvs/ihp-sg13g2.lylvs``, is not
+   in the platform (which has ``sg13g2.lvs`` for ``run_lvs.py``), and with
+   it set make stops with no rule to make the deck.
+
+Run time
+   The bench took 618 CPU seconds in ``signoff sim -j 1 signoff/ruban.toml
+   flow --corner typical`` at commit 2f6eb6c, 462 of them in detailed
+   routing, and 579 at commit bf99f7a with the same figures. Detailed
+   routing sets the time: its first iteration left 1294 violations and the
+   fourth none. ``python3 -m ruban.flow`` at commit bf99f7a with an empty
+   HOME and only PATH, PDK_ROOT and SIGNOFF_DIR set gave the same figures,
+   so CI needs no package beyond the machine's for the flow.

@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Every figure below comes from the whole run of `.ci/run` on a clean clone of commit d9dadc8 (34.6 minutes on 8 cores), whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once; its spec check ended OPEN with 20 of 28 items passed and every failing item in `signoff/pending`, its faults check passed 3 of 3, and `make test` passed 243 tests. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures of the analog core come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks. The core is not drawn yet, so none of its figures comes from an extracted layout. The controller's timing and routing rows come from its routed layout (controller flow, below). Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Every figure below other than the controller's flow rows comes from the whole run of `.ci/run` on a clean clone of commit d9dadc8 (34.6 minutes on 8 cores), whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once; its spec check ended OPEN with 20 of 28 items passed and every failing item in `signoff/pending`, its faults check passed 3 of 3, and `make test` passed 243 tests. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
@@ -49,9 +49,9 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | logic_bench | 0 failures | 0 failures | RTL around the behavioural loop | `logic` bench |
 | logic_cases | ≥ 10 cases | 30 cases | RTL around the behavioural loop | `logic` bench |
 | reset_unknowns | 0 bits | 0 bits | RTL in Icarus | `logic` bench |
-| setup_slack | ≥ 0 ns | not yet measured |  | flow script not built |
-| hold_slack | ≥ 0 ns | not yet measured |  | flow script not built |
-| route_violations | 0 | not yet measured |  | flow script not built |
+| setup_slack | ≥ 0 ns | 0.819 ns, worst of the slow (0.819) and fast (1.333) Liberty corners | routed controller, extracted | `flow` bench at commit 2f6eb6c |
+| hold_slack | ≥ 0 ns | 0.097 ns, worst of slow (0.238) and fast (0.097) | routed controller, extracted | `flow` bench at commit 2f6eb6c |
+| route_violations | 0 | 0 (detailed route 0, antenna 0) | routed controller | `flow` bench at commit 2f6eb6c |
 | reference_spur (stretch) | ≤ −35 dBc | not yet measured |  | the `pump` bench does not compute the spur yet |
 | supply_jitter (stretch) | ≤ 40 ps p-p | not yet measured |  | supply bench not built |
 
@@ -61,7 +61,7 @@ Open items, with their reasons, are listed in `signoff/pending`. The largest are
 
 ## Getting started
 
-The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, OpenVAF, Icarus Verilog, Yosys, Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in `signoff/pending`.
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in `signoff/pending`.
 
 On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 30 minutes on three cores, from the loop bench's own timing at typical in the whole run above):
 
@@ -73,6 +73,23 @@ The second does the same set-up and runs the project's tests:
 
 CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with twice as many jobs as cores and then `make test`. The benches lower their own priority by their length, so that the loop's chains of transistor runs and the comparator's run keep a core each while the shorter runs fill the rest. The whole run takes about 35 minutes on 8 cores (2075 s at commit d9dadc8), over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_aim).
 
+## Controller flow
+
+`make flow` takes the controller `ruban_ctrl` from `rtl/` through the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2): synthesis with Yosys's built-in read_slang, floorplan, placement, clock tree, routing and the final report with its OpenRCX extraction. The flow is pointed at the design by `DESIGN_CONFIG=flow/config.mk` and `WORK_HOME=build/flow`; it is neither copied nor edited. OpenSTA then times the routed netlist with the extracted parasitics and `flow/ruban_ctrl.sdc` (5 % derate), at the kit's slow and then its fast Liberty corner, one at a time. The command is `python3 -m ruban.flow`, which is also the `flow` bench of `signoff/ruban.toml`; there it runs from scratch in its own folder. The flow runs on two threads.
+
+| Figure | Slow Liberty | Fast Liberty |
+|---|---|---|
+| Setup slack | 0.819 ns | 1.333 ns |
+| Hold slack | 0.238 ns | 0.097 ns |
+| Power, from the flow's report | 10.6 mW | 16.2 mW |
+| Standard-cell area | 43651 µm² | |
+| Cells, fill excluded | 3306 | |
+| Detailed-route and antenna violations | 0 | |
+
+These figures come from `signoff sim -j 1 signoff/ruban.toml flow --corner typical` at commit 2f6eb6c, which took 618 CPU seconds, 462 of them in detailed routing. The flow's power rests on OpenSTA's default switching activity, not on a simulated one, and is far above the controller's power in operation (design notes, controller flow).
+
+The flow's `make lvs` is not run, because as installed it compares nothing: the platform's configuration leaves `KLAYOUT_LVS_FILE` unset, so the target writes "LVS not supported on this platform" and exits 0, and the deck that its comment names is not in the platform.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -80,6 +97,7 @@ CI runs `.ci/run`, which installs the Python packages, builds everything, prints
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlists` |
 | `spice/pll_core.spice` | the analog core above the cells |
 | `rtl/` | the controller, synthesisable SystemVerilog |
+| `flow/` | the controller's OpenROAD flow configuration, SDC and timing script |
 | `model/` | the behavioural loop: Verilog-A ring, XSPICE blocks, co-simulation wrapper |
 | `bench/` | ngspice benches, and the logic bench in SystemVerilog under `bench/logic/` |
 | `ruban/` | Python benches, measurements and runner |
