@@ -5,7 +5,7 @@ BUILD := build
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlists/%.spice)
 
-.PHONY: all netlists va rtl clean test loop loop-direct loop-direct-default
+.PHONY: all netlists va rtl clean test flow loop loop-direct loop-direct-default
 
 all: netlists va rtl
 
@@ -100,6 +100,12 @@ $(BUILD)/plots-requirements.done: requirements-plots.txt
 	@mkdir -p $(@D)
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements-plots.txt
 	@touch $@
+
+# the controller through the kit's OpenROAD flow in build/flow, then OpenSTA on the
+# routed design at the slow and fast Liberty corners; about 10 CPU minutes on two
+# cores, most of them in detailed routing
+flow: $(BUILD)/requirements.done
+	$(PYTHON) -m ruban.flow
 
 test: all $(BUILD)/requirements.done
 	$(PYTHON) -m pytest -q tests

@@ -7,9 +7,11 @@ phases 45 degrees apart. A counting comparator sets the ring's band and fine
 code in a few reference cycles, and a charge-pump loop then locks the phase on
 the ring's control input.
 
-Every figure below is from the schematic with estimated wire loads, or from
-the behavioural model, as its row says. Nothing is drawn yet, so no figure
-comes from an extracted layout, and the areas are estimates.
+Every figure of the analog core below is from the schematic with estimated
+wire loads, or from the behavioural model, as its row says. The core is not
+drawn yet, so none of its figures comes from an extracted layout, and its
+areas are estimates. The controller's area, power and timing come from its
+routed layout in the kit's OpenROAD flow.
 
 Block diagram
 -------------
@@ -27,8 +29,6 @@ Block diagram
          └───────────►  (8 phase flops, two count captures) ──► ruban_ctrl (SystemVerilog, ref domain)
                                                          sequencer, fcomp (Q), acq (m + n/32), lockdet, regs
     bias (beta multiplier, rppd) ──► nb/pb to every block, vmid 0.6 V
-   ```
-   
 
 The analog core (``spice/pll_core.spice``) holds the bias, the detector, the
 pump and filter, the ring with its control, the sixteen buffers, the divider
@@ -331,12 +331,15 @@ Specification rows
 ------------------
 
 Every row of the specification with its limit and its figure at each corner.
-All figures are from the whole run of ``.ci/run`` on a clean clone of commit
-d9dadc8, whose ``signoff run signoff/ruban.toml`` ran each bench named in the
+The figures of the analog core and of the logic bench are from the whole run
+of ``.ci/run`` on a clean clone of commit d9dadc8, whose ``signoff run signoff/ruban.toml`` ran each bench named in the
 last column at every corner of its row. A row judged at one corner only, or
 at a crossing, has its figure in that corner's column. Nothing is drawn yet,
-so no figure comes from an extracted layout. The random jitter is an
-estimate from .noise and impulse sensitivity.
+so no figure of the analog core comes from an extracted layout. The random
+jitter is an estimate from .noise and impulse sensitivity. The flow's rows
+are from ``signoff sim -j 1 signoff/ruban.toml flow`` at commit 2f6eb6c, on
+the routed controller, with the worst of the kit's two Liberty corners in the
+typical column.
 
 .. list-table::
    :header-rows: 1
@@ -525,25 +528,25 @@ estimate from .noise and impulse sensitivity.
      - logic
    * - setup_slack
      - at least 0 ns
-     - not measured
+     - 0.819 (slow Liberty; fast 1.333)
      -
      -
-     -
-     - flow not built
+     - routed layout, OpenSTA
+     - flow
    * - hold_slack
      - at least 0 ns
-     - not measured
+     - 0.097 (fast Liberty; slow 0.238)
      -
      -
-     -
-     - flow not built
+     - routed layout, OpenSTA
+     - flow
    * - route_violations
      - 0
-     - not measured
+     - 0
      -
      -
-     -
-     - flow not built
+     - routed layout, OpenSTA
+     - flow
    * - reference_spur (stretch)
      - at most -35 dBc
      - not measured
@@ -628,7 +631,14 @@ LEF size, and takes the devices to fill half of the block.
      - 452
 
 The analog core comes to about 0.060 mm2, of which the loop
-filter's capacitors are more than half.
+filter's capacitors are more than half. The controller takes 43651 um2 of
+standard cells at 43 % utilisation of its core, from the routed layout of the
+flow (section Controller below).
+
+The controller's power is not in the 6.4 mW above. The flow reports 10.6 mW
+at the slow Liberty corner, but that figure rests on OpenSTA's default
+switching activity and not on the controller's own, so it is no measure of
+its power in operation.
 
 Plots
 -----
@@ -954,9 +964,52 @@ The logic bench closes the controller around a behavioural ring, divider,
 sampler and analog loop in Icarus and runs 30 cases with no failure and no
 unknown output bit after reset (``python3 -m ruban.logic`` at commit 0aa54e6).
 
+Controller
+----------
+
+The controller is placed and routed by the kit's OpenROAD flow (``make
+flow``, the ``flow`` bench). The figures below are from the flow's reports
+and from OpenSTA on the routed netlist with the flow's extraction and a 5 %
+derate, in ``signoff sim -j 1 signoff/ruban.toml flow --corner typical`` at
+commit 2f6eb6c. The Liberty corners are the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) views.
+
+.. list-table:: Controller, routed
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 0.819
+     - 1.333
+   * - Hold slack (ns)
+     - 0.238
+     - 0.097
+   * - Power, flow's report (mW)
+     - 10.6
+     - 16.2
+
+.. list-table:: Controller area
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Standard-cell area (um2)
+     - 43651
+   * - Cells, fill excluded
+     - 3306
+   * - Utilisation of the core
+     - 43 %
+   * - Detailed-route and antenna violations
+     - 0
+
+The flow's power rests on OpenSTA's default switching activity propagated
+through the logic, not on a simulated one, and lies far above the
+controller's power in operation (design notes, controller flow).
+
 Not yet measured
 ----------------
 
-The controller's flow, the reference spur and the supply jitter are not built
-yet, nor the drawn ring. ``signoff/pending`` lists each open item with its
-reason.
+The reference spur and the supply jitter are not built yet, nor the drawn
+ring. ``signoff/pending`` lists each open item with its reason.
