@@ -1601,12 +1601,12 @@ model delays the phases by it.
 
 After the mend (commit 894811e), the model bench's cold starts give:
 
-========  ==============  ============  ============  ======================
-Corner    residual (LSB)  lock (us)     lol in lock   phase buffer delay
-========  ==============  ============  ============  ======================
+========  ==============  =============  ============  ======================
+Corner    residual (LSB)  lock (us)      lol in lock   phase buffer delay
+========  ==============  =============  ============  ======================
 typical   0.39 (N = 9)    4.82 (N = 12)  none          421.7 ps
 slow      0.54 (N = 11)   4.60 (N = 10)  none          645.5 ps
-========  ==============  ============  ============  ======================
+========  ==============  =============  ============  ======================
 
 from ``signoff sim -j 1 signoff/ruban.toml model --corner typical`` and
 ``--corner slow``, schematic fits. The comparator bench, on transistors,
