@@ -73,6 +73,10 @@ The second does the same set-up and runs the project's tests:
 
 CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with twice as many jobs as cores and then `make test`. The benches lower their own priority by their length, so that the loop's chains of transistor runs and the comparator's run keep a core each while the shorter runs fill the rest. The whole run takes about 35 minutes on 8 cores (2075 s at commit d9dadc8), over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_aim).
 
+## Datasheet plots and area
+
+`make plots` runs the `ring` bench at typical, slow and fast and the `model` bench at typical (about 40 CPU minutes), then writes the datasheet's plots `doc/img/tuning.png`, `lock.png` and `phase_noise.png` with `python3 -m ruban.plots`; it installs matplotlib from `requirements-plots.txt` first. The committed plots come from runs at commit 9378172 on the schematic. `make area` estimates each analog block's area from its netlist until the block is drawn (about 0.060 mm² for the core at commit ccc35ec, more than half of it the loop filter's capacitors); the datasheet gives the rule and the table.
+
 ## Controller flow
 
 `make flow` takes the controller `ruban_ctrl` from `rtl/` through the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2): synthesis with Yosys's built-in read_slang, floorplan, placement, clock tree, routing and the final report with its OpenRCX extraction. The flow is pointed at the design by `DESIGN_CONFIG=flow/config.mk` and `WORK_HOME=build/flow`; it is neither copied nor edited. OpenSTA then times the routed netlist with the extracted parasitics and `flow/ruban_ctrl.sdc` (5 % derate), at the kit's slow and then its fast Liberty corner, one at a time. The command is `python3 -m ruban.flow`, which is also the `flow` bench of `signoff/ruban.toml`; there it runs from scratch in its own folder. The flow runs on two threads.
