@@ -604,20 +604,10 @@ def bench(folder, chosen):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.model", description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--res", help="resistor section in place of the corner's: typ, bcs or wcs")
-    parser.add_argument("--cap", help="cap_cmim section in place of the corner's: typ, bcs or wcs")
+    sim.corner_arguments(parser)
     args = parser.parse_args(argv)
     sim.lower_priority(sim.LONG_NICE)
-    replaced = (args.vdd, args.temp, args.res, args.cap)
-    if not args.corner and any(value is not None for value in replaced):
-        parser.error("--vdd, --temp, --res and --cap need --corner")
-    chosen = sim.corner(args.corner, *replaced) if args.corner else None
-    if chosen is None and sim.signoff_header() is None:
-        parser.error("give --corner outside a signoff run")
-    tag = sim.corner_tag(args.corner, *replaced) if args.corner else "None"
+    chosen, tag = sim.chosen_corner(parser, args)
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "model" / tag)
     start = sim.cpu_seconds(own=True)
     try:

@@ -218,13 +218,15 @@ def temperature(corner_names, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.ring", description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
+    sim.corner_arguments(parser)
     parser.add_argument("--temperature", action="store_true",
                         help="held codes near 400 and 600 MHz over -40, 27 and 125 C at every corner")
     args = parser.parse_args(argv)
     sim.lower_priority()
 
     if args.temperature:
+        if any(value is not None for value in (args.vdd, args.temp, args.res, args.cap)):
+            parser.error("--temperature runs every corner at its own supply and passives")
         names = [args.corner] if args.corner else list(sim.corners())
         try:
             rows = temperature(names, sim.ROOT / "build" / "ring-temperature")
@@ -238,10 +240,8 @@ def main(argv=None):
         print(f"cpu_s = {sim.cpu_seconds():.0f}")
         return 0
 
-    chosen = sim.corner(args.corner) if args.corner else None
-    if chosen is None and sim.signoff_header() is None:
-        parser.error("give --corner outside a signoff run")
-    folder = Path(sim.os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "ring" / args.corner)
+    chosen, tag = sim.chosen_corner(parser, args)
+    folder = Path(sim.os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "ring" / tag)
     try:
         table, figures = report(run_figures(folder / "tune", chosen))
     except (sim.SimulationError, measure.MeasurementError) as error:

@@ -242,27 +242,44 @@ def assemble(deck_path, chosen=None, cells=(), params=None, seed=1, options="", 
     return title + head + cell_netlists(cells) + extra + body
 
 
+def corner_arguments(parser, default=None):
+    """--corner and the conditions that may replace the corner's own, on a bench's command line."""
+    parser.add_argument("--corner", default=default,
+                        help="run outside signoff at this corner" if default is None else None)
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--res", help="rppd, rsil and rhigh section in place of the corner's: typ, bcs or wcs")
+    parser.add_argument("--cap", help="cap_cmim section in place of the corner's: typ, bcs or wcs")
+
+
+def chosen_corner(parser, args):
+    """The corner that corner_arguments gave, or None under signoff, and its run folder tag."""
+    replaced = (args.vdd, args.temp, args.res, args.cap)
+    if not args.corner:
+        if any(value is not None for value in replaced):
+            parser.error("--vdd, --temp, --res and --cap need --corner")
+        if signoff_header() is None:
+            parser.error("give --corner outside a signoff run")
+        return None, "signoff"
+    try:
+        return corner(args.corner, *replaced), corner_tag(args.corner, *replaced)
+    except SimulationError as error:
+        parser.error(str(error))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.sim", description=__doc__)
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--res", help="rppd, rsil and rhigh section: typ, bcs or wcs")
-    parser.add_argument("--cap", help="cap_cmim section: typ, bcs or wcs")
+    corner_arguments(parser, default="typical")
     parser.add_argument("--cells", default="", help="comma-separated cells under build/netlists")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, repeatable")
     parser.add_argument("--osdi", action="append", default=[])
     parser.add_argument("--out", help="run folder (default build/sim/DECK-CORNER)")
     args = parser.parse_args(argv)
 
-    try:
-        chosen = corner(args.corner, args.vdd, args.temp, args.res, args.cap)
-    except SimulationError as error:
-        parser.error(str(error))
+    chosen, tag = chosen_corner(parser, args)
     cells = [name for name in args.cells.split(",") if name]
     params = dict(item.split("=", 1) for item in args.param)
-    tag = corner_tag(args.corner, args.vdd, args.temp, args.res, args.cap)
     folder = Path(args.out) if args.out else ROOT / "build" / "sim" / f"{Path(args.deck).stem}-{tag}"
     try:
         log = run(assemble(args.deck, chosen, cells, params), folder, args.osdi)

@@ -22,3 +22,27 @@ def test_corner_refuses_an_unknown_section():
 def test_corner_tag_names_every_replacement():
     assert sim.corner_tag("fast", 1.14, 125, "wcs", None) == "fast-1.14V-125C-res_wcs"
     assert sim.corner_tag("slow", res="bcs", cap="bcs") == "slow-res_bcs-cap_bcs"
+
+
+def parsed(argv):
+    import argparse
+    parser = argparse.ArgumentParser()
+    sim.corner_arguments(parser)
+    return parser, parser.parse_args(argv)
+
+
+def test_chosen_corner_carries_the_replacements(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    chosen, tag = sim.chosen_corner(*parsed(["--corner", "slow", "--res", "bcs", "--cap", "bcs"]))
+    assert (chosen["process"], chosen["res"], chosen["cap"]) == ("ss", "bcs", "bcs")
+    assert tag == "slow-res_bcs-cap_bcs"
+
+
+def test_chosen_corner_refuses_replacements_without_a_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit):
+        sim.chosen_corner(*parsed(["--res", "bcs"]))
+    with pytest.raises(SystemExit):
+        sim.chosen_corner(*parsed([]))
+    with pytest.raises(SystemExit):
+        sim.chosen_corner(*parsed(["--corner", "fast", "--cap", "high"]))
