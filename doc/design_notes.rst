@@ -2348,8 +2348,44 @@ is not acquired at -40 C, so ``drift_margin`` is not printed (a failed row);
 N = 8 to 11 give -534 to -2074 mV, the same cause as the slow corner's open
 row. The random jitter estimate rises to 32.7 and 30.7 ps, against a row that
 is already missed at every corner. Both are listed in ``signoff/pending`` as
-``passive_crossings``. The comparator, phases and ring benches are not run at
-the passive crossings.
+``passive_crossings``.
+
+The ring bench was run at both passive crossings at commit 77b7c23
+(``python3 -m ruban.ring --corner slow --res bcs --cap bcs``, 266 CPU s, and
+``--corner fast --res wcs --cap wcs``, 295 CPU s, schematic). Its rows hold
+at both:
+
+.. list-table:: Ring bench at the passive crossings
+   :header-rows: 1
+
+   * - Figure
+     - slow, bcs
+     - fast, wcs
+   * - fmin, fmax (MHz)
+     - 257.6, 776.3
+     - 289.5, 1178
+   * - Least band overlap (%)
+     - 31.55
+     - 169.1
+   * - Least fine range (%)
+     - 18.09
+     - 43.84
+   * - Gain (f per V)
+     - 0.143
+     - 0.335
+   * - Crossing slope at 600 MHz (mV/ps)
+     - 1.41
+     - 1.02
+   * - Supply sensitivity (f per V)
+     - 1.65
+     - 0.61
+
+At slow with the passives at bcs the band capacitors are larger, so the least
+overlap is 31.55 % against the row's 30 %, the fine range 18.1 % against the
+plan's 21 %, and the gain 0.143 f per volt against the plan's 0.24. The
+model bench at the same crossing gave 64.1 degrees of phase margin with the
+pump current there, so the lower gain holds the loop. The comparator and
+phases benches are not run at the passive crossings.
 
 The bias and the buffers carry rsil, rppd, rhigh and cap_cmim as well, and
 their benches were run the same way (``python3 -m ruban.sim bench/bias.sp
