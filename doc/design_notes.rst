@@ -2380,9 +2380,11 @@ at both:
      - 1.65
      - 0.61
 
-At slow with the passives at bcs the band capacitors are larger, so the least
-overlap is 31.55 % against the row's 30 %, the fine range 18.1 % against the
-plan's 21 %, and the gain 0.143 f per volt against the plan's 0.24. The
+At slow with the passives at bcs the least overlap is 31.55 % against the
+row's 30 %, the fine range 18.1 % against the plan's 21 %, and the gain
+0.143 f per volt against the plan's 0.24. The bias's ring unit is 11.86 uA
+there against 8.34 uA at slow (bias bench, below), and the narrower fine
+range has not been traced further. The
 model bench at the same crossing gave 64.1 degrees of phase margin with the
 pump current there, so the lower gain holds the loop. The comparator and
 phases benches are not run at the passive crossings.
