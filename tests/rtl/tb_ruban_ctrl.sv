@@ -16,48 +16,7 @@ module tb_ruban_ctrl;
     localparam int  DITHER_CYCLES = 2000;
     localparam int  MANUAL_CYCLES = 800;
 
-    logic       clk_ref = 1'b0;
-    logic       rst_n;
-    logic [3:0] reg_addr = 4'h0;
-    logic [7:0] reg_wdata = 8'h00;
-    logic       reg_write = 1'b0;
-    logic [7:0] reg_rdata;
-    logic [7:0] s = 8'h00;
-    logic [5:0] k = 6'd0;
-    logic [5:0] j = 6'd0;
-    logic [6:0] b;
-    logic [4:0] n;
-    logic [3:0] ndiv;
-    logic       hold;
-    logic       pfd_en;
-    logic       div_rst;
-    logic       pd;
-    logic       lock;
-    logic       lol;
-    logic       cal_fail;
-
-    ruban_ctrl dut (
-        .clk_ref   (clk_ref),
-        .rst_n     (rst_n),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_write (reg_write),
-        .reg_rdata (reg_rdata),
-        .s         (s),
-        .k         (k),
-        .j         (j),
-        .fb        (1'b0),
-        .b         (b),
-        .n         (n),
-        .ndiv      (ndiv),
-        .hold      (hold),
-        .pfd_en    (pfd_en),
-        .div_rst   (div_rst),
-        .pd        (pd),
-        .lock      (lock),
-        .lol       (lol),
-        .cal_fail  (cal_fail)
-    );
+    `include "controller.svh"
 
     // decoder alone, for single wrong bits
     logic [7:0]        probe_s = 8'h0f;

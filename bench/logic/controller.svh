@@ -1,0 +1,22 @@
+    logic       clk_ref = 1'b0;
+    logic       rst_n;
+    logic [3:0] reg_addr = 4'h0;
+    logic [7:0] reg_wdata = 8'h00;
+    logic       reg_write = 1'b0;
+    logic [7:0] reg_rdata;
+    logic [7:0] s = 8'h00;
+    logic [5:0] k = 6'd0;
+    logic [5:0] j = 6'd0;
+    logic       fb = 1'b0;
+    logic [6:0] b;
+    logic [4:0] n;
+    logic [3:0] ndiv;
+    logic       hold;
+    logic       pfd_en;
+    logic       div_rst;
+    logic       pd;
+    logic       lock;
+    logic       lol;
+    logic       cal_fail;
+
+    ruban_ctrl dut (.*);
