@@ -102,8 +102,8 @@ $(BUILD)/plots-requirements.done: requirements-plots.txt
 	@touch $@
 
 # the controller through the kit's OpenROAD flow in build/flow, then OpenSTA on the
-# routed design at the slow and fast Liberty corners; about 10 CPU minutes on two
-# cores, most of them in detailed routing
+# routed design at the slow and fast Liberty corners and its power from a gate-level
+# run in lock; about 10 CPU minutes on two cores, most of them in detailed routing
 flow: $(BUILD)/requirements.done
 	$(PYTHON) -m ruban.flow
 

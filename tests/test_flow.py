@@ -11,6 +11,8 @@ ROUTE = (CASES / "flow_route.log").read_text()
 DRC = (CASES / "flow_route_drc.rpt").read_text()
 REPORT = (CASES / "flow_report.log").read_text()
 FINISH = (CASES / "flow_finish.rpt").read_text()
+POWER = (CASES / "flow_power_lock.log").read_text()
+BENCH = (CASES / "flow_power_bench.log").read_text()
 
 
 def test_timing_run():
@@ -56,6 +58,52 @@ def test_power():
     assert flow.power(FINISH) == {"slow": 1.06e-2, "fast": 1.62e-2}
 
 
+def test_activity_power():
+    assert flow.activity_power(POWER) == {"watts": 1.3447e-3, "share": 1.0}
+
+
+def test_unannotated_pins_lower_the_share():
+    text = POWER.replace("unannotated     0\nUnannotated pins:\n",
+                         "unannotated     2\nUnannotated pins:\n _1021_/Q_N\n _1022_/Q_N\n")
+    assert flow.activity_power(text)["share"] == pytest.approx(11450 / 11452, abs=1e-6)
+
+
+def test_unannotated_majority_raises():
+    pins = "".join(f" _{index}_/Y\n" for index in range(11451))
+    text = POWER.replace("unannotated     0\nUnannotated pins:\n", f"unannotated 11451\nUnannotated pins:\n{pins}")
+    with pytest.raises(MeasurementError):
+        flow.activity_power(text)
+
+
+def test_bench_log():
+    figures = flow.bench_figures(BENCH, "lock")
+    assert figures["fb_period_ns"] == 20.0
+    assert figures["lock_cycles"] == 230
+    assert figures["window_cycles"] == 200
+    assert figures["trace"][-1] == "trace 234 0c 70 1b c 0100100"
+
+
+def test_startup_log_needs_no_window_cycles():
+    text = BENCH.replace("window_cycles = 200\n", "")
+    assert flow.bench_figures(text, "startup")["fb_period_ns"] == 20.0
+    with pytest.raises(MeasurementError):
+        flow.bench_figures(text, "lock")
+
+
+def test_outputs_compared():
+    rtl = flow.bench_figures(BENCH, "lock")["trace"]
+    flow.same_outputs(rtl[:4], rtl)
+    flow.same_outputs(rtl, rtl)
+    with pytest.raises(MeasurementError):
+        flow.same_outputs(rtl[:3] + ["trace 6 0c 70 01 c 1010000"], rtl)
+    with pytest.raises(MeasurementError):
+        flow.same_outputs(rtl + rtl[-1:], rtl)
+
+
+def lock_bench(text):
+    return flow.bench_figures(text, "lock")
+
+
 GARBLED = {
     flow.timing_figures: (TIMING, [
         ("worst slack max 0.8190\n", ""),
@@ -93,6 +141,30 @@ GARBLED = {
         ("Corner: slow", "Corner: fast"),
         ("1.62e-02 100.0%", "3.24e-02 100.0%"),
         ("Total                  4.75e-03", "Total                  4.75e-0x"),
+    ]),
+    flow.activity_power: (POWER, [
+        ("== end\n", ""),
+        ("== power\n", "== power\nWarning 1452: clock fb vcd period 20.000 differs from SDC clock period 5.700\n"),
+        ("Annotated 11450 pin activities.", "Annotated 11449 pin activities."),
+        ("Annotated 11450 pin activities.\n", ""),
+        ("vcd         11450", "vcd         eleven"),
+        ("unannotated     0\n", ""),
+        ("Unannotated pins:\n", "Unannotated pins:\n _1021_/Q_N\n"),
+        ("Power (Watts)", "Power (mW)"),
+        ("1.344700e-03 100.0%", "2.689400e-03 100.0%"),
+        ("Total                1.121190e-03", "Total                1.121190e-0x"),
+        ("Total                1.121190e-03", "Total                1.121190e-03\nTotal                1.121190e-03"),
+    ]),
+    lock_bench: (BENCH, [
+        ("end of bench\n", ""),
+        ("failures = 0", "failures = 1"),
+        ("failures = 0", "failures = 0\nFAIL lock not held in the window at 7000000"),
+        ("fb_rises = 200\n", ""),
+        ("fb_rises = 200", "fb_rises = 0"),
+        ("window_end_ns = 9651.000", "window_end_ns = 5651.000"),
+        ("lock_cycles = 230", "lock_cycles = 230\nlock_cycles = 230"),
+        ("trace 234 0c 70 1b c 0100100", "trace 234 0c 70 1b c 01001x0"),
+        ("trace 234 0c 70 1b c 0100100", "trace 234 0c 70 1b 0100100"),
     ]),
 }
 
