@@ -635,10 +635,13 @@ filter's capacitors are more than half. The controller takes 43651 um2 of
 standard cells at 43 % utilisation of its core, from the routed layout of the
 flow (section Controller below).
 
-The controller's power is not in the 6.4 mW above. The flow reports 10.6 mW
-at the slow Liberty corner, but that figure rests on OpenSTA's default
-switching activity and not on the controller's own, so it is no measure of
-its power in operation.
+The controller draws 1.34 mW in lock at N = 12 and a 50 MHz reference, at
+the kit's typical Liberty corner (1.2 V, 25 C). The figure comes from the
+routed layout with its extracted parasitics and from the switching activity
+of a gate-level simulation of the routed netlist, in ``signoff sim -j 1
+signoff/ruban.toml flow --corner typical`` at commit 75f9998 (section
+Controller below). With the core's 6.4 mW the whole IP draws 7.7 mW at
+typical, against 14 mW.
 
 Plots
 -----
@@ -971,8 +974,9 @@ The controller is placed and routed by the kit's OpenROAD flow (``make
 flow``, the ``flow`` bench). The figures below are from the flow's reports
 and from OpenSTA on the routed netlist with the flow's extraction and a 5 %
 derate, in ``signoff sim -j 1 signoff/ruban.toml flow --corner typical`` at
-commit 2f6eb6c. The Liberty corners are the kit's slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) views.
+commit 2f6eb6c. The run at commit 75f9998 gave the same timing and area. The
+Liberty corners are the kit's typical (1.2 V, 25 C), slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) views.
 
 .. list-table:: Controller, routed
    :header-rows: 1
@@ -986,9 +990,6 @@ fast (1.32 V, -40 C) views.
    * - Hold slack (ns)
      - 0.238
      - 0.097
-   * - Power, flow's report (mW)
-     - 10.6
-     - 16.2
 
 .. list-table:: Controller area
    :header-rows: 1
@@ -1004,9 +1005,48 @@ fast (1.32 V, -40 C) views.
    * - Detailed-route and antenna violations
      - 0
 
-The flow's power rests on OpenSTA's default switching activity propagated
-through the logic, not on a simulated one, and lies far above the
-controller's power in operation (design notes, controller flow).
+The controller's power comes from a gate-level simulation of the routed
+netlist (``6_final.v`` with the kit's cell models, in Icarus without delays),
+closed around the logic bench's behavioural ring, divider, sampler and
+analog loop. The run starts from reset at N = 12 and a 50 MHz reference and
+passes through the bias and ring waits, hold settling and acquisition to
+lock, which is set 230 reference cycles after reset is released. The
+netlist's outputs equal those of the RTL in every cycle of the run. The
+window in lock starts 50 reference cycles after lock is set and lasts 200
+reference cycles (4 us), with lock held throughout. The start-up window runs
+from reset release to lock. OpenSTA reads the VCD of the controller's nets
+and cell pins with the flow's extraction, and the VCD annotates 11450 of the
+11450 pins (100 %). The figures below are from ``signoff sim -j 1
+signoff/ruban.toml flow --corner typical`` at commit 75f9998.
+
+.. list-table:: Controller power (mW)
+   :header-rows: 1
+
+   * - Activity
+     - Typical
+     - Slow
+     - Fast
+   * - In lock, gate-level simulation
+     - 1.34
+     - 1.08
+     - 1.67
+   * - Start-up to lock, gate-level simulation
+     - 1.40
+     -
+     -
+   * - OpenSTA's default activity, flow's report
+     -
+     - 10.6
+     - 16.2
+
+In lock at typical the 224 flip-flops take 0.67 mW, the clock tree 0.59 mW,
+the other logic 0.08 mW and leakage 0.6 uW. Most of it is drawn by the clock
+at every reference cycle whether the state moves or not, since the design
+has no clock gating. Glitches are not counted, because the simulation has
+no delays. The flow's own figure rests on OpenSTA's default switching
+activity propagated through the logic, a mean of about 5.5 toggles a
+reference cycle on each cell output, and lies far above the controller's
+power in operation (design notes, controller flow).
 
 Not yet measured
 ----------------

@@ -2541,8 +2541,10 @@ Flow's power
    propagated through the logic, not a simulated activity. On the routed
    design at slow this gives the cell outputs a mean of 277 MHz of toggles,
    about 5.5 a reference cycle, and some nets more than 4 GHz, so the 10.6 and
-   16.2 mW of the report are far above the controller's own power. A figure
-   from the logic bench's activity is not built.
+   16.2 mW of the report are far above the controller's own power. The bench
+   prints them as power_default_activity_slow_mw and
+   power_default_activity_fast_mw, beside the power from gate-level activity
+   below.
 
 Route log counts
    The router prints a violation count after each iteration. A parser that
@@ -2568,4 +2570,71 @@ Run time
    routing sets the time: its first iteration left 1294 violations and the
    fourth none. ``python3 -m ruban.flow`` at commit bf99f7a with an empty
    HOME and only PATH, PDK_ROOT and SIGNOFF_DIR set gave the same figures,
-   so CI needs no package beyond the machine's for the flow.
+   so CI needs no package beyond the machine's for the flow. At commit
+   75f9998 the bench took 672 CPU seconds, 501 of them in detailed routing.
+   The gate-level simulations and the four power runs, run alone on the
+   same routed design, took 11 CPU seconds.
+
+Power from gate-level activity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After timing, the bench compiles ``bench/logic/tb_power.sv`` in Icarus once
+against the RTL and once against ``6_final.v`` with the kit's cell models
+(``sg13g2_stdcell.v`` and ``sg13g2_udp.v``, no delays). The testbench takes
+the logic bench's behavioural ring, divider, sampler and analog loop
+(``bench/logic/analog_loop.svh``) with its seed, writes N = 12 after reset
+at a 50 MHz reference, and waits for lock. The netlist runs twice, once
+with a VCD of the controller over 200 reference cycles starting 50 cycles
+after lock, and once with a VCD from reset release to lock. Each run prints
+the outputs before every rising edge, and these must equal the RTL's cycle
+by cycle. ``flow/power.tcl`` reads the routed design as ``flow/timing.tcl``
+does, reads the VCD with scope ``tb_power/dut`` and runs report_power, at
+the typical, slow and fast Liberty corners for the window in lock and at
+typical for the start-up.
+
+The window in lock begins, with ``$dumpvars``, and ends 1 ns after a
+rising edge, so that the VCD's first and last timestamps, between which
+OpenSTA divides the transitions, span whole reference cycles. OpenSTA warns
+if the VCD gives a clock pin a period more than 10 % away from its SDC
+clock, and the bench fails on that warning as on any other. It also fails
+when fewer than 90 % of the pins are annotated from the VCD. With every
+cell's pins in the VCD, 11450 of 11450 pins are annotated.
+
+In ``signoff sim -j 1 signoff/ruban.toml flow --corner typical`` at commit
+75f9998, lock was set 230 reference cycles after reset release, and the
+power was:
+
+==========================  =======  =====  =====
+Window                      Typical  Slow   Fast
+==========================  =======  =====  =====
+in lock (mW)                1.34     1.08   1.67
+reset release to lock (mW)  1.40
+==========================  =======  =====  =====
+
+Clock activity in the power run
+   The first runs gave 1.61, 1.29 and 2.00 mW in lock at typical, slow and
+   fast. OpenSTA takes the activity of every pin in a clock network from its
+   SDC clock and not from the VCD, and warned that fb's VCD period of 20 ns
+   differed from the SDC's 5.7 ns. The SDC's fb period is the bound for the
+   fastest ring over N = 8, so the fb tree and the watchdog's 20 flip-flops
+   were counted at 3.5 times their rate in lock. ``flow/power.tcl`` now
+   defines fb again with the period of the simulated window (its length over
+   its fb cycles, 20 ns in lock and 47 ns over the start-up) and propagates
+   it, which gave the figures above.
+
+Timing simulation
+   A run with delays, from OpenSTA's write_sdf at typical into Icarus with
+   ``-gspecify -ginterconnect`` and ``$sdf_annotate``, was not annotated.
+   Icarus 13.0 reported syntax errors and unfound ports at the netlist's
+   escaped names (for example ``bias_wait[7]$_DFFE_PN0P_``) and stopped
+   reading the SDF, so the bench runs without delays and glitches are not
+   counted. Without delays
+   the clock tree's buffers still order the events at each edge, and the
+   outputs' cycle-by-cycle match with the RTL is the bench's check against
+   a race between a flip-flop and its clock.
+
+Cell model notices
+   Icarus prints 68 notices "sorry: ifnone with an edge-sensitive path is
+   not supported" for the cell models' specify blocks, which it skips
+   without ``-gspecify``. The bench passes those and fails on any other
+   line from the compiler.

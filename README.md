@@ -75,18 +75,20 @@ CI runs `.ci/run`, which installs the Python packages, builds everything, prints
 
 ## Controller flow
 
-`make flow` takes the controller `ruban_ctrl` from `rtl/` through the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2): synthesis with Yosys's built-in read_slang, floorplan, placement, clock tree, routing and the final report with its OpenRCX extraction. The flow is pointed at the design by `DESIGN_CONFIG=flow/config.mk` and `WORK_HOME=build/flow`; it is neither copied nor edited. OpenSTA then times the routed netlist with the extracted parasitics and `flow/ruban_ctrl.sdc` (5 % derate), at the kit's slow and then its fast Liberty corner, one at a time. The command is `python3 -m ruban.flow`, which is also the `flow` bench of `signoff/ruban.toml`; there it runs from scratch in its own folder. The flow runs on two threads.
+`make flow` takes the controller `ruban_ctrl` from `rtl/` through the kit's stock OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2): synthesis with Yosys's built-in read_slang, floorplan, placement, clock tree, routing and the final report with its OpenRCX extraction. The flow is pointed at the design by `DESIGN_CONFIG=flow/config.mk` and `WORK_HOME=build/flow`; it is neither copied nor edited. OpenSTA then times the routed netlist with the extracted parasitics and `flow/ruban_ctrl.sdc` (5 % derate), at the kit's slow and then its fast Liberty corner, one at a time. Next the routed netlist is simulated in Icarus with the kit's cell models around the logic bench's behavioural ring, divider, sampler and loop, from reset to lock at N = 12 and a 50 MHz reference, and OpenSTA reports its power from the simulated activity at the typical, slow and fast Liberty corners (`flow/power.tcl`). The command is `python3 -m ruban.flow`, which is also the `flow` bench of `signoff/ruban.toml`; there it runs from scratch in its own folder. The flow runs on two threads.
 
-| Figure | Slow Liberty | Fast Liberty |
-|---|---|---|
-| Setup slack | 0.819 ns | 1.333 ns |
-| Hold slack | 0.238 ns | 0.097 ns |
-| Power, from the flow's report | 10.6 mW | 16.2 mW |
-| Standard-cell area | 43651 µm² | |
-| Cells, fill excluded | 3306 | |
-| Detailed-route and antenna violations | 0 | |
+| Figure | Typical Liberty | Slow Liberty | Fast Liberty |
+|---|---|---|---|
+| Setup slack | | 0.819 ns | 1.333 ns |
+| Hold slack | | 0.238 ns | 0.097 ns |
+| Power in lock, gate-level activity | 1.34 mW | 1.08 mW | 1.67 mW |
+| Power from start-up to lock, gate-level activity | 1.40 mW | | |
+| Power, OpenSTA's default activity in the flow's report | | 10.6 mW | 16.2 mW |
+| Standard-cell area | 43651 µm² | | |
+| Cells, fill excluded | 3306 | | |
+| Detailed-route and antenna violations | 0 | | |
 
-These figures come from `signoff sim -j 1 signoff/ruban.toml flow --corner typical` at commit 2f6eb6c, which took 618 CPU seconds, 462 of them in detailed routing. The flow's power rests on OpenSTA's default switching activity, not on a simulated one, and is far above the controller's power in operation (design notes, controller flow).
+These figures come from `signoff sim -j 1 signoff/ruban.toml flow --corner typical` at commit 75f9998, which took 672 CPU seconds, 501 of them in detailed routing and about 11 in the gate-level simulations and power runs. The run at commit 2f6eb6c gave the same timing, area and default-activity power in 618 CPU seconds. The power in lock and over the start-up comes from the routed layout with its extraction and from a gate-level simulation of the routed netlist, with every pin of the netlist annotated from its VCD. The window in lock is 200 reference cycles long. With the analog core's 6.4 mW the whole IP draws 7.7 mW at typical, against 14 mW. The default-activity power rests on OpenSTA's default switching activity and is far above the controller's power in operation (design notes, controller flow).
 
 The flow's `make lvs` is not run, because as installed it compares nothing: the platform's configuration leaves `KLAYOUT_LVS_FILE` unset, so the target writes "LVS not supported on this platform" and exits 0, and the deck that its comment names is not in the platform.
 
