@@ -85,7 +85,7 @@ def run(folder):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise sim.SimulationError(f"{tool} is not installed")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / f"{TOP}.vvp"
     compiled = subprocess.run(
