@@ -493,7 +493,7 @@ typical column.
      - loop
    * - power
      - at most 14 mW
-     - 6.4
+     - 6.4 (analog core; 7.7 with the controller)
      -
      -
      - schematic
@@ -568,7 +568,7 @@ The crossings are ss, 1.14 V, -40 C in the slow column and ff, 1.26 V,
 Power and area
 --------------
 
-The whole core draws 6.4 mW at typical at 600 MHz and N = 12, from the
+The analog core draws 6.4 mW at typical at 600 MHz and N = 12, from the
 supply current of the loop bench's ten cycles in lock (schematic, whole run
 at commit d9dadc8), against 14 mW. Of this, the ring draws 2.91 mW and its
 control 0.22 mW in band 4 at fine code 16 and vctrl = 0.6 V (584.8 MHz,

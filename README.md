@@ -41,7 +41,7 @@ Figures of the analog core come from the schematic with estimated wire loads or 
 | lock | ≥ 64 cycles | 195 / 195 / 194 cycles | schematic, split run | `loop` bench |
 | static_phase_error | ≤ 40 ps | 4.3 / 5.3 / 1.8 ps | schematic, split run | `loop` bench |
 | model_agreement | ≤ 20 % | 1.6 / 5.0 / 2.4 % | schematic against model | `loop` bench |
-| power | ≤ 14 mW at typical | 6.4 mW at typical | schematic | `loop` bench (ten cycles at 600 MHz) |
+| power | ≤ 14 mW at typical | 6.4 mW at typical for the analog core, 7.7 mW with the controller's 1.34 mW in lock | schematic; controller from its routed layout and gate-level activity | `loop` bench (ten cycles at 600 MHz); controller from the `flow` bench at commit 75f9998 |
 | lock_count | ≤ 1 LSB | 0 / 0 / 1 LSB | schematic, ten cycles started in lock | `loop` bench |
 | lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `loop` bench |
 | lock_hold | ≤ 100 ps | 13.3 / 17.6 / 12.8 ps | schematic, ten cycles started in lock | `loop` bench |
