@@ -1,18 +1,33 @@
-"""Charge pump at one corner: up and down currents, dump follower, working range and step charge."""
+"""Charge pump at one corner: up and down currents, dump follower, working range and step charge,
+then the reference spur of detector, pump and filter in lock with the ring's gain."""
 
 import argparse
+import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from ruban import measure, sim
+from ruban import measure, sim, supply
 
-CELLS = ["bias", "cp", "lpf"]
+CELLS = ["bias", "pfd", "cp", "lpf", "ring", "ring_ctrl", "phase_buf", "clock_buf"]
 DECK = sim.ROOT / "bench" / "pump.sp"
 STATES = ("up", "dn", "both", "off")
 SPAN = (0.35, 0.85)
 TOLERANCE = 0.10
+
+# lock: feedback offset by a secant on vctrl's drift, then vctrl's ripple
+LOCK_DECK = sim.ROOT / "bench" / "pump_lock.sp"
+LOCK_CELLS = ["bias", "pfd", "cp", "lpf", "ring_ctrl"]
+REFERENCE = supply.REFERENCE
+LOCK_CYCLES = 9
+WARM_CYCLES = 3
+LOCK_STEP = 100e-12
+FIRST_OFFSETS = (0.0, 20e-12)
+OFFSET_TOLERANCE = 0.1e-12
+SEARCH_RUNS = 5
+HARMONICS = 3
 
 
 def sweep(path):
@@ -175,6 +190,138 @@ def steps_from(figures):
     return steps
 
 
+# spur in lock
+
+def drift_per_cycle(time, value, moments):
+    """Mean change of value from one moment to the next, the moments a reference period apart."""
+    time, value = measure._trace(time, value)
+    moments = np.asarray(moments, dtype=float)
+    if moments.size < 3:
+        raise measure.MeasurementError(f"{moments.size} moments, at least three are needed for a drift")
+    if moments[0] < time[0] or moments[-1] > time[-1]:
+        raise measure.MeasurementError("a drift moment lies outside the run")
+    slope, _ = np.polyfit(np.arange(moments.size), np.interp(moments, time, value), 1)
+    return float(slope)
+
+
+def next_offset(offsets, drifts):
+    """Offset at which the line through the last two (offset, drift) points crosses zero."""
+    if len(offsets) < 2 or len(offsets) != len(drifts):
+        raise measure.MeasurementError("a secant needs two offsets, each with its drift")
+    (o0, o1), (d0, d1) = offsets[-2:], drifts[-2:]
+    if d1 == d0 or o1 == o0:
+        raise measure.MeasurementError(f"the drift does not change between offsets {o0:.4g} and {o1:.4g} s")
+    return o1 - d1 * (o1 - o0) / (d1 - d0)
+
+
+def balance(run_at, first=FIRST_OFFSETS, tolerance=OFFSET_TOLERANCE, runs=SEARCH_RUNS, workers=2):
+    """Feedback offset at which vctrl holds, by a secant on its drift a cycle.
+
+    run_at(offset) returns the drift first and anything else after it; the
+    first two offsets run side by side. Returns the offset, its run's result
+    and the number of runs.
+    """
+    offsets = list(first)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(run_at, offsets))
+    drifts = [result[0] for result in results]
+    while len(offsets) < runs:
+        offsets.append(next_offset(offsets, drifts))
+        results.append(run_at(offsets[-1]))
+        drifts.append(results[-1][0])
+        slope = (drifts[-1] - drifts[-2]) / (offsets[-1] - offsets[-2])
+        if abs(drifts[-1]) <= abs(slope) * tolerance:
+            return offsets[-1], results[-1], len(offsets)
+    raise measure.MeasurementError(f"vctrl still drifts {drifts[-1]:.3g} V a cycle after {runs} runs")
+
+
+def detrended(time, value, start, stop):
+    """Points of value from start to stop, the ends interpolated, less the line through the two ends."""
+    time, value = measure._trace(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise measure.MeasurementError(f"the window {start:.4e} to {stop:.4e} s does not lie inside the run")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate([[start], time[inside], [stop]])
+    level = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    return window, level - level[0] - (level[-1] - level[0]) * (window - start) / (stop - start)
+
+
+def harmonics(time, value, frequency, start, cycles, count=HARMONICS):
+    """Complex amplitudes of the first count harmonics of value over whole cycles from start.
+
+    The line through the window's two ends is taken out first, so that a
+    steady drift does not leak into the harmonics.
+    """
+    if cycles < 1:
+        raise measure.MeasurementError("harmonics need at least one whole cycle")
+    period = 1 / frequency
+    window, level = detrended(time, value, start, start + cycles * period)
+    found = []
+    for harmonic in range(1, count + 1):
+        turn = np.exp(-2j * math.pi * harmonic * (window - start) / period)
+        found.append(complex(2 * np.trapezoid(level * turn, window) / (cycles * period)))
+    return found
+
+
+def spur_dbc(kvco, amplitude, frequency, harmonic=1):
+    """Sideband at harmonic x frequency of a ring of gain kvco (Hz/V) whose control carries amplitude (V)."""
+    if not (kvco > 0 and amplitude > 0 and frequency > 0 and harmonic >= 1):
+        raise measure.MeasurementError(f"no spur from gain {kvco!r} Hz/V and amplitude {amplitude!r} V")
+    beta = kvco * amplitude / (harmonic * frequency)
+    return 20 * math.log10(beta / 2)
+
+
+def locked_cycles(time, ref, fb, vc1, warm=WARM_CYCLES):
+    """Drift of vc1 a cycle, the detector's mean phase error and the moments used, after warm cycles.
+
+    vc1 is read a quarter period before each reference edge at the detector,
+    away from the pump's pulses.
+    """
+    references = measure.crossings(time, ref, 0.5 * float(np.max(ref)))
+    feedbacks = measure.crossings(time, fb, 0.5 * float(np.max(fb)))
+    if references.size < warm + 3:
+        raise measure.MeasurementError(f"{references.size} reference edges in the lock run, {warm + 3} are needed")
+    kept, errors = measure.phase_errors(references[warm:], feedbacks)
+    if kept.size != references.size - warm:
+        raise measure.MeasurementError("a reference edge in the lock run has no feedback edge near it")
+    moments = references[warm:] - 0.25 / REFERENCE
+    return drift_per_cycle(time, vc1, moments), float(np.mean(errors)), moments
+
+
+def lock_run(folder, chosen, code, vlock, offset):
+    params = {"code": code, "offset": f"{offset:.6e}", "vlock": f"{vlock:.5f}", "cycles": LOCK_CYCLES,
+              "tmax": f"{LOCK_STEP:g}"}
+    sim.run(sim.assemble(LOCK_DECK, chosen, LOCK_CELLS if chosen is not None else (), params), folder)
+    time, (ref, fb, vctrl, vc1) = measure.read_wrdata(Path(folder) / "lock.txt", 4)
+    drift, static, moments = locked_cycles(time, ref, fb, vc1)
+    return drift, static, time, vctrl, moments
+
+
+def spur(folder, chosen):
+    """Figures of the lock runs at the code and vctrl where the ring runs at the target, with its gain there."""
+    folder = Path(folder)
+    _, code, vlock, kvco, centre = supply.ring_gain(folder / "ring", chosen)
+
+    def run_at(offset):
+        return lock_run(folder / f"lock_{1e12 * offset:+.3f}ps", chosen, code, vlock, offset)
+
+    offset, (drift, static, time, vctrl, moments), runs = balance(run_at)
+    cycles = moments.size - 1
+    found = harmonics(time, vctrl, REFERENCE, moments[0], cycles)
+    _, level = detrended(time, vctrl, moments[0], moments[-1])
+    figures = {"spur_dbc": spur_dbc(kvco, abs(found[0]), REFERENCE)}
+    for harmonic, amplitude in enumerate(found[1:], start=2):
+        figures[f"spur{harmonic}_dbc"] = spur_dbc(kvco, abs(amplitude), REFERENCE, harmonic)
+    figures.update({"ripple_uv": 1e6 * abs(found[0]),
+                    "ripple_pp_uv": 1e6 * float(np.ptp(level)),
+                    "kvco_mhz_per_v": kvco / 1e6, "kvco_per_f": kvco / centre, "lock_code": code,
+                    "vlock_mv": 1e3 * vlock, "static_phase_ps": 1e12 * static,
+                    "feedback_offset_ps": 1e12 * offset, "residual_drift_uv": 1e6 * drift, "lock_runs": runs})
+    for harmonic, amplitude in enumerate(found[1:], start=2):
+        figures[f"ripple{harmonic}_uv"] = 1e6 * abs(amplitude)
+    return figures
+
+
 def run(folder, chosen=None):
     cells = CELLS if chosen is not None else ()
     log = sim.run(sim.assemble(DECK, chosen, cells), folder)
@@ -183,7 +330,9 @@ def run(folder, chosen=None):
         if name not in printed:
             raise measure.MeasurementError(f"pump bench printed no {name}")
     states = {state: sweep(Path(folder) / f"state_{state}.txt") for state in STATES}
-    return summary(states, steps_from(printed), printed["vmid_mv"] * 1e-3, printed["lead_ns"] * 1e-9)
+    figures = summary(states, steps_from(printed), printed["vmid_mv"] * 1e-3, printed["lead_ns"] * 1e-9)
+    figures.update(spur(Path(folder) / "spur", chosen))
+    return figures
 
 
 def main(argv=None):

@@ -1,3 +1,5 @@
+import cmath
+import math
 from pathlib import Path
 
 import numpy as np
@@ -162,3 +164,109 @@ def test_printed_step_charges():
     del printed["q_late_1"]
     with pytest.raises(MeasurementError):
         pump.steps_from(printed)
+
+
+# spur in lock
+
+REFERENCE = 50e6
+RIPPLE_PERIOD = 1 / REFERENCE
+
+
+def ripple(time, start=3e-9):
+    """vctrl with a drift, 40 uV at 50 MHz at 0.7 rad and 15 uV at 100 MHz at -1.2 rad from start."""
+    phase = 2 * math.pi * REFERENCE * (time - start)
+    return 0.6 + 2e3 * time * 1e-6 + 40e-6 * np.cos(phase + 0.7) + 15e-6 * np.cos(2 * phase - 1.2)
+
+
+def test_harmonics_of_a_known_ripple_with_drift():
+    time = np.sort(np.concatenate([np.linspace(0, 200e-9, 3000), np.random.default_rng(2).uniform(0, 200e-9, 500)]))
+    found = pump.harmonics(time, ripple(time), REFERENCE, 3e-9, 5)
+    assert found[0] == pytest.approx(40e-6 * cmath.exp(0.7j), abs=2e-8)
+    assert found[1] == pytest.approx(15e-6 * cmath.exp(-1.2j), abs=2e-8)
+    assert abs(found[2]) < 2e-8
+
+
+def test_harmonics_need_whole_cycles_inside_the_run():
+    time = np.linspace(0, 100e-9, 1000)
+    with pytest.raises(MeasurementError):
+        pump.harmonics(time, ripple(time), REFERENCE, 3e-9, 5)
+    with pytest.raises(MeasurementError):
+        pump.harmonics(time, ripple(time), REFERENCE, 3e-9, 0)
+    with pytest.raises(MeasurementError):
+        pump.harmonics(time[::-1], ripple(time), REFERENCE, 3e-9, 2)
+
+
+def test_spur_of_a_known_ripple():
+    assert pump.spur_dbc(200e6, 1e-3, REFERENCE) == pytest.approx(20 * math.log10(2e-3))
+    assert pump.spur_dbc(200e6, 1e-3, REFERENCE, 2) == pytest.approx(20 * math.log10(1e-3))
+    assert pump.spur_dbc(200e6, 2e-3, REFERENCE) - pump.spur_dbc(200e6, 1e-3, REFERENCE) == pytest.approx(6.0206)
+    with pytest.raises(MeasurementError):
+        pump.spur_dbc(200e6, 0.0, REFERENCE)
+    with pytest.raises(MeasurementError):
+        pump.spur_dbc(-200e6, 1e-3, REFERENCE)
+
+
+def test_drift_per_cycle_of_a_ramp():
+    time = np.linspace(0, 200e-9, 2001)
+    value = 0.6 - 0.8e-6 * time / RIPPLE_PERIOD
+    moments = 15e-9 + np.arange(6) * RIPPLE_PERIOD
+    assert pump.drift_per_cycle(time, value, moments) == pytest.approx(-0.8e-6)
+    with pytest.raises(MeasurementError):
+        pump.drift_per_cycle(time, value, moments[:2])
+    with pytest.raises(MeasurementError):
+        pump.drift_per_cycle(time, value, moments + 100e-9)
+
+
+def test_secant_lands_on_the_zero_of_a_line():
+    assert pump.next_offset([0.0, 20e-12], [-15e-6, -1e-6]) == pytest.approx(21.428571e-12)
+    assert pump.next_offset([20e-12, 0.0], [-1e-6, -15e-6]) == pytest.approx(21.428571e-12)
+    with pytest.raises(MeasurementError):
+        pump.next_offset([0.0, 20e-12], [1e-6, 1e-6])
+    with pytest.raises(MeasurementError):
+        pump.next_offset([0.0], [1e-6])
+
+
+def test_balance_finds_the_offset_of_a_linear_pump():
+    seen = []
+
+    def run_at(offset):
+        seen.append(offset)
+        return 0.7e6 * (offset - 13.2e-12), offset
+
+    offset, result, runs = pump.balance(run_at)
+    assert offset == pytest.approx(13.2e-12, abs=1e-16)
+    assert result == (pytest.approx(0, abs=1e-9), offset)
+    assert runs == 3 and sorted(seen[:2]) == [0.0, 20e-12]
+
+
+def test_balance_gives_up_by_count():
+    def run_at(offset):
+        return (np.cbrt(offset * 1e12 - 13.2) * 1e-6,)
+
+    with pytest.raises(MeasurementError):
+        pump.balance(run_at)
+
+
+def clocks(lag=5e-12, cycles=9, step=1e-12):
+    """Reference and feedback at 50 MHz from 2 ns, feedback lag behind, and vc1 rising 1 uV a cycle."""
+    time = np.arange(0, 2e-9 + (cycles - 0.25) * RIPPLE_PERIOD, step)
+    ref = np.where(((time - 2e-9) % RIPPLE_PERIOD < RIPPLE_PERIOD / 2) & (time >= 2e-9), 1.2, 0.0)
+    fb = np.where(((time - 2e-9 - lag) % RIPPLE_PERIOD < RIPPLE_PERIOD / 2) & (time >= 2e-9 + lag), 1.2, 0.0)
+    return time, ref, fb, 0.6 + 1e-6 * time / RIPPLE_PERIOD
+
+
+def test_locked_cycles_of_a_lagging_feedback():
+    drift, static, moments = pump.locked_cycles(*clocks())
+    assert drift == pytest.approx(1e-6, rel=1e-4)
+    assert static == pytest.approx(5e-12, abs=1.1e-12)
+    assert moments.size == 6
+    drift, static, _ = pump.locked_cycles(*clocks(lag=-5e-12))
+    assert static == pytest.approx(-5e-12, abs=1.1e-12)
+
+
+def test_locked_cycles_fail_without_feedback():
+    time, ref, fb, vc1 = clocks()
+    with pytest.raises(MeasurementError):
+        pump.locked_cycles(time, ref, 0 * fb, vc1)
+    with pytest.raises(MeasurementError):
+        pump.locked_cycles(time[:50000], ref[:50000], fb[:50000], vc1[:50000])
