@@ -131,8 +131,10 @@ def follow(edges, outputs, period):
 def shifts(clean, rippled, period):
     """Edge times with the ripple and how much later each edge comes than without it, paired in order.
 
-    The phase that the ripple added at an edge is the one at the edge's own
-    time, so the edges with the ripple carry the times.
+    Both runs start from one state, so their first edges pair, and an edge lost
+    or gained would move every later one by a whole period. The phase that the
+    ripple added at an edge is the one at the edge's own time, so the edges
+    with the ripple carry the times.
     """
     clean = np.asarray(clean, dtype=float)
     rippled = np.asarray(rippled, dtype=float)
@@ -140,8 +142,9 @@ def shifts(clean, rippled, period):
     if count < 2 or abs(clean.size - rippled.size) > 1:
         raise measure.MeasurementError(f"{clean.size} edges without ripple against {rippled.size} with it")
     moved = rippled[:count] - clean[:count]
-    if np.any(np.abs(moved) >= 0.25 * period):
-        raise measure.MeasurementError("an edge moves a quarter period or more with the ripple; the runs pair wrongly")
+    if abs(moved[0]) >= 0.25 * period or np.any(np.abs(np.diff(moved)) >= 0.25 * period):
+        raise measure.MeasurementError("an edge moves a quarter period or more against the one before it; "
+                                       "the runs pair wrongly")
     return rippled[:count], moved
 
 

@@ -91,6 +91,13 @@ def test_edges_pair_in_order_whichever_run_is_longer():
         assert moved == pytest.approx(second[:ring.size - 1] - first[:ring.size - 1])
 
 
+def test_edges_pair_past_a_quarter_period_of_shift():
+    clean = np.arange(120) * PERIOD
+    later = clean + 0.6 * PERIOD * np.arange(120) / 119
+    times, moved = supply.shifts(clean, later, PERIOD)
+    assert moved[-1] == pytest.approx(0.6 * PERIOD)
+
+
 def test_a_missing_edge_fails_the_pairing():
     clean = modulated_edges(0, 0)
     with pytest.raises(MeasurementError):
