@@ -418,6 +418,102 @@ no result. It has not been run on the present ring. The first ring's run at
 default truncation gave 94 of 101 cycles within 100 ps, -6.0 ps of static
 phase and 11.6 % from the model.
 
+Reference spur and supply ripple
+--------------------------------
+
+The ``pump`` bench runs bias, detector, pump and filter in lock, with
+reference and feedback at 50 MHz through kit inverters and the ring control
+as the load of vctrl. The feedback's offset is set where vctrl does not
+drift, and the spur is 20 log10(beta/2) with beta = Kvco Vm / f_ref, Vm
+being the 50 MHz amplitude of vctrl. Kvco is measured by the same bench at
+the code and vctrl that put the ring at 600 MHz. The ``supply`` bench runs the
+ring, its control, bias and buffers with their next stages at 600 MHz, with
+10 mV of 10 MHz sine on their supply through 1.1 ohm of rsil and no
+decoupling capacitor, since the core has none. The ring's edge modulation is
+shaped by the loop's error transfer 1 - H at N = 12, from this bench's own
+pump current, filter and ring gain, and the phase buffer's delay modulation
+is added unshaped. Figures are from ``signoff sim -j 1 signoff/ruban.toml
+pump`` and ``signoff sim -j 1 signoff/ruban.toml supply`` at each corner at
+commit 41c3810 (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Reference spur (dBc)
+     - -103.1
+     - -108.0
+     - -101.6
+   * - Spurs at 2 and 3 times f_ref (dBc)
+     - -112.4, -117.1
+     - -119.2, -124.4
+     - -109.4, -113.7
+   * - vctrl ripple at 50 MHz (uV)
+     - 3.31
+     - 3.74
+     - 4.21
+   * - vctrl ripple peak to peak (uV)
+     - 466
+     - 826
+     - 480
+   * - Static phase offset at the detector (ps)
+     - -3.75
+     - -1.32
+     - -0.90
+   * - Locked code, vctrl (mV)
+     - 167, 587.7
+     - 211, 636.2
+     - 75, 605.6
+   * - Kvco at 600 MHz (MHz/V)
+     - 211.2
+     - 106.1
+     - 196.4
+   * - Supply jitter, 10 mV at 10 MHz (ps p-p)
+     - 317.5
+     - 551.8
+     - 245.9
+   * - Ring part, in the loop (ps p-p)
+     - 313.1
+     - 549.2
+     - 243.0
+   * - Ring part, open loop (ps p-p)
+     - 280.4
+     - 516.7
+     - 220.4
+   * - Phase buffer part (ps p-p)
+     - 19.9
+     - 31.0
+     - 11.8
+   * - Clock buffer part, through the loop (ps p-p)
+     - 2.4
+     - 2.0
+     - 1.3
+   * - Supply sensitivity (f/V)
+     - 0.89
+     - 1.64
+     - 0.70
+   * - abs(1 - H) at 10 MHz
+     - 1.117
+     - 1.063
+     - 1.103
+   * - Pump bench CPU (s)
+     - 147
+     - 129
+     - 130
+   * - Supply bench CPU (s)
+     - 545
+     - 528
+     - 564
+
+The spur meets the specification's -35 dBc at every corner. The supply
+jitter is 6 to 14 times the specification's 40 ps, because the ring's
+frequency follows its supply almost one for one in relative terms and 10 MHz
+lies above the loop's bandwidth, where the error transfer peaks a little
+above 1. Both are noiseless schematic figures.
+
 Other benches
 -------------
 
@@ -480,6 +576,5 @@ unknown output bit after reset (``python3 -m ruban.logic`` at commit 0aa54e6).
 Not yet measured
 ----------------
 
-The controller's flow, the reference spur and the supply jitter are not built
-yet, nor the drawn ring. ``signoff/pending`` lists each open item with its
-reason.
+The controller's flow is not built yet, nor the drawn ring.
+``signoff/pending`` lists each open item with its reason.

@@ -2469,3 +2469,88 @@ CI itself ran commit 1695a71, whose benches and scripts equal those of
 176ac5d, in 2568 s from start to verdict. With two jobs a core and the
 priorities above, CI's machine therefore took about as long as this one,
 and the ratio of 2.4 seen at b97f08d does not carry over.
+
+Reference spur and supply ripple
+--------------------------------
+
+The pump bench (``python3 -m ruban.pump``) also runs bias, detector, pump and
+filter in lock (``bench/pump_lock.sp``). The reference comes through the
+core's two kit buffers and the feedback through a kit inverter, both at
+50 MHz, and vctrl carries the ring control at the locked code as its load.
+The ring itself is left out, because it loads only the ring control's tail.
+The feedback source's offset is found by a secant on the drift of vc1 a
+cycle, read a quarter period before each reference edge over six edges after
+three warm-up cycles, until the drift is within what 0.1 ps of offset gives.
+The mean offset of feedback from reference at the detector in that run is the
+static phase offset. The spur is 20 log10(beta/2) with beta = Kvco Vm / f_ref,
+Vm being the amplitude of vctrl at 50 MHz over the five whole cycles, less
+the line through their ends. Kvco is measured by the same bench on the supply
+deck below without ripple, at the code and vctrl that put the ring at
+600 MHz, found as the phases bench finds them, from runs at vctrl less
+50 mV, plus 50 mV and less 50 mV again, so that a drift of the ring that is
+linear in time cancels.
+
+The supply bench (``python3 -m ruban.supply``, deck ``bench/supply.sp``) runs
+bias, ring control, ring, the phase and clock buffers and the dummies with the
+phases bench's next stages, at a code and vctrl found the same way. The core
+has no decoupling capacitor, so every block takes its supply through 40/5 um
+of rsil (about 1.1 ohm) as the grid's estimate from the pads. The code bits
+come from a separate logic supply. After the gain runs and 30 cycles of
+warm-up at the operating point, two runs of two ripple periods (200 ns at
+200 steps a cycle) start from the same saved state, one with 10 mV of
+10 MHz sine on the source and one without. How much later each ring edge
+(p0 - p4 rising) comes with the ripple, how much the ph0 and clk0 delays
+change (both at half the block's own supply) and how much the block's supply
+moves are each fitted with an offset, a slope and a 10 MHz phasor. The loop
+is the model bench's small-signal loop at N = 12 from this bench's own pump
+current (``fit_pump.sp``), filter (``fit_filter.sp``) and ring gain, with the
+reference sampling's delay. The output error is (1 - H) times the ring's
+phasor plus the phase buffer's, less H times the clock buffer's, since the
+loop follows the clock buffer inside its bandwidth. ``jitter_pp_ps`` is twice
+its magnitude. The figures (``signoff sim -j 1 signoff/ruban.toml pump`` and
+``supply`` at each corner at commit 41c3810, schematic) are tabled in the
+datasheet.
+
+The spur row is met by more than 65 dB at every corner. In lock the pump's
+pulses leave 3.3 to 4.2 uV at 50 MHz on vctrl. The spike at each reference
+edge reaches 0.47 to 0.83 mV peak to peak, but up and down charge nearly
+cancel within it. The figure is noiseless and has no ring kick-back or
+substrate coupling onto vctrl.
+
+The supply row is missed at every corner, with 317.5, 551.8 and 245.9 ps at
+typical, slow and fast against 40 ps. The ring's frequency moves 0.89, 1.64
+and 0.70 times as much as its supply in relative terms at the codes near
+600 MHz, so 10 mV moves its edges 280, 517 and 220 ps peak to peak open
+loop. At 10 MHz, five times the loop's bandwidth, the error transfer is 1.06
+to 1.12, so the loop adds a little instead of removing any. The phase buffers
+add 12 to 31 ps peak to peak. Meeting 40 ps would need a ring about ten times
+less sensitive to its supply, or a supply that carries about a tenth of the
+ripple to it, which belongs to the ring's design.
+
+Lock drift at reltol 1e-4
+   At ngspice's reltol of 1e-4, vc1 drifted 14.4 uV a cycle at one offset at
+   typical, against 15.8 and 15.9 uV at 1e-5 and 1e-6, which would place the
+   balanced offset about 2 ps away. The lock deck runs at reltol 1e-5, and a
+   largest step of 100 ps gives the same spur within 0.03 dB as 20 ps.
+
+Ripple phase at the wrong edge time
+   On a synthetic edge train with 1 % of frequency modulation the fitted
+   deviation came out 0.4 % off in phase when the shifts were placed at the
+   clean run's edge times. The phase that the ripple added at an edge is the
+   one at that edge's own time, so the shifts are now placed at the rippled
+   run's edge times, and the synthetic case is recovered exactly.
+
+Edge pairing at slow
+   At slow 10 mV moved the ring's edges by up to 508 ps, past the quarter
+   period (417 ps) that the first pairing check allowed, and the bench
+   stopped. Both runs start from one state, so the check now holds the first
+   edges within a quarter period of each other and every step between
+   consecutive shifts below a quarter period, which a lost or gained edge
+   would exceed.
+
+Bench cost
+   The supply bench takes 530 to 560 CPU seconds a corner against the three
+   minutes planned. The two measured runs take about 390 s of it, set by
+   the 200 steps a cycle that a jitter figure needs over two ripple periods.
+   The pump bench takes 130 to 150 s, of which the ring's code search and
+   gain runs take about half.

@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Every figure below comes from the whole run of `.ci/run` on a clean clone of commit d9dadc8 (34.6 minutes on 8 cores), whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once; its spec check ended OPEN with 20 of 28 items passed and every failing item in `signoff/pending`, its faults check passed 3 of 3, and `make test` passed 243 tests. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks; nothing is drawn yet, so no figure comes from an extracted layout. Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Every figure below but the two stretch rows comes from the whole run of `.ci/run` on a clean clone of commit d9dadc8 (34.6 minutes on 8 cores), whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once; its spec check ended OPEN with 20 of 28 items passed and every failing item in `signoff/pending`, its faults check passed 3 of 3, and `make test` passed 243 tests. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
@@ -52,8 +52,10 @@ Figures come from the schematic with estimated wire loads or from the behavioura
 | setup_slack | ≥ 0 ns | not yet measured |  | flow script not built |
 | hold_slack | ≥ 0 ns | not yet measured |  | flow script not built |
 | route_violations | 0 | not yet measured |  | flow script not built |
-| reference_spur (stretch) | ≤ −35 dBc | not yet measured |  | the `pump` bench does not compute the spur yet |
-| supply_jitter (stretch) | ≤ 40 ps p-p | not yet measured |  | supply bench not built |
+| reference_spur (stretch) | ≤ −35 dBc | −103.1 / −108.0 / −101.6 dBc | schematic | `pump` bench, `signoff sim -j 1` at commit 41c3810 (147 / 129 / 130 CPU s) |
+| supply_jitter (stretch) | ≤ 40 ps p-p | 317.5 / 551.8 / 245.9 ps (missed) | schematic | `supply` bench, `signoff sim -j 1` at commit 41c3810 (545 / 528 / 564 CPU s) |
+
+The two stretch rows come from `signoff sim -j 1 signoff/ruban.toml pump --corner CORNER` and `signoff sim -j 1 signoff/ruban.toml supply --corner CORNER` at each corner at commit 41c3810, not from the whole run. The spur is the 50 MHz part of vctrl's ripple with detector, pump and filter in lock, through the ring's gain measured at the locked code. The supply row is missed at every corner. The ring's frequency moves 0.89, 1.64 and 0.70 times as much as its supply in relative terms at typical, slow and fast, so 10 mV at 10 MHz moves its edges by 220 to 520 ps peak to peak, and at 10 MHz the loop no longer corrects them (design notes, reference spur and supply ripple).
 
 The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), ran with ngspice's default truncation (`make loop-direct-default`, 4746 CPU seconds in all) at commit 1695a71: 95 of 101 cycles within 100 ps, −24.3 ps of static phase over the last 64 cycles, count error 0, and at most 5.0 % of the step from the model on the same step (the datasheet draft has the figures). `make loop-direct`, the same run with the settling run's truncation control, needed about 7.7 CPU hours on the first ring, past its six-hour time-out, and has not been run on the present ring.
 
