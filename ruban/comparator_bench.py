@@ -72,17 +72,12 @@ def figures_from(folder, vdd, divide, windows_from):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.comparator_bench", description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
+    sim.corner_arguments(parser)
     parser.add_argument("--divide", type=int, default=DIVIDE)
     args = parser.parse_args(argv)
-    chosen = sim.corner(args.corner, args.vdd, args.temp) if args.corner else None
-    if chosen is None and sim.signoff_header() is None:
-        parser.error("give --corner outside a signoff run")
+    chosen, tag = sim.chosen_corner(parser, args)
     if not 8 <= args.divide <= 12:
         parser.error("--divide must lie in 8 to 12")
-    tag = sim.corner_tag(args.corner or "signoff", args.vdd, args.temp)
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "comparator" / tag)
 
     started = time.monotonic()

@@ -337,19 +337,11 @@ def run(folder, chosen=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.pump", description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--res", help="resistor section in place of the corner's: typ, bcs or wcs")
-    parser.add_argument("--cap", help="cap_cmim section in place of the corner's: typ, bcs or wcs")
+    sim.corner_arguments(parser)
     args = parser.parse_args(argv)
     sim.lower_priority()
 
-    replaced = (args.vdd, args.temp, args.res, args.cap)
-    chosen = sim.corner(args.corner, *replaced) if args.corner else None
-    if chosen is None and sim.signoff_header() is None:
-        parser.error("give --corner outside a signoff run")
-    tag = sim.corner_tag(args.corner, *replaced) if args.corner else ""
+    chosen, tag = sim.chosen_corner(parser, args)
     folder = Path(sim.os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "pump" / tag)
     try:
         figures = run(folder, chosen)
