@@ -220,16 +220,15 @@ def measure_phases(bench, code, vctrl):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.phases", description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
+    sim.corner_arguments(parser)
     parser.add_argument("--seed", type=int, help="mismatch sample outside signoff")
     args = parser.parse_args(argv)
     sim.lower_priority()
 
-    chosen = sim.corner(args.corner) if args.corner else None
-    if chosen is None and sim.signoff_header() is None:
-        parser.error("give --corner outside a signoff run")
+    chosen, tag = sim.chosen_corner(parser, args)
     seed = args.seed or int(os.environ.get("SIGNOFF_SEED") or 1)
-    tag = f"{args.corner}-{args.seed}" if args.seed else str(args.corner)
+    if args.seed:
+        tag += f"-{args.seed}"
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "phases" / tag)
     bench = Bench(folder, chosen, seed, args.seed is not None)
     try:
