@@ -2384,10 +2384,44 @@ At slow with the passives at bcs the least overlap is 31.55 % against the
 row's 30 %, the fine range 18.1 % against the plan's 21 %, and the gain
 0.143 f per volt against the plan's 0.24. The bias's ring unit is 11.86 uA
 there against 8.34 uA at slow (bias bench, below), and the narrower fine
-range has not been traced further. The
-model bench at the same crossing gave 64.1 degrees of phase margin with the
-pump current there, so the lower gain holds the loop. The comparator and
-phases benches are not run at the passive crossings.
+range has not been traced further. The model bench at the same crossing gave
+64.1 degrees of phase margin with the pump current there, so the lower gain
+holds the loop.
+
+The comparator bench and the phases bench without mismatch were run at the
+same two crossings at commit 4bebd72 (``python3 -m ruban.comparator_bench
+--corner slow --res bcs --cap bcs`` and ``--corner fast --res wcs --cap wcs``,
+458 and 744 CPU s; ``python3 -m ruban.phases`` with the same options, 50 and
+54 CPU s; schematic):
+
+.. list-table:: Comparator and phases at the passive crossings
+   :header-rows: 1
+
+   * - Figure
+     - slow, bcs
+     - fast, wcs
+   * - count_error_lsb (20 windows at N = 8)
+     - 1
+     - 1
+   * - Windows off by one, offset a window (steps)
+     - 5, 0.30
+     - 2, 0.45
+   * - Code, vctrl (mV) of the comparator run
+     - 87, 584.6
+     - 45, 591.4
+   * - Spacing error without mismatch (ps)
+     - 0.092
+     - 0.062
+   * - Phases run: code, vctrl (mV), frequency (MHz)
+     - 183, 733.0, 600.45
+     - 138, 572.9, 600.13
+   * - Crossing slope (mV/ps), buffer power (uW)
+     - 1.42, 110.9
+     - 1.06, 294.5
+
+The count error stays within its row's 1 LSB at both, and the eight phases
+keep their spacing without mismatch. The mismatch samples of the
+``phases`` bench were not run at the passive crossings.
 
 The bias and the buffers carry rsil, rppd, rhigh and cap_cmim as well, and
 their benches were run the same way (``python3 -m ruban.sim bench/bias.sp
