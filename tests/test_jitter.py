@@ -206,13 +206,16 @@ def test_phase_noise_table_round_trip(tmp_path):
     assert columns["total"][0] == pytest.approx(jitter.phase_noise_dbc(5e-30, F0), abs=1e-3)
     assert columns["total"][1] == pytest.approx(jitter.phase_noise_dbc(3e-31, F0), abs=1e-3)
 
+
+@pytest.mark.parametrize("text", [
+    None,
+    "f_out_hz 6e8\nfrequency ring total\n1e4 -90 -89\n1e5 oops -99\n",
+    "1e4 -90 -89\n1e5 -100 -99\n",
+    "f_out_hz fast\nfrequency ring total\n1e4 -90 -89\n1e5 -100 -99\n",
+], ids=["missing", "garbled", "headless", "no output frequency"])
+def test_phase_noise_table_must_be_whole(tmp_path, text):
+    path = tmp_path / "phase_noise.txt"
+    if text is not None:
+        path.write_text(text)
     with pytest.raises(MeasurementError):
-        jitter.read_phase_noise(tmp_path / "missing.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("f_out_hz 6e8\nfrequency ring total\n1e4 -90 -89\n1e5 oops -99\n")
-    with pytest.raises(MeasurementError):
-        jitter.read_phase_noise(garbled)
-    headless = tmp_path / "headless.txt"
-    headless.write_text("1e4 -90 -89\n1e5 -100 -99\n")
-    with pytest.raises(MeasurementError):
-        jitter.read_phase_noise(headless)
+        jitter.read_phase_noise(path)
