@@ -31,7 +31,7 @@ vfilter filter 0 0.6
 xfilter filter vctrl 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
 
 xcontrol vdd_control 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd_ring 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd_ring 0 nb tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xtail_wire tail 0 cparasitic C=10f
 xvctrl_wire vctrl 0 cparasitic C=10f
 

@@ -59,7 +59,7 @@ xrestart div_rst restart_bar vdd 0 sg13g2_inv_1
 * the core's oscillator, buffers, divider and sampler, as spice/pll_core.spice connects them
 xbias vdd_core 0 pd nb pb vmid nbp bias
 xctrl vdd_core 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd_core 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd_core 0 nb tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xph0 vdd_core 0 p0 p4 ph0 phase_buf
 xph1 vdd_core 0 p1 p5 ph1 phase_buf
 xph2 vdd_core 0 p2 p6 ph2 phase_buf

@@ -32,7 +32,7 @@ xdrive_n4 n4 n4_bar vdd 0 sg13g2_inv_1
 * vctrl through 1 kOhm of rppd, as from the filter; the measurement reads vctrl itself
 xcontrol control vctrl 0 rppd w=1e-6 l=3.7e-6 m=1 b=0
 xctrl vdd_ctrl 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd_ring 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd_ring 0 nb tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xwire_tail tail 0 cparasitic c=10f
 xwire_vctrl vctrl 0 cparasitic c=10f
 

@@ -19,7 +19,8 @@ vb6 b6 0 {band <= 6 ? vdd : 0}
 * ring nodes and the tail mirror held at one bias point, so that the noise of the
 * ring's own devices flows into the holding sources; out sums their currents, each
 * weighted by its node's sensitivity, which keeps the correlation between nodes
-xring vdd 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xbias vdd 0 0 nb pb vmid nbp bias
+xring vdd 0 nb tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 vhold0 p0 0 0
 vhold1 p1 0 0
 vhold2 p2 0 0

@@ -34,7 +34,7 @@ xn4 n4 vdd 0 tie level={vdd*(floor(fine/16) - 2*floor(fine/32))}
 xhold vmid vctrl 0 rppd w=0.5e-6 l=1.7e-6 b=0 m=1
 
 xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd 0 nb tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xw_tail tail 0 cparasitic c=10f
 xw_vctrl vctrl 0 cparasitic c=10f
 

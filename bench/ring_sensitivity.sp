@@ -16,7 +16,7 @@ xprobe probe nb 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 vprobe probe 0 0.6
 
 xctrl vdd_ctrl 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd_ring 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd_ring 0 nb tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xwire_tail tail 0 cparasitic c=10f
 xwire_vctrl vctrl 0 cparasitic c=10f
 vfilter filter 0 dc {control} ac 1

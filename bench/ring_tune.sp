@@ -1,8 +1,8 @@
 ring tuning: band ends, fine codes, vctrl and supply points in one stepped transient
 * parameter half from ruban.ring: 0 runs bands 7 to 4 with the extra points, 1 runs band 4 at fine code 0 and bands 3 to 0
 .options method=trap
-.param lead=10n settle=5n extra=8n periods=3
-.param dwell={half == 0 ? 14n : 23n}
+.param lead=10n settle=12n extra=8n periods=3
+.param dwell={half == 0 ? 21n : 30n}
 .param maxstep={half == 0 ? 16p : 25p}
 * steps that change the band, which get extra settling since the swing recovers over a few cycles
 .param change1={half == 0 ? 2 : 1} change2={half == 0 ? 4 : 3} change3={half == 0 ? 6 : 5} change4={half == 0 ? 99 : 7}
@@ -28,7 +28,7 @@ xw_nbp nbp 0 cparasitic c=20f
 xw_vmid vmid 0 cparasitic c=15f
 
 xctrl vdd_ctrl 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd_ring 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd_ring 0 nb tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xw_tail tail 0 cparasitic c=10f
 xw_vctrl vctrl 0 cparasitic c=10f
 

@@ -15,44 +15,32 @@ C {devices/lab_pin.sym} 20 -430 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=mirror}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l3 lab=mirror}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l4 lab=vdd}
-T {mirror diode, low vsg for headroom at slow} 40 -365 0 0 0.2 0.2 {}
+T {mirror diode, low vsg keeps the pair saturated with inputs near vdd} 40 -365 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 300 -400 0 0 {name=Mmirror model=sg13_lv_pmos spiceprefix=X w=8u l=0.2u m=1 extra="ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u"}
 C {devices/lab_pin.sym} 320 -430 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l6 lab=mirror}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l7 lab=stage1}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l8 lab=vdd}
 T {copy of the diode} 340 -365 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 0 -250 0 0 {name=Mcascode_p model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} 20 -280 0 0 {name=l9 lab=mirror}
-C {devices/lab_pin.sym} -20 -250 0 0 {name=l10 lab=vdd}
-C {devices/lab_pin.sym} 20 -220 0 0 {name=l11 lab=drain_p}
-C {devices/lab_pin.sym} 20 -250 0 0 {name=l12 lab=vss}
-T {matches the other side} 40 -215 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 300 -250 0 0 {name=Mcascode_n model=sg13_lv_nmos spiceprefix=X w=1u l=0.13u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
-C {devices/lab_pin.sym} 320 -280 0 0 {name=l13 lab=stage1}
-C {devices/lab_pin.sym} 280 -250 0 0 {name=l14 lab=vdd}
-C {devices/lab_pin.sym} 320 -220 0 0 {name=l15 lab=drain_n}
-C {devices/lab_pin.sym} 320 -250 0 0 {name=l16 lab=vss}
-T {hides the stage1 swing from inn} 340 -215 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 0 -100 0 0 {name=Minput_p model=sg13_lv_nmos spiceprefix=X w=4u l=0.15u m=1 extra="ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
-C {devices/lab_pin.sym} 20 -130 0 0 {name=l17 lab=drain_p}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l17 lab=mirror}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l18 lab=inp}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l20 lab=vss}
 T {0.6 um2, mismatch traded for ring load} 40 -65 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 300 -100 0 0 {name=Minput_n model=sg13_lv_nmos spiceprefix=X w=4u l=0.15u m=1 extra="ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
-C {devices/lab_pin.sym} 320 -130 0 0 {name=l21 lab=drain_n}
+C {devices/lab_pin.sym} 320 -130 0 0 {name=l21 lab=stage1}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l22 lab=inn}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l24 lab=vss}
 T {0.6 um2, mismatch traded for ring load} 340 -65 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -250 0 0 {name=Cneutral_p model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -280 0 0 {name=l25 lab=inp}
-C {devices/lab_pin.sym} -300 -220 0 0 {name=l26 lab=drain_n}
+C {devices/lab_pin.sym} -300 -220 0 0 {name=l26 lab=stage1}
 T {cancels the miller loss that inn puts on the ring} -280 -215 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -300 -100 0 0 {name=Cneutral_n model=cap_cmim w=1.2e-6 l=1.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -300 -130 0 0 {name=l27 lab=inn}
-C {devices/lab_pin.sym} -300 -70 0 0 {name=l28 lab=drain_p}
+C {devices/lab_pin.sym} -300 -70 0 0 {name=l28 lab=mirror}
 T {keeps the two pins alike} -280 -65 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 150 50 0 0 {name=Mtail model=sg13_lv_nmos spiceprefix=X w=2u l=0.5u m=1 extra="ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {devices/lab_pin.sym} 170 20 0 0 {name=l29 lab=tail}
@@ -102,14 +90,6 @@ C {sg13g2_pr/cap_cpara.sym} 150 300 0 0 {name=Cwire_mirror model=cparasitic C=1f
 C {devices/lab_pin.sym} 150 270 0 0 {name=l55 lab=mirror}
 C {devices/lab_pin.sym} 150 330 0 0 {name=l56 lab=vss}
 T {local} 170 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 300 0 0 {name=Cwire_drain_p model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 300 270 0 0 {name=l57 lab=drain_p}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l58 lab=vss}
-T {local} 320 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 300 0 0 {name=Cwire_drain_n model=cparasitic C=0.5f spiceprefix=X}
-C {devices/lab_pin.sym} 450 270 0 0 {name=l59 lab=drain_n}
-C {devices/lab_pin.sym} 450 330 0 0 {name=l60 lab=vss}
-T {local} 470 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=Cwire_stage1 model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l61 lab=stage1}
 C {devices/lab_pin.sym} 600 330 0 0 {name=l62 lab=vss}

@@ -38,12 +38,12 @@ C {devices/lab_pin.sym} -200 -110 0 0 {name=l21 lab=mirror}
 C {devices/lab_pin.sym} -200 -50 0 0 {name=l22 lab=vss}
 T {gate line along the 70 dac fingers} -180 -45 0 0 0.2 0.2 {}
 T {fine dac} 1400 -200 0 0 0.3 0.3 {}
-C {devices/pmos4.sym} 1400 -80 0 0 {name=Mbase model=sg13_lv_pmos spiceprefix=X w=29u l=0.5u m=1 extra="ng=29 as=5.66p ad=5.66p ps=41.32u pd=41.32u"}
+C {devices/pmos4.sym} 1400 -80 0 0 {name=Mbase model=sg13_lv_pmos spiceprefix=X w=78u l=0.5u m=1 extra="ng=78 as=15.12p ad=14.82p ps=110.24u pd=107.64u"}
 C {devices/lab_pin.sym} 1420 -110 0 0 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1420 -50 0 0 {name=l24 lab=tail}
 C {devices/lab_pin.sym} 1380 -80 0 0 {name=l25 lab=mirror}
 C {devices/lab_pin.sym} 1420 -80 0 0 {name=l26 lab=vdd}
-T {29 fingers, current ratio 2.07 for band overlap at slow} 1440 -45 0 0 0.2 0.2 {}
+T {78 fingers, fine range near 40 % on a ring linear in current} 1440 -45 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 1700 -80 0 0 {name=Mbit0 model=sg13_lv_pmos spiceprefix=X w=1u l=0.5u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 C {devices/lab_pin.sym} 1720 -110 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1720 -50 0 0 {name=l28 lab=bit0}
@@ -165,12 +165,12 @@ C {devices/lab_pin.sym} 3250 270 0 0 {name=l95 lab=n4_bar}
 C {devices/lab_pin.sym} 3250 330 0 0 {name=l96 lab=vss}
 T {local wire} 3270 335 0 0 0.2 0.2 {}
 T {tail replica} 3600 -200 0 0 0.3 0.3 {}
-C {devices/nmos4.sym} 3600 120 0 0 {name=Mreplica model=sg13_lv_nmos spiceprefix=X w=16u l=0.26u m=1 extra="ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u"}
+C {devices/nmos4.sym} 3600 120 0 0 {name=Mreplica model=sg13_lv_nmos spiceprefix=X w=28u l=0.26u m=1 extra="ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u"}
 C {devices/lab_pin.sym} 3620 90 0 0 {name=l97 lab=tail}
 C {devices/lab_pin.sym} 3620 150 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 3580 120 0 0 {name=l99 lab=tail}
 C {devices/lab_pin.sym} 3620 120 0 0 {name=l100 lab=vss}
-T {four fingers of the ring tail, a sixth of it} 3640 155 0 0 0.2 0.2 {}
+T {seven fingers, the ring tail at 3.4 times the dac} 3640 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3800 120 0 0 {name=Ctail model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 3800 90 0 0 {name=l101 lab=tail}
 C {devices/lab_pin.sym} 3800 150 0 0 {name=l102 lab=vss}
@@ -188,14 +188,14 @@ C {devices/lab_pin.sym} 920 530 0 0 {name=l10006 lab=minus}
 C {devices/lab_pin.sym} 880 500 0 0 {name=l10007 lab=reference}
 C {devices/lab_pin.sym} 920 500 0 0 {name=l10008 lab=vss}
 T {matched half, current dumped to vdd} 940 535 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 620 660 0 0 {name=Rplus w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rppd.sym} 620 660 0 0 {name=Rplus w=0.5e-6 l=44e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 620 630 0 0 {name=l10009 lab=plus}
 C {devices/lab_pin.sym} 620 690 0 0 {name=l10010 lab=pairtail}
-T {27 kOhm folded in four, sets kvco} 640 695 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 660 0 0 {name=Rminus w=0.5e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
+T {90 kOhm folded in four, sets kvco} 640 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 920 660 0 0 {name=Rminus w=0.5e-6 l=44e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {devices/lab_pin.sym} 920 630 0 0 {name=l10011 lab=minus}
 C {devices/lab_pin.sym} 920 690 0 0 {name=l10012 lab=pairtail}
-T {27 kOhm, matched} 940 695 0 0 0.2 0.2 {}
+T {90 kOhm, matched} 940 695 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 600 820 0 0 {name=Mpairtail0 model=sg13_lv_nmos spiceprefix=X w=2u l=1u m=1 extra="ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {devices/lab_pin.sym} 620 790 0 0 {name=l10013 lab=pairtail}
 C {devices/lab_pin.sym} 620 850 0 0 {name=l10014 lab=vss}

@@ -16,7 +16,7 @@ xlpf vctrl vc1 vss lpf
 
 * oscillator
 xctrl vdd vss nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd vss tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd vss nb tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * phase buffers, one on each node pair
 xph0 vdd vss p0 p4 ph0 phase_buf
