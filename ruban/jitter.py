@@ -511,7 +511,7 @@ class Estimate:
                       f"wrdata noise_{index + 1} onoise_spectrum"]
         params = {"code": code, "fstart": NOISE_START, "fstop": NOISE_STOP, "per_decade": PER_DECADE}
         folder, _ = self.bench.run("jitter_ring_noise.sp", "ring-noise", params,
-                                   ["ring", "phase_buf", "clock_buf"], "\n".join(lines) + "\n")
+                                   ["bias", "ring", "phase_buf", "clock_buf"], "\n".join(lines) + "\n")
         spectra = [read_spectrum(folder / f"noise_{index + 1}") for index in range(BIAS_POINTS)]
         frequency = spectra[0][0]
         if any(other.shape != frequency.shape or np.any(other != frequency) for other, _ in spectra):
