@@ -21,7 +21,10 @@ Beta-multiplier noise
 Slow start-up
    A 10 pF filter capacitor took 1.4 us at slow, and the bypass opened while
    the core was still settling. 5 pF with 4 MOhm and 2 um bypass switches
-   start within 645 ns at every corner and crossing.
+   start within 696 ns at every corner and crossing: 404, 696 and 241 ns at
+   typical, slow and fast, 567 ns at ss, 1.14 V, -40 C and 423 ns at ff,
+   1.14 V, 125 C (``python3 -m ruban.sim bench/bias.sp --cells bias,lpf``
+   at commit c69717f, startup_ns).
 
 Switch leakage at 125 C
    The bypass PMOS leaked 113 pA into pb at 125 C, 0.17 % of the unit
@@ -349,8 +352,10 @@ Direct run cost
    run needs about 7.7 CPU hours, more than its time-out; a third run was
    stopped after 53 CPU minutes for that reason. The same deck with ngspice's
    default truncation control (``make loop-direct-default``) ran its 2.04 us
-   in 6877 CPU seconds, about four times faster, and gives the direct figures
-   in the datasheet draft.
+   in 6877 CPU seconds, about four times faster. On the present ring the
+   default-truncation target took 4746 CPU seconds in all at commit 1695a71
+   and gives the direct figures in the datasheet draft, 5.0 % of the step
+   from the model. The accurate target has not been run on the present ring.
 
 Pump dump follower and working range
 ------------------------------------
@@ -1118,20 +1123,21 @@ Bench CPU
    given 30 minutes in ``signoff/ruban.toml``, and the 5-minute target is
    not met.
 
-Divider and sampler at 1.4 GHz (open)
-   The widened ring reaches about 1.4 GHz at fast, so the divider and
-   sampler must work there at ff, 1.26 V, -40 C and at ff, 1.14 V, 125 C,
-   driven through the core's clock buffer. Neither is shown yet, and no
-   maximum frequency is recorded at typical, slow or fast. A scratch deck
-   that bisects the clock, with a ring stand-in through the clock buffer,
-   was run once at ff, 1.14 V, 125 C (``python3 -m ruban.sim
-   bench/divider_fmax.sp --corner fast --vdd 1.14 --temp 125 --cells
-   divider,clock_buf``). At 1.6 GHz its waveform shows the count stepping by
-   one on every clock (read over the first ten samples of each ratio) and fb
-   periods of exactly 8 and 11 clocks, but the deck's own pass test failed
-   every trial, so the deck was not kept and the result stands as unchecked.
-   The sampler's bench still drives phases and clocks from kit inverters and
-   has not been run above 1.1 GHz.
+Divider and sampler at 1.4 GHz
+   The widened ring reaches 1361 MHz at fast and 1263 MHz at ff, 1.26 V and
+   125 C, so the divider and sampler are checked at 1.4 GHz behind the core's
+   buffers, at ff, 1.26 V, -40 C and at ff, 1.14 V, 125 C.
+   ``bench/counting_fast.sp`` (``make counting-fast``, not in CI) drives eight
+   ring nodes with sines of 0.28 V differential amplitude through 1 kOhm each,
+   loaded by the eight phase buffers and all eight clock buffers as in
+   ``spice/pll_core.spice``. clk0 clocks the divider and the sampler, clk4 the
+   sampler, the sampler's count inputs are the divider's outputs, and every
+   phase carries a phy clock input. The deck checks every count step after the
+   reset at N = 8 and 11, every fb period, and nine reference windows of the
+   sampler decoded as the controller does, each against the first. Its results
+   are under runs at the crossings. An earlier scratch deck that bisected the
+   clock at ff, 1.14 V, 125 C showed a correct count at 1.6 GHz by its
+   waveform, but its pass test was faulty, so it was not kept.
 
 Model bench
 -----------
@@ -1167,7 +1173,7 @@ the kit filter from the netlist itself.
 The bench prints each figure for N = 8 to 12 and the worst under the plain
 name. ``residual_lsb`` is the frequency error in the last window before
 hand-over. ``lock_time_us`` runs from reset release to lock; the bias wait
-of 50 reference cycles covers the bias start-up (645 ns, bias notes).
+of 50 reference cycles covers the bias start-up (at most 696 ns, bias notes).
 ``phase_margin_deg`` is the least over every band that holds N times the
 reference inside the pump's working range, with the loop of
 ``ruban/loopgain.py``: Icp at vmid, R, C1, C2 plus the vctrl load, Kvco as
@@ -1904,7 +1910,7 @@ Held-code bench reads a dying ring
 Replica-set ring load
 ---------------------
 
-Three attempts were made to hold the ring's held-code frequency over
+Four attempts were made to hold the ring's held-code frequency over
 temperature at slow (rows ``drift_margin`` and, through the same cause,
 ``range_high_cold`` and ``band_overlap_cold``) with a load whose swing a
 replica sets. None is built, so the schematics are unchanged. Every figure
@@ -1996,42 +2002,364 @@ Attempt 3, attempt 2 with a wider DAC base
    temperature at typical, and the supply sensitivity stays near 1 f per
    volt.
 
+Attempt 4, the whole design on the replica-set load
+   Attempt 3 was taken into the schematics of a copy of the project: the
+   ring with its replica, amplifier and swing reference (port nb), ring_ctrl
+   with the 78-finger base, the 28 um tail diode and 90 kOhm control pair
+   resistors, the phase and clock buffers without their cascodes, so that the
+   input pair's drains sit on the PMOS mirror, and every bench passing nb to
+   the ring. The tuning bench waits 12 ns after a code change in place of
+   5 ns: a fine-code step overshoots by 0.7 % and settles within about three
+   cycles, so the 15 to 16 step had read -1.0 to -1.8 LSB, and reads -0.02 to
+   -0.41 LSB with the longer wait. On the held-code deck the buffers now
+   switch rail to rail at ss, 1.14 V, -40 C up to code 255 (1361 MHz), with
+   a delay of 0.25 of a period at code 150. ``signoff run
+   signoff/ruban.toml`` on that copy gave, on the schematic:
+
+   * ring: 267.3 to 1263 MHz at typical, 244.6 to 1149 MHz at slow, 286 to
+     1201 MHz at fast, least overlap 57.4, 80.9 and 70.2 %; 1356 MHz and
+     51.1 % at ss, 1.14 V, -40 C, and 310.6 MHz and 62.0 % at ff, 1.26 V,
+     125 C, so every range and overlap row, the cold ones too, is met.
+     kvco_per_f 0.350, 0.403 and 0.280, supply sensitivity 0.38, 0.49 and
+     0.42 f per volt (0.93, 1.30 and 0.61 on the present ring).
+   * loop: 195, 197 and 192 locked cycles at typical, slow and fast, static
+     phase 6.5, 2.9 and 3.0 ps, model error 2.2, 6.1 and 1.7 %, ten cycles in
+     lock ending within 10.9, 20.5 and 11.9 ps with a count error of 0, 0
+     and 1 LSB, power 10.53, 7.74 and 13.94 mW.
+   * comparator: count error 1 LSB at typical and 0 at fast; at slow the
+     code search found no code and vctrl for the window offset.
+   * model: residual 0.57 and 0.35 LSB, lock time 5.20 and 5.12 us, phase
+     margin 67.4 and 64.7 degrees, drift margin 47.4 and 74.4 mV at typical
+     and fast; random jitter 111.9 and 57.6 ps, of which the ring's own
+     devices 110.5 and 47.9 ps (37.0 ps white at typical). At slow the bench
+     stopped in its jitter part with a negative ring gain from its tuning.
+   * phases: seven of the first ten samples stopped, five because the
+     measured run was 1 to 6 % off 600 MHz after the code search and two with
+     no edges in the window; the three that ran gave 23.1, 24.9 and 26.3 ps
+     of spacing error with a crossing slope of 1.5 to 1.9 mV/ps.
+
+   The ring's own noise now includes the swing reference and the amplifier,
+   whose small devices (two 2/1 um unit sinks, an 8/0.5 um input pair)
+   modulate the swing, and the frequency follows the swing directly. The
+   drift margin at typical falls 2.6 mV short of its 50 mV, set by the 6 %
+   bow of the held code over temperature. The benches' searches assumed the
+   present ring's settling after a code change. Neither the bench searches
+   nor the noise of the reference have been reworked, so the attempt is not
+   built.
+
+   Two more runs of the model bench at typical on that copy tried the
+   reference's noise (``signoff sim -j 1 signoff/ruban.toml model --corner
+   typical``). Eight unit sinks with a quarter of the resistor and a 0.9 pF
+   hold capacitor lowered the ring's own share from 110.5 to 61.9 ps (white
+   part 37.0 to 16.8 ps), but the ring control's share rose from 17.1 to
+   83.8 ps, the total to 104.1 ps, and the drift margin fell to 25.7 mV. The
+   same with the amplifier's pair and mirror at 2 um length stopped with a
+   negative ring gain from the jitter part's tuning. That tuning waits three
+   cycles after each step, which the replica loop does not meet, and the
+   ring gain and tail sensitivity on which both shares rest come from it, so
+   these shares are not yet trusted. A longer wait there (ten cycles) left
+   no two edges in its window at all.
+
 Outcome
    The replica-set load removes the cold headroom limit and most of the
-   process spread, and meets the four crossing rows on the ring bench. It is
-   not built because it moves the nodes' common level to where the phase and
-   clock buffers stop working. Building it needs a first buffer stage for an
-   input near vdd, a DAC whose top bit keeps the fine code monotonic, and a
-   control pair whose gain holds over temperature, then the loop, model,
-   comparator, phases and jitter benches on the new ring. ``drift_margin``
-   stays at its present best of -573.7 mV at slow.
+   process spread, meets the four crossing rows on the ring bench, halves
+   the supply sensitivity and keeps the loop locked at typical and slow.
+   It is not built, because the random jitter estimate rises about fourfold
+   with the swing reference's noise, the drift margin at typical misses by
+   2.6 mV, and the comparator, phases and model benches need their searches
+   reworked for its settling. ``drift_margin`` stays at its present best of
+   -297.7 mV at slow (whole ``.ci/run`` at commit d9dadc8).
 
 Runs at the crossings
 ---------------------
 
-The shortest benches of the pump and of the counting path were run once at
-the two transistor crossings, outside CI, on the schematic at commit
-894811e:
+Each block's shortest bench was run once, outside CI, on the schematic, at
+the crossings that the specification's ranges allow. The transistor
+crossings are ss, 1.14 V, -40 C and ff, 1.14 V, 125 C. At the passive
+crossings the kit's resistor and MIM capacitor sections sit at the other end
+from the transistors: bcs with ss, 1.14 V, 125 C and wcs with ff, 1.26 V,
+-40 C. The kit's resistor section moves rppd, rsil and rhigh together, so
+these runs move the bias cores and the filter resistor at once.
 
-* ``signoff sim -j 1 signoff/ruban.toml pump --corner slow --at temp=-40``
-  (ss, 1.14 V, -40 C): working range 254.5 to 1034 mV, pump current 11.3 uA
-  (about 0.6 of typical), mismatch at most 0.12 %, dump within 1.6 mV of
-  vctrl, 56 CPU seconds.
-* ``signoff sim -j 1 signoff/ruban.toml pump --corner fast --at temp=125
-  --at vdd=1.14`` (ff, 1.14 V, 125 C): working range 266.2 to 926.1 mV,
-  29.4 uA, mismatch at most 1.7 % (at 850 mV), dump within 4.8 mV, 17 CPU
-  seconds.
-* ``signoff sim -j 1 signoff/ruban.toml comparator --corner slow --at
-  temp=-40``: count error 1 LSB (8 of 20 windows off by one), code 164,
-  995 CPU seconds.
-* ``signoff sim -j 1 signoff/ruban.toml comparator --corner fast --at
-  temp=125 --at vdd=1.14``: count error 0 LSB, code 9, 1079 CPU seconds.
+``signoff sim`` does not set the passive sections: ``--at res=bcs --at
+cap=bcs`` is written into the header as ``.param res=bcs`` and ``.param
+cap=bcs`` beside the corner's own res_wcs and cap_wcs sections, and ngspice
+stops with a fatal error. The model, pump and sim commands therefore take
+``--res`` and ``--cap`` (and the model command ``--vdd`` and ``--temp``),
+which replace the corner's sections in the header that ``ruban/sim.py``
+builds.
 
-The pump current at ss, 1.14 V, -40 C is 0.6 of its typical value, which
-narrows the loop there; the model bench fits the loop at the corner's own
-temperature only, so the phase margin at that crossing is not computed. The
-passives at their wcs and bcs against the opposite transistor corner, and
-the divider and sampler at 1.4 GHz, are not run.
+The pump and the comparator at the transistor crossings were run at commit
+894811e, the detector, bias and phase buffers at commit 1695a71 (their decks
+and cells are unchanged since), the pump and the model at the passive
+crossings at a4e496c, the model at ss, 1.14 V, -40 C at ce957cf, the bias and
+buffers at the passive crossings at b01c878, and the divider and sampler at
+9eabc37. The ring bench runs at the two transistor crossings in every
+signoff run (rows ``range_high_cold``, ``range_low_hot``,
+``band_overlap_cold`` and ``band_overlap_hot``), and is not run at the
+passive crossings.
+
+Transistor crossings
+~~~~~~~~~~~~~~~~~~~~
+
+At ff, 1.14 V, 125 C the commands below take ``--corner fast --vdd 1.14
+--temp 125`` in place of ``--corner slow --temp -40`` (``--corner fast --at
+temp=125 --at vdd=1.14`` for ``signoff sim``). CPU is given for each crossing.
+
+.. list-table:: Commands, one run each
+   :header-rows: 1
+
+   * - Block
+     - Command at ss, 1.14 V, -40 C
+     - CPU s
+   * - Detector
+     - ``python3 -m ruban.sim bench/pfd.sp --corner slow --temp -40 --cells pfd,cp``
+     - 41, 40
+   * - Bias
+     - ``python3 -m ruban.sim bench/bias.sp --corner slow --temp -40 --cells bias,lpf``
+     - 7, 7
+   * - Phase and clock buffers
+     - ``python3 -m ruban.sim bench/phase_buf.sp --corner slow --temp -40 --cells phase_buf,clock_buf``
+     - 20, 17
+   * - Pump
+     - ``signoff sim -j 1 signoff/ruban.toml pump --corner slow --at temp=-40``
+     - 56, 17
+   * - Counting comparator
+     - ``signoff sim -j 1 signoff/ruban.toml comparator --corner slow --at temp=-40``
+     - 995, 1079
+   * - Divider and sampler at 1.4 GHz
+     - ``make counting-fast`` (ff, 1.26 V, -40 C and ff, 1.14 V, 125 C)
+     - 406, 393
+   * - Model (phase margin)
+     - ``signoff sim -j 1 signoff/ruban.toml model --corner slow --at temp=-40``
+     - 257 (one crossing, stopped)
+
+.. list-table:: Figures at the transistor crossings
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.14 V, -40 C
+     - ff, 1.14 V, 125 C
+   * - Detector pulse in lock, up and down (ps)
+     - 332.1, 329.6
+     - 236.2, 234.7
+   * - Detector dead zone, gain error at 10 and 50 ps (ps)
+     - 0, 6.5
+     - 0, 6.3
+   * - Detector gain at 1 ns
+     - 1.016
+     - 1.010
+   * - Bias ring unit, pump unit (uA)
+     - 8.48, 6.38
+     - 12.92, 15.97
+   * - Bias vmid error (mV)
+     - 6.8
+     - 12.9
+   * - Bias start-up, vmid settled (ns)
+     - 567, 576
+     - 423, 187
+   * - Hold from 0.35 V and from 0.85 V (ns)
+     - 348, 380
+     - 56, 95
+   * - Bias jitter share (ps)
+     - 2.44
+     - 3.38
+   * - Bias power, powered down (uW)
+     - 180.8, 0.0003
+     - 308.3, 12.8
+   * - Phase buffer delay rising, falling (ps)
+     - 420.7, 395.0
+     - 322.5, 370.7
+   * - Phase and clock buffer duty at 600 MHz (%)
+     - 48.5, 48.3
+     - 52.9, 53.1
+   * - Phase and clock buffer duty at 1100 MHz (%)
+     - 46.1, 45.6
+     - 53.8, 54.5
+   * - Buffer pin inp, inn (fF)
+     - 7.5, 11.8
+     - 7.9, 12.7
+   * - Pump working range (mV), current (uA)
+     - 254.5 to 1034, 11.3
+     - 266.2 to 926.1, 29.4
+   * - Pump mismatch (%), dump from vctrl (mV)
+     - 0.12, 1.6
+     - 1.7 (at 850 mV), 4.8
+   * - Comparator count error (LSB), code
+     - 1 (8 of 20 windows off by one), 164
+     - 0, 9
+
+Every detector measure found its edge, both buffers swing rail to rail at
+250, 600 and 1100 MHz, and the bias starts within 567 ns. The hold settling
+at ss, 1.14 V, -40 C (348 and 380 ns) is the open note of that name. The
+powered-down bias draws 12.8 uW at ff, 1.14 V, 125 C, which is leakage; no
+row bears on it.
+
+The model bench stops at ss, 1.14 V, -40 C, so the loop's phase margin
+there, where the pump current is 0.6 of typical, is not computed. Two stops
+came first from the bench and are mended. The ring probe's 12 ns window at
+band 0, fine code 0 and 0.35 V held one period, because the ring runs about
+157 MHz there, and the window is now 20 ns (``ruban/fit.py``). The detector
+fit's operating point failed ("Timestep too small", trouble at ref_mid), and
+``bench/fit_detector.sp`` now carries 1 TOhm shunts, which ``bench/divider.sp``
+already uses. The third stop is the ring itself. Band 7 at vmid runs 513.1,
+560.9 and 547.1 MHz at fine codes 0, 16 and 31, so frequency does not rise
+with the fine code and ``fit_band`` refuses the band ("frequency does not
+rise with the fine code"). This is the headroom limit of rows
+``range_high_cold`` and ``band_overlap_cold``, and the bench is left to run
+there on a ring that meets those rows. The mended bench gave the figures of the whole run at
+f0cb03d to every printed digit at typical (``signoff sim -j 1
+signoff/ruban.toml model --corner typical`` at commit b01c878, 630 CPU s):
+residual 0.39 LSB, lock time 4.82 us, drift margin 280.3 mV, phase margin
+67.9 degrees and random jitter 29.1 ps. At slow, whose drift margin fits the
+ring at ss, 1.14 V and -40 C as well, the mends moved the worst residual from
+0.54 to 0.32 LSB, the lock time from 4.60 to 4.62 us and the drift margin
+from -573.7 to -297.7 mV (whole ``.ci/run`` at commit d9dadc8), while the
+fast figures stayed as they were.
+
+Divider and sampler at 1.4 GHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make counting-fast`` runs ``bench/counting_fast.sp`` at both crossings
+(``python3 -m ruban.sim bench/counting_fast.sp --corner fast --cells
+phase_buf,clock_buf,divider,sampler``, then the same with ``--vdd 1.14
+--temp 125``). The stand-in runs at 1405.5 MHz, 28 cycles and 0.875 phase
+steps in each 20 ns reference period, so the decoded total of a window must
+lie 224.875 eighths of a cycle on from the one before. Every window is held
+to the first within two eighths, where a count slip moves it by eight. The
+deck prints ``failed``, the sum of every error and shortfall below.
+
+.. list-table:: Divider and sampler at 1405.5 MHz behind the buffers
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.26 V, -40 C
+     - ff, 1.14 V, 125 C
+   * - Count steps read, wrong
+     - 398, 0
+     - 398, 0
+   * - fb periods read at N = 8 and 11
+     - 36 and 6
+     - 36 and 6
+   * - Largest fb period error (cycles)
+     - 0.0027
+     - 0.0033
+   * - Windows, phase positions decoded
+     - 11, 8 of 8
+     - 11, 8 of 8
+   * - Words not settled 2 ns after ref
+     - 0
+     - 0
+   * - Largest window error (eighths)
+     - -0.5
+     - -1
+   * - failed
+     - 0
+     - 0
+   * - CPU s
+     - 406
+     - 393
+
+The deck's pass test was checked on a scratch copy with the planted sampler
+fault (``tests/faults/sampler_clk4_retime_on_clk0.patch``, the clk4 retime
+block on clk0) at ff, 1.26 V, -40 C. The j capture then reads the count one
+or two cycles early in the windows that use it, every later window misses the
+first by up to 16.4 eighths of a cycle, and the deck prints ``failed`` = 10
+(378 CPU s). The count and fb checks are not tried against a fault.
+
+Passive crossings
+~~~~~~~~~~~~~~~~~
+
+The model bench sets the phase margin from the filter's R and C, and the pump
+bench carries the pump's rppd core and its compensation capacitors. Both were
+run at the two passive crossings:
+
+* ``python3 -m ruban.model --corner slow --res bcs --cap bcs`` (568 CPU s)
+* ``python3 -m ruban.model --corner fast --res wcs --cap wcs`` (632 CPU s)
+* ``python3 -m ruban.pump --corner slow --res bcs --cap bcs`` (6 CPU s)
+* ``python3 -m ruban.pump --corner fast --res wcs --cap wcs`` (7 CPU s)
+
+The slow and fast columns are the whole run at commit d9dadc8; the pump's
+figures at slow and fast are from ``python3 -m ruban.pump --corner slow``
+and ``--corner fast`` at a4e496c.
+
+.. list-table:: Figures at the passive crossings
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - slow, bcs
+     - fast
+     - fast, wcs
+   * - Pump current (uA)
+     - 20.7
+     - 26.5
+     - 18.6
+     - 14.7
+   * - Pump working range (mV)
+     - 245.3 to 939.0
+     - 260.0 to 903.7
+     - 327.7 to 1141
+     - 353.0 to 1156
+   * - Pump mismatch, worst over 0.35 to 0.85 V (%)
+     - 0.87
+     - 3.45
+     - 0.05
+     - 0.04
+   * - Filter R (kOhm), C1 (pF)
+     -
+     - 26.7, 22.5
+     -
+     - 31.7, 27.5
+   * - phase_margin_deg (least of N)
+     - 68.0
+     - 64.1
+     - 66.4
+     - 68.7
+   * - Bandwidth (MHz)
+     -
+     - 1.10 to 1.18
+     -
+     - 1.65 to 1.74
+   * - residual_lsb (worst of N)
+     - 0.32
+     - 0.36
+     - 0.62
+     - 0.59
+   * - lock_time_us (worst of N)
+     - 4.62
+     - 5.28
+     - 4.86
+     - 5.48
+   * - drift_margin_mv (least of N)
+     - -297.7
+     - not printed
+     - 157.8
+     - 247.0
+   * - rj_ps
+     - 28.2
+     - 32.7
+     - 26.4
+     - 30.7
+
+The phase margin stays above 55 degrees at both passive crossings, and the
+residual and lock time rows are met. At slow with the passives at bcs, N = 12
+is not acquired at -40 C, so ``drift_margin`` is not printed (a failed row);
+N = 8 to 11 give -534 to -2074 mV, the same cause as the slow corner's open
+row. The random jitter estimate rises to 32.7 and 30.7 ps, against a row that
+is already missed at every corner. Both are listed in ``signoff/pending`` as
+``passive_crossings``. The comparator, phases and ring benches are not run at
+the passive crossings.
+
+The bias and the buffers carry rsil, rppd, rhigh and cap_cmim as well, and
+their benches were run the same way (``python3 -m ruban.sim bench/bias.sp
+--corner slow --res bcs --cap bcs --cells bias,lpf``, and ``bench/phase_buf.sp``
+with ``--cells phase_buf,clock_buf``, 7 and 20 CPU s a run). The bias starts
+in 532 ns at slow with bcs and 310 ns at fast with wcs (696 and 241 ns with
+the corners' own sections), with the ring unit at 11.86 and 10.10 uA (8.34
+and 14.46 uA) and the pump unit at 14.68 and 7.70 uA (11.36 and 9.83 uA). The
+buffers' duty cycle stays within 49.0 to 50.6 % at 250, 600 and 1100 MHz,
+and their delay moves by less than 15 ps.
 
 Detector fit deck stopped at slow with the filter fault
 -------------------------------------------------------
@@ -2132,6 +2460,10 @@ every figure of the spec check equal to the run at f0cb03d (its
 minutes, and the phases samples and the ring runs then ran to the check's
 end, so the spec check is now near its CPU of about 13200 s over 8 cores;
 the faults took longer than at f0cb03d with the same jobs.
+
+The whole ``.ci/run`` at commit d9dadc8, after the model bench's two mends
+for the crossings, took 2075 s here: the spec check 1384 s and the faults
+652 s.
 
 CI itself ran commit 1695a71, whose benches and scripts equal those of
 176ac5d, in 2568 s from start to verdict. With two jobs a core and the
