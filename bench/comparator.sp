@@ -6,7 +6,9 @@ ruban counting comparator on transistors, ring held a fraction of a phase step a
 * the divider's dynamic nodes need a shunt for the operating point at fast
 .options rshunt=1e10
 .param code_start=128 vctrl_start=0.6 vctrl_low=0.35 vctrl_high=0.85
-.param settle_cycles=3 measure_cycles=4 code_tolerance=0.02 vctrl_tolerance=1e-3 searches=20
+* twelve cycles of settling, since the replica loop that sets the ring's swing
+* takes up to eight cycles at slow after a code or vctrl step
+.param settle_cycles=12 measure_cycles=4 code_tolerance=0.02 vctrl_tolerance=1e-3 searches=20
 .param t_release=8n t_first=10n
 .csparam supply={vdd} reference={f_ref} divide={ndiv} offset={offset_steps} window_count={windows}
 .csparam code_start={code_start} vctrl_start={vctrl_start} vctrl_low={vctrl_low} vctrl_high={vctrl_high}

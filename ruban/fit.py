@@ -21,6 +21,9 @@ EDGE = 50e-12
 FULL_BANDS = (0, 7)
 LEAD_CYCLES = 12
 SETTLE_CYCLES = 4
+# the replica loop that sets the ring's swing takes up to 25 ns to settle at
+# slow after a code or vctrl step, however fast the ring runs
+SETTLE_TIME = 25e-9
 WINDOW_CYCLES = 3
 STEP_MARGIN = 1.3
 # the bottom window holds two periods down to about 110 MHz; band 0 at 0.35 V
@@ -82,7 +85,7 @@ def ring_steps(points, expected):
     """Times of each (band, fine, vctrl) point: settling first, then the measuring window.
 
     expected gives a frequency for each point, which sets the times in cycles;
-    the ring settles to 0.3 % within four cycles of a band or fine code change.
+    every wait lasts at least SETTLE_TIME, for the ring's replica loop.
     """
     steps = []
     now = 0.0
@@ -92,7 +95,7 @@ def ring_steps(points, expected):
         if not frequency > 0:
             raise MeasurementError(f"no expected frequency for band {band}, fine code {fine}")
         period = 1 / frequency
-        wait = (LEAD_CYCLES if not steps else SETTLE_CYCLES) * period
+        wait = max((LEAD_CYCLES if not steps else SETTLE_CYCLES) * period, SETTLE_TIME)
         window = WINDOW_CYCLES * period
         steps.append(Step(band, fine, control, now, now + wait, now + wait + window))
         now += wait + window

@@ -28,14 +28,14 @@ FINE_MID = 16
 ACQUISITION_V = ring.ACQUISITION_MV / 1e3
 NODES = 8
 
-SEARCH_FROM = 1.5e-9
-SEARCH_CYCLES = 2
+# the replica loop that sets the ring's swing dips first after a step and takes
+# up to 25 ns to settle at slow, so every run waits 24 target cycles before it reads
+SETTLE_CYCLES = 24
+SEARCH_CYCLES = 3
 STEPS_FREQUENCY = 50
 FASTEST = 1.4
 STEPS_JITTER = 200
-TUNE_LEAD_CYCLES = 6
-TUNE_CYCLES = 6
-TUNE_SETTLE_CYCLES = 3
+TUNE_READ_CYCLES = 4
 CONTROL_STEP = 0.05
 CONTROL_WINDOW = 0.1
 TAIL_STEP = 4e-6
@@ -385,13 +385,14 @@ class Estimate:
 
     def search_frequency(self, code, control):
         """Ring frequency at a code; a ring too slow for two edges in the window gives the window's bound."""
-        stop = SEARCH_FROM + SEARCH_CYCLES / self.target
+        start = SETTLE_CYCLES / self.target
+        stop = start + SEARCH_CYCLES / self.target
         folder, time, nodes, _ = self.ring(f"search-{code}", code, control, self.frequency_step(), stop)
         self.state = (folder / "final.ic").read_text()
         try:
-            return ring_frequency(time, nodes, SEARCH_FROM)
+            return ring_frequency(time, nodes, start)
         except measure.MeasurementError:
-            return 1 / (stop - SEARCH_FROM)
+            return 1 / (stop - start)
 
     def frequency_step(self):
         return 1 / (STEPS_FREQUENCY * FASTEST * self.target)
@@ -440,9 +441,9 @@ class Estimate:
         """Frequency at the acquisition point, gain on the side given, and tail current sensitivity."""
         # the gain is measured on the side where the target lies, since it bends with vctrl
         step = CONTROL_STEP if rising else -CONTROL_STEP
-        dwell = TUNE_CYCLES / self.target
-        lead = TUNE_LEAD_CYCLES / self.target
-        settle = TUNE_SETTLE_CYCLES / self.target
+        dwell = (SETTLE_CYCLES + TUNE_READ_CYCLES) / self.target
+        lead = dwell
+        settle = SETTLE_CYCLES / self.target
         tstop = lead + 2 * dwell
         folder, time, nodes, _ = self.ring(f"tune-{code}", code, ACQUISITION_V, 1 / (STEPS_FREQUENCY * self.target),
                                            tstop, dv=f"{step:.4f}", di=TAIL_STEP, lead=f"{lead:.4e}",
@@ -469,6 +470,10 @@ class Estimate:
         stop = start + KICKS * spacing - KICK_EDGE
         charge = KICK_AMPLITUDE * (KICK_WIDTH + KICK_EDGE)
         params = dict(kick_start=f"{start:.6e}", kick_period=f"{spacing:.6e}")
+
+        # both kick runs start from a ring settled at the operating point
+        folder, *_ = self.ring("settle", code, control, self.frequency_step(), SETTLE_CYCLES * period)
+        self.state = (folder / "final.ic").read_text()
 
         def one(name, amplitude):
             return self.ring(name, code, control, maxstep, stop, kick_amp=amplitude, **params)

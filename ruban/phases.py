@@ -31,11 +31,13 @@ VCTRL_STEP = 0.1
 VCTRL_RANGE = (0.35, 0.85)
 FREQUENCY_TOLERANCE = 0.01
 
-# cycles of each run: probes at 50 steps a cycle, the measured run at 200
-START_CYCLES = 9
-PROBE_CYCLES = 5
-PROBE_COUNTED = 3
-SETTLE_CYCLES = 8
+# cycles of each run: probes at 50 steps a cycle, the measured run at 200; each
+# probe reads its last four cycles only, because the replica loop that sets the
+# ring's swing takes up to eight cycles at slow to settle after a step
+START_CYCLES = 20
+PROBE_CYCLES = 16
+PROBE_COUNTED = 4
+SETTLE_CYCLES = 16
 MEASURE_CYCLES = 6
 DROPPED_CYCLES = 2
 COARSE_STEPS = 50

@@ -41,9 +41,9 @@ def test_header_without_one_temperature_fails(monkeypatch, tmp_path):
 def test_steps_are_set_in_cycles_of_the_expected_frequency():
     steps = fit.ring_steps([(7, 31, 0.6), (7, 0, 0.6), (2, 0, 0.6)], [900e6, 660e6, 330e6])
     period = 1 / 660e6
-    assert steps[0].measure == pytest.approx(fit.LEAD_CYCLES / 900e6)
+    assert steps[0].measure == pytest.approx(max(fit.LEAD_CYCLES / 900e6, fit.SETTLE_TIME))
     assert steps[1].start == pytest.approx(steps[0].stop)
-    assert steps[1].measure - steps[1].start == pytest.approx(fit.SETTLE_CYCLES * period)
+    assert steps[1].measure - steps[1].start == pytest.approx(max(fit.SETTLE_CYCLES * period, fit.SETTLE_TIME))
     assert steps[1].stop - steps[1].measure == pytest.approx(fit.WINDOW_CYCLES * period)
     assert steps[2].stop - steps[2].measure == pytest.approx(2 * (steps[1].stop - steps[1].measure))
     with pytest.raises(MeasurementError):
