@@ -192,8 +192,9 @@ def kick_shifts(base, kicked, kick_times, stop, period, skip):
         residual = float(np.sqrt(np.mean((columns @ solution - delays) ** 2)))
         return residual, constant, solution[1:1 + kick_times.size]
 
-    # a coarse scan of the time constant, then golden-section search around the best
-    scan = np.geomspace(0.1, 2.5, 33) * period
+    # a coarse scan of the time constant, then golden-section search around the best; the scan
+    # reaches six cycles, since the replica-set ring's swing recovers over more than two
+    scan = np.geomspace(0.1, 6.0, 41) * period
     index = min(range(scan.size), key=lambda i: fitted(scan[i])[0])
     low, high = math.log(scan[max(index - 1, 0)]), math.log(scan[min(index + 1, scan.size - 1)])
     ratio = (math.sqrt(5) - 1) / 2
