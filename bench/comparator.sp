@@ -3,8 +3,9 @@ ruban counting comparator on transistors, ring held a fraction of a phase step a
 * the control section finds the code and vctrl for the offset while the ring runs,
 * then runs the windows and writes the waveforms that ruban.comparator_bench reads
 .options method=trap
-* the divider's dynamic nodes need a shunt for the operating point at fast
-.options rshunt=1e10
+* the divider's dynamic nodes need a shunt for the operating point at fast; 1 TOhm,
+* since 10 GOhm stopped the run at slow with a time step too small at ref_mid
+.options rshunt=1e12
 .param code_start=128 vctrl_start=0.6 vctrl_low=0.35 vctrl_high=0.85
 * twelve cycles of settling, since the replica loop that sets the ring's swing
 * takes up to eight cycles at slow after a code or vctrl step
