@@ -1,9 +1,10 @@
 ring tuning: band ends, fine codes, vctrl and supply points in one stepped transient
 * parameter half from ruban.ring: 0 runs bands 7 to 4 with the extra points, 1 runs band 4 at fine code 0 and bands 3 to 0
 .options method=trap
-* 20 ns of settling a step, for the replica loop that sets the ring's swing at slow
+* 20 ns of settling a step, for the replica loop that sets the ring's swing at slow,
+* and three periods of band 0 at fine code 0, about 140 MHz at ss and -40 C
 .param lead=10n settle=20n extra=8n periods=3
-.param dwell={half == 0 ? 29n : 38n}
+.param dwell={half == 0 ? 32n : 46n}
 .param maxstep={half == 0 ? 16p : 25p}
 * steps that change the band, which get extra settling since the swing recovers over a few cycles
 .param change1={half == 0 ? 2 : 1} change2={half == 0 ? 4 : 3} change3={half == 0 ? 6 : 5} change4={half == 0 ? 99 : 7}
