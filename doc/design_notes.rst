@@ -836,8 +836,10 @@ Gain from dwells that had not settled
    at slow. Dwells of two cycles read frequencies up to 3 % off. At slow,
    five-cycle dwells gave a gain of 34 MHz/V above 0.6 V, against 89 MHz/V
    from six-cycle dwells, and a vctrl of 1.24 V, where the pump's up current
-   reversed and the estimate stopped. Dwells now last six cycles and are
-   read over the last three, the gain is taken on the side of vctrl where
+   reversed and the estimate stopped. Dwells now last 28 cycles and are
+   read over the last four, since the replica-set ring settles more slowly
+   (replica-set ring load, settling of the replica loop), the gain is taken
+   on the side of vctrl where
    the target lies (at slow it is about half as large above 0.6 V as
    below), and where vctrl would move more than 0.1 V the fine code is
    corrected once from the band's slope and measured again.
@@ -1897,8 +1899,9 @@ Outcome
    beside the diode, its gate from a replica stage) would separate the two,
    and was not built. Supply sensitivity, the control gain and the crossing
    slope were printed only for attempts 1 and 3 at ss, 1.14 V and -40 C. The
-   present ring's figures at that crossing are not recorded, so their
-   movement against the present ring is not known.
+   diode-load ring's figures at that crossing are not recorded, so their
+   movement against it is not known. The replica-set ring of the next
+   section (attempt 9) meets both rows at that crossing.
 
 Held-code bench reads a dying ring
    A held code read after 20 ns reported 407.5 MHz for code 0 at ff, 1.26 V
@@ -1910,12 +1913,15 @@ Held-code bench reads a dying ring
 Replica-set ring load
 ---------------------
 
-Four attempts were made to hold the ring's held-code frequency over
-temperature at slow (rows ``drift_margin`` and, through the same cause,
+Nine attempts were made to hold the ring's held-code frequency over
+temperature (rows ``drift_margin`` and, through the same cause,
 ``range_high_cold`` and ``band_overlap_cold``) with a load whose swing a
-replica sets. None is built, so the schematics are unchanged. Every figure
-in this section comes from the schematic with estimated wire loads, run in a
-scratch copy of the project with the changed netlists (not kept).
+replica sets, and then to bring its random jitter back. Attempt 4 with the
+changes of attempts 5, 8 and 9 is the present ring. Every figure in this
+section comes from the schematic with estimated wire loads. Figures of
+attempts 1 to 8 were run in scratch copies of the project with the changed
+netlists (not kept). Random jitter figures are estimates from .noise and
+impulse sensitivity (``ruban/jitter.py``), never the jitter of a run.
 
 Why a replica
    At ss, 1.14 V and -40 C the diode load puts a node's high level at 0.75 V
@@ -2060,15 +2066,194 @@ Attempt 4, the whole design on the replica-set load
    these shares are not yet trusted. A longer wait there (ten cycles) left
    no two edges in its window at all.
 
+Settling of the replica loop
+   A held ring stepped by 4 uA into its tail mirror and then by 50 mV of
+   vctrl (``bench/jitter_ring.sp`` at code 150, 80 ns a dwell, scratch runs
+   at commit 59c82a0) dips first and settles within about 10 ns at typical.
+   At ss, 1.14 V, 125 C the ring of attempts 4 to 8 swings only 0.12 to
+   0.19 V peak to peak at code 120 against a 0.57 V reference, so it runs
+   nearly linear, and its swing and frequency settle with a time constant
+   near 30 ns. The jitter estimate's three-cycle wait read a negative gain
+   there, and a ten-cycle wait inside a six-cycle dwell left no window. Its
+   searches now wait 24 cycles at 600 MHz before they read three, each
+   tuning dwell lasts 28 cycles and is read over its last four, and the kick
+   runs start from a ring settled for 24 cycles at the operating point. The
+   model's ring fit waits at least 25 ns after each step, the ring bench
+   20 ns, the phases bench's probes 16 cycles and the comparator's search
+   12 cycles. The kick fit scans time constants up to six cycles, since the
+   ring of attempt 9 recovers its swing over more than the former bound of
+   2.5 cycles.
+
+   With the settled tuning, ``python3 -m ruban.jitter --corner CORNER
+   --workers 1`` on the schematics of attempt 4 gives the baseline in the
+   table under attempt 9. The estimate's loop is its own
+   measurement (about 235 MHz/V of gain at typical), not the model's fit.
+
+Attempt 5, a filtered swing reference and a larger amplifier
+   The swing reference now reaches the amplifier through 100 kOhm of rhigh
+   and 6.3 pF of cap_cmim to vdd, a pole near 250 kHz, well under the
+   loop's bandwidth. The amplifier's pair is 32/2 um and its mirror 8/2 um
+   (the pair is 16/0.5 um in attempt 9).
+   A .noise run with the ring nodes held (scratch deck, typical) put the
+   replica's noise from 1 to 25 MHz at 66.5 uV rms against 210 uV before,
+   and the amplifier's four devices then lead it.
+
+Attempt 6, a full-size replica
+   The replica was made one stage's on side (load 24/0.13 um, diode
+   16/0.26 um, input 24/0.26 um, tail 96/0.26 um) in place of a quarter, to
+   lower its relative current noise. The ring's share rose from 44.2 to
+   57.4 ps at typical, with 20 % less gain measured at a different vctrl,
+   so the replica stays a quarter stage.
+
+Attempt 7, a compensation capacitor on vbp
+   1 pF of cap_cmim from vbp to vdd, for a replica loop near 40 MHz without
+   ringing, slowed its settling so that the estimate's band search read
+   band 4 as not rising with its fine code. It is not kept, because a slower
+   replica loop also moves the ring's gain near the loop's bandwidth.
+
+Attempt 8, the ring control's front end four times over
+   In ring_ctrl the unit copies, the pair and its tail, the mirror diode and
+   the reference path carry four times the current (8/1 um units, pair
+   64/0.5 um on 23 kOhm, diode 40/0.5 um, reference 24/1 um on 15 kOhm with
+   600 fF), and the DAC and tail diode are twice as wide (base 156 fingers,
+   bits 2 to 32, tail diode 56/0.26 um), so the tail mirror multiplies by 7.3
+   in place of 14.6. A per-device .noise summary from 200 kHz to 10 MHz
+   (scratch deck from the estimate's own, typical) had put the mirror
+   diode and the two 2/1 um units at 64 % of the tail noise. The
+   degeneration keeps the pair's gate load on vctrl near an estimated
+   30 fF. At slow the ring still swings about 0.2 V peak to peak, and its
+   share there is 110.5 ps.
+
+Attempt 9, a larger swing with an rsil slope
+   The swing resistor went from 31 to 40 kOhm, so the ring swings nearly to
+   the replica's level (0.63 to 0.85 V peak to peak at every corner, against
+   0.22 V at slow before) and runs as a saturating ring again. Code 218 now
+   sits near 600 MHz at typical in place of code 140. 1.8 kOhm of the 40 kOhm
+   is rsil, which adds about 300 ppm/K to the swing against the cold end of
+   the held code's drift. At slow the ring's share falls from 110.5 to
+   38.0 ps, with half the impulse sensitivity (0.75 against 1.85 ps/fC rms).
+
+   The amplifier's pair then went to 16/0.5 um. With 32/2 um, and with
+   16/1 um or 32/0.5 um, the transient operating point of the model's
+   ring-fit deck at ss, 1.14 V, -40 C did not end within 100 s (18 minutes
+   in the model bench), while 16/0.5 um and 8/1 um found it within 40 s.
+   On that pair the estimate at typical is 37.1 ps (ring 30.5 ps, 11.3 ps
+   white, ring control 20.9 ps) at code 219 and 0.605 V, kvco_per_f 0.336
+   (same command at commit 03ff427).
+
+   Random jitter estimates (ps), ``python3 -m ruban.jitter --corner CORNER
+   --workers 1`` on scratch copies (attempt 9 at commit 54c8dbe), schematic,
+   the loop from the estimate's own decks. Attempts 5, 6 and 8 at typical and
+   the baseline at typical ran with waits of 12 cycles, the others with 24.
+
+   ============  ========  ========  ========  ========  ========  ========
+   Design        tt total  tt ring   tt ctrl   ss total  ss ring   ss ctrl
+   ============  ========  ========  ========  ========  ========  ========
+   attempt 4     77.1      68.5      35.4      140.6     133.7     43.4
+   attempt 5     56.0      44.2      34.2      not run   not run   not run
+   attempt 6     69.8      57.4      39.7      not run   not run   not run
+   attempt 8     39.5      35.4      17.3      113.0     110.5     23.6
+   attempt 9     39.5      33.3      21.2      43.0      38.0      20.1
+   ============  ========  ========  ========  ========  ========  ========
+
+   For attempt 9 the ring's white part is 13.9 and 21.4 ps at typical and
+   slow, kvco_per_f 0.335 and 0.320, and the tail sensitivity 1.20 and
+   1.60 MHz/uA. Summed over the 16 bias points from 200 kHz to 10 MHz, the
+   ring's own share on attempt 8 came from the eight loads (24 %), the
+   amplifier (22 %), the replica (22 %), the tails, inputs, diodes and cross
+   pair (16 %) and the swing reference with its filter (15 %).
+
+   Held code 218 over temperature at each process and its own supply
+   (``python3 -m ruban.sim`` on a copy of ``bench/ring_held.sp`` with probes,
+   scratch copies), in percent from 27 C:
+
+   =====================  =======  =======  =======  =======  =======  =======
+   Swing resistor         tt -40   tt 125   ss -40   ss 125   ff -40   ff 125
+   =====================  =======  =======  =======  =======  =======  =======
+   31 kOhm (code 150)     -6.0     -6.3     -4.8     -9.4     -5.7     -1.3
+   40 kOhm rppd (210)     -6.5     +1.3     -5.6     -2.9     -0.9     +3.7
+   40 kOhm, 300 ppm/K     -4.8     -1.1     -3.7     -5.6     -1.4     +2.1
+   40 kOhm, 450 ppm/K     -3.2     -3.0     -1.3     -7.9     not run  not run
+   =====================  =======  =======  =======  =======  =======  =======
+
+   The 300 ppm/K slope is built, since a steeper one moves ss at 125 C
+   further than it helps the cold end. No corner is yet within 1.5 % either
+   way, and the cold end stays 1.4 to 4.8 % slow. At 31 kOhm the ring's
+   swing at typical was 0.76 of the reference at 27 C and 0.82 at -40 C, so
+   its frequency followed the swing it actually reached rather than the
+   reference. The cause of the remaining cold bow at 40 kOhm is not known
+   yet.
+
+Attempt 9 in the whole design
+   The present ring (commit 03ff427, the ring bench at commit de84cba) on
+   ``signoff sim -j 1 signoff/ruban.toml BENCH --corner CORNER``, with
+   ``--at temp=-40`` and ``--at temp=125`` for the last two columns,
+   schematic:
+
+   ===========================  ==============  ==============  ==============  ==============
+   Figure                       typical         slow            ss, -40 C       ff, 125 C
+   ===========================  ==============  ==============  ==============  ==============
+   model residual_lsb           0.27            0.44            not run         not run
+   model lock_time_us           4.60            4.72            not run         not run
+   model phase_margin_deg       67.1            64.9            not run         not run
+   model bandwidth, N = 12      2.04 MHz        2.66 MHz        not run         not run
+   model drift_margin_mv        145.6           159.8           not run         not run
+   rj_ps (estimate)             39.0            43.8            not run         not run
+   rj_ring_ps, white part       32.2, 11.7      38.8, 17.8      not run         not run
+   rj_ctrl_ps                   21.9            20.3            not run         not run
+   kvco_per_f at 600 MHz        0.336           0.314           not run         not run
+   ring fmin_mhz, fmax_mhz      not run         not run         138.3, 772.7    261.7, 858.4
+   ring overlap_pct             not run         not run         30.89 (6, 7)    -6.89 (6, 7)
+   ring fine_range_min_pct      not run         not run         42.65           18.58
+   ring kvco_per_f, band 4      not run         not run         0.431           0.132
+   ring supply, f per V         not run         not run         1.498           0.481
+   ring crossing, mV/ps         not run         not run         2.541           2.856
+   ring power_ring_mw           not run         not run         2.72            5.48
+   ===========================  ==============  ==============  ==============  ==============
+
+   The model's ring fit puts band 0, fine code 0 at 172.5 and 146.0 MHz and
+   band 7, fine code 31 at 792.2 and 719.1 MHz at vmid at typical and slow.
+   The model's worst drift margin is at N = 8 at typical and N = 12 at slow.
+   At ss, 1.14 V, -40 C the band steps run 16.1 to 34.9 % and the DNL at the
+   15 to 16 step is 0.008 LSB. The supply sensitivity there is 1.5 per volt,
+   against 0.98 for attempt 3 at the same crossing, and at the plain corners
+   it is not measured on this ring.
+
+   At ff, 1.26 V, 125 C the bands no longer overlap: bands 6 and 7 leave a
+   gap of 6.9 %, bands 5 and 6 overlap by 10.6 %, the fine range falls to
+   18.6 % and the control gain to 0.132 f per volt, where attempt 4 gave
+   62.0 % of overlap there. At ff the 0.8 V swing puts the diode loads above
+   the tail current, so the amplifier turns the replica-set loads almost
+   off (vbp 0.84 V at code 218 at ff on the held-code deck) and the diode
+   alone sets the low level. The frequency then follows the current less
+   than in proportion. ``band_overlap_hot`` is missed on this ring, and
+   ``band_overlap`` at the fast corner is not run.
+
+   The phases bench at slow on three mismatch samples (``--samples 3``)
+   found its code and vctrl in every sample, at codes 231 to 244 and 600.6
+   to 601.1 MHz, with spacing errors of 11.5, 14.4 and 15.4 ps and a
+   crossing slope of 2.88 to 3.16 mV/ps (1.5 to 1.9 mV/ps on attempt 4), so
+   the row's mean plus three sigma over those samples is 19.8 ps against
+   10 ps. The comparator bench at slow reached code 177 within 0.4 % of
+   its target in six passes and then stopped at 410.3 ns with a time step
+   too small at ref_mid, 0.33 ns after a reference edge. The same stop came at 390.3 ns
+   on commit 54c8dbe with 10 GOhm shunts, and with 1 TOhm shunts that
+   design gave a count error of 1 LSB (code 179, 544 mV), so the stop is
+   numerical and not yet mended. The loop bench and the fast corner were not
+   run on this design.
+
 Outcome
    The replica-set load removes the cold headroom limit and most of the
-   process spread, meets the four crossing rows on the ring bench, halves
-   the supply sensitivity and keeps the loop locked at typical and slow.
-   It is not built, because the random jitter estimate rises about fourfold
-   with the swing reference's noise, the drift margin at typical misses by
-   2.6 mV, and the comparator, phases and model benches need their searches
-   reworked for its settling. ``drift_margin`` stays at its present best of
-   -297.7 mV at slow (whole ``.ci/run`` at commit d9dadc8).
+   process spread. With the larger swing of attempt 9 it meets
+   ``drift_margin`` at typical and slow, and the benches settle for it.
+   The random jitter estimate is back to 39.0 and 43.8 ps at typical and
+   slow, still over 15 ps and over the diode-load ring's 29.1 and 28.2 ps.
+   The ring's own share is shared about evenly between its loads, its
+   amplifier and its replica, and the ring control's share is about 21 ps.
+   The held code still bows 1.4 to 4.8 % slow at -40 C, and the larger
+   swing loses the band overlap at ff, 1.26 V, 125 C, so the swing must be
+   set between the 31 kOhm of attempt 8 and the 40 kOhm of attempt 9, or the
+   diode loads made weaker, before ``band_overlap_hot`` is met again.
 
 Runs at the crossings
 ---------------------
