@@ -1913,7 +1913,7 @@ Held-code bench reads a dying ring
 Replica-set ring load
 ---------------------
 
-Nine attempts were made to hold the ring's held-code frequency over
+Ten attempts were made to hold the ring's held-code frequency over
 temperature (rows ``drift_margin`` and, through the same cause,
 ``range_high_cold`` and ``band_overlap_cold``) with a load whose swing a
 replica sets, and then to bring its random jitter back. Attempt 4 with the
@@ -2239,8 +2239,20 @@ Attempt 9 in the whole design
    too small at ref_mid, 0.33 ns after a reference edge. The same stop came at 390.3 ns
    on commit 54c8dbe with 10 GOhm shunts, and with 1 TOhm shunts that
    design gave a count error of 1 LSB (code 179, 544 mV), so the stop is
-   numerical and not yet mended. The loop bench and the fast corner were not
-   run on this design.
+   numerical and not yet mended. The loop bench and the model bench at
+   fast were not run on this design.
+
+Attempt 10, a 35 kOhm swing
+   The swing resistor was cut to 35 kOhm (rppd 65 um and rsil 1.6 kOhm) in a
+   scratch copy at commit 374b84e. ``signoff sim -j 1 signoff/ruban.toml
+   ring --corner fast --at temp=125`` met all its rows there with 269.9 to
+   1007 MHz, 54.72 % of least overlap, 31.79 % of least fine range and
+   kvco_per_f 0.229. Held code 218 at ss, 1.14 V then moved +0.9 % at -40 C
+   and -14.1 % at 125 C from 27 C, with 0.43 V of swing at 27 C, so the slow
+   corner's drift would return, and the attempt is not built. The band
+   overlap at ff and hot and the drift at ss and hot pull the swing in
+   opposite directions, which points at the diode loads' strength rather
+   than at the swing alone.
 
 Outcome
    The replica-set load removes the cold headroom limit and most of the
