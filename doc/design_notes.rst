@@ -2227,7 +2227,12 @@ Attempt 9 in the whole design
    off (vbp 0.84 V at code 218 at ff on the held-code deck) and the diode
    alone sets the low level. The frequency then follows the current less
    than in proportion. ``band_overlap_hot`` is missed on this ring, and
-   ``band_overlap`` at the fast corner is not run.
+   ``band_overlap`` at the fast corner is not run. The same compression sets the
+   model bench at fast (same command at commit 8278c97): kvco_per_f 0.162 at
+   600 MHz, a bandwidth of 1.04 MHz at N = 12, residual 0.23 LSB, lock time
+   5.50 us, phase margin 63.0 degrees, random jitter 22.0 ps (ring 15.4 ps,
+   4.4 ps white, ring control 15.6 ps) and a drift margin of -2.5 mV at
+   N = 8 (18.9 mV at N = 12), so ``drift_margin`` is missed at fast.
 
    The phases bench at slow on three mismatch samples (``--samples 3``)
    found its code and vctrl in every sample, at codes 231 to 244 and 600.6
