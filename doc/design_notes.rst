@@ -2750,6 +2750,17 @@ CI itself ran commit 1695a71, whose benches and scripts equal those of
 priorities above, CI's machine therefore took about as long as this one,
 and the ratio of 2.4 seen at b97f08d does not carry over.
 
+Short benches past their time-out
+   In a whole run of ``.ci/run`` at commit 3c50817 the ring bench at typical
+   and at ff, 1.26 V, 125 C had not finished after signoff's 30 minutes
+   (10 minutes times its patience of 3), and its slow runs finished in 29
+   minutes for about 310 CPU seconds. The short benches run at nice 10, and
+   the loop's chains, the comparator's runs and the model's workers, at nice
+   0 and 5, held all eight cores for the first half hour, while the new
+   supply, flow and pump runs shared the rest. The short benches now carry
+   time-outs of 20 to 30 minutes in ``signoff/ruban.toml``, which signoff
+   triples, so they wait for cores in place of failing.
+
 Controller flow
 ---------------
 
