@@ -332,8 +332,9 @@ Specification rows
 
 Every row of the specification with its limit and its figure at each corner.
 The figures of the analog core and of the logic bench are from the whole run
-of ``.ci/run`` on a clean clone of commit d9dadc8, whose ``signoff run signoff/ruban.toml`` ran each bench named in the
-last column at every corner of its row. A row judged at one corner only, or
+of ``.ci/run`` on a clean clone of commit d9dadc8, whose ``signoff run
+signoff/ruban.toml`` ran each bench named in the last column at every corner
+of its row, and the whole run at commit 9e8cebc gave the same figures. A row judged at one corner only, or
 at a crossing, has its figure in that corner's column. Nothing is drawn yet,
 so no figure of the analog core comes from an extracted layout. The random
 jitter is an estimate from .noise and impulse sensitivity. The flow's rows
