@@ -407,21 +407,27 @@ def flow_file(folder, name):
     return path
 
 
-def time_corner(work, results, corner):
-    """OpenSTA on the routed netlist at one corner; its figures and its output."""
-    if shutil.which("sta") is None:
-        raise FlowError("sta is not installed")
+def run_sta(work, results, corner, script, log, what, **extra):
+    """OpenSTA running script on the routed netlist and its parasitics at one corner; its output."""
     env = dict(os.environ, FLOW_LIBERTY=liberty(work, corner), FLOW_SDC=str(SDC),
-               FLOW_NETLIST=str(flow_file(results, "6_final.v")), FLOW_SPEF=str(flow_file(results, "6_final.spef")))
+               FLOW_NETLIST=str(flow_file(results, "6_final.v")), FLOW_SPEF=str(flow_file(results, "6_final.spef")),
+               **extra)
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TIMING)], cwd=work, env=env,
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=work, env=env,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=STA_TIMEOUT)
     except subprocess.TimeoutExpired as error:
-        raise FlowError(f"OpenSTA timed out after {STA_TIMEOUT} s at {corner}") from error
-    (work / f"timing_{corner}.log").write_text(done.stdout)
+        raise FlowError(f"OpenSTA timed out after {STA_TIMEOUT} s {what}") from error
+    log.write_text(done.stdout)
     if done.returncode != 0:
-        raise FlowError(f"OpenSTA failed at {corner} (exit {done.returncode}), see {work / f'timing_{corner}.log'}")
-    return timing_figures(done.stdout)
+        raise FlowError(f"OpenSTA failed {what} (exit {done.returncode}), see {log}")
+    return done.stdout
+
+
+def time_corner(work, results, corner):
+    """OpenSTA on the routed netlist at one corner; its figures."""
+    if shutil.which("sta") is None:
+        raise FlowError("sta is not installed")
+    return timing_figures(run_sta(work, results, corner, TIMING, work / f"timing_{corner}.log", f"at {corner}"))
 
 
 def compile_bench(folder, name, design):
@@ -465,19 +471,10 @@ def cell_models():
 
 def power_corner(work, results, corner, dump, fb_period):
     """OpenSTA's report_power on the routed design at one corner with a VCD's activity."""
-    env = dict(os.environ, FLOW_LIBERTY=liberty(work, corner), FLOW_SDC=str(SDC),
-               FLOW_NETLIST=str(flow_file(results, "6_final.v")), FLOW_SPEF=str(flow_file(results, "6_final.spef")),
-               FLOW_VCD=str(dump), FLOW_SCOPE=SCOPE, FLOW_FB_PERIOD=f"{fb_period:.4f}")
-    log = work / f"power_{dump.stem}_{corner}.log"
-    try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(POWER)], cwd=work, env=env,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=STA_TIMEOUT)
-    except subprocess.TimeoutExpired as error:
-        raise FlowError(f"OpenSTA timed out after {STA_TIMEOUT} s on {dump.name} at {corner}") from error
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise FlowError(f"OpenSTA failed on {dump.name} at {corner} (exit {done.returncode}), see {log}")
-    return activity_power(done.stdout)
+    output = run_sta(work, results, corner, POWER, work / f"power_{dump.stem}_{corner}.log",
+                     f"on {dump.name} at {corner}", FLOW_VCD=str(dump), FLOW_SCOPE=SCOPE,
+                     FLOW_FB_PERIOD=f"{fb_period:.4f}")
+    return activity_power(output)
 
 
 def operating_power(work, results):

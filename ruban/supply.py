@@ -249,14 +249,12 @@ def bench(folder, chosen):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.supply", description=__doc__)
-    parser.add_argument("--corner", help="run outside signoff at this corner")
+    sim.corner_arguments(parser)
     args = parser.parse_args(argv)
     sim.lower_priority()
 
-    chosen = sim.corner(args.corner) if args.corner else None
-    if chosen is None and sim.signoff_header() is None:
-        parser.error("give --corner outside a signoff run")
-    folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "supply" / str(args.corner))
+    chosen, tag = sim.chosen_corner(parser, args)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "supply" / tag)
     try:
         sim.print_figures(bench(folder, chosen))
     except (sim.SimulationError, measure.MeasurementError, loopgain.LoopError) as error:
