@@ -34,13 +34,22 @@ $(BUILD)/rtl/ruban_ctrl_cosim.vvp: model/ruban_ctrl_cosim.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s ruban_ctrl_cosim $^
 
-.PHONY: model-coldstart phase-buf-offset phases-nominal ring-temperature counting-fast plots area
+.PHONY: bias-temperature model-coldstart phase-buf-offset phases-nominal ring-temperature counting-fast plots area
 
 # held codes nearest 400 and 600 MHz at -40, 27 and 125 C at every corner's process
 # and supply, drift printed in percent; about 40 CPU minutes on two cores
 ring-temperature: all $(BUILD)/requirements.done
 	$(PYTHON) -m ruban.ring --temperature
 
+
+# unit, pump and buffer currents of the bias from -40 to 125 C at every corner's process,
+# supply and passives and at both passive crossings, a few CPU seconds each
+bias-temperature: $(BUILD)/netlists/bias.spice
+	$(PYTHON) -m ruban.sim bench/bias_temperature.sp --corner typical --cells bias
+	$(PYTHON) -m ruban.sim bench/bias_temperature.sp --corner slow --cells bias
+	$(PYTHON) -m ruban.sim bench/bias_temperature.sp --corner fast --cells bias
+	$(PYTHON) -m ruban.sim bench/bias_temperature.sp --corner slow --res bcs --cap bcs --cells bias
+	$(PYTHON) -m ruban.sim bench/bias_temperature.sp --corner fast --res wcs --cap wcs --cells bias
 
 # the model bench outside signoff at typical: block fits, cold starts for N = 8 to 12,
 # phase margin and drift margin, runs in build/model/typical
@@ -67,9 +76,10 @@ loop-direct-default: all $(BUILD)/requirements.done
 	$(PYTHON) -m ruban.loop --direct --default-truncation --corner typical
 
 # phase buffer offset and delay spread over 30 mismatch samples at slow, on
-# sines of today's ring crossing slope and of the target slope
-phase-buf-offset: $(BUILD)/netlists/phase_buf.spice $(BUILD)/requirements.done
-	$(PYTHON) -m ruban.phase_buf --corner slow --samples 30 --slope 1.25 --slope 2
+# full-swing node pairs at vring 0.6 and 0.8 V crossing at 7 and 10 mV/ps
+phase-buf-offset: $(BUILD)/netlists/phase_buf.spice $(BUILD)/netlists/clock_buf.spice $(BUILD)/requirements.done
+	$(PYTHON) -m ruban.phase_buf --corner slow --samples 30 --vring 0.6 --slope 7 --slope 10
+	$(PYTHON) -m ruban.phase_buf --corner slow --samples 30 --vring 0.8 --slope 7 --slope 10
 
 # the phases bench once without mismatch, for the systematic part of the spacing
 phases-nominal: $(BUILD)/requirements.done $(NETLISTS)

@@ -76,6 +76,9 @@ vnoise nin 0 dc 0 ac 1
 rnoise nin 0 1meg
 
 .control
+* operating points and noise at tight tolerances, since the regulated nodes
+* leave a loose op off by percent; transients at the defaults
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
 op
 set opplot = $curplot
 let iop = -i(vsense)
@@ -188,6 +191,7 @@ echo "jitter_bias_ps = $&jitter_bias_ps"
 
 * hold from either end of the control range, 25.5 pF in all, to 1 % of vmid
 alterparam closed=0
+option reltol=1e-3 abstol=1e-12 vntol=1e-6
 foreach start 0.35 0.85
   alterparam vstart=$start
   reset
@@ -206,6 +210,7 @@ alterparam closed=1
 * power-down state
 alterparam running=0
 reset
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
 op
 let pd_power_nw = -i(vsupply)*v(vdd)*1e9
 let pd_vnb_mv = v(nb)*1e3
@@ -218,6 +223,7 @@ echo "pd_vmid_mv = $&pd_vmid_mv"
 
 * start-up from pd falling, against the operating point. An edge that never
 * comes reads as about 1 ms and a current that never settles as the run length.
+option reltol=1e-3 abstol=1e-12 vntol=1e-6
 tran 0.5n 4u 0 1n
 let half = v(vdd)[0]/2
 let pd_fall = vecmin(time + 1e-3*(v(pd) gt half))

@@ -1,23 +1,26 @@
 ruban counting comparator on transistors, ring held a fraction of a phase step a window off 8N
-* parameters from ruban.comparator_bench: ndiv, f_ref, offset_steps, windows
+* parameters from ruban.comparator_bench: ndiv, f_ref, offset_steps, windows, code_start, ref_delay
 * the control section finds the code and vctrl for the offset while the ring runs,
 * then runs the windows and writes the waveforms that ruban.comparator_bench reads
 .options method=trap
 * the divider's dynamic nodes need a shunt for the operating point at fast
 .options rshunt=1e10
-.param code_start=128 vctrl_start=0.6 vctrl_low=0.35 vctrl_high=0.85
-.param settle_cycles=3 measure_cycles=4 code_tolerance=0.02 vctrl_tolerance=1e-3 searches=20
+* the ring settles within 1e-4 about 18 ns after a 30 mV vctrl step and within 1e-3 about
+* 15 ns after a code step, so each pass waits 10 cycles, 25 ns at 400 MHz
+.param vctrl_start=0.6 vctrl_low=0.35 vctrl_high=0.85
+.param settle_cycles=10 measure_cycles=4 code_tolerance=0.02 vctrl_tolerance=1e-3 searches=20
 .param t_release=8n t_first=10n
 .csparam supply={vdd} reference={f_ref} divide={ndiv} offset={offset_steps} window_count={windows}
 .csparam code_start={code_start} vctrl_start={vctrl_start} vctrl_low={vctrl_low} vctrl_high={vctrl_high}
 .csparam settle_cycles={settle_cycles} measure_cycles={measure_cycles} searches={searches}
-.csparam code_tolerance={code_tolerance} vctrl_tolerance={vctrl_tolerance} t_first={t_first}
+.csparam code_tolerance={code_tolerance} vctrl_tolerance={vctrl_tolerance} t_first={t_first} ref_delay={ref_delay}
 
 vsupply vdd 0 {vdd}
 vcore vdd_core 0 {vdd}
 
-* reference through kit buffers, as from the pad, running from the start
-vsource ref_drive 0 pulse(0 {vdd} {t_first} 50p 50p {0.5/f_ref - 50p} {1/f_ref})
+* reference through kit buffers, as from the pad, running from the start; ref_delay
+* moves it against the ring, so that a second run sees the other half of the windows
+vsource ref_drive 0 pulse(0 {vdd} {t_first + ref_delay} 50p 50p {0.5/f_ref - 50p} {1/f_ref})
 xref_buffer ref_mid ref_drive vdd 0 sg13g2_inv_2
 xref_driver ref ref_mid vdd 0 sg13g2_inv_4
 xref_wire ref 0 cparasitic c=20f
@@ -58,8 +61,8 @@ xrestart div_rst restart_bar vdd 0 sg13g2_inv_1
 
 * the core's oscillator, buffers, divider and sampler, as spice/pll_core.spice connects them
 xbias vdd_core 0 pd nb pb vmid nbp bias
-xctrl vdd_core 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd_core 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xctrl vdd_core 0 nb n0 n1 n2 n3 n4 vctrl vring ring_ctrl
+xring vring 0 b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xph0 vdd_core 0 p0 p4 ph0 phase_buf
 xph1 vdd_core 0 p1 p5 ph1 phase_buf
 xph2 vdd_core 0 p2 p6 ph2 phase_buf
@@ -84,7 +87,7 @@ xsmp vdd_core 0 ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk4 c0 c1 c2 c3 c4 c5
 xw_nb nb 0 cparasitic c=20f
 xw_vmid vmid 0 cparasitic c=15f
 xw_vctrl vctrl 0 cparasitic c=10f
-xw_tail tail 0 cparasitic c=10f
+xw_vring vring 0 cparasitic c=10f
 xw_clk0 clk0 0 cparasitic c=15f
 xw_clk4 clk4 0 cparasitic c=15f
 xw_fb fb 0 cparasitic c=10f
@@ -142,8 +145,8 @@ xlj3 j3 0 cparasitic c=12f
 xlj4 j4 0 cparasitic c=12f
 xlj5 j5 0 cparasitic c=12f
 
-* start the ring off balance
-.ic v(vctrl)={vctrl_start} v(p0)={vdd - 0.1} v(p4)={vdd - 0.6}
+* start the ring off balance, within the full swing of vring
+.ic v(vctrl)={vctrl_start} v(p0)=0.6 v(p4)=0 v(p2)=0.3 v(p6)=0.3
 
 .save v(ref) v(xsmp.sense) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
@@ -254,8 +257,8 @@ while search lt searches
           end
         end
       else
-        * an opening guess of 15 % a band of 32 codes, replaced by the measured slope
-        let slope = 0.0044
+        * an opening guess of 29 % a band of 32 codes, replaced by the measured slope
+        let slope = 0.0081
         if last_code ge 0
           let trial = ln(f/last_f)/(code - last_code)
           if trial gt 0
@@ -344,7 +347,7 @@ if found = 0
 end
 
 * windows from the first reference edge after the search
-let first_edge = t_first + ceil((stop_time - t_first)*reference + 0.25)/reference
+let first_edge = t_first + ref_delay + ceil((stop_time - t_first - ref_delay)*reference + 0.25)/reference
 let stop_time = first_edge + (window_count + 0.95)/reference
 delete all
 stop when time > $&stop_time

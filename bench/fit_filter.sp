@@ -28,10 +28,10 @@ vhigh high 0 {vdd}
 xcp vdd 0 low high low high ctrl_c c1_c nbp low vmid cp
 vheld_pump c1_c 0 dc 0.6
 vdrive_load ctrl_c 0 dc 0.6 ac 1
-xctrl vdd 0 nb low low low low high ctrl_c tail ring_ctrl
-xring vdd 0 tail high high high high low low low p0 p1 p2 p3 p4 p5 p6 p7 ring
+xctrl vdd 0 nb low low low low high ctrl_c vring ring_ctrl
+xring vring 0 high high high high low low low p0 p1 p2 p3 p4 p5 p6 p7 ring
 xwire_ctrl ctrl_c 0 cparasitic c=10f
-xwire_tail tail 0 cparasitic c=10f
+xwire_vring vring 0 cparasitic c=10f
 
 .control
 op

@@ -1,8 +1,11 @@
-ring with bias, ring control, buffers and the core's loads: kicks, tail and vctrl steps
-* parameters from ruban.jitter: code, control, dv, di, lead, dwell, kick_amp, kick_start,
-* kick_period, kick_width, kick_edge, tstop, maxstep; the run folder holds state.ic
+ring with bias, ring control and the core's loads: kicks, gate offsets, vring current and vctrl steps
+* parameters from ruban.jitter: code, control, dv, dv_start, dv_stop, di, di_start, di_stop,
+* kick_amp, kick_start, kick_period, kick_width, kick_edge, offset, offset_start,
+* offset_spacing, offset_width, tstop, maxstep; the run folder holds state.ic and
+* ring_shifted.spice, the ring with a gate offset in series with every device of each group
 .options method=trap
 .include state.ic
+.include ring_shifted.spice
 
 vsupply vdd 0 {vdd}
 vpd pd_bar 0 {vdd}
@@ -38,65 +41,50 @@ xdrive_n2 n2 n2_bar vdd 0 sg13g2_inv_2
 xdrive_n3 n3 n3_bar vdd 0 sg13g2_inv_2
 xdrive_n4 n4 n4_bar vdd 0 sg13g2_inv_2
 
-* vctrl through the filter's resistor, stepped by dv in the second dwell
+* vctrl through the filter's resistor, stepped by dv from dv_start to dv_stop
 .param edge=20p
-vfilter filter 0 pwl(0 {control} {lead + dwell} {control} {lead + dwell + edge} {control + dv}
-+ {lead + 2*dwell} {control + dv} {lead + 2*dwell + edge} {control})
+vfilter filter 0 pwl(0 {control} {dv_start} {control} {dv_start + edge} {control + dv}
++ {dv_stop} {control + dv} {dv_stop + edge} {control})
 xfilter filter vctrl 0 rppd w=0.5e-6 l=13.7e-6 b=3 m=1
 
-xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
-xw_tail tail 0 cparasitic c=10f
+xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl vring ring_ctrl
+xring vring 0 b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7
++ shift_main_n shift_main_p shift_latch_n shift_latch_p shift_switch ring_shifted
+xw_vring vring 0 cparasitic c=10f
 xw_vctrl vctrl 0 cparasitic c=10f
 
-* di into the tail mirror in the first dwell, for the ring's current sensitivity
-itail 0 tail pwl(0 0 {lead} 0 {lead + edge} {di} {lead + dwell} {di} {lead + dwell + edge} 0)
+* di into vring from di_start to di_stop, for the ring's current sensitivity
+ivring 0 vring pwl(0 0 {di_start} 0 {di_start + edge} {di} {di_stop} {di} {di_stop + edge} 0)
+
+* gate offsets, one group after another, each for offset_width
+.func opens(k) {offset_start + k*offset_spacing}
+vshift_main_n shift_main_n 0 pwl(0 0 {opens(0)} 0 {opens(0) + edge} {offset}
++ {opens(0) + offset_width} {offset} {opens(0) + offset_width + edge} 0)
+vshift_main_p shift_main_p 0 pwl(0 0 {opens(1)} 0 {opens(1) + edge} {offset}
++ {opens(1) + offset_width} {offset} {opens(1) + offset_width + edge} 0)
+vshift_latch_n shift_latch_n 0 pwl(0 0 {opens(2)} 0 {opens(2) + edge} {offset}
++ {opens(2) + offset_width} {offset} {opens(2) + offset_width + edge} 0)
+vshift_latch_p shift_latch_p 0 pwl(0 0 {opens(3)} 0 {opens(3) + edge} {offset}
++ {opens(3) + offset_width} {offset} {opens(3) + offset_width + edge} 0)
+vshift_switch shift_switch 0 pwl(0 0 {opens(4)} 0 {opens(4) + edge} {offset}
++ {opens(4) + offset_width} {offset} {opens(4) + offset_width + edge} 0)
 
 * charge kicks into p0, one every kick_period
 ikick 0 p0 pulse(0 {kick_amp} {kick_start} {kick_edge} {kick_edge} {kick_width} {kick_period})
 
-* buffers as in the core, each with its next stage
-xph0 vdd 0 p0 p4 ph0 phase_buf
-xph1 vdd 0 p1 p5 ph1 phase_buf
-xph2 vdd 0 p2 p6 ph2 phase_buf
-xph3 vdd 0 p3 p7 ph3 phase_buf
-xph4 vdd 0 p4 p0 ph4 phase_buf
-xph5 vdd 0 p5 p1 ph5 phase_buf
-xph6 vdd 0 p6 p2 ph6 phase_buf
-xph7 vdd 0 p7 p3 ph7 phase_buf
-.subckt phase_load in vdd vss
-xphy phy in vdd vss sg13g2_inv_4
-xflop flop in vdd vss sg13g2_inv_1
-xwire in vss cparasitic c=28f
-.ends
-xl0 ph0 vdd 0 phase_load
-xl1 ph1 vdd 0 phase_load
-xl2 ph2 vdd 0 phase_load
-xl3 ph3 vdd 0 phase_load
-xl4 ph4 vdd 0 phase_load
-xl5 ph5 vdd 0 phase_load
-xl6 ph6 vdd 0 phase_load
-xl7 ph7 vdd 0 phase_load
-xclk0 vdd 0 p0 p4 clk0 clock_buf
-xclk4 vdd 0 p4 p0 clk4 clock_buf
-xdum1 vdd 0 p1 p5 dummy1 clock_buf
-xdum2 vdd 0 p2 p6 dummy2 clock_buf
-xdum3 vdd 0 p3 p7 dummy3 clock_buf
-xdum5 vdd 0 p5 p1 dummy5 clock_buf
-xdum6 vdd 0 p6 p2 dummy6 clock_buf
-xdum7 vdd 0 p7 p3 dummy7 clock_buf
-xw_clk0 clk0 0 cparasitic c=70f
-xw_clk4 clk4 0 cparasitic c=40f
+* the core's loads on every node
+.include bench/core_loads.spice
+xloads vdd vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk4 core_loads
 
 * only what the measurement reads is kept, which saves a fifth of the run time
-.save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(tail) v(vctrl)
+.save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vring) v(vctrl)
 .tran {maxstep} {tstop} 0 {maxstep}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata ring.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(tail) v(vctrl)
+wrdata ring.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(vring) v(vctrl)
 wrnodev final.ic
 .endc
 .end

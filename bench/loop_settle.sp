@@ -40,7 +40,7 @@ xfb_wire fb 0 cparasitic c=10f
 xbias vdd 0 low nb pb vmid nbp bias
 xpfd vdd 0 ref fb pfd_en up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb vctrl vc1 nbp low vmid cp
-xctrl vdd 0 nb low low low low low vctrl tail ring_ctrl
+xctrl vdd 0 nb low low low low low vctrl vring ring_ctrl
 
 .else
 

@@ -1,7 +1,8 @@
 phase and clock buffers on a stand-in ring node pair
 .options method=trap
-.param rate=600 cm=0.7 amp=0.3 edge=0.1n
-.param freq={rate*1e6}
+* parameters from the command line: vring (V), slope (differential crossing slope, mV/ps)
+.param rate=600
+.param period={1e-6/rate} edge={2*vring/(slope*1e9)}
 
 * separate supplies so that each buffer's power can be read
 vsupply vdd 0 {vdd}
@@ -10,9 +11,9 @@ vclock vdd_clock 0 {vdd}
 vother vdd_other 0 {vdd}
 vground vss 0 0
 
-* ring stand-in: antiphase sines through 1 kOhm, amp is the differential amplitude
-vsource_p source_p 0 sin({cm} {amp/2} {freq} {edge})
-vsource_n source_n 0 sin({cm} {-amp/2} {freq} {edge})
+* ring stand-in: a full-swing node pair from 0 to vring through 1 kOhm
+vsource_p source_p 0 pulse(0 {vring} {period/4} {edge} {edge} {period/2-edge} {period})
+vsource_n source_n 0 pulse({vring} 0 {period/4} {edge} {edge} {period/2-edge} {period})
 xsource_p source_p p vss rppd w=0.5e-6 l=1.9e-6 m=1 b=0
 xsource_n source_n n vss rppd w=0.5e-6 l=1.9e-6 m=1 b=0
 xwire_p p vss cparasitic C=5f
@@ -29,10 +30,10 @@ xclock vdd_clock vss p n clk clock_buf
 xclock_other vdd_other vss n p clk_other clock_buf
 
 * phase loads: one sampler flop and one phy clock input
-xflop q qb vss ph vdd vdd vss sg13g2_dfrbp_1
+xflop q qb ph vss vdd vdd vss sg13g2_dfrbp_1
 xphy phy ph vdd vss sg13g2_inv_4
 xphy_wire ph vss cparasitic C=20f
-xflop_other q_other qb_other vss ph_other vdd vdd vss sg13g2_dfrbp_1
+xflop_other q_other qb_other ph_other vss vdd vdd vss sg13g2_dfrbp_1
 xphy_other phy_other ph_other vdd vss sg13g2_inv_4
 xphy_wire_other ph_other vss cparasitic C=20f
 
@@ -45,7 +46,7 @@ xretime_other retime_other clk_other vdd vss sg13g2_inv_2
 xretime_wire_other clk_other vss cparasitic C=20f
 
 .control
-set rates = ( 600 250 1100 )
+set rates = ( 600 400 1400 )
 foreach rate $rates
   alterparam rate = $rate
   reset

@@ -44,8 +44,8 @@ xcp vdd 0 up upb dn dnb pumpout vc1 nbp hold vmid cp
 xlpf pumpout vc1 0 lpf
 vforce pumpout 0 0.6
 
-* ring_ctrl input: the gate of its 16/0.5 um control device
-xload 0 pumpout 0 0 sg13_lv_nmos w=16u l=0.5u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u m=1
+* ring_ctrl input: the gate of its 32/1 um proportional pair device
+xload 0 pumpout 0 0 sg13_lv_nmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u m=1
 
 * gmin stepping never converges on this deck and costs seconds before source stepping does
 .options method=trap trtol=1 reltol=1e-4 gminsteps=0

@@ -41,8 +41,9 @@ xlpf vctrl vc1 0 lpf
 xw_vctrl vctrl 0 cparasitic c=10f
 
 * vctrl's load is the ring control at the locked code. The ring is left out:
-* it loads only the tail, which vctrl does not see, and its 600 MHz activity
-* would cost most of the run for nothing near the reference harmonics.
+* it loads only vring, which vctrl reaches through the proportional pair and the
+* output legs alone, and its 600 MHz activity would cost most of the run for
+* nothing near the reference harmonics.
 .param fine={code - 32*floor(code/32)}
 .subckt tie out vdd vss level=0
 vlevel in vss {level}
@@ -54,8 +55,8 @@ xn1 n1 vdd_logic 0 tie level={vdd*(floor(fine/2) - 2*floor(fine/4))}
 xn2 n2 vdd_logic 0 tie level={vdd*(floor(fine/4) - 2*floor(fine/8))}
 xn3 n3 vdd_logic 0 tie level={vdd*(floor(fine/8) - 2*floor(fine/16))}
 xn4 n4 vdd_logic 0 tie level={vdd*(floor(fine/16) - 2*floor(fine/32))}
-xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xw_tail tail 0 cparasitic c=10f
+xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl vring ring_ctrl
+xw_vring vring 0 cparasitic c=10f
 
 * flops start reset so that the operating point converges
 .nodeset v(xpfd.resetb)=0

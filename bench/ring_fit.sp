@@ -35,9 +35,9 @@ vfilter filter 0 pwl(0 {fit_low/1000} {lead + dwell} {fit_low/1000} {lead + dwel
 + {lead + 2*dwell} {fit_mid/1000} {lead + 2*dwell + 50p} {fit_high/1000})
 xfilter filter vctrl 0 rppd w=0.5e-6 l=13.7e-6 b=3 m=1
 
-xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
-xw_tail tail 0 cparasitic c=10f
+xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl vring ring_ctrl
+xring vring 0 b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xw_vring vring 0 cparasitic c=10f
 xw_vctrl vctrl 0 cparasitic c=10f
 
 * the core's loads: a phase buffer on each node pair with a phy clock input and a

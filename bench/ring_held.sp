@@ -1,8 +1,8 @@
 ring at a held code: vctrl tied to vmid as in hold, frequency after the ring has settled
 * parameter from ruban.ring: code
 .options method=trap
-.param settle=20n periods=5
-.csparam settle={settle} periods={periods}
+.param settle=20n window=15n
+.csparam settle={settle} window={window}
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 0 nb pb vmid nbp bias
@@ -33,70 +33,26 @@ xn4 n4 vdd 0 tie level={vdd*(floor(fine/16) - 2*floor(fine/32))}
 * vctrl held at vmid through about 1 kOhm, as through the pump's hold gate
 xhold vmid vctrl 0 rppd w=0.5e-6 l=1.7e-6 b=0 m=1
 
-xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
-xw_tail tail 0 cparasitic c=10f
+xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl vring ring_ctrl
+xring vring 0 b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xw_vring vring 0 cparasitic c=10f
 xw_vctrl vctrl 0 cparasitic c=10f
 
-* the core's loads: a phase buffer on each node pair with a phy clock input and a
-* sampler flop behind it, clock buffers on nodes 0 and 4 with the divider and the
-* count captures behind them, dummies on the other six, wires as in the core
-.subckt gate_load in vdd vss wn=1u wp=1u c=1f
-xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
-xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-xwire in vss cparasitic c={c}
-.ends
-.subckt phase_load in vdd vss
-xphy phy in vdd vss sg13g2_inv_4
-xphy_wire in vss cparasitic c=20f
-xflop in vdd vss gate_load wn=1.6u wp=0.3u c=2f
-xwire in vss cparasitic c=8f
-.ends
-xph0 vdd 0 p0 p4 ph0 phase_buf
-xph1 vdd 0 p1 p5 ph1 phase_buf
-xph2 vdd 0 p2 p6 ph2 phase_buf
-xph3 vdd 0 p3 p7 ph3 phase_buf
-xph4 vdd 0 p4 p0 ph4 phase_buf
-xph5 vdd 0 p5 p1 ph5 phase_buf
-xph6 vdd 0 p6 p2 ph6 phase_buf
-xph7 vdd 0 p7 p3 ph7 phase_buf
-xl0 ph0 vdd 0 phase_load
-xl1 ph1 vdd 0 phase_load
-xl2 ph2 vdd 0 phase_load
-xl3 ph3 vdd 0 phase_load
-xl4 ph4 vdd 0 phase_load
-xl5 ph5 vdd 0 phase_load
-xl6 ph6 vdd 0 phase_load
-xl7 ph7 vdd 0 phase_load
-xclk0 vdd 0 p0 p4 clk0 clock_buf
-xclk4 vdd 0 p4 p0 clk4 clock_buf
-xdum1 vdd 0 p1 p5 dummy1 clock_buf
-xdum2 vdd 0 p2 p6 dummy2 clock_buf
-xdum3 vdd 0 p3 p7 dummy3 clock_buf
-xdum5 vdd 0 p5 p1 dummy5 clock_buf
-xdum6 vdd 0 p6 p2 dummy6 clock_buf
-xdum7 vdd 0 p7 p3 dummy7 clock_buf
-xdivider clk0 vdd 0 gate_load wn=22.5u wp=7.3u c=12f
-xcapture0 clk0 vdd 0 gate_load wn=6.6u wp=5.4u c=8f
-xcapture4 clk4 vdd 0 gate_load wn=6.6u wp=5.4u c=8f
-xw_clk0 clk0 0 cparasitic c=15f
-xw_clk4 clk4 0 cparasitic c=15f
+* the core's loads on every node
+.include bench/core_loads.spice
+xloads vdd vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk4 core_loads
 
-.ic v(p0)={vdd - 0.3} v(p4)={vdd - 0.6} v(p2)={vdd - 0.45} v(p6)={vdd - 0.45}
+* the ring starts off balance
+.ic v(p0)=0.6 v(p4)=0 v(p2)=0.3 v(p6)=0.3
 .tran 10p {settle + 16n} 0 20p
 
 .control
 run
-let difference = v(p0) - v(p4)
-let span = 0
-meas tran span trig difference val=0 rise=1 td=$&settle targ difference val=0 rise=$&periods td=$&settle
-if span <= 0
-  echo "Error: no oscillation at the held code"
-end
-let megahertz = (periods - 1)/span/1e6
-echo "f_held = $&megahertz"
-let stop = settle + span
+let stop = settle + window
+echo "start_held = $&settle"
+echo "stop_held = $&stop"
 meas tran vctrl_held avg v(vctrl) from=$&settle to=$&stop
 echo "vctrl_held = $&vctrl_held"
+wrdata held.txt v(p0) v(p4) v(vring)
 .endc
 .end

@@ -1,23 +1,25 @@
 ring tuning: band ends, fine codes, vctrl and supply points in one stepped transient
 * parameter half from ruban.ring: 0 runs bands 7 to 4 with the extra points, 1 runs band 4 at fine code 0 and bands 3 to 0
 .options method=trap
-.param lead=10n settle=5n extra=8n periods=3
-.param dwell={half == 0 ? 14n : 23n}
+.param lead=10n settle=5n extra=15n
+.param dwell={half == 0 ? 18n : 28n}
 .param maxstep={half == 0 ? 16p : 25p}
-* steps that change the band, which get extra settling since the swing recovers over a few cycles
-.param change1={half == 0 ? 2 : 1} change2={half == 0 ? 4 : 3} change3={half == 0 ? 6 : 5} change4={half == 0 ? 99 : 7}
+* steps that change the band, vctrl or the supply get extra settling: the ring's
+* frequency settles within two cycles of a fine code step, within about ten of the
+* others
+.param change1={half == 0 ? 2 : 1} change2={half == 0 ? 4 : 3} change3={half == 0 ? 6 : 5} change4={half == 0 ? 8 : 7} change5={half == 0 ? 9 : 99} change6={half == 0 ? 10 : 99} change7={half == 0 ? 11 : 99} change8={half == 0 ? 99 : 99}
 .param edge=50p step=25m
-.csparam half={half} lead={lead} dwell={dwell} settle={settle} extra={extra} periods={periods}
-.csparam change1={change1} change2={change2} change3={change3} change4={change4}
+.csparam half={half} lead={lead} dwell={dwell} settle={settle} extra={extra}
+.csparam change1={change1} change2={change2} change3={change3} change4={change4} change5={change5} change6={change6} change7={change7} change8={change8}
 
 * one supply, stepped by 25 mV either way in half 0 for the supply sensitivity;
 * the ring and ring_ctrl currents are read from their own branches
-.func at(k) {lead + k*dwell + extra*((k > change1) + (k > change2) + (k > change3) + (k > change4))}
+.func at(k) {lead + k*dwell + extra*((k > change1) + (k > change2) + (k > change3) + (k > change4) + (k > change5) + (k > change6) + (k > change7) + (k > change8))}
 vsupply vdd 0 pwl(0 {vdd} {at(10)} {vdd} {at(10)+edge} {vdd + step*(half == 0)}
 + {at(11)} {vdd + step*(half == 0)} {at(11)+edge} {vdd - step*(half == 0)}
 + {at(12)} {vdd - step*(half == 0)} {at(12)+edge} {vdd})
-vring vdd vdd_ring 0
 vcontrol vdd vdd_ctrl 0
+vfeed vring_feed vring 0
 
 * bias powered up from the start
 vpd pd_bar 0 {vdd}
@@ -27,54 +29,14 @@ xw_nb nb 0 cparasitic c=20f
 xw_nbp nbp 0 cparasitic c=20f
 xw_vmid vmid 0 cparasitic c=15f
 
-xctrl vdd_ctrl 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd_ring 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
-xw_tail tail 0 cparasitic c=10f
+xctrl vdd_ctrl 0 nb n0 n1 n2 n3 n4 vctrl vring_feed ring_ctrl
+xring vring 0 b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xw_vring vring 0 cparasitic c=10f
 xw_vctrl vctrl 0 cparasitic c=10f
 
-* the core's loads: a phase buffer on each node pair with a phy clock input and a
-* sampler flop behind it, clock buffers on nodes 0 and 4 with the divider and the
-* count captures behind them, dummies on the other six, wires as in the core
-.subckt gate_load in vdd vss wn=1u wp=1u c=1f
-xn out in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
-xp out in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
-xwire in vss cparasitic c={c}
-.ends
-.subckt phase_load in vdd vss
-xphy phy in vdd vss sg13g2_inv_4
-xphy_wire in vss cparasitic c=20f
-xflop in vdd vss gate_load wn=1.6u wp=0.3u c=2f
-xwire in vss cparasitic c=8f
-.ends
-xph0 vdd 0 p0 p4 ph0 phase_buf
-xph1 vdd 0 p1 p5 ph1 phase_buf
-xph2 vdd 0 p2 p6 ph2 phase_buf
-xph3 vdd 0 p3 p7 ph3 phase_buf
-xph4 vdd 0 p4 p0 ph4 phase_buf
-xph5 vdd 0 p5 p1 ph5 phase_buf
-xph6 vdd 0 p6 p2 ph6 phase_buf
-xph7 vdd 0 p7 p3 ph7 phase_buf
-xl0 ph0 vdd 0 phase_load
-xl1 ph1 vdd 0 phase_load
-xl2 ph2 vdd 0 phase_load
-xl3 ph3 vdd 0 phase_load
-xl4 ph4 vdd 0 phase_load
-xl5 ph5 vdd 0 phase_load
-xl6 ph6 vdd 0 phase_load
-xl7 ph7 vdd 0 phase_load
-xclk0 vdd 0 p0 p4 clk0 clock_buf
-xclk4 vdd 0 p4 p0 clk4 clock_buf
-xdum1 vdd 0 p1 p5 dummy1 clock_buf
-xdum2 vdd 0 p2 p6 dummy2 clock_buf
-xdum3 vdd 0 p3 p7 dummy3 clock_buf
-xdum5 vdd 0 p5 p1 dummy5 clock_buf
-xdum6 vdd 0 p6 p2 dummy6 clock_buf
-xdum7 vdd 0 p7 p3 dummy7 clock_buf
-xdivider clk0 vdd 0 gate_load wn=22.5u wp=7.3u c=12f
-xcapture0 clk0 vdd 0 gate_load wn=6.6u wp=5.4u c=8f
-xcapture4 clk4 vdd 0 gate_load wn=6.6u wp=5.4u c=8f
-xw_clk0 clk0 0 cparasitic c=15f
-xw_clk4 clk4 0 cparasitic c=15f
+* the core's loads on every node
+.include bench/core_loads.spice
+xloads vdd vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk0 clk4 core_loads
 
 * code bits through kit inverters, so each source carries the complement
 .param high={vdd}
@@ -133,17 +95,17 @@ xdrive_n2 n2 n_low_bar vdd 0 sg13g2_inv_2
 xdrive_n3 n3 n3_bar vdd 0 sg13g2_inv_2
 xdrive_n4 n4 n4_bar vdd 0 sg13g2_inv_2
 
-* vctrl through the filter's resistor
-xfilter filter vctrl 0 rppd w=0.5e-6 l=13.7e-6 b=3 m=1
+* vctrl through 1 kOhm of rppd, as from the filter's capacitors
+xfilter filter vctrl 0 rppd w=1e-6 l=3.7e-6 b=0 m=1
 
 * the ring starts off balance at its working common mode
-.ic v(p0)={vdd - 0.3} v(p4)={vdd - 0.6} v(p2)={vdd - 0.45} v(p6)={vdd - 0.45}
+* the ring starts off balance
+.ic v(p0)=0.6 v(p4)=0 v(p2)=0.3 v(p6)=0.3
 .param stop={at(13 - 4*half)}
 .tran 10p {stop} 0 {maxstep}
 
 .control
 run
-let difference = v(p0) - v(p4)
 if half = 0
   set names = ( f_m7_n0_v600 f_m7_n31_v600 f_m6_n31_v600 f_m6_n0_v600 f_m5_n0_v600 f_m5_n31_v600 )
   set names = ( $names f_m4_n31_v600 f_m4_n16_v600 f_m4_n16_v350 f_m4_n16_v850 )
@@ -152,30 +114,25 @@ else
   set names = ( f_m4_n0_v600 f_m3_n0_v600 f_m3_n31_v600 f_m2_n31_v600 f_m2_n0_v600 f_m1_n0_v600 )
   set names = ( $names f_m1_n31_v600 f_m0_n31_v600 f_m0_n0_v600 )
 end
+* each step's window runs from its settling time to the next step; ruban.ring reads
+* the frequency, slope and swing in each window from the written waveforms
 let k = 0
 foreach name $names
-  let start = lead + k*dwell + extra*((k gt change1 - 1) + (k gt change2 - 1) + (k gt change3 - 1) + (k gt change4 - 1)) + settle
-  let span = 0
-  meas tran span trig difference val=0 rise=1 td=$&start targ difference val=0 rise=$&periods td=$&start
-  if span <= 0
-    echo "Error: no oscillation at $name"
-  end
-  let stop = start + span
-  meas tran below when difference=-0.02 rise=1 td=$&start
-  meas tran above when difference=0.02 rise=1 td=$&below
-  let megahertz = (periods - 1)/span/1e6
-  let slope = 0.04/(above - below)*1e-9
-  echo "$name = $&megahertz"
-  echo "slope_$name = $&slope"
+  let start = lead + k*dwell + extra*((k gt change1 - 1) + (k gt change2 - 1) + (k gt change3 - 1) + (k gt change4 - 1) + (k gt change5 - 1) + (k gt change6 - 1) + (k gt change7 - 1) + (k gt change8 - 1)) + settle
+  let next = k + 1
+  let stop = lead + next*dwell + extra*((next gt change1) + (next gt change2) + (next gt change3) + (next gt change4) + (next gt change5) + (next gt change6) + (next gt change7) + (next gt change8))
+  echo "start_$name = $&start"
+  echo "stop_$name = $&stop"
   if k = 7 & half = 0
-    meas tran ring_current avg i(vring) from=$&start to=$&stop
-    meas tran ctrl_current avg i(vcontrol) from=$&start to=$&stop
+    meas tran ring_current avg i(vfeed) from=$&start to=$&stop
+    meas tran supply_current avg i(vcontrol) from=$&start to=$&stop
     let ring_mw = ring_current*v(vdd)[0]*1e3
-    let ctrl_mw = ctrl_current*v(vdd)[0]*1e3
+    let ctrl_mw = (supply_current - ring_current)*v(vdd)[0]*1e3
     echo "power_ring_mw = $&ring_mw"
     echo "power_ctrl_mw = $&ctrl_mw"
   end
   let k = k + 1
 end
+wrdata ring.txt v(p0) v(p4) v(vring)
 .endc
 .end

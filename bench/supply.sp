@@ -37,9 +37,9 @@ vfilter filter 0 {vctrl}
 xfilter filter vctrl 0 rppd w=0.5e-6 l=13.7e-6 b=3 m=1
 
 * oscillator
-xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd 0 tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
-xw_tail tail 0 cparasitic c=10f
+xctrl vdd 0 nb n0 n1 n2 n3 n4 vctrl vring ring_ctrl
+xring vring 0 b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xw_vring vring 0 cparasitic c=10f
 xw_vctrl vctrl 0 cparasitic c=10f
 
 * phase buffers, one on each node pair

@@ -12,40 +12,50 @@ C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=pb}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=vmid}
 C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=nbp}
 T {beta multiplier} -40 -200 0 0 0.3 0.3 {}
-C {devices/pmos4.sym} 0 -80 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=12u l=1u m=1 extra="ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u"}
-C {devices/lab_pin.sym} 20 -110 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 20 -50 0 1 {name=l2 lab=ncore}
+C {devices/pmos4.sym} 0 -80 0 0 {name=MP1 model=sg13_lv_pmos spiceprefix=X w=192u l=1u m=1 extra="ng=32 as=38.28p ad=36.48p ps=216.8u pd=204.2u"}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l1 lab=degen}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l2 lab=d1}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l3 lab=pcore}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l4 lab=vdd}
-T {two pmos units, mirror} -30 -20 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 260 -80 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=12u l=1u m=1 extra="ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u"}
+T {four times MP2, weak inversion keeps the corners on one slope} -30 -20 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 260 -80 0 0 {name=MP2 model=sg13_lv_pmos spiceprefix=X w=48u l=1u m=1 extra="ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u"}
 C {devices/lab_pin.sym} 280 -110 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -50 0 1 {name=l6 lab=pcore}
 C {devices/lab_pin.sym} 240 -80 0 0 {name=l7 lab=pcore}
 C {devices/lab_pin.sym} 280 -80 0 1 {name=l8 lab=vdd}
-T {two pmos units, diode} 230 -20 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 0 80 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=4u l=1u m=1 extra="ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
+T {diode, 4.5 uA in weak inversion} 230 -20 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 0 80 0 0 {name=MN1 model=sg13_lv_nmos spiceprefix=X w=4u l=2u m=1 extra="ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u"}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l9 lab=ncore}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l11 lab=ncore}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l12 lab=vss}
-T {two nmos units, 10 uA each} -30 140 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 260 80 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=16u l=1u m=1 extra="ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u"}
-C {devices/lab_pin.sym} 280 50 0 1 {name=l13 lab=pcore}
-C {devices/lab_pin.sym} 280 110 0 1 {name=l14 lab=degen}
+T {wide and long, weak inversion with low output conductance} -30 140 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 260 80 0 0 {name=MN2 model=sg13_lv_nmos spiceprefix=X w=4u l=2u m=1 extra="ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u"}
+C {devices/lab_pin.sym} 280 50 0 1 {name=l13 lab=foot}
+C {devices/lab_pin.sym} 280 110 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 240 80 0 0 {name=l15 lab=ncore}
 C {devices/lab_pin.sym} 280 80 0 1 {name=l16 lab=vss}
-T {four times wider for the vgs step} 230 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 280 200 0 0 {name=R1 w=0.5e-6 l=37e-6 model=rsil body=vss spiceprefix=X b=9 m=1}
-C {devices/lab_pin.sym} 280 170 0 1 {name=l17 lab=degen}
-C {devices/lab_pin.sym} 280 230 0 1 {name=l18 lab=vss}
-T {rsil, 5.1 kOhm, its rise with temperature offsets the ring speeding up} 250 260 0 0 0.2 0.2 {}
+T {matches MN1} 230 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 280 200 0 0 {name=R1 w=0.5e-6 l=40.145e-6 model=rsil body=vss spiceprefix=X b=15 m=1}
+C {devices/lab_pin.sym} 280 170 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 280 230 0 1 {name=l18 lab=mix}
+T {rsil, 9.0 kOhm} 250 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 280 330 0 0 {name=R6 w=1e-6 l=3.755e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 280 300 0 1 {name=l10101 lab=mix}
+C {devices/lab_pin.sym} 280 360 0 1 {name=l10102 lab=degen}
+T {rppd, 1.04 kOhm with its heads, a tenth of the mix sets a flat unit} 250 390 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 520 240 0 0 {name=MC2 model=sg13_lv_nmos spiceprefix=X w=64u l=0.5u m=1 extra="ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u"}
+C {devices/lab_pin.sym} 540 210 0 1 {name=l10107 lab=pcore}
+C {devices/lab_pin.sym} 540 270 0 1 {name=l10108 lab=foot}
+C {devices/lab_pin.sym} 500 240 0 0 {name=l10109 lab=ngate}
+C {devices/lab_pin.sym} 540 240 0 1 {name=l10110 lab=vss}
+T {wide, low vgs leaves the regulator headroom} 490 300 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 520 80 0 0 {name=MN3 model=sg13_lv_nmos spiceprefix=X w=4u l=1u m=1 extra="ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u"}
 C {devices/lab_pin.sym} 540 50 0 1 {name=l19 lab=pgen}
 C {devices/lab_pin.sym} 540 110 0 1 {name=l20 lab=vss}
-C {devices/lab_pin.sym} 500 80 0 0 {name=l21 lab=ncore}
+C {devices/lab_pin.sym} 500 80 0 0 {name=l21 lab=rep}
 C {devices/lab_pin.sym} 540 80 0 1 {name=l22 lab=vss}
-T {two nmos units feed the pb diode} 490 140 0 0 0.2 0.2 {}
+T {two nmos units from rep feed the pb diode} 490 140 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 520 -80 0 0 {name=MP3 model=sg13_lv_pmos spiceprefix=X w=12u l=1u m=1 extra="ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u"}
 C {devices/lab_pin.sym} 540 -110 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 540 -50 0 1 {name=l24 lab=pgen}
@@ -62,15 +72,15 @@ T {long and weak, 0.6 uA pull-up} 770 -20 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 800 80 0 0 {name=MS2 model=sg13_lv_nmos spiceprefix=X w=1u l=1u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
 C {devices/lab_pin.sym} 820 50 0 1 {name=l31 lab=kick}
 C {devices/lab_pin.sym} 820 110 0 1 {name=l32 lab=kickfoot}
-C {devices/lab_pin.sym} 780 80 0 0 {name=l33 lab=ncore}
+C {devices/lab_pin.sym} 780 80 0 0 {name=l33 lab=rep}
 C {devices/lab_pin.sym} 820 80 0 1 {name=l34 lab=vss}
-T {pulls kick low once this core runs} 770 140 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1060 0 0 0 {name=MS3 model=sg13_lv_nmos spiceprefix=X w=1u l=0.5u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+T {pulls kick low once rep is up} 770 140 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1060 0 0 0 {name=MS3 model=sg13_lv_nmos spiceprefix=X w=0.5u l=4u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {devices/lab_pin.sym} 1080 -30 0 1 {name=l35 lab=pcore}
 C {devices/lab_pin.sym} 1080 30 0 1 {name=l36 lab=ncore}
 C {devices/lab_pin.sym} 1040 0 0 0 {name=l37 lab=kick}
 C {devices/lab_pin.sym} 1080 0 0 1 {name=l38 lab=vss}
-T {kicks the core, off at vgs -0.4 V} 1030 60 0 0 0.2 0.2 {}
+T {long, a few uA from pcore into ncore, off at vgs -0.35 V} 1030 60 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1060 160 0 0 {name=MS4 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {devices/lab_pin.sym} 1080 130 0 1 {name=l39 lab=kick}
 C {devices/lab_pin.sym} 1080 190 0 1 {name=l40 lab=vss}
@@ -102,7 +112,7 @@ C {devices/lab_pin.sym} 1680 160 0 1 {name=l56 lab=vdd}
 T {minimum switch} 1630 220 0 0 0.2 0.2 {}
 T {nb and pb filters} -40 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R2 w=0.5e-6 l=33.2e-6 model=rhigh body=vss spiceprefix=X b=39 m=1}
-C {devices/lab_pin.sym} 0 570 0 1 {name=l57 lab=ncore}
+C {devices/lab_pin.sym} 0 570 0 1 {name=l57 lab=rep}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l58 lab=nb}
 T {4 MOhm, pole near 8 kHz} -30 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 660 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
@@ -110,17 +120,17 @@ C {devices/lab_pin.sym} 200 630 0 1 {name=l59 lab=nb}
 C {devices/lab_pin.sym} 200 690 0 1 {name=l60 lab=vss}
 T {5 pF, top plate on nb} 170 720 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 500 600 0 0 {name=MT1 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u m=1 extra="ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
-C {devices/lab_pin.sym} 520 570 0 1 {name=l61 lab=ncore}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l61 lab=rep}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l62 lab=nb}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l63 lab=bypass}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l64 lab=vss}
 T {bypass while the core settles} 470 660 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 720 600 0 0 {name=MT2 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u m=1 extra="ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
 C {devices/lab_pin.sym} 740 570 0 1 {name=l65 lab=nb}
-C {devices/lab_pin.sym} 740 630 0 1 {name=l66 lab=ncore}
+C {devices/lab_pin.sym} 740 630 0 1 {name=l66 lab=rep}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l67 lab=bypassb}
-C {devices/lab_pin.sym} 740 600 0 1 {name=l68 lab=ncore}
-T {well on ncore, no junction leak into nb} 690 660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 740 600 0 1 {name=l68 lab=rep}
+T {well on rep, no junction leak into nb} 690 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=R3 w=0.5e-6 l=33.2e-6 model=rhigh body=vss spiceprefix=X b=39 m=1}
 C {devices/lab_pin.sym} 0 870 0 1 {name=l69 lab=pgen}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l70 lab=pb}
@@ -142,16 +152,16 @@ C {devices/lab_pin.sym} 700 900 0 0 {name=l79 lab=bypassb}
 C {devices/lab_pin.sym} 740 900 0 1 {name=l80 lab=pgen}
 T {well on pgen, no junction leak into pb} 690 960 0 0 0.2 0.2 {}
 T {bypass timer} 1060 400 0 0 0.3 0.3 {}
-C {devices/pmos4.sym} 1100 540 0 0 {name=MU1 model=sg13_lv_pmos spiceprefix=X w=1u l=8u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/pmos4.sym} 1100 540 0 0 {name=MU1 model=sg13_lv_pmos spiceprefix=X w=3u l=1u m=1 extra="ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u"}
 C {devices/lab_pin.sym} 1120 510 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 1120 570 0 1 {name=l82 lab=timer}
 C {devices/lab_pin.sym} 1080 540 0 0 {name=l83 lab=pcore}
 C {devices/lab_pin.sym} 1120 540 0 1 {name=l84 lab=vdd}
-T {about 1/50 of a unit, starts with the core} 1070 600 0 0 0.2 0.2 {}
+T {1/16 of MP2, about 0.3 uA, ends the bypass after rep settles} 1070 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1120 680 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 650 0 1 {name=l85 lab=timer}
 C {devices/lab_pin.sym} 1120 710 0 1 {name=l86 lab=vss}
-T {about 1.3 us of bypass} 1090 740 0 0 0.2 0.2 {}
+T {0.75 to 1.3 us of bypass} 1090 740 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1300 680 0 0 {name=MU2 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
 C {devices/lab_pin.sym} 1320 650 0 1 {name=l87 lab=timer}
 C {devices/lab_pin.sym} 1320 710 0 1 {name=l88 lab=vss}
@@ -267,10 +277,10 @@ C {sg13g2_pr/cap_cpara.sym} 160 1800 0 0 {name=CW2 model=cparasitic C=5f spicepr
 C {devices/lab_pin.sym} 160 1770 0 1 {name=l156 lab=ncore}
 C {devices/lab_pin.sym} 160 1830 0 1 {name=l157 lab=vss}
 T {50 um, core node} 130 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 320 1800 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 1800 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
 C {devices/lab_pin.sym} 320 1770 0 1 {name=l158 lab=pcore}
 C {devices/lab_pin.sym} 320 1830 0 1 {name=l159 lab=vss}
-T {50 um, core node} 290 1860 0 0 0.2 0.2 {}
+T {100 um over the pmos pair} 290 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 480 1800 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 480 1770 0 1 {name=l160 lab=degen}
 C {devices/lab_pin.sym} 480 1830 0 1 {name=l161 lab=vss}
@@ -408,3 +418,162 @@ C {sg13g2_pr/cap_cpara.sym} 3650 -80 0 0 {name=CW24 model=cparasitic C=1f spicep
 C {devices/lab_pin.sym} 3650 -110 0 0 {name=l10041 lab=kickfoot}
 C {devices/lab_pin.sym} 3650 -50 0 0 {name=l10042 lab=vss}
 T {local wire} 3670 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4100 -80 0 0 {name=CW27 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 4100 -110 0 0 {name=l10113 lab=foot}
+C {devices/lab_pin.sym} 4100 -50 0 0 {name=l10114 lab=vss}
+T {20 um} 4120 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4250 -80 0 0 {name=CW28 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 4250 -110 0 0 {name=l10115 lab=mix}
+C {devices/lab_pin.sym} 4250 -50 0 0 {name=l10116 lab=vss}
+T {20 um} 4270 -45 0 0 0.2 0.2 {}
+T {supply cascodes} 4400 -200 0 0 0.3 0.3 {}
+C {devices/pmos4.sym} 4440 -80 0 0 {name=MP1C model=sg13_lv_pmos spiceprefix=X w=96u l=1u m=1 extra="ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u"}
+C {devices/lab_pin.sym} 4460 -110 0 1 {name=l20001 lab=d1}
+C {devices/lab_pin.sym} 4460 -50 0 1 {name=l20002 lab=ncore}
+C {devices/lab_pin.sym} 4420 -80 0 0 {name=l20003 lab=pcas}
+C {devices/lab_pin.sym} 4460 -80 0 1 {name=l20004 lab=d1}
+T {holds MP1 drain against supply, well on its source} 4410 -20 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 4700 -80 0 0 {name=MPB0 model=sg13_lv_pmos spiceprefix=X w=2u l=0.13u m=1 extra="ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u"}
+C {devices/lab_pin.sym} 4720 -110 0 1 {name=l20005 lab=vdd}
+C {devices/lab_pin.sym} 4720 -50 0 1 {name=l20006 lab=ps}
+C {devices/lab_pin.sym} 4680 -80 0 0 {name=l20007 lab=pd}
+C {devices/lab_pin.sym} 4720 -80 0 1 {name=l20008 lab=vdd}
+T {opens the pcas stack in power-down} 4670 -20 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 4700 80 0 0 {name=MPB1 model=sg13_lv_pmos spiceprefix=X w=6u l=1u m=1 extra="ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u"}
+C {devices/lab_pin.sym} 4720 50 0 1 {name=l20009 lab=ps}
+C {devices/lab_pin.sym} 4720 110 0 1 {name=l20010 lab=pb1}
+C {devices/lab_pin.sym} 4680 80 0 0 {name=l20011 lab=pb1}
+C {devices/lab_pin.sym} 4720 80 0 1 {name=l20012 lab=ps}
+T {at MP2 density, one Vsg of MP2} 4670 140 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 4700 240 0 0 {name=MPB2 model=sg13_lv_pmos spiceprefix=X w=6u l=1u m=1 extra="ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u"}
+C {devices/lab_pin.sym} 4720 210 0 1 {name=l20013 lab=pb1}
+C {devices/lab_pin.sym} 4720 270 0 1 {name=l20014 lab=pcas}
+C {devices/lab_pin.sym} 4680 240 0 0 {name=l20015 lab=pcas}
+C {devices/lab_pin.sym} 4720 240 0 1 {name=l20016 lab=pb1}
+T {at MAC density, so MA sits at the Vds of MP2} 4670 300 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 4960 80 0 0 {name=MNB model=sg13_lv_nmos spiceprefix=X w=1u l=4u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 4980 50 0 1 {name=l20017 lab=pcas}
+C {devices/lab_pin.sym} 4980 110 0 1 {name=l20018 lab=nbx}
+C {devices/lab_pin.sym} 4940 80 0 0 {name=l20019 lab=ncore}
+C {devices/lab_pin.sym} 4980 80 0 1 {name=l20020 lab=vss}
+T {0.6 uA stack sink, self-cascode} 4930 140 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 4960 240 0 0 {name=MNB1 model=sg13_lv_nmos spiceprefix=X w=4u l=4u m=1 extra="ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u"}
+C {devices/lab_pin.sym} 4980 210 0 1 {name=l20021 lab=nbx}
+C {devices/lab_pin.sym} 4980 270 0 1 {name=l20022 lab=vss}
+C {devices/lab_pin.sym} 4940 240 0 0 {name=l20023 lab=ncore}
+C {devices/lab_pin.sym} 4980 240 0 1 {name=l20024 lab=vss}
+T {wide bottom in triode fits 0.25 V of pcas} 4930 300 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 5220 80 0 0 {name=MS5 model=sg13_lv_nmos spiceprefix=X w=0.5u l=1u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {devices/lab_pin.sym} 5240 50 0 1 {name=l20025 lab=pcas}
+C {devices/lab_pin.sym} 5240 110 0 1 {name=l20026 lab=vss}
+C {devices/lab_pin.sym} 5200 80 0 0 {name=l20027 lab=kick}
+C {devices/lab_pin.sym} 5240 80 0 1 {name=l20028 lab=vss}
+T {holds pcas low until the core runs} 5190 140 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 5220 240 0 0 {name=MD4 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {devices/lab_pin.sym} 5240 210 0 1 {name=l20029 lab=pcas}
+C {devices/lab_pin.sym} 5240 270 0 1 {name=l20030 lab=vss}
+C {devices/lab_pin.sym} 5200 240 0 0 {name=l20031 lab=pd}
+C {devices/lab_pin.sym} 5240 240 0 1 {name=l20032 lab=vss}
+T {minimum switch} 5190 300 0 0 0.2 0.2 {}
+T {foot regulator} 5480 -200 0 0 0.3 0.3 {}
+C {devices/pmos4.sym} 5520 -80 0 0 {name=MOT model=sg13_lv_pmos spiceprefix=X w=12u l=1u m=1 extra="ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u"}
+C {devices/lab_pin.sym} 5540 -110 0 1 {name=l20033 lab=vdd}
+C {devices/lab_pin.sym} 5540 -50 0 1 {name=l20034 lab=tailp}
+C {devices/lab_pin.sym} 5500 -80 0 0 {name=l20035 lab=pcore}
+C {devices/lab_pin.sym} 5540 -80 0 1 {name=l20036 lab=vdd}
+T {a quarter of MP2, 1 uA tail} 5490 -20 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 5780 -80 0 0 {name=MOA model=sg13_lv_pmos spiceprefix=X w=1u l=1u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 5800 -110 0 1 {name=l20037 lab=tailp}
+C {devices/lab_pin.sym} 5800 -50 0 1 {name=l20038 lab=ngate}
+C {devices/lab_pin.sym} 5760 -80 0 0 {name=l20039 lab=foot}
+C {devices/lab_pin.sym} 5800 -80 0 1 {name=l20040 lab=tailp}
+T {narrow for vsg, drains above ngate} 5750 -20 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 6040 -80 0 0 {name=MOB model=sg13_lv_pmos spiceprefix=X w=1u l=1u m=1 extra="ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u"}
+C {devices/lab_pin.sym} 6060 -110 0 1 {name=l20041 lab=tailp}
+C {devices/lab_pin.sym} 6060 -50 0 1 {name=l20042 lab=nl}
+C {devices/lab_pin.sym} 6020 -80 0 0 {name=l20043 lab=ncore}
+C {devices/lab_pin.sym} 6060 -80 0 1 {name=l20044 lab=tailp}
+T {matches MOA} 6010 -20 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 6040 80 0 0 {name=MOL model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {devices/lab_pin.sym} 6060 50 0 1 {name=l20045 lab=nl}
+C {devices/lab_pin.sym} 6060 110 0 1 {name=l20046 lab=vss}
+C {devices/lab_pin.sym} 6020 80 0 0 {name=l20047 lab=nl}
+C {devices/lab_pin.sym} 6060 80 0 1 {name=l20048 lab=vss}
+T {long, nl near ngate against offset} 6010 140 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 5780 80 0 0 {name=MOM model=sg13_lv_nmos spiceprefix=X w=0.5u l=8u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {devices/lab_pin.sym} 5800 50 0 1 {name=l20049 lab=ngate}
+C {devices/lab_pin.sym} 5800 110 0 1 {name=l20050 lab=vss}
+C {devices/lab_pin.sym} 5760 80 0 0 {name=l20051 lab=nl}
+C {devices/lab_pin.sym} 5800 80 0 1 {name=l20052 lab=vss}
+T {matches MOL} 5750 140 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 5520 240 0 0 {name=MD5 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.5u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {devices/lab_pin.sym} 5540 210 0 1 {name=l20053 lab=ngate}
+C {devices/lab_pin.sym} 5540 270 0 1 {name=l20054 lab=vss}
+C {devices/lab_pin.sym} 5500 240 0 0 {name=l20055 lab=pd}
+C {devices/lab_pin.sym} 5540 240 0 1 {name=l20056 lab=vss}
+T {long switch, low leak onto ngate} 5490 300 0 0 0.2 0.2 {}
+T {nb reference} 6300 -200 0 0 0.3 0.3 {}
+C {devices/pmos4.sym} 6340 -80 0 0 {name=MA model=sg13_lv_pmos spiceprefix=X w=144u l=1u m=1 extra="ng=24 as=29.16p ad=27.36p ps=165.7u pd=153.1u"}
+C {devices/lab_pin.sym} 6360 -110 0 1 {name=l20057 lab=vdd}
+C {devices/lab_pin.sym} 6360 -50 0 1 {name=l20058 lab=pa}
+C {devices/lab_pin.sym} 6320 -80 0 0 {name=l20059 lab=pcore}
+C {devices/lab_pin.sym} 6360 -80 0 1 {name=l20060 lab=vdd}
+T {three MP2, 6 um fingers as MP2} 6310 -20 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 6600 -80 0 0 {name=MAC model=sg13_lv_pmos spiceprefix=X w=96u l=1u m=1 extra="ng=8 as=21.84p ad=18.24p ps=123.6u pd=99.04u"}
+C {devices/lab_pin.sym} 6620 -110 0 1 {name=l20061 lab=pa}
+C {devices/lab_pin.sym} 6620 -50 0 1 {name=l20062 lab=rep}
+C {devices/lab_pin.sym} 6580 -80 0 0 {name=l20063 lab=pcas}
+C {devices/lab_pin.sym} 6620 -80 0 1 {name=l20064 lab=pa}
+T {holds MA at the Vds of MP2} 6570 -20 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 6600 80 0 0 {name=MND model=sg13_lv_nmos spiceprefix=X w=3u l=1u m=1 extra="ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u"}
+C {devices/lab_pin.sym} 6620 50 0 1 {name=l20065 lab=rep}
+C {devices/lab_pin.sym} 6620 110 0 1 {name=l20066 lab=vss}
+C {devices/lab_pin.sym} 6580 80 0 0 {name=l20067 lab=rep}
+C {devices/lab_pin.sym} 6620 80 0 1 {name=l20068 lab=vss}
+T {three half units, 1.5 um fingers set the corner spread} 6570 140 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 6860 80 0 0 {name=MD6 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u m=1 extra="ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u"}
+C {devices/lab_pin.sym} 6880 50 0 1 {name=l20069 lab=rep}
+C {devices/lab_pin.sym} 6880 110 0 1 {name=l20070 lab=vss}
+C {devices/lab_pin.sym} 6840 80 0 0 {name=l20071 lab=pd}
+C {devices/lab_pin.sym} 6880 80 0 1 {name=l20072 lab=vss}
+T {minimum switch} 6830 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7100 -80 0 0 {name=CW29 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 7100 -110 0 1 {name=l20073 lab=d1}
+C {devices/lab_pin.sym} 7100 -50 0 1 {name=l20074 lab=vss}
+T {30 um} 7070 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7250 -80 0 0 {name=CW30 model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 7250 -110 0 1 {name=l20075 lab=pcas}
+C {devices/lab_pin.sym} 7250 -50 0 1 {name=l20076 lab=vss}
+T {to four gates} 7220 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7400 -80 0 0 {name=CW31 model=cparasitic C=6f spiceprefix=X}
+C {devices/lab_pin.sym} 7400 -110 0 1 {name=l20077 lab=rep}
+C {devices/lab_pin.sym} 7400 -50 0 1 {name=l20078 lab=vss}
+T {to the filter and four gates} 7370 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7550 -80 0 0 {name=CW32 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 7550 -110 0 1 {name=l20079 lab=pa}
+C {devices/lab_pin.sym} 7550 -50 0 1 {name=l20080 lab=vss}
+T {30 um} 7520 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7700 -80 0 0 {name=CW33 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 7700 -110 0 1 {name=l20081 lab=ngate}
+C {devices/lab_pin.sym} 7700 -50 0 1 {name=l20082 lab=vss}
+T {20 um} 7670 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7850 -80 0 0 {name=CW34 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 7850 -110 0 1 {name=l20083 lab=tailp}
+C {devices/lab_pin.sym} 7850 -50 0 1 {name=l20084 lab=vss}
+T {20 um} 7820 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 8000 -80 0 0 {name=CW35 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 8000 -110 0 1 {name=l20085 lab=nl}
+C {devices/lab_pin.sym} 8000 -50 0 1 {name=l20086 lab=vss}
+T {local wire} 7970 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 8150 -80 0 0 {name=CW36 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 8150 -110 0 1 {name=l20087 lab=ps}
+C {devices/lab_pin.sym} 8150 -50 0 1 {name=l20088 lab=vss}
+T {local wire} 8120 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 8300 -80 0 0 {name=CW37 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 8300 -110 0 1 {name=l20089 lab=pb1}
+C {devices/lab_pin.sym} 8300 -50 0 1 {name=l20090 lab=vss}
+T {local wire} 8270 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 8450 -80 0 0 {name=CW38 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 8450 -110 0 1 {name=l20091 lab=nbx}
+C {devices/lab_pin.sym} 8450 -50 0 1 {name=l20092 lab=vss}
+T {local wire} 8420 -20 0 0 0.2 0.2 {}

@@ -21,14 +21,14 @@ Block diagram
     ref ─┬──────────────► pfd ─ up/dn ─► cp ──┬── vctrl ─────────────────────┐
          │                ▲                   lpf (rppd, cap_cmim), vc1      ▼
          │                │ fb                hold: vctrl, vc1 = vmid  ring_ctrl ◄─ n[4:0]
-         │             divider ◄── clock buffers on ring nodes 0 and 4      │ tail
+         │             divider ◄── clock buffers on ring nodes 0 and 4      │ vring
          │             (TSPC /N, count c)     (dummies on the other six)    ▼
-         │                │                    ┌─ ring (4 stages, 7 thermometer caps a node) ◄─ b[6:0]
+         │                │                    ┌─ ring (4 full-swing stages, 7 caps a node) ◄─ b[6:0]
          │                ▼                    │ 8 nodes
          │             sampler ◄── ph[7:0] ── phase_buf x8, equal loads ──► ph[7:0] out
          └───────────►  (8 phase flops, two count captures) ──► ruban_ctrl (SystemVerilog, ref domain)
                                                          sequencer, fcomp (Q), acq (m + n/32), lockdet, regs
-    bias (beta multiplier, rppd) ──► nb/pb to every block, vmid 0.6 V
+    bias (beta multiplier, rsil and rppd) ──► nb/pb to every block, vmid 0.6 V
 
 The analog core (``spice/pll_core.spice``) holds the bias, the detector, the
 pump and filter, the ring with its control, the sixteen buffers, the divider
@@ -332,15 +332,14 @@ Specification rows
 
 Every row of the specification with its limit and its figure at each corner.
 The figures of the analog core and of the logic bench are from the whole run
-of ``.ci/run`` on a clean clone of commit d9dadc8, whose ``signoff run
-signoff/ruban.toml`` ran each bench named in the last column at every corner
-of its row, and the whole run at commit 9e8cebc gave the same figures. A row judged at one corner only, or
-at a crossing, has its figure in that corner's column. Nothing is drawn yet,
-so no figure of the analog core comes from an extracted layout. The random
-jitter is an estimate from .noise and impulse sensitivity. The flow's rows
-are from ``signoff sim -j 1 signoff/ruban.toml flow`` at commit 2f6eb6c, on
-the routed controller, with the worst of the kit's two Liberty corners in the
-typical column.
+of ``.ci/run`` on a clean clone of commit 61bb17e, beside one busy core, whose
+``signoff run signoff/ruban.toml`` ran each bench named in the last column at
+every corner of its row. A row judged at one corner only, or at a crossing,
+has its figure in that corner's column. Nothing is drawn yet, so no figure of
+the analog core comes from an extracted layout. The random jitter is an
+estimate from .noise and impulse sensitivity. The flow's rows are from the
+same run, on the routed controller, with the worst of the kit's two Liberty
+corners in the typical column.
 
 .. list-table::
    :header-rows: 1
@@ -354,29 +353,29 @@ typical column.
      - Bench
    * - range_low
      - at most 400 MHz
-     - 266.3
-     - 197.2
-     - 390.0
+     - 230.1
+     - 183.3
+     - 296.4
      - schematic
      - ring
    * - range_high
      - at least 600 MHz
-     - 982
-     - 727.2
-     - 1361
+     - 835.4
+     - 713.5
+     - 984.8
      - schematic
      - ring
    * - band_overlap
      - at least 30 %
-     - 116.9
-     - 68.9
-     - 196.3
+     - 70.69
+     - 52.11
+     - 84.15
      - schematic
      - ring
    * - range_high_cold
      - at least 600 MHz at ss, 1.14 V, -40 C
      -
-     - 544.7 (missed)
+     - 712.9
      -
      - schematic
      - ring at -40 C
@@ -384,13 +383,13 @@ typical column.
      - at most 400 MHz at ff, 1.26 V, 125 C
      -
      -
-     - 382.6
+     - 300.4
      - schematic
      - ring at 125 C
    * - band_overlap_cold
      - at least 30 % at ss, 1.14 V, -40 C
      -
-     - -59.5 (missed)
+     - 60.29
      -
      - schematic
      - ring at -40 C
@@ -398,49 +397,77 @@ typical column.
      - at least 30 % at ff, 1.26 V, 125 C
      -
      -
-     - 168.6
+     - 71.46
      - schematic
      - ring at 125 C
+   * - ring_start
+     - 0 failures
+     - 0
+     - 0
+     - 0
+     - schematic
+     - ring
+   * - ring_start_cold
+     - 0 failures at ss, 1.14 V, -40 C
+     -
+     - 0
+     -
+     - schematic
+     - ring at -40 C
+   * - ring_start_hot
+     - 0 failures at ff, 1.26 V, 125 C
+     -
+     -
+     - 0
+     - schematic
+     - ring at 125 C
+   * - supply_sensitivity
+     - at most 0.15 per V
+     - 0.0449
+     - 0.0504
+     - 0.0502
+     - schematic
+     - ring
    * - count_error
      - at most 1 LSB
      - 1
-     - 1
+     - not measured
      - 1
      - schematic
      - comparator
    * - residual_error
      - at most 1 LSB
-     - 0.39
-     - 0.32
-     - 0.62
+     - 0.225
+     - 0.864
+     - 0.348
      - model
      - model
    * - lock_time
      - at most 10 us
-     - 4.82
-     - 4.62
-     - 4.86
+     - 4.92
+     - 5.14
+     - 5.1
      - model
      - model
    * - drift_margin
      - at least 50 mV
-     - 280.3
-     - -297.7 (missed)
-     - 157.8
+     - 293.7
+     - 217.7
+     - 285.2
      - model
      - model
    * - phase_margin
      - at least 55 degrees
-     - 67.9
-     - 68.0
-     - 66.4
+     - 65.9
+     - 65.47
+     - 65.84
      - model
      - model
    * - random_jitter
      - at most 15 ps, estimate
-     - 29.1 (missed)
-     - 28.2 (missed)
-     - 26.4 (missed)
+     - 4.32
+     - 5.32
+     - 3.93
      - model
      - model
    * - lock_typical
@@ -454,12 +481,12 @@ typical column.
      - at least 64 cycles
      - 195
      - 195
-     - 194
+     - 195
      - schematic, split run
      - loop
    * - lock_count
      - at most 1 LSB
-     - 0
+     - 1
      - 0
      - 1
      - schematic, ten cycles in lock
@@ -467,34 +494,34 @@ typical column.
    * - lock_sign
      - +1
      - +1
-     - +1
+     - -1 (missed)
      - +1
      - schematic, ten cycles in lock
      - loop
    * - lock_hold
      - at most 100 ps
-     - 13.3
-     - 17.6
-     - 12.8
+     - 29.54
+     - 51.25
+     - 24.49
      - schematic, ten cycles in lock
      - loop
    * - static_phase_error
      - at most 40 ps
-     - 4.3
-     - 5.3
-     - 1.8
+     - 6.47
+     - 4.36
+     - 3.09
      - schematic, split run
      - loop
    * - model_agreement
      - at most 20 %
-     - 1.6
-     - 5.0
-     - 2.4
+     - 2.42
+     - 5.9
+     - 2.68
      - schematic against model
      - loop
    * - power
      - at most 14 mW
-     - 6.4 (analog core; 7.7 with the controller)
+     - 7.95 (analog core; 9.27 with the controller)
      -
      -
      - schematic
@@ -502,7 +529,7 @@ typical column.
    * - phase_spacing
      - at most 10 ps, 3 sigma
      -
-     - 69.5 (missed)
+     - 20.35 (missed)
      -
      - schematic, 30 samples
      - phases
@@ -515,7 +542,7 @@ typical column.
      - logic
    * - logic_cases
      - at least 10
-     - 30
+     - 36
      -
      -
      - RTL
@@ -529,14 +556,14 @@ typical column.
      - logic
    * - setup_slack
      - at least 0 ns
-     - 0.819 (slow Liberty; fast 1.333)
+     - 0.829
      -
      -
      - routed layout, OpenSTA
      - flow
    * - hold_slack
      - at least 0 ns
-     - 0.097 (fast Liberty; slow 0.238)
+     - 0.0966
      -
      -
      - routed layout, OpenSTA
@@ -565,9 +592,10 @@ typical column.
 
 The crossings are ss, 1.14 V, -40 C in the slow column and ff, 1.26 V,
 125 C in the fast column. Units are those of the limit. The two stretch rows
-gate nothing. They are from ``signoff sim -j 1 signoff/ruban.toml pump`` and
-``supply`` at each corner at commit 41c3810 (section Reference spur and
-supply ripple below).
+gate nothing and are not in the table; in the same whole run ``reference_spur``
+was -103.8, -103.6 and -100.1 dBc at typical, slow and fast (at most -35 dBc),
+and ``supply_jitter`` 45.01, 48.34 and 42.86 ps peak to peak (at most 40 ps,
+missed; section Reference spur and supply ripple below).
 
 Power and area
 --------------
@@ -650,10 +678,10 @@ typical, against 14 mW.
 Plots
 -----
 
-The three plots are written by ``make plots`` (``python3 -m ruban.plots``)
-from ``signoff sim -j 1 signoff/ruban.toml ring`` at typical, slow and fast
-and ``signoff sim -j 1 signoff/ruban.toml model --corner typical``, all run at
-commit 9378172 on the schematic.
+The three plots are written by ``python3 -m ruban.plots`` from the ``ring``
+bench at typical, slow and fast and the ``model`` bench at typical in the
+whole run of ``.ci/run`` at commit 09544ec, on the schematic. ``make plots``
+runs the same benches with ``signoff sim -j 1`` and writes them again.
 
 .. figure:: img/tuning.png
 
@@ -665,28 +693,28 @@ commit 9378172 on the schematic.
 
    Cold start of the behavioural loop at N = 12 and typical (model bench,
    blocks fitted at the corner): the controller's code, vctrl and the
-   detector's phase error at each reference edge. The dashed line is lock,
-   4.82 us after power-up.
+   detector's phase error at each reference edge. The dashed line is lock.
 
 .. figure:: img/phase_noise.png
 
    Phase noise at 600 MHz by source at typical, an estimate from .noise and
    impulse sensitivity shaped by the fitted loop at N = 12 (model bench). The
-   ring and its tail current from the ring control set the total. The bias's
-   share is not split from the ring control's in this run and lies below the
-   plot.
+   ring control sets the total from about 30 kHz to 10 MHz, and the bias
+   below that.
 
 Ring tuning
 -----------
 
 The ``ring`` bench holds ring, ring control, bias and the sixteen buffers
 with the core's own loads, and steps band ends, fine codes and vctrl in two
-transients run side by side. Frequencies are at vctrl = 0.6 V. The gain is
-taken in band 4 at fine code 16 over vctrl = 0.35 to 0.85 V, the supply
-sensitivity there from the supply stepped 25 mV either way, and the step
-from fine code 15 to 16 in units of the band's mean step. All figures are from
-the whole run of ``.ci/run`` at commit 870acd7 (``signoff run``, schematic),
-the crossings from its ``at`` rows.
+transients run side by side, beside four short runs that each release one
+ring from a latched state (bands 0 and 7, each from both latched states). Frequencies are at vctrl = 0.6 V and are read only where the
+node pair swings from rail to rail. The gain is taken in band 4 at fine code
+16 over vctrl = 0.35 to 0.85 V, the supply sensitivity there from the supply
+stepped 25 mV either way, and the step from fine code 15 to 16 in units of
+the band's mean step. All figures are from the whole run of ``.ci/run`` at
+commit 09544ec (``signoff run``, schematic), the crossings from its ``at``
+rows.
 
 .. list-table::
    :header-rows: 1
@@ -697,86 +725,86 @@ the crossings from its ``at`` rows.
      - Least overlap (%)
      - Band step (%)
      - Least fine range (%)
-     - Gain (MHz/V)
      - Gain (f/V)
      - Crossing slope at 600 MHz (mV/ps)
      - Supply sensitivity (f/V)
      - Step 15 to 16 (LSB)
+     - Start failures
    * - typical
-     - 266.3
-     - 982
-     - 116.9
-     - 14.7 to 17.3
-     - 33.7
-     - 172
-     - 0.29
-     - 1.14
-     - 0.93
-     - -0.08
+     - 230.1
+     - 835.4
+     - 70.69
+     - 15.05 to 16.8
+     - 27.68
+     - 0.346
+     - 6.70
+     - 0.045
+     - 0.085
+     - 0
    * - slow
-     - 197.2
-     - 727.2
-     - 68.9
-     - 14.9 to 17.7
-     - 26.4
-     - 105
-     - 0.24
-     - 1.33
-     - 1.30
-     - -0.28
+     - 183.3
+     - 713.5
+     - 52.11
+     - 16.57 to 18.5
+     - 26.91
+     - 0.270
+     - 6.70
+     - 0.050
+     - 0.083
+     - 0
    * - fast
-     - 390.0
-     - 1361
-     - 196.3
-     - 13.6 to 14.7
-     - 40.2
-     - 246
-     - 0.30
-     - 1.41
-     - 0.61
-     - -0.03
+     - 296.4
+     - 984.8
+     - 84.15
+     - 13.1 to 15.56
+     - 27.77
+     - 0.388
+     - 6.52
+     - 0.050
+     - 0.100
+     - 0
    * - ss, 1.14 V, -40 C
-     - 181.5
-     - 544.7
-     - -59.5
-     - 13.2 to 18.6
-     - 4.8
-     - 35
-     - 0.09
-     - 1.92 (at 544.7 MHz)
-     - 3.96
-     - -0.44
+     - 177.5
+     - 712.9
+     - 60.29
+     - 16.8 to 18.59
+     - 29.07
+     - 0.435
+     - 7.85
+     - 0.086
+     - 0.086
+     - 0
    * - ff, 1.26 V, 125 C
-     - 382.6
-     - 1263
-     - 168.6
-     - 12.8 to 14.4
-     - 35.8
-     - 178
-     - 0.23
-     - 0.97
-     - 0.44
-     - -0.16
+     - 300.4
+     - 968.9
+     - 71.46
+     - 12.61 to 15.44
+     - 25.58
+     - 0.249
+     - 5.26
+     - 0.035
+     - 0.125
+     - 0
 
-At ss, 1.14 V and -40 C the stage needs more than the supply at its top
-currents, so the fine range collapses and the ring misses 600 MHz and the
-band overlap (rows range_high_cold and band_overlap_cold, open in
-``signoff/pending``). The ring's bias core is rsil alone, and a held code
-moves +2.7 % and +3.5 % from 27 C to either end of -40 to 125 C at typical,
-+5.4 % and -4.0 % at fast and about 23 % end to end at slow
-(``make ring-temperature``, schematic), against 1.5 % either way. The ring
-draws 2.91 mW and its control 0.22 mW at typical in band 4 at fine code 16.
-The supply sensitivity is far above the 0.15 f_out per volt of the plan.
+The gain at fast is 1.44 times the gain at slow. The ring draws 1.68 mW and
+its control 0.75 mW at typical in band 4 at fine code 16. A held code moves
+at most 1.25 % from its 27 C frequency over -40 to 125 C at the codes nearest
+400 and 600 MHz at every corner (held-code deck at commit 9f658d5, design
+notes, full-swing current-fed ring). With the passives at bcs against slow
+and at wcs against fast, at both temperatures, the least fine range is 25.7
+to 28.43 %, the least overlap 57.34 to 78.17 % and the gain 0.243 to
+0.410 f_out per volt, with no start failure (``python3 -m ruban.ring`` with
+``--res`` and ``--cap`` at commit 0d3b69a, schematic).
 
 Closed loop on transistors
 --------------------------
 
-The loop bench uses the two-run split. Its figures are from the whole run of
-``.ci/run`` at commit f0cb03d (``signoff run``, schematic); the settling
-figures are the same as in the earlier whole runs at 870acd7 and ec7b62a.
-Settling at N = 8
-from a 0.5 ns phase step, with ring and divider behavioural and fitted at the
-corner:
+The loop bench uses the two-run split. Its figures are from ``signoff sim
+signoff/ruban.toml loop --corner typical,slow,fast`` on the current-fed ring
+(schematic, the three corners side by side; design notes, CI time on the
+current-fed ring). The codes come from the phases bench's search at the
+corner. Settling at N = 8 from a 0.5 ns phase step, with ring and divider
+behavioural and fitted at the corner:
 
 .. list-table::
    :header-rows: 1
@@ -789,22 +817,22 @@ corner:
      - Power at 600 MHz (mW)
    * - typical
      - 195
-     - -4.3
-     - -2.4
-     - 1.6
-     - 6.4
+     - -6.5
+     - -1.4
+     - 2.4
+     - 7.95
    * - slow
      - 195
-     - -5.3
-     - -2.9
-     - 5.0
-     - 4.75
-   * - fast
-     - 194
+     - -4.4
      - -1.8
+     - 5.9
+     - 6.34
+   * - fast
+     - 195
+     - -3.1
      - -1.2
-     - 2.4
-     - 9.14
+     - 2.7
+     - 10.21
 
 Ten cycles on transistors at N = 12 start from a ring settled by warm-up runs
 with the detector off, each continuing from the last one's node voltages,
@@ -826,40 +854,46 @@ error the largest over the last five.
      - vctrl change (mV)
      - Correction sign
    * - typical
-     - 150
-     - 3
-     - -1.4
-     - 0
-     - 71.9 to -13.3
-     - 13.3
-     - 0.41
+     - 185
+     - 4
+     - 66.6
+     - 1
+     - 70.6 to -29.5
+     - 29.5
+     - 0.085
      - +1
    * - slow
-     - 216
-     - 2
-     - -108.2
-     - 0
-     - 76.4 to -2.5
-     - 17.6
-     - 0.96
-     - +1
-   * - fast
-     - 77
+     - 231
      - 3
-     - 0.05
+     - 185.4
+     - 0
+     - 75.7 to -51.3
+     - 51.3
+     - -0.38
+     - -1
+   * - fast
+     - 145
+     - 4
+     - 94.5
      - 1
-     - 74.7 to -12.8
-     - 12.8
-     - 0.34
+     - 72.1 to -24.5
+     - 24.5
+     - 0.087
      - +1
 
-The lock chain's first trim takes the tuning's relative gain (0.294, 0.239
-and 0.297 per volt at typical, slow and fast), so its path differs from the
-earlier runs', which took the settling code's fit. The bench's CPU was 2004 s
-at typical, 1658 s at slow and 2136 s at fast.
+At slow the correction sign is -1, against the row's +1: the ten cycles
+start with the ring 185 ppm fast while the open band plates still charge
+(``signoff/pending``). The lock chain starts at the search's vctrl and
+relative gain (0.376, 0.277 and 0.428 per volt at typical, slow and fast).
+The bench's CPU was 2553 s at typical, 1954 s at slow and 2707 s at fast.
 
 Direct run
 ~~~~~~~~~~
+
+The direct run below is of the first ring, with its diode loads. Neither
+``make loop-direct`` nor ``make loop-direct-default`` has been run on the
+current-fed ring, so the model's error against a whole transistor loop is
+not known for it; the loop bench's split run gives its settling figures.
 
 The direct run has every block on transistors: 100 reference cycles at N = 8
 from a phase step with the reference about 0.5 ns ahead of feedback, at
@@ -1014,13 +1048,14 @@ Other benches
 The counting comparator (``comparator`` bench, ring, buffers, divider and
 sampler on transistors, Q from the controller's fcomp under Icarus against the
 phase edges counted in the waveform over 20 windows at N = 8) gave a largest
-count error of 1 LSB at typical, slow and fast in the whole run at commit
-f0cb03d (635, 595 and 917 CPU seconds).
+count error of 1 LSB at typical in the whole run at commit 09544ec, and
+1 LSB at fast in ``signoff sim signoff/ruban.toml comparator --corner fast``
+with the deck's start state mended (design notes, whole run on the
+current-fed ring). At slow the transistor run stops with a time step too small at a reference edge, so the row is not measured there (``signoff/pending``).
 
 The model bench fits every block at the corner and runs cold starts for N = 8
-to 12 on the behavioural loop with the controller's RTL. In ``signoff sim -j 1
-signoff/ruban.toml``, run whole by ``.ci/run`` at commit d9dadc8 (schematic
-fits), it gave:
+to 12 on the behavioural loop with the controller's RTL. In the whole run of
+``.ci/run`` at commit 09544ec (schematic fits) it gave:
 
 .. list-table:: Model bench, worst of N = 8 to 12
    :header-rows: 1
@@ -1030,42 +1065,44 @@ fits), it gave:
      - Slow
      - Fast
    * - Residual after acquisition (LSB)
-     - 0.39
-     - 0.32
-     - 0.62
+     - 0.30
+     - 0.30
+     - 0.29
    * - Cold start to lock (us)
-     - 4.82
-     - 4.62
-     - 4.86
+     - 4.76
+     - 5.46
+     - 5.02
    * - Phase margin (degrees)
-     - 67.9
-     - 68.0
-     - 66.4
+     - 65.9
+     - 65.5
+     - 65.8
    * - Drift margin (mV)
-     - 280.3
-     - -297.7
-     - 157.8
+     - 294.9
+     - not measured
+     - 287.8
    * - Random jitter, estimate (ps)
-     - 29.1
-     - 28.2
-     - 26.4
+     - 4.32
+     - 5.34
+     - 3.93
 
-The drift margin at slow is missed because the ring at a held code still moves
-about 23 % end to end over temperature there. The slow figures moved from
-0.54 LSB, 4.60 us and -573.7 mV at commit 894811e when the model bench's ring
-probe window and detector fit were mended for ss, 1.14 V and -40 C (design
-notes, runs at the crossings); the typical and fast figures are unchanged. The random jitter is an
-estimate from .noise and impulse sensitivity, shaped by the fitted loop at
-N = 12; at typical the ring gives 22.5 ps with its flicker noise counted as an
-upper bound and the tail current from ring control and bias 18.4 ps.
+At slow the acquisition at N = 11 with the ring fitted at -40 C ends in
+cal_fail, so the drift margin there has no figure (design notes, whole run
+on the current-fed ring). The random jitter is an estimate from .noise and
+impulse sensitivity, shaped by the fitted loop at N = 12. At typical the ring
+control gives 3.49 ps, the ring 1.58 ps (its flicker through threshold
+sensitivity 0.96 ps, against a bound of 3.30 ps), the filter resistor
+1.31 ps, the pump 1.10 ps, the bias 1.04 ps, the divider path 0.064 ps and
+the reference path 0.007 ps.
 
-The phases bench gave 69.5 ps of spacing error at slow (mean 34.6 ps plus
-three times 11.7 ps over 30 mismatch samples, same run), against 10 ps. The
-ring crosses at 1.2 to 1.3 mV/ps there.
+The phases bench gave 20.35 ps of spacing error at slow (mean 9.59 ps plus
+three times 3.59 ps over 30 mismatch samples, same run), against 10 ps. The
+ring crosses at 6.7 mV/ps there, and the phase buffers' delay spread sets the
+rest (design notes, phase buffer delay mismatch on the full-swing ring).
 
-The logic bench closes the controller around a behavioural ring, divider,
-sampler and analog loop in Icarus and runs 30 cases with no failure and no
-unknown output bit after reset (``python3 -m ruban.logic`` at commit 0aa54e6).
+The logic bench closes the controller around a behavioural ring on the ring
+bench's measured map, divider, sampler and analog loop in Icarus, and ran 36
+cases with no failure and no unknown output bit after reset, with 15 windows
+to the fine search at every N (same run).
 
 Controller
 ----------

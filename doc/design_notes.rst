@@ -722,7 +722,7 @@ The method has five parts.
   same share with the highest-frequency density alone.
 * Bias and ring control. The noise current into the tail mirror held at its
   running voltage is taken from the ring control on the bias, and from a
-  copy of it on a noiseless nb (``bench/jitter_tail.sp``). The second is the
+  copy of it on a noiseless nb (``bench/jitter_control.sp``). The second is the
   ring control's own share, the difference is the bias's, and both enter
   through the ring's measured current sensitivity.
 * Loop. The filter's resistor and capacitors come from its admittances and
@@ -1668,7 +1668,7 @@ sensitivity of 1.835 MHz/uA, and the run took 364 CPU seconds. The estimate
 printed that the ring control on an ideal nb reads noisier than on the bias,
 so ``rj_ctrl_ps`` holds the bias's share as well.
 
-The per-device spectra of the same .noise run (``bench/jitter_tail.sp``),
+The per-device spectra of the same .noise run (``bench/jitter_control.sp``),
 weighted as the estimate weights the tail noise, give the sources below. This
 split was read from the run's vectors outside the estimate and is not a
 figure the project prints.
@@ -2775,8 +2775,7 @@ slow Liberty and once with the fast (``flow/timing.tcl``). The flow is given
 no seed (OR_SEED is unset) and its router stops by iteration count. Two runs
 from scratch gave the same routed database.
 
-=========================== ========================================
-
+=========================== ===============================================
 Setting                     Value
 =========================== ===============================================
 synthesis                   Yosys's built-in read_slang, every file of ``rtl/``
@@ -2930,7 +2929,7 @@ Cell model notices
    not supported" for the cell models' specify blocks, which it skips
    without ``-gspecify``. The bench passes those and fails on any other
    line from the compiler.
-=======
+
 Reference spur and supply ripple
 --------------------------------
 
@@ -3015,3 +3014,772 @@ Bench cost
    the 200 steps a cycle that a jitter figure needs over two ripple periods.
    The pump bench takes 130 to 150 s, of which the ring's code search and
    gain runs take about half.
+
+Coarse gain on the measured code map
+------------------------------------
+
+The logic bench's ring now runs on the ring bench's map at typical
+(``signoff sim signoff/ruban.toml ring --corner typical`` at commit 51c1e3b,
+schematic with estimated wire loads), kept as ``tests/cases/ring_typical.log``.
+``python3 -m ruban.code_map`` writes ``bench/logic/ring_map.svh`` from it,
+with each band on a straight line between its measured ends at vctrl 600 mV,
+and prints the slopes and the gain table. Band 4, the only band measured
+inside, runs 0.7 and 0.8 % above that line at fine codes 15 and 16. The map spans
+230.6 to 836.9 MHz, with band starts 15.1 to 16.8 % apart and fine ranges of
+27.6 to 29.3 %.
+
+A coarse step of G Q codes moves the count error by G 8N s of itself, where
+s is the relative frequency step of one code. Across bands, carries
+included, s is 0.467 % a code, and inside a band it is 0.787 to 0.828 %,
+1.7 to 1.8 times as steep. G = 0.7 / (8N s) with s across bands gives a gain
+of 1.17 to 1.26 inside a band. With Q counted in whole phase steps, a Q of 2
+then steps the code across the target and back, and the acquisition can stay
+there until the 64-window time-out. In the logic bench with 16 G = 38, 33,
+30, 27 and 25 for N = 8 to 12, a target at 426.7 MHz on the map at N = 10
+ended in cal_fail in 8 of 30 starts. G is therefore set for a gain of 1
+inside the steepest band, G = 1 / (8N s) with s = 0.828 % (band 4), which
+gives 0.56 across bands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - 16 G
+     - gain across bands
+     - gain inside a band
+     - windows to the fine step, 8 targets
+   * - 8
+     - 30 (24 before)
+     - 0.560
+     - 0.945 to 0.994
+     - 15
+   * - 9
+     - 27 (21)
+     - 0.567
+     - 0.957 to 1.006
+     - 15
+   * - 10
+     - 24 (19)
+     - 0.560
+     - 0.945 to 0.994
+     - 15
+   * - 11
+     - 22 (17)
+     - 0.564
+     - 0.953 to 1.002
+     - 15
+   * - 12
+     - 20 (16)
+     - 0.560
+     - 0.945 to 0.994
+     - 15
+
+The windows are counted from the first window of acquisition to the one that
+ends the coarse step, two discarded windows after every code update
+included. The coarse_n8 to coarse_n12 cases take eight targets at each N,
+evenly spaced in log frequency from 250 to 772 MHz on the map, and print the
+worst as windows_to_fine_n8 to windows_to_fine_n12; ``ruban.logic`` adds
+their worst as windows_to_fine. Every acquisition from power-up must end its
+coarse step within 20 windows, and coarse_repeat_n10 runs the 426.7 MHz
+target from 12 start phases. With the former table, 12/N codes a phase step,
+the same eight targets took 21 windows at N = 8 to 11 and 24 at N = 12, and
+cold_n12 took 21.
+
+The cold starts put 400 MHz a few percent above band 0's start (ring scale
+1.64) and 600 MHz a few percent below band 7's top (0.76), for the ring at
+fast and slow, and reference_low and reference_high use the same scales. The
+between cases take the target half-way between codes 142 and 143 (N = 9) and
+242 and 243 (N = 12), in parts of bands 4 and 7 that no other band reaches;
+the bench stops if another band reaches the target.
+
+The fine step sums four windows a code and moves one code at a time toward
+the target. A four-window sum is off by less than one phase step, so a sum of
+0 puts the code within 0.25 LSB of the target. With fine steps of 0.45 to
+0.91 LSB on the map, that code is the nearer one or at most 0.03 LSB past
+half a step, and acq hands over on it at once. When the sum changes sign
+between two adjacent codes, sums that differ in size by two or more decide
+at once, since the larger then belongs to the farther code. Closer sums are
+measured again. Four more windows on the present code make its sum one of
+eight windows, the other code then runs for the two discarded windows and
+eight more, and acq hands over on the code with the smaller eight-window
+sum, the present one on a tie. A code kept this way is at most 0.125 LSB
+past half a step. The comparison takes 14 windows from the sign change, and
+where fewer remain before the 64-window time-out the four-window sums decide.
+
+``signoff sim signoff/ruban.toml logic`` at commit c6eb5de gives 36 cases, 0
+failures and 0 unknown output bits, with windows_to_fine 15 at every N.
+
+.. list-table:: Hand-over in the logic bench at commit c6eb5de
+   :header-rows: 1
+
+   * - Case
+     - Code
+     - Residual (LSB)
+     - Windows to the fine step
+     - Windows to the hand-over
+   * - cold_n8
+     - 6
+     - -0.13
+     - 12
+     - 21
+   * - cold_n9
+     - 136
+     - 0.07
+     - 6
+     - 9
+   * - cold_n10
+     - 149
+     - 0.30
+     - 6
+     - 29
+   * - cold_n11
+     - 174
+     - 0.22
+     - 12
+     - 35
+   * - cold_n12
+     - 247
+     - 0.08
+     - 15
+     - 44
+   * - cold_n8_100mhz
+     - 249
+     - 0.15
+     - 15
+     - 24
+   * - between_n9
+     - 143
+     - 0.30
+     - 6
+     - 29
+   * - between_n12
+     - 242
+     - -0.37
+     - 15
+     - 44
+
+The coarse sweeps hand over within 41 windows and coarse_repeat_n10 within
+18. The bench's check allows 0.05 LSB past half a step, so a target between
+0.05 and 0.125 LSB from the middle of two codes can still fail it from some
+start phases. The same bench with the seed in ``bench/logic/ring_sampler.sv``
+set to 1 to 6 and 8 to 11 instead of 7 had no failure at commit c6eb5de and
+handed over within 50 windows. With the fine step of commit ff2f3ab, 8 of
+those 10 seeds failed, cold_n8_100mhz in 8 (code 249 at -0.32 LSB against a
+fine step of 0.47 LSB) and cold_n8 in 3.
+
+In the controller's own testbench (``tests/rtl/tb_ruban_ctrl.sv``, run by
+``python3 -m pytest -q tests/rtl`` at commit c6eb5de), whose ring has fine
+steps of 0.39 to 0.47 LSB at N = 8, fast8 hands over 57 reference cycles
+after acquisition begins, against 37 at commit ff2f3ab, and the time-out
+case there counts 64.
+
+The controller through the flow (``signoff sim signoff/ruban.toml flow`` at
+commit c6eb5de) meets its timing, routing and power rows with 0.829 ns of
+setup slack (slow Liberty), 0.097 ns of hold slack (fast Liberty), no
+route or antenna violations, 3974 cells in 50199 um2, and 1.32 mW in lock
+at typical. Generic synthesis (``yosys -p "read_slang rtl/*.sv; synth -top
+ruban_ctrl; stat"``) gives 2626 cells at commit c6eb5de against 2242 with
+the fine step of commit ff2f3ab.
+
+Farther code on the four-window exit
+   At commit ff2f3ab ``signoff sim signoff/ruban.toml logic`` gave 36 cases,
+   2 failures and 0 unknown output bits. cold_n8 handed over at code 7 with
+   a residual of 0.43 LSB against a fine step of 0.56 LSB, and cold_n11 at
+   code 173 with -0.49 LSB against 0.71 LSB, where the nearer codes were 6
+   (-0.13 LSB) and 174 (0.22 LSB). The fine step ended on the first code
+   whose four-window sum was within one phase step, which accepts a residual
+   up to 0.5 LSB, and on a sign change it kept the code with the smaller
+   four-window sum, where two adjacent codes can tie. With the gain table
+   before ff2f3ab, a target at 371.7 MHz on the map at N = 12 handed over on
+   the farther code (0.57 LSB) in 6 of 30 starts. The exit now needs a sum
+   of 0 and close sums are compared over eight windows, as above. The check
+   that the nearer code is kept was not eased.
+
+Benches on the current-fed ring
+-------------------------------
+
+Settling after start and after a vctrl step
+   A copy of ``bench/loop_lock.sp`` with more nodes saved (a scratch deck,
+   not kept in the project) ran at typical, code 185, with the detector off.
+   From the cold start at vctrl = 0.6 V the ring came within 1e-3 of its
+   running frequency in 20 ns. The ring control's cascode bias (vcas, behind
+   its rppd and cap_cmim filter) then rose 6 mV over about 150 ns, and the
+   ring slowed by about 300 ppm as it did. The plates of open band
+   capacitors kept charging through their lift followers, 3 mV every 40 ns
+   at 400 ns, and the ring rose by 200 to 350 ppm from 280 to 400 ns. vref
+   settled 2 mV within 100 ns, and the mirror gate, nb, pb, vmid and vring
+   stayed within 1 mV. From the end of that run, with vctrl stepped to
+   0.622 V, vcas recovered 0.8 mV over about 60 ns and took 300 ppm off the
+   ring, which then stayed within 50 ppm. In the loop bench's first trim the
+   ring overshot its new frequency by about 500 ppm until 8 ns after the
+   step.
+
+Shorter warm-ups
+   The first warm-up of the loop bench's lock chain still runs eight
+   reference periods, which covers the 150 ns of the cascode bias. Each
+   later warm-up follows a vctrl step and runs five periods: 20 ns for the
+   step, then the two drift windows of two periods. The tail of the cascode
+   bias scales with the step, so after the last trims' steps of 1 to 2 mV it
+   is below the drift window's resolution. A trim's frequency is read from
+   10 ns instead of 5 ns, past the 8 ns of the step. The ring fit, the
+   probe and the divider's restart keep their times.
+
+Loop bench at typical
+   ``signoff sim signoff/ruban.toml loop --corner typical`` (schematic,
+   commit f8797ab) needed three warm-ups of 160, 100 and 100 ns and two
+   trims, where the diode-load ring had needed three of 160 ns. It printed:
+
+   ===========================  ===========  ==========
+   Figure                       Value        Row
+   ===========================  ===========  ==========
+   locked_cycles                195          met
+   static_phase_ps              5.906        met
+   model_error_pct              2.239        met
+   lock_warm_drift_ppm          163.2
+   lock_start_offset_ppm        94.25
+   lock_error_first_ps          73.78
+   lock_error_last_ps           -34.42
+   lock_error_end_ps            34.42        met
+   lock_q_max_lsb               1            met
+   lock_vctrl_change_mv         -0.00096
+   lock_correction_sign         -1           missed
+   power_mw                     7.941        met
+   ===========================  ===========  ==========
+
+   The bench took 2675 CPU seconds and 1964 s of wall time, on a machine
+   that other runs kept at a load of about 10 on its 8 cores. lock_sign is
+   missed. The ten phase errors fall from 73.8 to -34.4 ps and sum to
+   +86 ps over the edges before the last, while vctrl rose 1.3 mV over the
+   first three cycles and fell back to within 1 uV of its start. The net
+   change is therefore below what the filter drifted with the detector off
+   in the last warm-up (10 uV in 100 ns), and its sign does not judge the
+   correction. The cause of the net balance, and whether the ring's rise of
+   163 ppm over the run from the plates takes part, was not run down.
+
+Comparator's search and halves
+   On the current-fed ring the comparator bench's search (code 128 first,
+   three ring cycles of settling a pass) ended on code 111 at 402.6 MHz, but
+   the ring was still settling from the last 30 mV vctrl step. Over the
+   windows it ran 0.35 phase steps a window off 8N instead of 0.45, the
+   reference never crossed phase 4, and the bench failed. In that run the
+   ring lay within 1e-4 of its new frequency about 18 ns after the vctrl
+   step (through the bench's rppd, without C2), and after the step from
+   code 128 to 122 it came within 1e-3 of where it stood 20 ns later in
+   about 15 ns. Each pass now waits ten ring cycles, 25 ns at 400 MHz. The search starts at the code that the ring's tuning at typical
+   gives for 8N plus the offset (110 at N = 8), with an opening slope of
+   29 % a band of 32 codes.
+
+   The windows now run as two runs of ten windows side by side, one ngspice
+   thread each. The second run delays the reference by 4.5 phase steps,
+   which ten windows of 0.45 steps would move it, so the two together see
+   the phases that one run of twenty windows would. Both runs repeat the
+   search. The count error is the worst of both runs, and each capture
+   phase must be crossed in one of them.
+
+   ``signoff sim signoff/ruban.toml comparator --corner typical``
+   (schematic, commit f8797ab) found code 110 in three passes in each run,
+   at vctrl 590.43 and 590.59 mV, and printed:
+
+   ===========================  ===========
+   Figure                       Value
+   ===========================  ===========
+   count_error_lsb              1
+   windows                      20
+   windows_off_by_one           3
+   q_min_lsb, q_max_lsb         0, 1
+   offset_steps_per_window      0.45
+   ring_mhz, target_mhz         402.64, 402.81
+   ===========================  ===========
+
+   The count error is 1 LSB, as on the diode-load ring at typical, and the
+   row is met. The bench took 1314 CPU seconds and 730 s of wall time, with
+   the same load from other runs as the loop bench. The single run with the
+   former search had failed on this ring after 862 s of wall time and
+   854 CPU seconds, on its 20 windows and a five-pass search.
+
+   For comparison the same deck ran once with all 20 windows and no delay
+   (a scratch script calling the bench's functions, typical, schematic). It
+   found code 110 at 590.43 mV in three passes and gave a count error of
+   1 LSB, 5 windows off by one, Q from 0 to 1 and 0.45 steps a window, in
+   801 CPU seconds and 803 s of wall time. The halves give the same count
+   error in 730 s of wall time, a gain of only 9 % here, since each half
+   repeats the search and the machine was loaded; they cost 64 % more CPU.
+
+Full-swing current-fed ring
+---------------------------
+
+The diode-load ring and its ten recorded load attempts (sections above) left
+the ring's range at ss, 1.14 V, -40 C, its drift over temperature, its
+crossing slope and its supply sensitivity open for one cause, the
+small-swing stage whose load set its speed when cold and its gain when hot.
+The ring is now four full-swing pseudo-differential stages on one supply node
+vring, fed with a current by ``ring_ctrl``. Each stage is two CMOS inverters,
+one a side, with a cross-coupled inverter pair between the two outputs. The
+earlier sections stay as the first ring's history.
+
+Sizing with the core's loads
+   The main inverters are 20/0.15 um NMOS in five fingers and 40/0.15 um PMOS
+   in ten, sized so that 660 MHz runs with vring at most 0.80 V at ss, 1.14 V
+   with four buffer inputs, 10 fF of wire and seven off band switches on each
+   node (``bench/core_loads.spice``). The latch pair is half the main
+   inverter's strength. The seven band capacitors a node are 112.3, 96.8,
+   83.4, 71.9, 62.0, 53.5 and 46.1 fF, each switched by an NMOS of 1 um per
+   50 fF, for steps near 15 %. A switch that is off has its drain lifted to
+   vring through a 0.3/0.13 um device, so that the capacitor's plate does not
+   forward-bias the switch's junction on a falling node.
+
+Ring control
+   The fine DAC switches legs of one cascoded PMOS output mirror: a base of
+   76 units always on and 31 units in five binary legs, 48/2 um a unit for
+   flicker and headroom, each leg under a 12/0.15 um cascode. A leg that is
+   off dumps its current to ground below its cascode, so the cascode's
+   node does not swing at a code step. The mirror's gate is filtered by
+   0.5/50 um of rhigh against the legs' gate capacitance (about 90 pF), well
+   below the loop bandwidth, and a self-timed bypass shorts the filter at
+   start-up. vctrl adds a current through an NMOS pair degenerated by rppd,
+   whose tail scales with the DAC current through a 1.5/1 um unit beside
+   each leg, so Kvco relative to frequency is about equal over the codes.
+   The cascode gate comes from a replica, a cascode unit under an rppd
+   resistor, so the legs keep about 0.2 V across them over vring's range.
+
+Start from a latched state
+   ``bench/ring_start.sp`` releases four rings on one bias at fine code 0 and
+   vctrl 0.35 V, in bands 0 and 7, each from both latched states (every node
+   at a rail), and ``python3 -m ruban.ring`` counts the cases that do not
+   swing rail to rail in every cycle from 50 to 80 ns (``start_failures``).
+   A latch of half the main inverter's strength starts in every case at
+   every corner and at both crossings (runs below).
+
+Decaying ring read as a frequency
+   The held-code deck read a dying ring as 407.5 MHz on the first ring. A
+   frequency is now read only where both nodes of the pair swing above 0.9
+   and below 0.1 of the window's mean vring in every cycle
+   (``measure.ring_window``), and a decaying pair must fail its test.
+
+Held code over temperature
+   The bias unit is flat within 0.8 % over -40 to 125 C at every corner (its
+   resistor a mix of rsil and rppd, ``make bias-temperature``). The ring's
+   own frequency at a held current still rises about 3 % from -40 to 125 C
+   at slow, because its 0.15 um devices speed up when hot at that overdrive.
+   The proportional pair's reference vref therefore comes from eight units
+   into a series mix of rsil and rppd, whose rise with temperature takes a
+   little current from the pair when hot. Held codes nearest 400 and 600 MHz
+   at 27 C, run at -40, 27 and 125 C:
+
+   ==============  ==========================  ==========================  ==========================
+   vref resistor   typical, worst from 27 C    slow, worst from 27 C       fast, worst from 27 C
+   ==============  ==========================  ==========================  ==========================
+   rsil 264 um,    +1.44 % (code 108),         +1.88 % (code 146),         +0.51 % (code 51),
+   rppd 3.4 um     -0.83 % (code 185)          +1.52 % (code 232)          +0.31 % (code 145)
+   rsil 340 um,    +0.98 % (code 108),         +1.44 % (code 146),         +0.07 % (code 51),
+   rppd 1.4 um     -0.61 % (code 185)          -1.28 % (code 232)          -0.12 % (code 145)
+   rsil 380 um,    -0.73 % (code 108),         -1.25 % (code 146),         -0.19 % (code 51),
+   rppd 0.6 um     -0.45 % (code 185)          -1.13 % (code 232)          -0.38 % (code 145)
+   ==============  ==========================  ==========================  ==========================
+
+   The first row is ``make ring-temperature`` at commit 51c1e3b. The other
+   two ran the same held-code deck (``bench/ring_held.sp``) at the same codes
+   through ``sim.assemble`` with the changed netlist, and the third is built
+   (commit 9f658d5). Its end-to-end moves are +2.44 % and +1.98 % at slow,
+   +1.45 % and +0.50 % at typical, -0.30 % and -0.51 % at fast.
+
+Source saturation with the passives at bcs
+   At ss, 1.14 V with rppd, rsil, rhigh and cap_cmim at bcs the bias unit
+   rises against the slow corner, and every held code asks for more current.
+   The output units are 48/2 um with their cascodes at 12/0.15 um a unit and
+   the cascode gate from the replica, so the legs keep about 0.2 V up to the
+   top code there. ``python3 -m ruban.ring --corner slow --res bcs --cap
+   bcs`` at commit 0d3b69a gave a least fine range of 25.7 %, a least
+   overlap of 65.98 % and 0.2432 f_out per volt at 125 C, and 28.13 %,
+   78.17 % and 0.3862 f_out per volt with ``--temp -40`` (no start failure
+   in either).
+
+Level-restoring phase and clock buffers
+   The nodes swing from 0 to vring and cross between 0.25 and 0.45 V, which
+   a plain inverter on vdd cannot take. Each buffer is a PMOS pair of
+   5/0.13 um on rppd loads, which takes inputs down to ground, a converter to
+   vdd (a PMOS pair whose one side feeds an NMOS diode and whose copy pulls
+   the converter node down) and an inverter chain. The clock buffer is the same circuit at a third of the current.
+   ``make phase-buf-offset`` at commit 0d3b69a (30 mismatch samples at slow,
+   node pairs crossing at 7 mV/ps, vring 0.6 V) gave 5.99 mV of offset
+   sigma, 381 ps of rising delay with 4.46 ps of sigma and 352 ps of falling
+   delay with 4.75 ps, and 242.5 uA of static current. At vring 0.8 V the
+   figures are 6.17 mV, 4.50 ps and 4.68 ps. The delay spread is about
+   1.2 % of the buffer's delay, several times what the input offset over the
+   crossing slope gives (0.86 ps), so the internal stages' mismatch sets it.
+
+   With the passives at wcs against fast (``python3 -m ruban.ring --corner
+   fast --res wcs --cap wcs``, same commit) the ring spans 205.0 to
+   775.1 MHz with a least overlap of 67.59 %, a least fine range of 28.43 %
+   and 0.4102 f_out per volt at -40 C, and 211.5 to 776.0 MHz, 57.34 %,
+   26.2 % and 0.2704 f_out per volt with ``--temp 125``. No start failed at
+   the four passive crossings.
+
+Phase buffer delay mismatch on the full-swing ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase buffer of commit 0d3b69a (a 5/0.13 um pmos pair on rppd loads with
+a 0.6 V swing, a converter to vdd whose pair switches a tail into an nmos
+mirror, then two inverter stages) has 4.46 ps rising and 4.75 ps falling
+sigma of delay at slow, vring 0.6 V and 7 mV/ps (``make phase-buf-offset``
+at 0d3b69a, schematic), against about 1.0 ps that the spacing row needs.
+Its DC offset sigma of 5.99 mV accounts for only 0.9 ps of it.
+
+Mismatch switched on for one group of devices at a time (the kit's
+``mm_ok=0`` on every other device of the buffer, 8 samples, scratch runs of
+``bench/phase_buf_delay.sp`` at slow, 0.6 V, 7 mV/ps) gives the sigma of
+each group below. The input pair and its tail count little. The converter
+pair, the mirror and the first inverters count most.
+
+.. list-table:: Delay sigma by device group, buffer of 0d3b69a, rising / falling
+   :header-rows: 1
+
+   * - Group
+     - Delay sigma
+   * - input pair
+     - 0.63 / 0.53 ps
+   * - input tail
+     - 0.34 / 0.59 ps
+   * - converter tail
+     - 0.64 / 0.68 ps
+   * - converter pair
+     - 2.03 / 3.04 ps
+   * - mirror (diode and copy)
+     - 2.56 / 5.32 ps
+   * - first inverters (head)
+     - 3.21 / 1.16 ps
+   * - output inverters (driver)
+     - 0.63 / 0.74 ps
+
+The first stage's high level (0.65 V at slow) does not cut off the
+converter pair, whose tail node sits near 1.0 V, so the off side still
+conducts and the mirror's diode node never falls below 0.34 V. The convert
+node then rises from 0 to the first inverters' trip (0.57 V) in about
+150 ps while the mirror's copy slowly lets go, at about 5 mV/ps at the trip.
+The delay is the difference of two large currents on a slow node, and the
+converter pair, the mirror and the trip of the first inverters each move it
+by several ps.
+
+Three changes were measured with ``make phase-buf-offset`` (30 samples at
+slow, vring 0.6 and 0.8 V, 7 and 10 mV/ps, schematic). Pin capacitance and
+power are from ``python3 -m ruban.sim bench/phase_buf.sp --corner typical
+--cells phase_buf,clock_buf --param vring=0.6 --param slope=7`` at the same
+commit, on its full-swing stand-in node pair at 600 MHz.
+
+Attempt 1 (commit 21f753d)
+   The rppd stage is removed and the ring nodes drive the converter pair
+   directly: a 5/0.13 um pmos pair (the old input pair's size) on a
+   7/0.2 um tail with its gate on vss, into the same 3/0.3 um nmos mirror,
+   followed by the same inverters. The pair's gates swing the whole ring
+   node, so the off side is cut off and the mirror turns fully on and off.
+   One tail replaces two, and the cell draws 389 instead of 427 uW at
+   typical and 224 instead of 242 uA of static current at slow.
+
+Attempt 2 (commit a7e918d)
+   Attempt 1 with a weak pmos (0.5/0.3 um) from vdd to convert whose gate is
+   the head node, so that convert is pulled home once the first inverters
+   switch. Scratch runs of 10 and 20 samples gave 2.1 to 2.3 ps rising, but
+   the 30 samples of the make target do not confirm a gain, and the
+   feedback adds 34 to 43 mV of hysteresis and moves the mean offset to
+   -23 mV.
+
+Attempt 3 (commit 736510f)
+   Attempt 2 with the mirror at 4/0.4 um for its match, since the mirror
+   was the largest group on the falling edge. The delay grows by about
+   15 ps and the sigma stays where attempt 1 has it.
+
+.. list-table:: Phase buffer attempts, slow, ``make phase-buf-offset``, rising / falling
+   :header-rows: 1
+
+   * - Figure
+     - 0d3b69a
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - delay, 0.6 V, 7 mV/ps
+     - 381 / 352 ps
+     - 235.7 / 232.7 ps
+     - 239.1 / 254.3 ps
+     - 255.9 / 265.4 ps
+   * - delay sigma, 0.6 V, 7 mV/ps
+     - 4.46 / 4.75 ps
+     - 2.57 / 2.79 ps
+     - 2.39 / 3.14 ps
+     - 2.50 / 2.77 ps
+   * - delay sigma, 0.6 V, 10 mV/ps
+     - 4.41 / 4.73 ps
+     - 2.47 / 2.69 ps
+     - 2.32 / 3.05 ps
+     - 2.45 / 2.71 ps
+   * - delay sigma, 0.8 V, 7 mV/ps
+     - 4.50 / 4.68 ps
+     - 2.39 / 2.96 ps
+     - 2.22 / 3.27 ps
+     - 2.32 / 2.92 ps
+   * - delay sigma, 0.8 V, 10 mV/ps
+     - 4.42 / 4.68 ps
+     - 2.31 / 2.87 ps
+     - 2.16 / 3.17 ps
+     - 2.29 / 2.86 ps
+   * - offset sigma, 0.6 / 0.8 V
+     - 5.99 / 6.17 mV
+     - 8.60 / 8.03 mV
+     - 8.90 / 8.41 mV
+     - 7.95 / 7.46 mV
+   * - hysteresis, 0.6 / 0.8 V
+     - 0 / 0 mV
+     - 0 / 0 mV
+     - 34.3 / 43.3 mV
+     - 33.7 / 42.8 mV
+   * - static current, 0.6 / 0.8 V
+     - 242 / 243 uA
+     - 224 / 223 uA
+     - 224 / 223 uA
+     - 233 / 232 uA
+   * - pin capacitance inp / inn, typical
+     - 10.5 / 10.6 fF
+     - 8.6 / 14.0 fF
+     - 8.6 / 14.1 fF
+     - 8.4 / 14.1 fF
+   * - power, typical
+     - 427 uW
+     - 389 uW
+     - 395 uW
+     - 406 uW
+
+Attempt 1 cuts the delay by 38 % and its sigma by about 40 %, at 9 % less
+power. Its inn pin carries 14.0 fF against 10.6 fF, as the inn side's
+drain is convert, which swings the whole supply, so a ring node (one inp
+and one inn of the phase buffers) gains about 1.5 fF. Without the rppd
+stage's gain the mirror's mismatch reaches the input directly, and the DC
+offset sigma rises from 6.0 to 8.0 to 8.6 mV. The offset at speed is 19 to
+29 mV, so the delay spread is still set mostly inside the buffer. With mismatch on one group at
+a time (8 samples, scratch runs as above) attempt 1 gives 2.4 / 1.3 ps from
+the pair, 1.1 / 1.7 ps from the mirror, 1.2 / 1.0 ps from the first
+inverters and 0.8 / 0.2 ps from the tail, rising / falling. None of the
+three reaches 2.5 ps on both edges, and the pin capacitance of each is
+above the present one, so the phases bench was not run and clock_buf was
+left as it is. Attempt 1 ended while the whole run of the design was
+already under way, so the cell stays at the two-stage buffer of commit
+0d3b69a and attempt 1 is not built (its devices are at commit 0cd6e79,
+with the pin capacitance and static current noted beside them).
+
+Scratch runs that were not kept (8 to 10 samples of the delay deck at slow,
+0.6 V, 7 mV/ps, sizes edited in the netlist) were rppd loads of 26 and
+32 um (4.0 to 4.5 ps), an nmos that
+discharges the mirror node from convert (4.3 to 15.8 ps), two inverters on
+the rppd stage with a cross-coupled latch at their outputs (4.9 to 17 ps),
+and on attempt 1 a lighter first inverter stage ahead of a third one
+(2.0 / 4.4 ps), a 0.2 um long pair (3.5 / 3.9 ps, 12 / 19 fF pins) or an
+8 um wide one (3.4 / 2.5 ps, 13 / 22 fF pins).
+
+Jitter edge deck on the level-restoring buffer
+   The model bench stopped in its jitter estimate at typical with ngspice's
+   "incomplete CKTunsetup()" fatal error in ``bench/jitter_edges.sp``. The
+   deck took the clock buffer's input-stage noise at ``xbuffer.stage1``, a
+   node of the first clock buffer that the level-restoring buffer no longer
+   has. The noise is now read across the pair's two outputs, ``stage1_p`` and
+   ``stage1_n``, with the input source on inp. ``python3 -m ruban.jitter
+   --corner typical`` at commit b212a1b then estimated 4.10 ps in all (an
+   estimate from .noise and impulse sensitivity): the ring 1.49 ps with its
+   flicker through threshold sensitivity 0.89 ps against a bound of 3.05 ps,
+   the ring control 3.24 ps, the bias 0.96 ps, the filter resistor 1.37 ps,
+   the pump 1.13 ps, the reference path 0.007 ps and the divider path
+   0.065 ps. At slow the same command gave 4.99 ps, the ring control's
+   3.998 ps the largest share.
+
+Whole run on the current-fed ring
+---------------------------------
+
+The whole ``.ci/run`` at commit 09544ec, on a clean clone beside one busy
+core and two more single-thread runs, met every ring row at every corner and
+at both crossings, ``random_jitter`` (4.32, 5.34 and 3.93 ps at typical,
+slow and fast, estimates from .noise and impulse sensitivity) and the model
+rows at typical and fast (drift margin 294.9 and 287.8 mV). The phases bench
+gave 20.35 ps for ``phase_spacing`` (mean 9.59 ps plus three sigma of
+3.59 ps over 30 samples at slow). Four failures of that run led to changes:
+
+Comparator halves at slow and fast
+   At fast both halves stopped in their operating point, and at slow one
+   half stopped with a time step too small 110 ns in. The deck started the
+   ring from p0 at vdd - 0.1 V and p4 at vdd - 0.6 V, the first ring's
+   levels, far above vring. It now starts from the tuning deck's state (p0
+   0.6 V, p4 0 V, p2 and p6 0.3 V). ``signoff sim signoff/ruban.toml
+   comparator --corner fast`` with that start, still in two halves (the deck
+   of commit 4f36b9c), gave a count error of 1 LSB. At slow the search then left the ring at 403.2 MHz, 0.5
+   step a window off 8N against the aimed 0.45, and the two halves of ten
+   windows never crossed capture phase 4 between them. The windows run as
+   one again, as before the halves, which cost more CPU and saved only 9 %
+   of wall time.
+
+Falling secant in the loop's trim
+   At typical the second trim moved vctrl 0.67 mV and read the ring 4 kHz
+   lower than the warm-up before it (599.860 and 599.856 MHz), since the
+   plates' drift between the two readings is larger than the trim's step,
+   and the bench stopped with "ring frequency does not rise with vctrl". A
+   secant that does not rise now gives way to the fitted gain.
+
+Acquisition at ss, 1.14 V, -40 C, N = 11
+   In the model bench at slow the behavioural acquisition with the ring
+   fitted at -40 C ended in cal_fail at N = 11: after the coarse step the
+   code cycled through 209, 223, 213, 201, 211 and 212 in band 6 until the
+   64-window time-out. The coarse gain is 1 in the steepest band of the
+   typical map, and at -40 C the slow map's fine range is 29.1 % against
+   27.7 %, so the gain there is above 1. N = 11 then has no code at -40 C
+   and ``drift_margin`` is not measured at slow (``signoff/pending``).
+
+Correction sign of the ten cycles
+   ``lock_sign`` is -1 at slow (vctrl 0.52 mV lower over the ten cycles,
+   error 55.6 ps at the end) and was -1 at typical in the loop bench at
+   commit f8797ab. At slow the ten cycles start with the ring 215.3 ppm
+   fast (``lock_start_offset_ppm``), inside the chain's 300 ppm tolerance,
+   which moves the feedback edge about 43 ps over the ten cycles. The loop
+   then lowers vctrl while the errors still sum positive. The first ring
+   started within 110 ppm. The offset grows between the last warm-up and the
+   probe while the open band plates charge, so a chain that waits for the
+   plates before its probe is the next step (``signoff/pending``).
+
+Comparator at slow
+   With the windows in one run and the ring started within vring, the
+   comparator at slow (``signoff sim signoff/ruban.toml comparator --corner
+   slow``, deck of commit 4f36b9c) found code 160 at 611.8 mV in five passes
+   (402.757 MHz against 402.812 MHz) and then stopped at 550 ns with
+   ngspice's "timestep too small" at the reference's kit driver (node
+   ref_mid), a reference edge in the ninth window. The two halves before it
+   stopped the same way at 110 ns in one half. The same deck with
+   ``method=gear`` in place of trap was started by hand to see whether the
+   integration method is the cause. It ran through (ngspice on the saved
+   deck, the counts read by ``comparator_bench.half_counts``) with a count
+   error of 1 LSB over 20 windows, 0.45 step a window. The bench keeps trap
+   until the gear method is run at typical and fast as well, so
+   ``count_error`` stays open at slow (``signoff/pending``).
+
+CI time on the current-fed ring
+-------------------------------
+
+CI ran commit 2975ec3 and stopped it at its limit of 7200 s: the spec check
+took 5211 s and the faults had not ended. The benches' own CPU figures
+(``cpu_s`` in each command log of the whole run at commit 09544ec) add up
+to about 36400 s for the spec check (loop 8900, model 7200, ring 5950,
+supply 4070, comparator 3900, phases 3870, pump 1680, flow 890), and the
+faults run the model and the comparator again at every corner, about
+10500 s more, so on 8 cores the run needs well over 6000 s however its jobs
+are ordered. The ring decks cost what they cost in device evaluation: in the
+17 ns deck of the model's fit at typical, about 750 PSP transistors, the
+matrix load took 15.0 s of the 16.3 s of analysis, and the operating point
+of a run started from a saved state took 3 iterations. Options tried on the
+fit's 45 ns deck at typical (eight runs side by side, one each, so the times
+are rough): abstol 1e-10 or vntol 1e-5 cut the time by 10 to 15 %, trtol 10
+by 15 % with the frequency 50 ppm higher, reltol 3e-3 by 27 % with the
+frequency 110 ppm higher, gear raised it by 40 % and moved the frequency by
+0.2 %, and a largest step two or three times longer saved 10 to 20 %. The
+PSP model compiled by ``openvaf --target_cpu x86-64-v3`` ran the 17 ns deck
+in 25.1 and 26.7 s against 27.1 and 27.7 s with the kit's build. None of
+these is taken: the loop's chain and the phase spacing read the ring to
+tens of ppm and a few ps, and the gains are small.
+
+Three changes to the benches instead, none to a circuit or a limit:
+
+* ``bench/ring_start.sp`` holds one ring, and the ring bench runs its four
+  start cases (bands 0 and 7, each from both latched states) one after
+  another beside the tuning halves. With four rings on one bias every ring
+  was evaluated at the time points of all four. The four decks at typical
+  took 273 CPU s together, beside nine other runs, and none failed to start.
+* The model bench fits the ring in four runs (band 0, bands 1 to 3, bands 4
+  to 6, band 7) in place of two of 1 us, three at a time, and runs the
+  jitter estimate beside the temperature runs in place of after them.
+  ``signoff sim signoff/ruban.toml model --corner typical`` with seven
+  workers took 753 s of wall time and 2200 CPU s, against 3409 s of wall
+  time in the whole run; its figures: residual 0.225 LSB (0.30 with the fit
+  in two runs), lock time 4.92 us (4.76), phase margin 65.90 deg (65.9),
+  drift margin 293.7 mV (294.9), random jitter 4.32 ps (4.32, estimate from
+  .noise and impulse sensitivity). The bench keeps three workers so that in
+  a whole run the comparator's single run and the loop's chain are not
+  starved of a core.
+* The loop bench finds its two codes by the phases bench's search
+  (``phases.search`` with the target as a parameter) in place of the ring
+  bench's whole tuning deck, and starts the lock chain at the search's
+  vctrl and gain. The lock chain may take five warm-ups in place of four.
+  The old loop bench at fast, run beside it at the same time, took 3008 CPU
+  s and 2265 s of wall time, the tuning deck 432 s of it; the two searches
+  take 80 to 100 s each, side by side.
+
+``signoff sim signoff/ruban.toml loop --corner typical,slow,fast`` with the
+searches (three corners side by side, the lock chain still at four
+warm-ups):
+
+=========================  ========  ========  =======
+Figure                     Typical   Slow      Fast
+=========================  ========  ========  =======
+settle and lock codes      107, 185  143, 231  50, 145
+locked cycles              195       195       195
+static phase (ps)          6.466     4.357     3.093
+model error (%)            2.422     5.896     2.676
+warm-ups                   4         3         4
+start offset (ppm)         66.55     185.4     94.49
+correction sign            +1        -1        +1
+count error (LSB)          1         0         1
+end error (ps)             29.54     51.25     24.49
+power (mW)                 7.946     6.337     10.21
+CPU (s)                    2553      1954      2707
+=========================  ========  ========  =======
+
+The first warm-up reads the ring 1.2 to 1.4 % below the search's frequency
+(592.3 MHz at typical at the search's 595.8 mV), since the loop's deck
+loads the clock buffers with the divider and the counter captures. Each
+trim, read 10 ns after its step, read the ring 150 to 500 ppm off the
+warm-up that followed it at nearly the same vctrl, in either direction, and
+the warm-ups still rose by about 100 ppm every eight periods 500 to 650 ns
+from the start (fast: warm-ups 3 and 4 at one vctrl, -73 and +47 ppm). So
+the chain reaches its 150 ppm only by the third or fourth warm-up, and at
+slow the ten cycles start 185 ppm fast, with the sign -1 as before
+(``signoff/pending``). A secant over the last two warm-ups in place of the
+trims would have put the third warm-up at typical within about 90 ppm; it
+is not built.
+
+Controller path in the cold starts
+   A whole ``.ci/run`` on a clean clone under ``/tmp/ciX.pa3l`` (commit
+   a75e96f) stopped the model bench at every corner with "acquisition handed
+   over at no N": ngspice lowers the case of a model's string parameters, so
+   the co-simulated controller's path in ``sim_args`` became
+   ``/tmp/cix.pa3l/...``, which ngspice reported as "Unable to open input
+   file" and ran on with a controller of no pins and exit status 0. The model
+   bench now copies the controller into each run's folder and names it
+   there, and ``sim.run`` fails a run whose log holds that line or the
+   co-simulator's pin-count warning. The same deck with the copy, run by
+   hand, acquired and locked at N = 12 as before. That whole run was stopped
+   there and its times are not used.
+
+Whole run at commit 61bb17e
+   The whole ``.ci/run`` on a clean clone of commit 61bb17e, beside one busy
+   core (``yes``), ended its spec check OPEN with 29 of 32 items passed in
+   5588 s. ``drift_margin`` is now met at every corner (293.7, 217.7 and
+   285.2 mV at typical, slow and fast): with the ring fitted in four runs
+   the acquisition at N = 11 on the slow map at -40 C hands over, where the
+   fit in two runs left it cycling in band 6, so its row has left
+   ``signoff/pending``. The residual at slow rose to 0.864 LSB (0.30 with
+   the two-run fit), within its 1 LSB. The other model figures moved by at
+   most 0.4 %: lock time 4.92, 5.14 and 5.10 us, phase margin 65.90, 65.47
+   and 65.84 deg, random jitter 4.32, 5.32 and 3.93 ps (estimate from .noise
+   and impulse sensitivity). The ring rows, the phases bench (20.35 ps over
+   30 samples), the comparator at typical and fast (1 LSB each) and the
+   stretch rows gave the figures of the whole run at 09544ec, and the loop
+   bench those of the table above. The benches' own CPU in that run: loop
+   9077 s, model 8240 s, ring 5433 s, supply 3650 s, phases 3580 s,
+   comparator 2365 s at typical and fast, pump 1450 s, flow 720 s, logic
+   36 s; beside the whole run every bench took 25 to 40 % more CPU than
+   alone (ring at typical 1096 against 792 s, model at typical 2918 against
+   2200 s, loop at typical 3320 against 2553 s), so the cuts above saved
+   less than their own runs showed. The loop bench at fast, whose lock chain
+   took four warm-ups, ended the spec check; it started 28 minutes in, when
+   the comparator's first run freed a job.
+
+   The whole run took 7333 s from start to verdict with that core busy: the
+   spec check 5588 s, the faults 1706 s (the lpf plate fault caught by
+   ``phase_margin``, the logic fault by ``logic_bench``, the sampler fault
+   open as before, since ``count_error`` is not measured at slow), ``make
+   test`` 413 passed. That is 133 s over CI's limit of 7200 s here with one
+   core busy; CI's machine took 5211 s for a spec check that took 5882 s
+   here beside more load, so the run is expected under the limit there by a
+   small margin, which is not shown. The faults ran their corners two at a
+   time, about 12 minutes a model run. ``ci_aim`` stays in ``signoff/pending``.

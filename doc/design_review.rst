@@ -5,9 +5,12 @@ The architecture was reviewed before design work by working concrete failing
 cases through it. Each finding below changed the plan as stated, and no limit of
 the specification was eased. A later reading of the plan added findings 12 to 15.
 The review of the first transistor loop added findings L1 to L10 (from the
-loop) and A1 to A5 (from the revised plan). "Pending" names the part of the
-work that will build the covering test, and "open" a finding whose fix is not
-yet met.
+loop) and A1 to A5 (from the revised plan). The review of the current-fed
+ring added findings R1 to R7 (from the ring) and B1 to B5 (from the revised
+plan). "Pending" names the part of the work that will build the covering test,
+and "open" a finding whose fix is not yet met. The failing cases of rows R1 to
+B5 give figures of the rings before the current-fed one, and their fixes give
+the runs of the current-fed ring.
 
 .. list-table::
    :header-rows: 1
@@ -305,3 +308,233 @@ yet met.
      - medium
      - The ten cycles start about 80 ps from lock.
      - ``loop`` bench, row ``lock_sign``.
+   * - R1
+     - The ring with a diode and cross-coupled PMOS load reached 544.7 MHz at
+       ss, 1.14 V, -40 C (``signoff sim -j 1 signoff/ruban.toml ring --corner
+       slow --at temp=-40``, schematic, ``signoff/pending`` row
+       ``range_high_cold``). A 32/0.22 um load reached 650.1 and 667.0 MHz there
+       but stopped the ring at ff, 1.26 V, 125 C, and attempt 9 of the
+       replica-set load reached 772.7 MHz but left ``band_overlap_hot`` at
+       -6.89 % (design notes, ring headroom at ss, 1.14 V and -40 C, and
+       replica-set ring load). That ring crossed at 1.2 to 1.3 mV/ps, for
+       69.5 ps of phase spacing at slow (phases bench in the whole ``.ci/run``
+       at commit 870acd7), a held code moved about 23 % end to end over
+       temperature at slow (``make ring-temperature``), and its supply
+       sensitivity is in L10.
+     - high
+     - Four full-swing pseudo-differential stages, each two CMOS inverters
+       with a cross-coupled inverter latch, on one supply node vring that
+       ``ring_ctrl`` feeds with a current (``cells/ring.sch``,
+       ``cells/ring_ctrl.sch``). Every ring row is met at typical and at both
+       crossings (``signoff sim signoff/ruban.toml ring`` at commit 51c1e3b
+       and, with ``--at temp=-40`` at slow and ``--at temp=125`` at fast, at
+       commit 9f658d5): 712.9 MHz at ss, 1.14 V, -40 C, 300.4 MHz at ff,
+       1.26 V, 125 C, least overlaps of 60.29 % and 71.46 % there, supply
+       sensitivity 0.035 to 0.087 per volt, crossing 6.7 mV/ps at 600 MHz at
+       typical. A held code stays within 1.26 % of its 27 C frequency over
+       -40 to 125 C at every corner (design notes, full-swing current-fed
+       ring). ``phase_spacing`` stays open (design notes, level-restoring
+       phase and clock buffers).
+     - ``ring`` bench rows ``range_low``, ``range_high`` and ``band_overlap``
+       at every corner, ``range_high_cold``, ``range_low_hot``,
+       ``band_overlap_cold``, ``band_overlap_hot`` and ``supply_sensitivity``
+       (at most 0.15 per volt in ``signoff/ruban.limits.toml``), with
+       ``test_supply_sensitivity_of_a_known_step_and_its_sign`` in
+       ``tests/test_ring_summary.py``; ``phases`` bench row
+       ``phase_spacing``; ``model`` bench row ``drift_margin``;
+       ``make ring-temperature``. The ring bench prints
+       ``crossing_slope_mv_per_ps``, which no row judges, and the supply
+       bench's ``supply_jitter`` is a stretch row that gates nothing.
+   * - R2
+     - The tail current from ring_ctrl and bias gave 18.4 ps of the 29.1 ps
+       estimate at typical (``signoff sim -j 1 signoff/ruban.toml model`` at
+       commit 894811e, schematic, ``signoff/pending`` row
+       ``random_jitter``). A per-device split of an earlier .noise run led
+       with the DAC mirror diode and the two 2/1 um nb units, whose noise the
+       tail mirror multiplied (design notes, tail-current noise of the ring
+       control).
+     - high
+     - The fine DAC switches legs of one cascoded PMOS output mirror of
+       48/2 um units, whose gate is filtered by 136 kOhm against the legs'
+       gate capacitance, and vctrl adds its current through a pair degenerated
+       by 1.1 kOhm (comments in ``cells/ring_ctrl.sch``).
+     - ``model`` bench row ``random_jitter`` (``model.rj_ps``, an estimate
+       from .noise and impulse sensitivity in ``ruban/jitter.py``), which
+       prints ``rj_bias_ps``, ``rj_ctrl_ps`` and the ring control's groups in
+       ``rj_ctrl_proportional_ps``, ``rj_ctrl_legs_ps``,
+       ``rj_ctrl_cascode_ps`` and ``rj_ctrl_mirror_ps``;
+       ``test_device_paths_find_their_groups`` and
+       ``test_current_sensitivity_scales_as_its_square`` in
+       ``tests/test_jitter.py``. ``python3 -m ruban.jitter --corner typical``
+       at commit b212a1b estimated 4.10 ps in all, the ring control
+       3.24 ps (proportional 1.58, legs 1.59, cascode 1.73, mirror 1.57 ps)
+       and the bias 0.96 ps.
+   * - R3
+     - Each bias point's .noise spectrum was weighted by the square of the
+       impulse sensitivity and averaged, which for flicker bounds the share
+       from above. That bound was 22.5 ps of the 29.1 ps estimate at typical
+       (the model run of R2, ``signoff/pending`` row ``random_jitter``).
+     - medium
+     - The flicker of the ring's main inverters, latch inverters and band
+       switches, each side a group, goes through the group's threshold
+       sensitivity: a gate offset in a transient gives the frequency shift,
+       which scales the gate-referred flicker from .noise. The bound is
+       printed beside it. Every other device of the ring, the plate-holding
+       devices among them, keeps its flicker at the bound.
+     - ``model`` bench figures ``rj_ring_flicker_ps`` and
+       ``rj_ring_bound_ps``, with each group's ``rj_ring_flicker_GROUP_ps``
+       and ``rj_ring_bound_GROUP_ps`` (``ruban/jitter.py``);
+       ``test_threshold_rates_share_a_group_offset_between_its_devices``,
+       ``test_frequency_shifts_in_windows_keep_size_and_sign`` and
+       ``test_shifted_ring_puts_one_source_in_series_with_each_grouped_gate``
+       in ``tests/test_jitter.py``. At typical (the run of R2) the ring's
+       flicker through threshold sensitivity is 0.89 ps against a bound of
+       3.05 ps.
+   * - R4
+     - A full-swing ring whose cross-coupled latch is weak against its main
+       inverters can rest in a static latched state at low current and never
+       start. The case comes from a run outside the project, which is not
+       recorded here.
+     - high
+     - Each latch inverter has half the main inverter's strength
+       (``cells/ring.sch``). ``bench/ring_start.sp`` releases one ring on its
+       bias, run once for each of bands 0 and 7 from both latched states, at
+       fine code 0 with the control at 0.35 V and the core's loads, and ``ruban/ring.py``
+       counts the cases that do not swing rail to rail in every cycle from 50
+       to 80 ns.
+     - Rows ``ring_start``, ``ring_start_cold`` and ``ring_start_hot``
+       (``ring.start_failures`` = 0 at every corner, at ss, 1.14 V, -40 C and
+       at ff, 1.26 V, 125 C); ``test_ring_window_fails_on_a_pair_stuck_at_a_rail``
+       and ``test_ring_window_fails_on_a_decaying_ring`` in
+       ``tests/test_measure.py`` for the swing check, and
+       ``test_start_failures_name_a_latched_and_a_dying_ring`` with its
+       neighbours in ``tests/test_ring_summary.py`` for the count. No start
+       failed at typical, at both crossings or at the four passive crossings
+       (runs of R1 and B3).
+   * - R5
+     - Held code 0 at ff, 1.26 V, 125 C with the load of attempt 1 read
+       407.5 MHz after 20 ns with 26 mV of swing and had stopped by 60 ns,
+       because ``bench/ring_held.sp`` checked only that a period was found
+       (design notes, ring headroom at ss, 1.14 V and -40 C).
+     - medium
+     - ``measure.ring_window`` gives a frequency only where both nodes of a
+       pair swing rail to rail in every cycle of the window, each high above
+       0.9 of the mean vring and each low under 0.1 of it
+       (``ruban/measure.py``). The held-code runs of
+       ``make ring-temperature``, the tuning deck's windows and the jitter
+       estimate's ring frequency read through it.
+     - ``test_ring_window_fails_on_a_decaying_ring`` (a 407.5 MHz pair
+       decaying with 8 ns, read from 20 to 60 ns, must fail) and
+       ``test_ring_window_reads_the_frequency_of_a_full_swing_pair`` in
+       ``tests/test_measure.py``; ``test_ring_frequency_only_at_full_swing``
+       in ``tests/test_jitter.py``.
+   * - R6
+     - The whole ``.ci/run`` took 3225 s on 8 cores at commit 9e8cebc (spec
+       check 2360 s, faults 812 s) against the specification's aim of
+       30 minutes. The loop bench's chain of transistor runs at each corner,
+       about 25 minutes one after another, and the comparator's single run at
+       fast in the faults, about 13 minutes, set it.
+     - low
+     - Open. The comparator's windows in two halves saved only 9 % of wall
+       time at typical and left a capture phase uncrossed at slow, so they
+       run as one again. The loop's warm-ups stay at eight periods while the
+       open band plates charge (design notes, whole run on the current-fed
+       ring).
+     - The whole run's own time under ``ci_aim`` in ``signoff/pending``: the
+       spec check of the whole run at commit 09544ec took 5882 s beside one
+       busy core and two more single-thread runs.
+   * - R7
+     - A whole ``.ci/run`` with more single-thread ngspice runs beside it
+       ended with the ring bench at typical, at ss, 1.14 V, -40 C and at
+       ff, 1.26 V, 125 C and some phases samples past their time-outs. In the
+       whole run at commit 3c50817 the ring bench at typical and at ff,
+       1.26 V, 125 C had not finished after signoff's 30 minutes, while the
+       short benches ran at nice 10 (design notes, short benches past their
+       time-out).
+     - medium
+     - ``.ci/run`` gives ``signoff run`` as many jobs as cores, every bench
+       runs at normal priority (the priority helpers are gone from
+       ``ruban/sim.py``), and the time-outs in ``signoff/ruban.toml`` are 90
+       minutes for ring and supply, 60 for phases, 45 for pump and flow, 165
+       for the comparator and 210 for loop and model, at least three times
+       each bench's wall time in the whole runs at commits 09544ec and
+       61bb17e (the comparator at fast took 3257 s in the second).
+     - That whole run, on a clean clone beside one busy core (``yes``) and
+       two more single-thread ngspice runs: no bench passed its time-out (120
+       minutes for loop and model then). Its longest benches took 4163 s
+       (loop at fast) and about 50 minutes (model at fast), so the time-outs were
+       raised to three times that after the run.
+   * - B1
+     - Band steps and a fine range too small for the spread of the bias
+       current and the ring over the corners, and for the band span that the
+       bcs capacitors shrink, leave band 0's bottom at fast above 400 MHz
+       once band 7's top is at 600 MHz at slow, so ``range_low`` fails. The
+       case was worked from the plan and not run.
+     - high
+     - Band capacitors of 112, 97, 83, 72, 62, 54 and 46 fF a node for equal
+       frequency ratios between bands (``cells/ring.sch``), and a fine DAC of
+       31 units over a base of 76 (``cells/ring_ctrl.sch``).
+     - ``ring`` bench rows ``range_low``, ``range_high`` and
+       ``band_overlap`` at every corner, ``range_high_cold``,
+       ``range_low_hot``, ``band_overlap_cold`` and ``band_overlap_hot``; the
+       bench also prints ``band_step_min_pct``, ``band_step_max_pct`` and
+       ``fine_range_min_pct``. Pending: the passive crossings run outside
+       signoff (``signoff/pending`` row ``passive_sections``).
+   * - B2
+     - A ring sized without the core's loads has no headroom left for them:
+       the core adds four buffer inputs a node, wires and seven off band
+       switches, so 600 MHz at slow needs a vring that leaves too little
+       voltage for the source. The case was worked from the plan and not run.
+     - high
+     - The ring's devices are sized with the core's loads
+       (``bench/core_loads.spice``), main inverters of 20/0.15 um NMOS and
+       40/0.15 um PMOS (comments in ``cells/ring.sch``). Band 7 reaches
+       712.9 MHz at ss, 1.14 V, -40 C (run of R1).
+     - ``ring`` bench rows ``range_high_cold`` and ``range_high`` at slow.
+       vring at the top code is written to the tuning deck's waveform but
+       not printed as a figure.
+   * - B3
+     - With bcs passives at ss, 1.14 V the unit current rises against the
+       slow corner, and a source sized for slow leaves saturation at every
+       code, which shrinks the fine range, the overlap and Kvco. A long
+       device's saturation voltage also grows with temperature. The case was
+       worked from the plan and not run.
+     - high
+     - The source units are 48/2 um for headroom at 0.2 V, and the leg
+       cascodes stay saturated up to vring 0.85 V at ss (comments in
+       ``cells/ring_ctrl.sch``).
+     - ``python3 -m ruban.ring --corner slow --res bcs --cap bcs`` at commit
+       0d3b69a: least fine range 25.7 %, least overlap 65.98 % and
+       0.2432 f_out per volt at 125 C, and 28.13 %, 78.17 % and 0.3862 with
+       ``--temp -40``. ``signoff sim`` cannot run the passives at the other
+       end from the transistors (``signoff/pending`` row
+       ``passive_sections``), and no bench prints the source's saturation
+       margin itself.
+   * - B4
+     - Small ring devices carry a threshold spread that, through the stage
+       delay at ss, uses the phase-spacing budget before the buffers. The
+       case was worked from the plan and not run.
+     - medium
+     - The ring's NMOS are 3 um2 and its PMOS twice the NMOS, sized for B2
+       (comments in ``cells/ring.sch``). Open until a run shows their share.
+     - ``phases`` bench row ``phase_spacing`` (30 mismatch samples at slow),
+       which judges the ring and buffers together; the ring's own share is
+       not printed apart.
+   * - B5
+     - On a code map with smaller fine and carry steps, G = 12/N gives a
+       coarse gain well under 0.7 and the coarse phase at N = 12 takes more
+       windows than the acquisition test expects. The case was worked from
+       the plan and not run.
+     - low
+     - The logic bench's ring runs on the ring bench's table at typical
+       (``bench/logic/ring_map.svh``, generated by ``python3 -m
+       ruban.code_map``), and 16 G = 30, 27, 24, 22 and 20 for N = 8 to 12
+       gives a gain of 1 inside the steepest band and 0.56 across bands. A
+       gain of 0.7 across bands would be 1.2 inside a band, where a count
+       error of 2 carries the code across the target and back (design notes,
+       coarse gain on the measured code map). The fine search compares two
+       codes over eight windows where their sums are close.
+     - ``logic`` bench, which prints ``windows_to_fine_n8`` to
+       ``windows_to_fine_n12`` (15 windows at every N at commit c6eb5de) and
+       checks that every power-up leaves the coarse step within 20 windows;
+       ``test_testbench`` in ``tests/rtl/test_rtl.py``.

@@ -18,44 +18,55 @@ module acq (
     // the sampler's words are registered once more here, so two windows still ran on the old code
     localparam logic [1:0] DISCARD = 2'd2;
     localparam int WINDOWS = 64;
+    // windows from the turn to the end of the eight-window comparison
+    localparam int COMPARE = 4 + DISCARD + 8;
 
     typedef enum logic {COARSE, FINE} mode_t;
+    // four-window sums a code, then eight windows on each of the two codes either side of the target
+    typedef enum logic [1:0] {SEARCH, EXTEND, OTHER, OTHER_EXTEND} stage_t;
 
     mode_t      mode;
+    stage_t     stage;
     logic [1:0] skip;
     logic [1:0] summed;
     logic       strike;
     logic [6:0] windows;
     logic signed [11:0] sum;
-    // the last fine sum, kept to see the sign turn between adjacent codes
+    // the last fine sum, kept to see the sign turn between adjacent codes and to compare the two
     logic signed [11:0] last;
     logic       stepped_once;
-    logic       back;
+    // the other code of the pair lies one code above
+    logic       upward;
 
     logic [7:0]  code_next;
     logic [1:0]  skip_next;
     logic [1:0]  summed_next;
     logic        strike_next;
     mode_t       mode_next;
+    stage_t      stage_next;
     logic signed [11:0] sum_next;
     logic signed [11:0] last_next;
     logic        stepped_once_next;
-    logic        back_next;
+    logic        upward_next;
     logic        turned;
+    logic        late;
     logic signed [11:0] total;
     logic [4:0]  gain;
     logic [7:0]  stepped;
     logic        top;
     logic        bottom;
 
-    // 16 G with G = 12 / N codes per phase step
+    // 16 G, G in codes per phase step: G = 1 / (8N s), s = 0.828 % a code in the steepest band
+    // of the ring's map at typical (python3 -m ruban.code_map), for a gain of 1 inside a band and
+    // 0.56 across bands. A gain above 1 inside a band lets a Q of 2 carry the code across the
+    // target and back until the time-out.
     always_comb begin
         case (ndiv)
-            4'd8:    gain = 5'd24;
-            4'd9:    gain = 5'd21;
-            4'd10:   gain = 5'd19;
-            4'd11:   gain = 5'd17;
-            default: gain = 5'd16;
+            4'd8:    gain = 5'd30;
+            4'd9:    gain = 5'd27;
+            4'd10:   gain = 5'd24;
+            4'd11:   gain = 5'd22;
+            default: gain = 5'd20;
         endcase
     end
 
@@ -100,6 +111,7 @@ module acq (
     assign bottom = code == 8'd0;
     // the sum changed sign since the last fine step, so the target lies between this code and the last
     assign turned = stepped_once && ((total > 0) != (last > 0));
+    assign late = windows > 7'(WINDOWS - 1 - COMPARE);
 
     // one window a cycle
     always_comb begin
@@ -108,10 +120,11 @@ module acq (
         summed_next = summed;
         strike_next = strike;
         mode_next = mode;
+        stage_next = stage;
         sum_next = sum;
         last_next = last;
         stepped_once_next = stepped_once;
-        back_next = back;
+        upward_next = upward;
         done = 1'b0;
         fail = 1'b0;
 
@@ -127,8 +140,8 @@ module acq (
                     mode_next = FINE;
                     sum_next = 12'(q);
                     summed_next = 2'd1;
+                    stage_next = SEARCH;
                     stepped_once_next = 1'b0;
-                    back_next = 1'b0;
                 end else begin
                     code_next = stepped;
                     skip_next = DISCARD;
@@ -136,11 +149,34 @@ module acq (
             end else if (summed != 2'd3) begin
                 sum_next = total;
                 summed_next = summed + 2'd1;
+            end else if (stage == EXTEND) begin
+                // eight windows on this code, then eight on the other
+                summed_next = 2'd0;
+                if (total == 0) begin
+                    done = 1'b1;
+                end else begin
+                    sum_next = '0;
+                    last_next = total;
+                    stage_next = OTHER;
+                    code_next = upward ? code + 8'd1 : code - 8'd1;
+                    skip_next = DISCARD;
+                end
+            end else if (stage == OTHER) begin
+                sum_next = total;
+                summed_next = 2'd0;
+                stage_next = OTHER_EXTEND;
+            end else if (stage == OTHER_EXTEND) begin
+                summed_next = 2'd0;
+                done = 1'b1;
+                if (size(total) > size(last))
+                    code_next = upward ? code - 8'd1 : code + 8'd1;
             end else begin
                 sum_next = '0;
                 summed_next = 2'd0;
                 strike_next = 1'b0;
-                if (in_range(total, 1)) begin
+                // a four-window sum of 0 puts the code within 0.25 LSB of the target; with fine steps of
+                // 0.45 to 0.91 LSB on the map that is the nearer code, or at most 0.03 LSB past half a step
+                if (total == 0) begin
                     done = 1'b1;
                 end else if ((top && total < 0) || (bottom && total > 0)) begin
                     // pinned at an end, so the sum itself decides
@@ -154,18 +190,19 @@ module acq (
                     mode_next = COARSE;
                     code_next = stepped;
                     skip_next = DISCARD;
-                end else if (back) begin
-                    // back on the code whose sum was the smaller, measured afresh
-                    done = 1'b1;
                 end else if (turned) begin
-                    // one fine step can exceed the exit's one LSB of sum (up to 1.05 LSB of
-                    // output at N = 12), so the code with the smaller sum ends the search
-                    if (size(total) <= size(last)) begin
+                    // a four-window sum is off by less than one phase step, so sizes two or more
+                    // apart decide at once, and closer ones are measured again over eight windows unless
+                    // the time-out would end the comparison
+                    if (size(total) + 12'd2 <= size(last) || (late && size(total) <= size(last))) begin
                         done = 1'b1;
-                    end else begin
+                    end else if (size(last) + 12'd2 <= size(total) || late) begin
+                        done = 1'b1;
                         code_next = last > 0 ? code + 8'd1 : code - 8'd1;
-                        skip_next = DISCARD;
-                        back_next = 1'b1;
+                    end else begin
+                        sum_next = total;
+                        stage_next = EXTEND;
+                        upward_next = last > 0;
                     end
                 end else begin
                     code_next = total > 0 ? code - 8'd1 : code + 8'd1;
@@ -186,9 +223,9 @@ module acq (
             summed_next = 2'd0;
             strike_next = 1'b0;
             mode_next = COARSE;
+            stage_next = SEARCH;
             sum_next = '0;
             stepped_once_next = 1'b0;
-            back_next = 1'b0;
         end
     end
 
@@ -197,25 +234,27 @@ module acq (
             code <= START_CODE;
             band <= thermometer(START_CODE[7:5]);
             mode <= COARSE;
+            stage <= SEARCH;
             skip <= DISCARD;
             summed <= 2'd0;
             strike <= 1'b0;
             sum <= '0;
             last <= '0;
             stepped_once <= 1'b0;
-            back <= 1'b0;
+            upward <= 1'b0;
             windows <= '0;
         end else begin
             code <= code_next;
             band <= thermometer(code_next[7:5]);
             mode <= mode_next;
+            stage <= stage_next;
             skip <= skip_next;
             summed <= summed_next;
             strike <= strike_next;
             sum <= sum_next;
             last <= last_next;
             stepped_once <= stepped_once_next;
-            back <= back_next;
+            upward <= upward_next;
             if (!run)
                 windows <= '0;
             else if (valid && windows != 7'(WINDOWS - 1))

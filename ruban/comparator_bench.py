@@ -5,12 +5,18 @@ ring a fraction of a phase step a window off 8N times the reference, so that
 the reference moves across both capture edges. The controller's fcomp, run
 under Icarus on the words sampled at each reference edge, gives Q, which is
 compared with the phase steps counted in the waveform over the same window.
+The windows can run as halves side by side, each later one with the
+reference delayed by its share of the windows' phase travel. They run as one:
+the search leaves the ring up to 0.05 step a window off its aim, and at slow
+two halves of 0.5 step a window left capture phase 4 uncrossed.
 """
 
 import argparse
+import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +32,11 @@ WINDOWS = 20
 # words are read where the controller's flops take them, just before the next edge
 READ_AT = 0.9
 CAPTURE_PHASES = (0, 4)
+HALVES = 1
+# the ring's map at typical, vctrl 600 mV: band 0 at fine code 0, ratio a band and over the fine range
+MAP_BAND0_MHZ = 230.6
+MAP_BAND_RATIO = 1.161
+MAP_FINE_RATIO = 1.286
 
 
 def supply(chosen):
@@ -34,8 +45,27 @@ def supply(chosen):
     return float(os.environ["SIGNOFF_VDD"])
 
 
+def start_code(target_mhz):
+    """Code on the ring's map for the target, in the band whose middle lies nearest it."""
+    bands = math.log(target_mhz / MAP_BAND0_MHZ) / math.log(MAP_BAND_RATIO)
+    band = min(7, max(0, round(bands - 0.5 * math.log(MAP_FINE_RATIO) / math.log(MAP_BAND_RATIO))))
+    fine = 31 * math.log(target_mhz / (MAP_BAND0_MHZ * MAP_BAND_RATIO ** band)) / math.log(MAP_FINE_RATIO)
+    return 32 * band + min(31, max(0, round(fine)))
+
+
+def reference_delay(half, divide, halves=HALVES):
+    """Delay of the reference in one half, which moves the ring by that half's share of the windows' travel."""
+    target = REFERENCE * (divide + OFFSET_STEPS / 8)
+    return half * (WINDOWS // halves) * OFFSET_STEPS / (8 * target)
+
+
 def figures_from(folder, vdd, divide, windows_from):
     """Counts of fcomp and of the waveform over every window after the search."""
+    return combined([half_counts(folder, vdd, divide, windows_from)], divide)
+
+
+def half_counts(folder, vdd, divide, windows_from):
+    """fcomp's and the waveform's counts of one run's windows, and which capture phases the reference crossed."""
     folder = Path(folder)
     time_axis, (reference, strobe, *phases) = measure.read_wrdata(folder / "phases.txt", 10)
     half = 0.5 * vdd
@@ -54,8 +84,19 @@ def figures_from(folder, vdd, divide, windows_from):
     edges = comparator.phase_edges(time_axis, phases, half)
     counted = comparator.counted_words(comparator.step_edges(edges), instants)
     truth = comparator.window_counts(counted, divide)
+    crossed = {phase for phase in CAPTURE_PHASES if comparator.crosses(edges[phase], instants, divide)}
+    return measured, truth, crossed
+
+
+def combined(halves, divide):
+    """Figures over the windows of every run; each capture phase must be crossed in one of them."""
+    measured = [count for half in halves for count in half[0]]
+    truth = [count for half in halves for count in half[1]]
+    crossed = set().union(*(half[2] for half in halves))
+    if len(measured) != len(truth):
+        raise measure.MeasurementError(f"{len(measured)} measured and {len(truth)} counted windows")
     for phase in CAPTURE_PHASES:
-        if not comparator.crosses(edges[phase], instants, divide):
+        if phase not in crossed:
             raise measure.MeasurementError(
                 f"the reference never crossed phase {phase} over {len(truth)} windows "
                 f"(counted {sum(truth) / len(truth):.3f} steps a window off 8N)")
@@ -66,7 +107,7 @@ def figures_from(folder, vdd, divide, windows_from):
         "windows_off_by_one": sum(1 for value in differences if value == 1),
         "q_min_lsb": min(measured),
         "q_max_lsb": max(measured),
-        "offset_steps_per_window": (counted[-1] - counted[0]) / len(truth) - 8 * divide,
+        "offset_steps_per_window": sum(truth) / len(truth),
     }
 
 
@@ -81,27 +122,40 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "comparator" / tag)
 
     started = time.monotonic()
-    params = {"ndiv": args.divide, "f_ref": REFERENCE, "offset_steps": OFFSET_STEPS, "windows": WINDOWS}
-    try:
+    target_mhz = REFERENCE * (args.divide + OFFSET_STEPS / 8) / 1e6
+
+    def half(index):
+        params = {"ndiv": args.divide, "f_ref": REFERENCE, "offset_steps": OFFSET_STEPS,
+                  "windows": WINDOWS // HALVES, "code_start": start_code(target_mhz),
+                  "ref_delay": f"{reference_delay(index, args.divide):.6e}"}
         text = sim.assemble(DECK, chosen, CELLS if chosen is not None else (), params)
-        # at fast the search takes seven passes and the run about 650 ns, which took 1800 s of
-        # wall time on a loaded machine; the bench's own limit stays under signoff's 60 minutes
-        log = sim.run(text, folder / "run", timeout=3300)
+        # the bench's own limit stays under signoff's 60 minutes
+        log = sim.run(text, folder / f"half{index}", timeout=3300)
         search = sim.parse_figures(log)
         for name in ("code", "vctrl_mv", "search_f_mhz", "target_f_mhz", "windows_from_s"):
             if name not in search:
-                raise measure.MeasurementError(f"the deck printed no {name}")
-        figures = figures_from(folder / "run", supply(chosen), args.divide, search["windows_from_s"])
+                raise measure.MeasurementError(f"the deck printed no {name} in half {index}")
+        return search, half_counts(folder / f"half{index}", supply(chosen), args.divide, search["windows_from_s"])
+
+    try:
+        with ThreadPoolExecutor(max_workers=HALVES) as pool:
+            runs = list(pool.map(half, range(HALVES)))
+        figures = combined([counts for _, counts in runs], args.divide)
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"comparator bench failed: {error}", file=sys.stderr)
-        log_path = folder / "run" / "ngspice.log"
-        if log_path.exists():
-            for line in log_path.read_text(errors="replace").splitlines():
-                if line.startswith("search_"):
-                    print(line, file=sys.stderr)
+        for index in range(HALVES):
+            log_path = folder / f"half{index}" / "ngspice.log"
+            if log_path.exists():
+                for line in log_path.read_text(errors="replace").splitlines():
+                    if line.startswith("search_"):
+                        print(f"half {index}: {line}", file=sys.stderr)
         return 1
+    search = runs[0][0]
     figures.update(divide=args.divide, code=search["code"], vctrl_mv=search["vctrl_mv"],
                    ring_mhz=search["search_f_mhz"], target_mhz=search["target_f_mhz"])
+    for index, (other, _) in enumerate(runs[1:], 1):
+        figures[f"half{index}_code"] = other["code"]
+        figures[f"half{index}_vctrl_mv"] = other["vctrl_mv"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")

@@ -19,8 +19,9 @@ FINE_POINTS = (0, 16, 31)
 WORKING_SHARE = 0.10
 EDGE = 50e-12
 FULL_BANDS = (0, 7)
-LEAD_CYCLES = 12
-SETTLE_CYCLES = 4
+# fit_ring.sp at typical: the slowest step, fine code 0 to 31 in band 7, came within 0.3 % after 22 cycles
+LEAD_CYCLES = 22
+SETTLE_CYCLES = 22
 WINDOW_CYCLES = 3
 STEP_MARGIN = 1.3
 # the bottom window holds two periods down to about 110 MHz; band 0 at 0.35 V
@@ -52,8 +53,8 @@ def run_deck(deck, folder, chosen, cells, params=None, temp=None, files=(), osdi
         shutil.copy(path, folder)
     lines = Path(BENCH / deck).read_text().splitlines(keepends=True)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
-    text = lines[0] + header(chosen, temp) + sim.cell_netlists(cells) + extra
-    text += "".join(lines[1:])
+    body = sim.rooted_includes("".join(lines[1:]))
+    text = lines[0] + header(chosen, temp) + sim.cell_netlists(cells) + extra + body
     return sim.run(text, folder, osdi)
 
 
@@ -81,8 +82,7 @@ class Step:
 def ring_steps(points, expected):
     """Times of each (band, fine, vctrl) point: settling first, then the measuring window.
 
-    expected gives a frequency for each point, which sets the times in cycles;
-    the ring settles to 0.3 % within four cycles of a band or fine code change.
+    expected gives a frequency for each point, which sets the times in cycles.
     """
     steps = []
     now = 0.0

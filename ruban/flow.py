@@ -544,7 +544,6 @@ def measure(work):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.flow", description=__doc__)
     parser.parse_args(argv)
-    sim.lower_priority()
 
     work = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)

@@ -19,6 +19,8 @@ BENCH = sim.ROOT / "bench" / "logic"
 SOURCES = [BENCH / "ring_sampler.sv", BENCH / "tb_logic.sv"]
 TOP = "tb_logic"
 FIGURES = ("cases", "failures", "unknown_outputs")
+DIVIDES = range(8, 13)
+WINDOWS = "windows_to_fine"
 CASE = re.compile(r"^case (\S+) (pass|FAIL)( |$)")
 END = "end of bench"
 
@@ -38,7 +40,8 @@ def summary(log):
 
     The log must reach its end line and print each figure exactly once as a
     whole number; the case lines must be as many as the cases figure, and the
-    FAIL lines as many as the failures figure.
+    FAIL lines as many as the failures figure. The windows to the fine step are
+    printed for each N, and their worst is added.
     """
     lines = log.splitlines()
     if END not in lines:
@@ -52,7 +55,8 @@ def summary(log):
         if name in figures:
             raise MeasurementError(f"{name} printed twice")
         figures[name] = value
-    for name in FIGURES:
+    counts = FIGURES + tuple(f"{WINDOWS}_n{divide}" for divide in DIVIDES)
+    for name in counts:
         if name not in figures:
             raise MeasurementError(f"the bench log has no {name}")
         if figures[name] < 0 or figures[name] != int(figures[name]):
@@ -75,7 +79,8 @@ def summary(log):
     if (failed_cases > 0) != (figures["failures"] > 0):
         raise MeasurementError(f"{failed_cases} failed cases for failures = {figures['failures']:g}")
 
-    result = {name: int(figures[name]) for name in FIGURES}
+    result = {name: int(figures[name]) for name in counts}
+    result[WINDOWS] = max(result[f"{WINDOWS}_n{divide}"] for divide in DIVIDES)
     result["failed_cases"] = failed_cases
     return result
 

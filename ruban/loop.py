@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ruban import comparator, measure, ring, sim
+from ruban import comparator, measure, phases, ring, sim
 
 REFERENCE = 50e6
 SETTLE_DIVIDE = 8
@@ -37,11 +37,17 @@ SOURCE_EDGE = 50e-12
 LOCK_COLUMNS = 5
 LOCK_LEAD = 100e-12
 LOCK_END = 5
+# the cascode bias settles about 150 ns after a cold start, the ring 300 ppm slower over it
+START_PERIODS = 8
+# after a 22 mV vctrl step the cascode bias recovers over 60 ns, but the off band plates still
+# charge 3 mV every 40 ns at 300 to 400 ns from start, so a warm-up keeps eight periods
 WARM_PERIODS = 8
-WARM_RUNS = 4
+WARM_RUNS = 5
 DRIFT_PERIODS = 2
 SETTLED = 3e-4
 TRIM_PERIODS = 1.5
+# the ring lies within 500 ppm of its new frequency 8 ns after the trim's vctrl step
+TRIM_SETTLE = 10e-9
 STEPS_PER_CYCLE = 50
 DIRECT_LOCK_STEP = 20e-12
 COLD_START = ".ic v(vctrl)={vstart} v(xcore.vc1)={vstart} v(xcore.p0)={vdd - 0.1} v(xcore.p4)={vdd - 0.6}\n"
@@ -59,6 +65,13 @@ OSDI = sim.ROOT / "build" / "va" / "ring_model.osdi"
 def preset_code(table, target_mhz):
     """Code whose tuning at vctrl = vmid lies nearest the target, inside a band's fine range."""
     return ring.nearest_code(table, target_mhz)
+
+
+def code_search(folder, chosen, target):
+    """Code, vctrl and relative gain for the target from the phases bench's search at the corner."""
+    found = phases.Bench(folder, chosen, target=target)
+    code, vctrl, _, slope = phases.search(found, target)
+    return code, vctrl, slope / target
 
 
 def fit_line(points):
@@ -82,7 +95,7 @@ class Bench:
         self.cells = CELLS if chosen is not None else ()
         self.timeout = 3600
 
-    def run(self, deck, name, params, extra=(), options="", start=None, nice=0):
+    def run(self, deck, name, params, extra=(), options="", start=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for path in extra:
@@ -90,7 +103,7 @@ class Bench:
         if start is not None:
             (folder / "start.ic").write_text(start)
         text = sim.assemble(sim.ROOT / "bench" / deck, self.chosen, self.cells, params, options=options)
-        sim.run(text, folder, extra_osdi=[OSDI] if OSDI.exists() else (), timeout=self.timeout, nice=nice)
+        sim.run(text, folder, extra_osdi=[OSDI] if OSDI.exists() else (), timeout=self.timeout)
         return folder
 
     def fit(self, code):
@@ -143,7 +156,7 @@ def settle(bench, centre, kv, model):
     tag = "model" if model else "settle"
     probe = bench.run("loop_settle.sp", f"{tag}-probe",
                       dict(params, f_ring=f"{centre:.6e}", t_enable=1.0, t_ref=PROBE_REFERENCE, tstop=PROBE),
-                      blocks, ACCURATE, nice=sim.LONG_NICE)
+                      blocks, ACCURATE)
     edges = feedback_edges(probe, 3, 3)
     running = SETTLE_DIVIDE / float(np.median(np.diff(edges[1:])))
     corrected = centre * target / running
@@ -151,7 +164,7 @@ def settle(bench, centre, kv, model):
     tstop = start + (SETTLE_CYCLES + 0.5) / REFERENCE
     folder = bench.run("loop_settle.sp", tag,
                        dict(params, f_ring=f"{corrected:.6e}", t_enable=f"{start - ENABLE_LEAD:.6e}",
-                            t_ref=f"{start:.6e}", tstop=f"{tstop:.6e}"), blocks, ACCURATE, nice=sim.LONG_NICE)
+                            t_ref=f"{start:.6e}", tstop=f"{tstop:.6e}"), blocks, ACCURATE)
     ref_edges, fb_edges, _ = detector_edges(folder, 3)
     return measure.phase_errors(ref_edges, fb_edges)
 
@@ -220,24 +233,32 @@ def worst_sign(signs):
 
 
 def next_voltage(voltages, frequencies, kv, target):
-    """vctrl for the target from the last two (vctrl, frequency) points, or from the fitted gain."""
+    """vctrl for the target from the last two (vctrl, frequency) points, or from the fitted gain.
+
+    A trim of well under a millivolt moves the ring less than the plates'
+    drift between the two readings, so a secant that does not rise gives way
+    to the fitted gain.
+    """
+    if kv <= 0:
+        raise measure.MeasurementError("the fitted gain is not positive")
     if len(voltages) >= 2 and voltages[-1] != voltages[-2]:
         slope = (frequencies[-1] - frequencies[-2]) / (voltages[-1] - voltages[-2])
-        if slope <= 0:
-            raise measure.MeasurementError("ring frequency does not rise with vctrl")
-        return voltages[-1] + (target - frequencies[-1]) / slope
+        if slope > 0:
+            return voltages[-1] + (target - frequencies[-1]) / slope
     return voltages[-1] + (target / frequencies[-1] - 1) / kv
 
 
 class LockStart:
     """Warm-up runs with the detector off, each continuing from the last.
 
-    The open band capacitors' plates charge for hundreds of ns after the ring
-    starts, and the ring slows as they do, so the ring runs until its frequency
-    stays within SETTLED over the length of the lock run. A short trim run from
-    the same state, whose frequency is measured against the last warm-up's,
-    sets vctrl for the target. A last probe from the settled state at that
-    vctrl checks the frequency and places the reference.
+    After a cold start, and for about 60 ns after a vctrl step, the cascode
+    bias of the ring control settles, and the open band capacitors' plates
+    charge for hundreds of ns, so the ring runs until its frequency stays
+    within SETTLED over the length of the lock run. The first warm-up covers
+    the start, later ones follow a vctrl step. A short trim run from the
+    same state, whose frequency is measured against the last warm-up's, sets
+    vctrl for the target. A last probe from the settled state at that vctrl
+    checks the frequency and places the reference.
     """
 
     def __init__(self, bench, code, voltage, kv, divide, name, step, options=""):
@@ -263,10 +284,10 @@ class LockStart:
 
     def settle(self):
         """The saved state of a settled ring on target, and its vctrl."""
-        duration = WARM_PERIODS / REFERENCE
         span = DRIFT_PERIODS / REFERENCE
         start, running = COLD_START, 0
         for index in range(WARM_RUNS):
+            duration = (START_PERIODS if index == 0 else WARM_PERIODS) / REFERENCE
             voltage = self.voltages[-1]
             folder = self.run(f"warm{index + 1}", voltage, duration, start, running)
             edges = ring_edges(folder)
@@ -290,7 +311,7 @@ class LockStart:
             trim = next_voltage(self.voltages[-1:], self.frequencies[-1:], self.kv, self.target)
             folder = self.run(f"trim{index + 1}", trim, TRIM_PERIODS / REFERENCE, start)
             self.voltages.append(trim)
-            self.frequencies.append(measure.frequency(ring_edges(folder), ENABLE_LEAD))
+            self.frequencies.append(measure.frequency(ring_edges(folder), TRIM_SETTLE))
             self.voltages.append(next_voltage(self.voltages, self.frequencies, self.kv, self.target))
         raise measure.MeasurementError(
             f"ring not settled on {self.target / 1e6:.1f} MHz after {WARM_RUNS} warm-up runs: "
@@ -458,18 +479,17 @@ def main(argv=None):
     figures = {}
     started = time.monotonic()
     try:
-        table = ring.run(folder / "tune", chosen)
-        settle_code = preset_code(table, SETTLE_DIVIDE * REFERENCE / 1e6)
-        lock_code = preset_code(table, LOCK_DIVIDE * REFERENCE / 1e6)
-
-        # independent runs go side by side, one ngspice thread each; the lock
-        # runs, the longest chain, start at once from vmid with the tuning's
-        # relative gain, which their secant corrects, and measure their own
-        # ring, whose loads the fit bench does not carry
-        tuning_kv = ring.summary(table)["kvco_per_f"]
+        # independent runs go side by side, one ngspice thread each. Each code
+        # comes from the phases bench's search on the ring with its buffers; the
+        # lock runs, the longest chain, start at once from the search's vctrl
+        # and relative gain, which their secant corrects, and measure their own
+        # ring, whose loads the search deck does not carry in full
         with ThreadPoolExecutor(max_workers=3) as pool:
-            locked = pool.submit(lock_run, bench, lock_code, ring.ACQUISITION_MV / 1e3, tuning_kv,
+            settle_search = pool.submit(code_search, folder / "search-settle", chosen, SETTLE_DIVIDE * REFERENCE)
+            lock_code, lock_vctrl, tuning_kv = code_search(folder / "search-lock", chosen, LOCK_DIVIDE * REFERENCE)
+            locked = pool.submit(lock_run, bench, lock_code, lock_vctrl, tuning_kv,
                                  leads=leads, workers=len(leads))
+            settle_code = settle_search.result()[0]
             centre, kv = bench.fit(settle_code)
             transistor = pool.submit(settle, bench, centre, kv, False)
             behavioural = pool.submit(settle, bench, centre, kv, True)

@@ -156,3 +156,58 @@ def read_wrdata(path, columns):
     if data.shape[0] < 2:
         raise MeasurementError(f"{path} holds fewer than two rows")
     return data[:, 0], [data[:, 2 * column + 1] for column in range(columns)]
+
+
+FULL_SWING = 0.9
+
+
+def ring_window(time, node, complement, supply, start, stop):
+    """Frequency, differential crossing slope and swing of a ring node pair inside a window.
+
+    The frequency is read from the rising zero crossings of node - complement.
+    It is given only where both nodes swing from rail to rail in every cycle of
+    the window: each cycle's high must reach FULL_SWING of the mean supply and
+    its low stay under 1 - FULL_SWING of it. Returns frequency in Hz, slope in
+    V/s at the mean crossing and the smallest swing as a share of the supply.
+    """
+    time, node = _trace(time, node)
+    _, complement = _trace(time, complement)
+    _, supply = _trace(time, supply)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise MeasurementError(f"fewer than three points between {start:g} and {stop:g} s")
+    level = float(np.mean(supply[keep]))
+    if level <= 0:
+        raise MeasurementError("the ring's supply is not positive in the window")
+    difference = node - complement
+    edges = within(crossings(time, difference, 0.0, "rise"), start, stop)
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} rising crossings in the window, at least three are needed")
+    swings = []
+    for first, second in zip(edges, edges[1:]):
+        cycle = (time >= first) & (time <= second)
+        for trace in (node, complement):
+            high, low = float(np.max(trace[cycle])), float(np.min(trace[cycle]))
+            swings.append(min(high, level) / level - max(low, 0.0) / level)
+            if high < FULL_SWING * level or low > (1 - FULL_SWING) * level:
+                raise MeasurementError(f"the ring does not swing from rail to rail: a cycle from {first:g} s "
+                                       f"spans {low:.3f} to {high:.3f} V on a supply of {level:.3f} V")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    slopes = []
+    for edge in edges:
+        index = int(np.searchsorted(time, edge))
+        low, high = max(index - 1, 0), min(index, time.size - 1)
+        if time[high] > time[low]:
+            slopes.append((difference[high] - difference[low]) / (time[high] - time[low]))
+    return frequency, float(np.mean(slopes)), min(swings)
+
+
+def oscillates(time, node, complement, supply, start, stop):
+    """Whether the pair swings from rail to rail in every cycle of the window."""
+    try:
+        ring_window(time, node, complement, supply, start, stop)
+    except MeasurementError as error:
+        if "rail to rail" in str(error) or "rising crossings" in str(error):
+            return False
+        raise
+    return True

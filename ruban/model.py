@@ -35,7 +35,14 @@ CONTROLLER_DELAY = 200e-12
 LOCK_TOLERANCE = 100e-12
 LOCK_CYCLES = 64
 RING_POINTS = 50
-WORKERS = 2
+# the ring's fit in four runs, so that no one run holds the slow bands' long
+# settling after others; band 0, slowest and with five points, runs alone
+RING_GROUPS = {"band0": (0,), "bands1-3": (1, 2, 3), "bands4-6": (4, 5, 6), "band7": (7,)}
+# block runs side by side: three of the four ring groups at once, the small
+# blocks and the pump at the two temperature ends as they free, and later the
+# jitter estimate beside the temperature runs; three and not more, so that in a
+# whole run the comparator's single run and the loop's chain keep a core
+WORKERS = 3
 
 CODE_BITS = ["n0", "n1", "n2", "n3", "n4"]
 BAND_BITS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6"]
@@ -263,7 +270,12 @@ def measure(events, vectors, ndiv, t_reset=T_RESET, f_ref=F_REF, until=None):
 # running the deck
 
 def controller_model(ndiv):
-    arguments = [str(CONTROLLER), f"+ndiv={ndiv}"]
+    """The co-simulated controller, by the name of its copy in the run's folder.
+
+    ngspice lowers the case of a model's string parameters, so a path with a
+    capital letter in it would not open; the copy's own name has none.
+    """
+    arguments = [CONTROLLER.name, f"+ndiv={ndiv}"]
     quoted = " ".join(f'"{argument}"' for argument in arguments)
     return (f".model ruban_ctrl d_cosim simulation=\"ivlng\" sim_args=[{quoted}]"
             f" delay={CONTROLLER_DELAY:g}\n")
@@ -358,6 +370,7 @@ def cold_start(blocks, bands, pump, ndiv, folder, header, acquisition=False):
     for stale in ["loop.vcd", "loop.raw"]:
         (folder / stale).unlink(missing_ok=True)
     shutil.copy(BLOCKS, folder / BLOCKS.name)
+    shutil.copy(CONTROLLER, folder / CONTROLLER.name)
     (folder / "pump.spice").write_text(pump_netlist(pump))
     lines = DECK.read_text().splitlines(keepends=True)
     params = deck_parameters(blocks, bands, ndiv, length, after_lock=after_lock, after_release=after_release)
@@ -389,21 +402,25 @@ def fit_blocks(folder, chosen, pool):
     probes = [pool.submit(fit.probe_ring, folder / f"ring_{name}", chosen, pump.vmid, vdd, name)
               for name in fit.PROBES]
     probe = {code: frequency for run in probes for code, frequency in run.result().items()}
-    small = pool.submit(run_small, folder, chosen)
     groups = {}
-    for name, bands in [("high", range(4, 8)), ("low", range(0, 4))]:
+    for name, bands in RING_GROUPS.items():
         plan = fit.ring_plan(bands, fit.FULL_BANDS)
         expected = [fit.expected_frequency(probe, band, fine) for band, fine, _ in plan]
         groups[name] = pool.submit(fit.run_ring, folder / f"ring_{name}", chosen, plan, pump.vmid, vdd, expected)
+    small = pool.submit(run_small, folder, chosen)
     pump_runs = {temp: pool.submit(run_pump, folder / f"pump_{temp:g}", chosen, temp)
                  for temp in fit.TEMPERATURE_ENDS if temp != temperature}
     figures = small.result()
-    high_points, (high_clock, high_phase) = groups["high"].result()
-    low_points, (low_clock, low_phase) = groups["low"].result()
+    points, clock_delays, phase_delays = {}, [], []
+    for run in groups.values():
+        found, (clock_delay, phase_delay) = run.result()
+        points.update(found)
+        clock_delays.append(clock_delay)
+        phase_delays.append(phase_delay)
     pumps = {temperature: pump, **{temp: run.result() for temp, run in pump_runs.items()}}
-    bands = fit.fill_bands({**high_points, **low_points}, pump.vmid)
+    bands = fit.fill_bands(points, pump.vmid)
     return Blocks(temperature=temperature, vdd=vdd, bands=bands, pumps=pumps,
-                  clock_delay=0.5 * (high_clock + low_clock), phase_delay=0.5 * (high_phase + low_phase),
+                  clock_delay=float(np.mean(clock_delays)), phase_delay=float(np.mean(phase_delays)),
                   **figures)
 
 
@@ -522,6 +539,16 @@ def bench(folder, chosen):
         acquired = {ndiv: int(start["code"]) for ndiv, start in starts.items() if start["acquired"]}
         if not acquired:
             raise MeasurementError("acquisition handed over at no N, so no band is known to measure")
+
+        # jitter estimate on the fitted loop, in the band each N acquired, beside the temperature runs
+        loop_set = loops(blocks)
+        chosen_loops = {ndiv: loop_set.get((ndiv, code // 32)) for ndiv, code in acquired.items()}
+        if any(loop is None for loop in chosen_loops.values()):
+            raise MeasurementError("an acquired band does not hold its N inside the pump's range")
+        jitter_job = None
+        if max(DIVIDES) in chosen_loops:
+            jitter_job = pool.submit(jitter_figures, chosen_loops[max(DIVIDES)], folder, chosen)
+
         codes = sorted(set(acquired.values()), reverse=True)
         others = [temp for temp in fit.TEMPERATURE_ENDS if temp != blocks.temperature]
         plan = [(code // 32, code % 32, "mid") for code in codes]
@@ -546,6 +573,7 @@ def bench(folder, chosen):
             figures[f"acquired_n{ndiv}_at_{temp:g}"] = result["acquired"]
             if result["acquired"]:
                 codes_at.setdefault(temp, {})[ndiv] = int(result["code"])
+        jitter_values = jitter_job.result() if jitter_job is not None else None
 
     for ndiv, start in starts.items():
         figures[f"acquired_n{ndiv}"] = start["acquired"]
@@ -566,7 +594,6 @@ def bench(folder, chosen):
             figures[f"code_n{ndiv}_at_{temp:g}"] = code
 
     # small-signal loop
-    loop_set = loops(blocks)
     margins = {key: loopgain.phase_margin(loop) for key, loop in loop_set.items()}
     for ndiv in DIVIDES:
         (_, band), value = worst({key: margin for key, margin in margins.items() if key[0] == ndiv})
@@ -591,12 +618,9 @@ def bench(folder, chosen):
             continue
         figures[name] = pick(values)
 
-    # jitter estimate on the fitted loop, in the band each N acquired
-    chosen_loops = {ndiv: loop_set.get((ndiv, code // 32)) for ndiv, code in acquired.items()}
-    if any(loop is None for loop in chosen_loops.values()):
-        raise MeasurementError("an acquired band does not hold its N inside the pump's range")
-    if max(DIVIDES) in chosen_loops:
-        figures.update(jitter_figures(chosen_loops[max(DIVIDES)], folder, chosen))
+    # jitter estimate, run above beside the temperature runs
+    if jitter_values is not None:
+        figures.update(jitter_values)
     else:
         print(f"rj_ps is not printed: N = {max(DIVIDES)} was not acquired", file=sys.stderr)
     return figures
@@ -606,7 +630,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.model", description=__doc__)
     sim.corner_arguments(parser)
     args = parser.parse_args(argv)
-    sim.lower_priority(sim.LONG_NICE)
     chosen, tag = sim.chosen_corner(parser, args)
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "model" / tag)
     start = sim.cpu_seconds(own=True)

@@ -1,7 +1,8 @@
 """Input offset and delay spread of the phase buffer over mismatch samples.
 
-The offset comes from a DC sweep. The delay is taken on a differential sine of
-the given crossing slope, so its sigma times the slope is the whole offset that
+The offset comes from a DC sweep around vring/2, taken both ways so that any
+hysteresis shows. The delay is taken on a full-swing differential edge of the
+given crossing slope, so its sigma times the slope is the whole offset that
 the buffer shows at speed, later stages included.
 """
 
@@ -30,39 +31,52 @@ def spread(values):
     return statistics.fmean(values), statistics.stdev(values)
 
 
+def tag(slope):
+    return f"{slope:g}".replace(".", "p")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.phase_buf", description=__doc__)
-    parser.add_argument("--corner", default="slow")
+    sim.corner_arguments(parser, default="slow")
     parser.add_argument("--samples", type=int, default=30)
-    parser.add_argument("--cm", type=float, default=0.6, help="input common mode in V")
-    parser.add_argument("--slope", type=float, action="append", help="crossing slope in mV/ps, repeatable")
+    parser.add_argument("--vring", type=float, default=0.6, help="ring supply in V; the pair crosses at vring/2")
+    parser.add_argument("--slope", type=float, action="append", help="differential crossing slope in mV/ps, repeatable")
     args = parser.parse_args(argv)
 
-    chosen = sim.corner(args.corner)
-    folder = sim.ROOT / "build" / "phase_buf_offset" / args.corner
-    slopes = args.slope or [1.0, 2.0]
-    offsets = []
-    delays = {slope: [] for slope in slopes}
+    chosen, corner_tag = sim.chosen_corner(parser, args)
+    folder = sim.ROOT / "build" / "phase_buf_offset" / f"{corner_tag}-{args.vring:g}V"
+    slopes = args.slope or [7.0, 10.0]
+    offsets, hysteresis, static = [], [], []
+    rises = {slope: [] for slope in slopes}
+    falls = {slope: [] for slope in slopes}
     try:
         for seed in range(1, args.samples + 1):
-            text = sim.assemble(OFFSET_DECK, chosen, ["phase_buf"], {"cm": args.cm}, seed, mismatch=True)
-            offsets.append(figure(sim.run(text, folder / f"offset{seed}"), "offset_mv"))
+            text = sim.assemble(OFFSET_DECK, chosen, ["phase_buf"], {"vring": args.vring}, seed, mismatch=True)
+            log = sim.run(text, folder / f"offset{seed}")
+            offsets.append(figure(log, "offset_mv"))
+            hysteresis.append(figure(log, "hysteresis_mv"))
+            static.append(figure(log, "static_ua"))
             for slope in slopes:
-                text = sim.assemble(DELAY_DECK, chosen, ["phase_buf"], {"cm": args.cm, "slope": slope}, seed,
-                                    mismatch=True)
-                delays[slope].append(figure(sim.run(text, folder / f"delay{seed}"), "delay_ps"))
+                text = sim.assemble(DELAY_DECK, chosen, ["phase_buf", "clock_buf"],
+                                    {"vring": args.vring, "slope": slope}, seed, mismatch=True)
+                log = sim.run(text, folder / f"delay{seed}-{tag(slope)}")
+                rises[slope].append(figure(log, "delay_ps"))
+                falls[slope].append(figure(log, "delay_fall_ps"))
         mean, sigma = spread(offsets)
-        timing = {slope: spread(values) for slope, values in delays.items()}
+        timing = {slope: (spread(rises[slope]), spread(falls[slope])) for slope in slopes}
     except (sim.SimulationError, measure.MeasurementError) as failure:
         print(f"buffer run failed: {failure}", file=sys.stderr)
         return 1
     print(f"offset_mean_mv = {mean:.3f}")
     print(f"offset_sigma_mv = {sigma:.3f}")
-    for slope, (delay, jitter) in timing.items():
-        tag = f"{slope:g}".replace(".", "p")
-        print(f"delay_slope{tag}_ps = {delay:.2f}")
-        print(f"delay_sigma_slope{tag}_ps = {jitter:.3f}")
-        print(f"offset_at_speed_slope{tag}_mv = {jitter * slope:.3f}")
+    print(f"hysteresis_max_mv = {max(abs(value) for value in hysteresis):.3f}")
+    print(f"static_max_ua = {max(static):.2f}")
+    for slope, ((rise, rise_sigma), (fall, fall_sigma)) in timing.items():
+        print(f"delay_slope{tag(slope)}_ps = {rise:.2f}")
+        print(f"delay_sigma_slope{tag(slope)}_ps = {rise_sigma:.3f}")
+        print(f"delay_fall_slope{tag(slope)}_ps = {fall:.2f}")
+        print(f"delay_fall_sigma_slope{tag(slope)}_ps = {fall_sigma:.3f}")
+        print(f"offset_at_speed_slope{tag(slope)}_mv = {max(rise_sigma, fall_sigma) * slope:.3f}")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")
     return 0
 

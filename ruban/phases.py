@@ -18,10 +18,11 @@ CELLS = ["bias", "ring", "ring_ctrl", "phase_buf", "clock_buf"]
 DECK = sim.ROOT / "bench" / "phases.sp"
 TARGET = 600e6
 PHASES = 8
-KICK = ".ic v(p0)={vdd - 0.1} v(p4)={vdd - 0.6}\n"
+KICK = ".ic v(p0)=0.6 v(p4)=0\n"
 
 # code search at vmid, then vctrl by a secant
-START_CODE = 128
+# band 6 near its middle, within a few probes of 600 MHz at every corner
+START_CODE = 208
 CODES = 256
 # design band ratio, used only to aim the second probe
 GUESS_PER_CODE = math.log(1.15) / 32
@@ -31,9 +32,11 @@ VCTRL_STEP = 0.1
 VCTRL_RANGE = (0.35, 0.85)
 FREQUENCY_TOLERANCE = 0.01
 
-# cycles of each run: probes at 50 steps a cycle, the measured run at 200
-START_CYCLES = 9
-PROBE_CYCLES = 5
+# cycles of each run: probes at 50 steps a cycle, the measured run at 200; the
+# ring takes about 15 ns to grow from the kick to full swing at slow
+START_CYCLES = 18
+# vctrl and code steps settle within about five cycles on this ring
+PROBE_CYCLES = 8
 PROBE_COUNTED = 3
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 6
@@ -132,9 +135,10 @@ def next_code(known, target):
 
 
 class Bench:
-    def __init__(self, folder, chosen, seed, mismatch):
+    def __init__(self, folder, chosen, seed=1, mismatch=False, target=TARGET):
         self.folder = Path(folder)
         self.chosen = chosen
+        self.target = target
         self.seed = seed
         self.mismatch = mismatch
         self.cells = CELLS if chosen is not None else ()
@@ -148,7 +152,7 @@ class Bench:
         folder = self.folder / f"run{self.runs}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "start.ic").write_text(self.state)
-        period = 1 / TARGET
+        period = 1 / self.target
         params = {"code": code, "vctrl": f"{vctrl:.5f}", "tstop": f"{cycles * period:.6e}",
                   "tmax": f"{period / steps:.6e}", "tsave": f"{(cycles - counted - 1) * period:.6e}"
                   if counted else 0}
@@ -163,37 +167,54 @@ class Bench:
     def frequency(self, code, vctrl, cycles=PROBE_CYCLES):
         folder = self.run(code, vctrl, cycles, COARSE_STEPS, PROBE_COUNTED)
         edges = phase_edges(folder, self.vdd)[0]
-        return measure.frequency(edges, start=(cycles - PROBE_COUNTED - 0.5) / TARGET)
+        return measure.frequency(edges, start=(cycles - PROBE_COUNTED - 0.5) / self.target)
 
 
-def search(bench):
-    """Code nearest the target at vmid, then vctrl for the target by a secant."""
+def start_code(target):
+    """First code of the search: START_CODE moved by the design band ratio to the target."""
+    return int(min(max(START_CODE + round(math.log(target / TARGET) / GUESS_PER_CODE), 0), CODES - 1))
+
+
+def search(bench, target=TARGET):
+    """Code nearest the target at vmid, then vctrl for the target by a secant.
+
+    Returns the code, its vctrl, the frequency of each code probed at vmid and
+    the ring's gain in Hz per volt at the code, from the secant's last pair.
+    """
     vmid = ring.ACQUISITION_MV / 1e3
     known = {}
-    code = START_CODE
+    code = start_code(target)
     for count in range(MAX_PROBES):
         known[code] = bench.frequency(code, vmid, START_CYCLES if count == 0 else PROBE_CYCLES)
-        if abs(known[code] / TARGET - 1) <= CODE_TOLERANCE:
+        if abs(known[code] / target - 1) <= CODE_TOLERANCE:
             break
-        following = next_code(known, TARGET)
+        following = next_code(known, target)
         if following is None or following in known:
             break
         code = following
-    code = min(known, key=lambda chosen: abs(math.log(known[chosen] / TARGET)))
-    if abs(known[code] / TARGET - 1) > 0.5:
-        raise measure.MeasurementError(f"no code comes near {TARGET / 1e6:.0f} MHz: {known}")
+    code = min(known, key=lambda chosen: abs(math.log(known[chosen] / target)))
+    if abs(known[code] / target - 1) > 0.5:
+        raise measure.MeasurementError(f"no code comes near {target / 1e6:.0f} MHz: {known}")
 
     start = known[code]
-    step = VCTRL_STEP if start < TARGET else -VCTRL_STEP
+    step = VCTRL_STEP if start < target else -VCTRL_STEP
     moved = bench.frequency(code, vmid + step)
     slope = (moved - start) / step
     if slope <= 0:
         raise measure.MeasurementError(f"frequency does not rise with vctrl at code {code}")
-    vctrl = vmid + (TARGET - start) / slope
+    vctrl = vmid + (target - start) / slope
+    # one more secant step, since the gain bends with vctrl
+    if VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
+        reached = bench.frequency(code, vctrl)
+        if reached != moved and abs(reached / target - 1) > FREQUENCY_TOLERANCE / 4:
+            secant = (reached - moved) / (vctrl - vmid - step)
+            if secant > 0:
+                slope = secant
+                vctrl = vctrl + (target - reached) / slope
     if not VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
         raise measure.MeasurementError(
-            f"code {code} needs vctrl {vctrl:.3f} V for {TARGET / 1e6:.0f} MHz, outside {VCTRL_RANGE}")
-    return code, vctrl, known
+            f"code {code} needs vctrl {vctrl:.3f} V for {target / 1e6:.0f} MHz, outside {VCTRL_RANGE}")
+    return code, vctrl, known, slope
 
 
 def measure_phases(bench, code, vctrl):
@@ -223,7 +244,6 @@ def main(argv=None):
     sim.corner_arguments(parser)
     parser.add_argument("--seed", type=int, help="mismatch sample outside signoff")
     args = parser.parse_args(argv)
-    sim.lower_priority()
 
     chosen, tag = sim.chosen_corner(parser, args)
     seed = args.seed or int(os.environ.get("SIGNOFF_SEED") or 1)
@@ -232,7 +252,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "phases" / tag)
     bench = Bench(folder, chosen, seed, args.seed is not None)
     try:
-        code, vctrl, known = search(bench)
+        code, vctrl, known, _ = search(bench)
         found = measure_phases(bench, code, vctrl)
         index, error = worst(found["errors"])
         frequency = 1 / found["period"]

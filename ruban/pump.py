@@ -339,7 +339,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.pump", description=__doc__)
     sim.corner_arguments(parser)
     args = parser.parse_args(argv)
-    sim.lower_priority()
 
     chosen, tag = sim.chosen_corner(parser, args)
     folder = Path(sim.os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "pump" / tag)

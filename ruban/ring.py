@@ -1,5 +1,5 @@
 """Ring tuning at one corner: range, band overlaps, gain, supply sensitivity,
-crossing slope and DAC step at the acquisition point."""
+crossing slope, DAC step at the acquisition point and start from a latched state."""
 
 import argparse
 import re
@@ -12,6 +12,10 @@ from ruban import measure, sim
 CELLS = ["bias", "ring", "ring_ctrl", "phase_buf", "clock_buf"]
 DECK = sim.ROOT / "bench" / "ring_tune.sp"
 HELD = sim.ROOT / "bench" / "ring_held.sp"
+START = sim.ROOT / "bench" / "ring_start.sp"
+WINDOW = re.compile(r"^start_(f_m\d_n\d+_v\d+(?:_up|_down)?)$")
+START_CASES = ("band0_even", "band0_odd", "band7_even", "band7_odd")
+START_WINDOW = (50e-9, 80e-9)
 POINT = re.compile(r"^f_m(\d)_n(\d+)_v(\d+)$")
 SLOPE = re.compile(r"^slope_f_m(\d)_n(\d+)_v(\d+)$")
 ACQUISITION_MV = 600
@@ -126,25 +130,80 @@ def supply_sensitivity(figures, band, code):
     return (up - down) / (2 * SUPPLY_STEP_V) / centre
 
 
-def run_figures(folder, chosen=None, halves=HALVES):
-    """Both halves of the tuning deck side by side; figures of both in one dictionary."""
+def windows(figures, path):
+    """Frequency in MHz and crossing slope in mV/ps of every window the tuning deck marked.
+
+    The deck prints start_NAME and stop_NAME for each step and writes p0, p4 and
+    vring; a frequency is read only where both nodes swing rail to rail.
+    """
+    time, (node, complement, supply) = measure.read_wrdata(path, 3)
+    result = {}
+    for key in figures:
+        match = WINDOW.match(key)
+        if not match:
+            continue
+        name = match.group(1)
+        if f"stop_{name}" not in figures:
+            raise measure.MeasurementError(f"the tuning deck marked no end for {name}")
+        try:
+            frequency, slope, _ = measure.ring_window(time, node, complement, supply,
+                                                      figures[key], figures[f"stop_{name}"])
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{name}: {error}") from None
+        result[name] = frequency / 1e6
+        result[f"slope_{name}"] = slope * 1e-9
+    if not result:
+        raise measure.MeasurementError("the tuning deck marked no windows")
+    return result
+
+
+def start_failures(paths, window=START_WINDOW):
+    """Start cases that do not swing rail to rail in the window, from each case's own start deck file."""
+    failed = []
+    for case in START_CASES:
+        if case not in paths:
+            raise measure.MeasurementError(f"no start file for case {case}")
+        time, (node, complement, supply) = measure.read_wrdata(paths[case], 3)
+        if not measure.oscillates(time, node, complement, supply, *window):
+            failed.append(case)
+    return failed
+
+
+def run_figures(folder, chosen=None, halves=HALVES, start_deck=True):
+    """Both halves of the tuning deck and, where asked, the start deck side by side; figures of all in one dictionary."""
     cells = CELLS if chosen is not None else ()
     folder = Path(folder)
 
     def one(half):
         text = sim.assemble(DECK, chosen, cells, {"half": half})
-        return sim.parse_figures(sim.run(text, folder / f"half{half}"))
+        figures = sim.parse_figures(sim.run(text, folder / f"half{half}"))
+        figures.update(windows(figures, folder / f"half{half}" / "ring.txt"))
+        return figures
+
+    def start_case(case):
+        band, parity = case.split("_")
+        params = {"band": int(band[len("band"):]), "odd": int(parity == "odd")}
+        sim.run(sim.assemble(START, chosen, cells, params), folder / "start" / case)
+        return case, folder / "start" / case / "start.txt"
+
+    def start():
+        # one case after another beside the tuning halves, each shorter than either half
+        failed = start_failures(dict(start_case(case) for case in START_CASES))
+        if failed:
+            print(f"ring start failed in {', '.join(failed)}", file=sys.stderr)
+        return {"start_failures": float(len(failed))}
 
     figures = {}
-    with ThreadPoolExecutor(max_workers=len(halves)) as pool:
-        for part in pool.map(one, halves):
-            figures.update(part)
+    with ThreadPoolExecutor(max_workers=len(halves) + 1) as pool:
+        jobs = [pool.submit(one, half) for half in halves] + ([pool.submit(start)] if start_deck else [])
+        for job in jobs:
+            figures.update(job.result())
     return figures
 
 
 def run(folder, chosen=None):
     """Tuning table of both halves, keyed as tuning() keys it."""
-    return tuning(run_figures(folder, chosen))
+    return tuning(run_figures(folder, chosen, start_deck=False))
 
 
 def report(figures):
@@ -155,7 +214,7 @@ def report(figures):
     result["crossing_slope_at_mhz"] = where
     result["dnl_15_16_lsb"] = dac_step(table, 4, 16)
     result["supply_sensitivity_per_v"] = supply_sensitivity(figures, 4, 16)
-    for name in ("power_ring_mw", "power_ctrl_mw"):
+    for name in ("power_ring_mw", "power_ctrl_mw", "start_failures"):
         if name not in figures:
             raise measure.MeasurementError(f"ring tuning printed no {name}")
         result[name] = figures[name]
@@ -203,10 +262,17 @@ def temperature(corner_names, folder):
         def one(job):
             code, temp = job
             text = sim.assemble(HELD, sim.corner(name, temp=temp), CELLS, {"code": code})
-            figures = sim.parse_figures(sim.run(text, folder / name / f"held-{code}-{temp}"))
-            if "f_held" not in figures:
+            run_folder = folder / name / f"held-{code}-{temp}"
+            figures = sim.parse_figures(sim.run(text, run_folder))
+            if "start_held" not in figures or "stop_held" not in figures:
                 raise measure.MeasurementError(f"held code {code} at {temp} C printed {sorted(figures)}")
-            return code, temp, figures["f_held"]
+            time, (node, complement, supply) = measure.read_wrdata(run_folder / "held.txt", 3)
+            try:
+                frequency, _, _ = measure.ring_window(time, node, complement, supply,
+                                                      figures["start_held"], figures["stop_held"])
+            except measure.MeasurementError as error:
+                raise measure.MeasurementError(f"held code {code} at {temp} C: {error}") from None
+            return code, temp, frequency / 1e6
 
         with ThreadPoolExecutor(max_workers=2) as pool:
             for code, temp, value in pool.map(one, jobs):
@@ -222,7 +288,6 @@ def main(argv=None):
     parser.add_argument("--temperature", action="store_true",
                         help="held codes near 400 and 600 MHz over -40, 27 and 125 C at every corner")
     args = parser.parse_args(argv)
-    sim.lower_priority()
 
     if args.temperature:
         if any(value is not None for value in (args.vdd, args.temp, args.res, args.cap)):

@@ -23,10 +23,6 @@ LIBRARIES = [
     ("cornerHBT.lib", "hbt_{hbt}"),
     ("cornerDIO.lib", "dio_{process}"),
 ]
-# niceness of the model bench and the loop's settling runs, and of the short
-# runs that fill the cores around the loop's chain and the comparator's run
-LONG_NICE = 5
-BACKGROUND_NICE = 10
 PASSIVE_SECTIONS = ("typ", "bcs", "wcs")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -185,23 +181,23 @@ def parse_figures(text):
     return figures
 
 
-def lower_priority(niceness=BACKGROUND_NICE):
-    """Lower this bench's priority and its simulator runs' below the longest runs.
+def failure_lines(text):
+    """Lines of an ngspice log that show a failed run, even where ngspice exits with 0.
 
-    signoff starts more benches than there are cores. The loop bench's chain
-    of transistor runs, one after another, and the comparator's single run
-    are the longest, and keep their priority; the model bench and the loop's
-    settling runs, next longest, take LONG_NICE, and the short runs of the
-    other benches fill the cores around them.
+    A co-simulated controller whose file cannot be opened leaves only a warning
+    and a digital instance with no pins, so the run goes on with a dead
+    controller; those lines count as failures too.
     """
-    os.nice(niceness)
+    return [line for line in text.splitlines()
+            if re.match(r"^\s*(Error|ERROR)\b", line) or "fatal error" in line
+            or "Timestep too small" in line or "simulation(s) aborted" in line
+            or "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line]
 
 
-def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log", nice=0):
+def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log"):
     """Run one deck in its own folder and return its log text.
 
-    nice lowers this run's priority alone. A non-zero exit, an ngspice error
-    line or a time-out raises SimulationError.
+    A non-zero exit, an ngspice error line or a time-out raises SimulationError.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -212,7 +208,7 @@ def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log", 
     env = dict(os.environ, PDK=KIT)
     try:
         done = subprocess.run(
-            (["nice", "-n", str(nice)] if nice else []) + ["ngspice", "-b", deck.name], cwd=folder, env=env,
+            ["ngspice", "-b", deck.name], cwd=folder, env=env,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout,
         )
     except subprocess.TimeoutExpired as error:
@@ -220,13 +216,16 @@ def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log", 
         log.write_text(output.decode(errors="replace") if isinstance(output, bytes) else output)
         raise SimulationError(f"ngspice timed out after {timeout} s in {folder}") from error
     log.write_text(done.stdout)
-    bad = [line for line in done.stdout.splitlines()
-           if re.match(r"^\s*(Error|ERROR)\b", line) or "fatal error" in line
-           or "Timestep too small" in line or "simulation(s) aborted" in line]
+    bad = failure_lines(done.stdout)
     if done.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or done.stdout.splitlines()[-15:])
         raise SimulationError(f"ngspice failed in {folder} (exit {done.returncode}):\n{tail}")
     return done.stdout
+
+
+def rooted_includes(body):
+    """A deck's body with the project's own bench includes given from the project's root."""
+    return re.sub(r"^\.include (bench/\S+)$", lambda match: f".include {ROOT / match.group(1)}", body, flags=re.M)
 
 
 def assemble(deck_path, chosen=None, cells=(), params=None, seed=1, options="", mismatch=False):
@@ -236,6 +235,7 @@ def assemble(deck_path, chosen=None, cells=(), params=None, seed=1, options="", 
     head = signoff_header() if chosen is None else header(chosen, seed, mismatch)
     if head is None:
         raise SimulationError("no corner given and no signoff header in the environment")
+    body = rooted_includes(body)
     extra = "".join(f".param {key}={value}\n" for key, value in (params or {}).items())
     if options:
         extra += f".options {options}\n"

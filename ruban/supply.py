@@ -29,9 +29,13 @@ COLUMNS = 5
 
 # gain from vctrl below, above and below again, so that a linear drift cancels
 GAIN_STEP = 0.05
-GAIN_CYCLES = 14
-GAIN_SETTLE_CYCLES = 6
-WARM_CYCLES = 30
+# fit_ring.sp at typical: vctrl 0.85 to 0.35 V in band 7 came within 0.1 % (0.5 % of the step) after 37 cycles
+GAIN_SETTLE_CYCLES = 37
+GAIN_CYCLES = GAIN_SETTLE_CYCLES + 8
+# the warm run starts with the gain's last vctrl step
+WARM_CYCLES = GAIN_SETTLE_CYCLES
+# fit_ring.sp at typical: a fine code or vctrl step came within 0.3 % of its frequency after at most 22 cycles
+PROBE_SETTLE_CYCLES = 22
 
 
 class Ring:
@@ -64,6 +68,8 @@ class Ring:
         return folder
 
     def frequency(self, code, vctrl, cycles=phases.PROBE_CYCLES):
+        """Frequency over the last counted cycles of a run no shorter than this ring's settling."""
+        cycles = max(cycles, PROBE_SETTLE_CYCLES + phases.PROBE_COUNTED)
         folder = self.run(code, vctrl, cycles, phases.COARSE_STEPS)
         edges = read_run(folder, self.vdd)["ring"]
         return measure.frequency(edges, start=(cycles - phases.PROBE_COUNTED - 0.5) / TARGET)
@@ -104,7 +110,7 @@ def gain(ring, code, vctrl, step=GAIN_STEP):
 def ring_gain(folder, chosen):
     """Code and vctrl for the target, found as the phases bench finds them, and the ring's gain there."""
     ring = Ring(folder, chosen)
-    code, vctrl, _ = phases.search(ring)
+    code, vctrl, _, _ = phases.search(ring)
     kvco, centre = gain(ring, code, vctrl)
     return ring, code, vctrl, kvco, centre
 
@@ -251,7 +257,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ruban.supply", description=__doc__)
     sim.corner_arguments(parser)
     args = parser.parse_args(argv)
-    sim.lower_priority()
 
     chosen, tag = sim.chosen_corner(parser, args)
     folder = Path(os.environ.get("SIGNOFF_DIR") or sim.ROOT / "build" / "supply" / tag)

@@ -15,8 +15,8 @@ xcp vdd vss up upb dn dnb vctrl vc1 nbp hold vmid cp
 xlpf vctrl vc1 vss lpf
 
 * oscillator
-xctrl vdd vss nb n0 n1 n2 n3 n4 vctrl tail ring_ctrl
-xring vdd vss tail b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xctrl vdd vss nb n0 n1 n2 n3 n4 vctrl vring ring_ctrl
+xring vring vss b0 b1 b2 b3 b4 b5 b6 p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * phase buffers, one on each node pair
 xph0 vdd vss p0 p4 ph0 phase_buf
@@ -52,7 +52,7 @@ xw_upb upb vss cparasitic c=4f
 xw_dn dn vss cparasitic c=4f
 xw_dnb dnb vss cparasitic c=4f
 xw_vctrl vctrl vss cparasitic c=10f
-xw_tail tail vss cparasitic c=10f
+xw_vring vring vss cparasitic c=10f
 xw_clk0 clk0 vss cparasitic c=15f
 xw_clk4 clk4 vss cparasitic c=15f
 xw_fb fb vss cparasitic c=10f

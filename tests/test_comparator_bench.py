@@ -17,17 +17,18 @@ def sine(time, frequency, delay=0.0):
     return 0.5 * SUPPLY * (1 + np.sin(2 * np.pi * (time - delay) * frequency))
 
 
-def ideal_run(folder, offset_steps, divide=8, windows=20, strobe_delay=150e-12, word_offset=None):
+def ideal_run(folder, offset_steps, divide=8, windows=20, strobe_delay=150e-12, word_offset=None, delay=0.0):
     """Waveforms of a perfect comparator with the ring offset_steps a window off 8N.
 
-    word_offset, where given, makes the words those of a ring at another offset.
+    word_offset, where given, makes the words those of a ring at another offset;
+    delay moves the reference later against the ring.
     """
     reference = 50e6
     ring = reference * (divide + offset_steps / 8)
     sampled_ring = reference * (divide + (offset_steps if word_offset is None else word_offset) / 8)
-    stop = (windows + 2) / reference
+    stop = (windows + 2) / reference + delay
     time = np.linspace(0, stop, int(stop * ring * 64) + 1)
-    first = 10e-9
+    first = 10e-9 + delay
     ref = sine(time, reference, first)
     strobe = sine(time, reference, first + strobe_delay)
     phases = [sine(time, ring, index / (8 * ring)) for index in range(8)]
@@ -87,3 +88,54 @@ def test_missing_or_short_files_fail(tmp_path):
     np.savetxt(tmp_path / "words.txt", data[:, :-2])
     with pytest.raises(MeasurementError):
         comparator_bench.figures_from(tmp_path, SUPPLY, 8, first + 0.5e-9)
+
+
+def test_start_code_follows_the_ring_map():
+    assert comparator_bench.start_code(402.8) == 110
+    assert comparator_bench.start_code(450.0) == 137
+    assert comparator_bench.start_code(602.8) == 200
+    assert comparator_bench.start_code(100.0) == 0
+    assert comparator_bench.start_code(2000.0) == 255
+
+
+def test_second_half_starts_half_the_travel_later():
+    assert comparator_bench.reference_delay(0, 8, 2) == 0
+    target = 50e6 * (8 + 0.45 / 8)
+    assert comparator_bench.reference_delay(1, 8, 2) * 8 * target == pytest.approx(4.5)
+
+
+def halves(tmp_path, offset_steps, word_offsets=(None, None)):
+    """Counts of two ideal runs of ten windows each, the second delayed by half the travel."""
+    counts = []
+    for index, word_offset in enumerate(word_offsets):
+        folder = tmp_path / f"half{index}"
+        folder.mkdir()
+        first = ideal_run(folder, offset_steps, windows=10, word_offset=word_offset,
+                          delay=comparator_bench.reference_delay(index, 8, 2))
+        counts.append(comparator_bench.half_counts(folder, SUPPLY, 8, first + 0.5e-9))
+    return counts
+
+
+def test_two_halves_read_like_one_run(tmp_path):
+    counts = halves(tmp_path, 0.45)
+    figures = comparator_bench.combined(counts, 8)
+    assert figures["count_error_lsb"] == 0
+    assert figures["windows"] == len(counts[0][1]) + len(counts[1][1]) >= 18
+    assert figures["offset_steps_per_window"] == pytest.approx(0.45, abs=0.06)
+    assert set().union(*(crossed for _, _, crossed in counts)) == {0, 4}
+
+
+def test_count_error_of_either_half_is_kept(tmp_path):
+    counts = halves(tmp_path, 0.45, (None, 0.9))
+    assert comparator_bench.combined(counts, 8)["count_error_lsb"] >= 1
+    assert comparator_bench.combined(counts[::-1], 8)["count_error_lsb"] >= 1
+    assert comparator.worst_difference(counts[0][0], counts[0][1]) == 0
+
+
+def test_a_capture_phase_crossed_in_neither_half_fails():
+    uncrossed = ([0, 1], [0, 1], {0})
+    with pytest.raises(MeasurementError):
+        comparator_bench.combined([uncrossed, uncrossed], 8)
+    assert comparator_bench.combined([uncrossed, ([1], [1], {4})], 8)["windows"] == 3
+    with pytest.raises(MeasurementError):
+        comparator_bench.combined([([0, 1], [0], {0, 4})], 8)

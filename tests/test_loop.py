@@ -229,6 +229,9 @@ def test_next_voltage_uses_the_fitted_gain_then_the_secant():
     assert loop.next_voltage([0.5], [606e6], 0.4, 600e6) < 0.5
 
 
-def test_next_voltage_refuses_a_falling_secant():
+def test_next_voltage_takes_the_fitted_gain_on_a_falling_secant():
+    # the trim of typical at 09544ec: 0.67 mV up read 4 kHz lower
+    voltage = loop.next_voltage([0.626826, 0.627499], [599.8603e6, 599.8562e6], 0.379, 600e6)
+    assert voltage == pytest.approx(0.627499 + (600 / 599.8562 - 1) / 0.379)
     with pytest.raises(MeasurementError):
-        loop.next_voltage([0.5, 0.52], [596.4e6, 594e6], 0.4, 600e6)
+        loop.next_voltage([0.5], [594e6], 0.0, 600e6)

@@ -233,3 +233,59 @@ def test_read_wrdata_fails_on_a_missing_or_short_file(tmp_path):
     path.write_text("0 1 0 x\n1 2 1 3\n")
     with pytest.raises(MeasurementError):
         measure.read_wrdata(path, 2)
+
+
+# ring windows
+
+def ring_pair(frequency, duration, supply=0.7, decay=None, step=2e-12, rise=0.15):
+    """Full-swing node pair of a ring: clipped sines, decaying in amplitude where asked."""
+    time = np.arange(0.0, duration, step)
+    phase = 2 * np.pi * frequency * time
+    envelope = 1.0 if decay is None else np.exp(-time / decay)
+    shape = np.clip(np.sin(phase) / rise, -1, 1) * envelope
+    node = supply / 2 * (1 + shape)
+    complement = supply / 2 * (1 - shape)
+    return time, node, complement, np.full(time.shape, supply)
+
+
+def test_ring_window_reads_the_frequency_of_a_full_swing_pair():
+    time, node, complement, supply = ring_pair(612e6, 30e-9)
+    frequency, slope, swing = measure.ring_window(time, node, complement, supply, 5e-9, 25e-9)
+    assert frequency == pytest.approx(612e6, rel=1e-4)
+    assert swing == pytest.approx(1.0, abs=1e-3)
+    # differential slope at the crossing: 2 * (supply / 2) / rise * 2 pi f
+    assert slope == pytest.approx(0.7 / 0.15 * 2 * np.pi * 612e6, rel=0.02)
+
+
+def test_ring_window_fails_on_a_decaying_ring():
+    time, node, complement, supply = ring_pair(407.5e6, 60e-9, decay=8e-9)
+    with pytest.raises(MeasurementError, match="rail to rail"):
+        measure.ring_window(time, node, complement, supply, 20e-9, 60e-9)
+    assert not measure.oscillates(time, node, complement, supply, 20e-9, 60e-9)
+
+
+def test_ring_window_fails_on_a_pair_stuck_at_a_rail():
+    time = np.arange(0.0, 20e-9, 2e-12)
+    high, low = np.full(time.shape, 0.7), np.zeros(time.shape)
+    assert not measure.oscillates(time, high, low, high, 5e-9, 20e-9)
+    with pytest.raises(MeasurementError):
+        measure.ring_window(time, high, low, high, 5e-9, 20e-9)
+
+
+def test_ring_window_slope_follows_the_edge_rate():
+    slow = measure.ring_window(*ring_pair(600e6, 20e-9, rise=0.3), 5e-9, 15e-9)[1]
+    fast = measure.ring_window(*ring_pair(600e6, 20e-9, rise=0.15), 5e-9, 15e-9)[1]
+    assert fast == pytest.approx(2 * slow, rel=0.03)
+
+
+def test_ring_window_needs_points_in_the_window():
+    time, node, complement, supply = ring_pair(600e6, 10e-9)
+    with pytest.raises(MeasurementError, match="fewer than three points"):
+        measure.ring_window(time, node, complement, supply, 20e-9, 30e-9)
+
+
+def test_ring_window_rejects_garbled_traces():
+    time, node, complement, supply = ring_pair(600e6, 10e-9)
+    node[100] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.ring_window(time, node, complement, supply, 2e-9, 9e-9)

@@ -121,10 +121,21 @@ class Ring:
 
 def test_search_finds_a_code_and_vctrl_that_give_the_target():
     ring = Ring()
-    code, vctrl, known = phases.search(ring)
+    code, vctrl, known, slope = phases.search(ring)
     assert abs(known[code] / phases.TARGET - 1) <= phases.CODE_TOLERANCE
     assert ring.frequency(code, vctrl) == pytest.approx(phases.TARGET, rel=1e-6)
     assert ring.probes <= phases.MAX_PROBES + 2
+    # the fake ring's gain at the code: 0.3 of its frequency at vmid per volt
+    assert slope == pytest.approx(0.3 * ring.frequency(code, 0.6), rel=1e-6)
+
+
+def test_search_reaches_another_target_from_its_own_start_code():
+    ring = Ring()
+    code, vctrl, known, _ = phases.search(ring, 400e6)
+    assert abs(known[code] / 400e6 - 1) <= phases.CODE_TOLERANCE
+    assert ring.frequency(code, vctrl) == pytest.approx(400e6, rel=1e-6)
+    assert phases.start_code(400e6) < phases.START_CODE < phases.start_code(800e6)
+    assert phases.start_code(phases.TARGET) == phases.START_CODE
 
 
 def test_search_fails_when_no_vctrl_reaches_the_target():
@@ -163,3 +174,8 @@ def test_a_figure_that_was_not_printed_fails():
     assert phase_buf.figure("offset_mv = -1.5\n", "offset_mv") == -1.5
     with pytest.raises(MeasurementError):
         phase_buf.figure("offset_mv =\n", "offset_mv")
+
+
+def test_slope_tags_name_the_figures():
+    assert phase_buf.tag(7.0) == "7"
+    assert phase_buf.tag(1.25) == "1p25"

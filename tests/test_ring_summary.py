@@ -135,3 +135,51 @@ def test_nearest_code_puts_the_target_inside_a_band():
     assert abs(code % 32 - 15.5) < 1
     with pytest.raises(MeasurementError):
         ring.nearest_code(points, 10000.0)
+
+
+def start_files(folder, stuck=(), decaying=(), columns=None):
+    """Each start case's wrdata file: its node, complement and vring, 600 MHz from rail to rail."""
+    import numpy as np
+    time = np.linspace(0, 80e-9, 16001)
+    period = 1 / 600e6
+    paths = {}
+    for case in ring.START_CASES:
+        supply = np.full_like(time, 0.7)
+        wave = 0.5 + 0.5 * np.tanh(8 * np.sin(2 * np.pi * time / period))
+        if case in decaying:
+            wave = 0.5 + (wave - 0.5) * np.exp(-time / 8e-9)
+        node, complement = 0.7 * wave, 0.7 * (1 - wave)
+        if case in stuck:
+            node, complement = supply.copy(), np.zeros_like(time)
+        rows = []
+        for column in (node, complement, supply):
+            rows.extend([time, column])
+        data = np.column_stack(rows if columns is None else rows[:columns])
+        paths[case] = folder / f"{case}.txt"
+        np.savetxt(paths[case], data)
+    return paths
+
+
+def test_start_failures_none_on_four_running_rings(tmp_path):
+    assert ring.start_failures(start_files(tmp_path)) == []
+
+
+def test_start_failures_name_a_latched_and_a_dying_ring(tmp_path):
+    paths = start_files(tmp_path, stuck=("band7_odd",), decaying=("band0_even",))
+    assert ring.start_failures(paths) == ["band0_even", "band7_odd"]
+    other = tmp_path / "other"
+    other.mkdir()
+    paths = start_files(other, stuck=("band0_even",), decaying=("band7_odd",))
+    assert ring.start_failures(paths) == ["band0_even", "band7_odd"]
+
+
+def test_start_failures_fail_on_a_short_or_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        ring.start_failures(start_files(tmp_path, columns=4))
+    paths = start_files(tmp_path)
+    paths["band7_even"] = tmp_path / "missing.txt"
+    with pytest.raises(MeasurementError):
+        ring.start_failures(paths)
+    del paths["band7_even"]
+    with pytest.raises(MeasurementError):
+        ring.start_failures(paths)

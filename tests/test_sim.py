@@ -46,3 +46,18 @@ def test_chosen_corner_refuses_replacements_without_a_corner(monkeypatch):
         sim.chosen_corner(*parsed([]))
     with pytest.raises(SystemExit):
         sim.chosen_corner(*parsed(["--corner", "fast", "--cap", "high"]))
+
+
+def test_failure_lines_find_a_dead_co_simulator_and_the_usual_failures():
+    log = "\n".join([
+        "Circuit: ruban behavioural loop, cold start",
+        "/tmp/cix/main/build/rtl/ruban_ctrl_cosim.vvp: Unable to open input file.",
+        "Instance: actrl   Message: Warning: mismatched XSPICE/co-simulator input counts: 22/0.",
+        "Error: no such vector ph0",
+        "doAnalyses: TRAN:  Timestep too small; time = 5.5e-07",
+        "Initial Transient Solution",
+    ])
+    found = sim.failure_lines(log)
+    assert len(found) == 4
+    assert found[0].endswith("Unable to open input file.")
+    assert sim.failure_lines("Circuit: fine\nNote: Simulation executed from .control section") == []

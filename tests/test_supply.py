@@ -169,3 +169,33 @@ def test_read_run_fails_on_garbled_missing_or_stray_input(tmp_path):
         supply.read_run(tmp_path, 1.2)
     with pytest.raises(MeasurementError):
         supply.read_run(CASES / "supply_run", 1.0)
+
+
+# probes of the ring
+
+def settling_run(folder, cycles, start=1.2, settle_cycles=4.0):
+    """A supply.txt whose ring starts at start times F0 and settles to F0 with a time constant in cycles."""
+    folder.mkdir()
+    time = np.linspace(0, cycles * PERIOD, 200 * cycles)
+    tau = settle_cycles * PERIOD
+    turns = F0 * time + F0 * (start - 1) * tau * (1 - np.exp(-time / tau))
+    p0 = 0.6 + 0.6 * np.sin(2 * math.pi * turns)
+    columns = [p0, 1.2 - p0, p0, p0, 1.2 + 0 * time]
+    np.savetxt(folder / "supply.txt", np.column_stack([value for column in columns for value in (time, column)]))
+    return folder
+
+
+def test_probe_waits_for_the_ring_to_settle(tmp_path, monkeypatch):
+    ring = supply.Ring(tmp_path, {"vdd": 1.2})
+    asked = []
+
+    def run(code, vctrl, cycles, steps, ripple=0.0, name=None, keep=True):
+        asked.append(cycles)
+        return settling_run(tmp_path / f"run{len(asked)}", cycles)
+
+    monkeypatch.setattr(ring, "run", run)
+    assert ring.frequency(208, 0.6, 8) == pytest.approx(F0, rel=1e-3)
+    assert asked == [supply.PROBE_SETTLE_CYCLES + supply.phases.PROBE_COUNTED]
+    # a run of eight cycles reads the settling ring over 3 % fast
+    folder = settling_run(tmp_path / "short", 8)
+    assert supply.measure.frequency(supply.read_run(folder, 1.2)["ring"], start=4.5 * PERIOD) > 1.03 * F0

@@ -1,7 +1,6 @@
-    // ring: bands 15.3 % apart, 30 % fine range, 0.3 of the frequency a volt over the control
-    localparam real RING_BASE = 0.270;
-    localparam real BAND_RATIO = 1.153;
-    localparam real FINE_RANGE = 0.30;
+    // ring: the code map of the ring bench at typical, 0.3 of the frequency a volt over the control
+    `include "ring_map.svh"
+
     localparam real GAIN = 0.3;
     localparam real CONTROL_LOW = 0.30;
     localparam real CONTROL_HIGH = 0.90;
@@ -58,7 +57,7 @@
     endfunction
 
     function automatic real code_ghz(input integer code);
-        return scale * (1.0 + drift) * ring_ghz(RING_BASE, BAND_RATIO, FINE_RANGE, code / 32, code % 32);
+        return scale * (1.0 + drift) * map_ghz(code);
     endfunction
 
     function automatic real control_gain(input real control);

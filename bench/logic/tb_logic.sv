@@ -11,11 +11,18 @@ module tb_logic;
     // a window that counts must see the control this close to vmid, in LSB of the ring's frequency
     localparam real SETTLED_LSB = 0.1;
     localparam real COLD_START_NS = 10000.0;
+    localparam int  SWEEP_TARGETS = 8;
+    localparam int  COARSE_WINDOWS = 20;
+    // ring scales for the ends of the map, 400 MHz a few percent above band 0's start
+    // and 600 MHz a few percent below band 7's top
+    localparam real FAST = 1.64;
+    localparam real SLOW = 0.76;
 
     localparam logic [2:0] RING = 3'd2;
     localparam logic [2:0] ACQUIRE = 3'd3;
     localparam logic [2:0] FAILED = 3'd5;
     localparam logic [2:0] SETTLE = 3'd6;
+    localparam logic [2:0] RELEASE = 3'd7;
 
     `include "controller.svh"
 
@@ -56,6 +63,18 @@ module tb_logic;
         end
 
         sample_and_pump(at);
+    end
+
+    // windows of one acquisition up to the one that ends the coarse step, and up to the hand-over
+    integer to_fine = -1;
+    integer to_end = -1;
+
+    always @(posedge clk_ref) begin
+        #0.1;
+        if (to_fine < 0 && dut.state == ACQUIRE && dut.acquisition.mode == 1'b1)
+            to_fine = dut.acquisition.windows;
+        if (to_end < 0 && dut.state == RELEASE)
+            to_end = dut.acquisition.windows;
     end
 
     always #STEP begin
@@ -173,6 +192,8 @@ module tb_logic;
         released = edges;
         hold_edge = edges;
         first_use = -1;
+        to_fine = -1;
+        to_end = -1;
         if (divide != 8)
             write_register(4'h1, 8'(divide));
     endtask
@@ -208,26 +229,34 @@ module tb_logic;
             started($sformatf("cold_n%0d_%.0fmhz", divide, 1000.0 / reference), divide, ring_scale, reference);
     endtask
 
-    // a ring scale that puts the target half-way between two fine codes of the only band
-    // that reaches it, where no code's four-window sum is within the exit's one LSB
-    task automatic between(input integer divide, input real ring_scale);
-        started($sformatf("between_n%0d", divide), divide, ring_scale, REFERENCE);
+    // a ring scale that puts the target half-way between a code and the next, in a part of its
+    // band that no other band reaches, where no code's four-window sum is within the exit's one LSB
+    task automatic between(input integer divide, input integer code);
+        real target;
+        target = (map_ghz(code) + map_ghz(code + 1)) / 2.0;
+        // stop the bench when the map has moved, since the case would no longer test this
+        for (int band = 0; band < 8; band++)
+            if (band != code / 32 && target >= map_ghz(32 * band) && target <= map_ghz(32 * band + 31))
+                $fatal(1, "band %0d also reaches %.4f GHz between codes %0d and %0d", band, target, code, code + 1);
+        started($sformatf("between_n%0d", divide), divide, divide / REFERENCE / target, REFERENCE);
     endtask
 
     task automatic started(input string name, input integer divide, input real ring_scale, input real reference);
-        integer start, handover, locked, code, first;
+        integer start, handover, locked, code, first, coarse_windows;
         real error, step;
         begin_case(name);
         power_up(divide, ring_scale, reference);
         start = edges;
         await(HANDOVER, LIMIT_CYCLES, handover);
         first = settled_for();
+        coarse_windows = to_fine;
         check_window("power-up");
         code = present_code();
         error = residual();
         // one fine step at the code, in phase steps a window; the nearer code is within half of it
         step = (code_ghz(code + 1) - code_ghz(code)) * period * 8.0;
         check(handover >= 0 && !cal_fail, "no hand-over");
+        check(coarse_windows > 0 && coarse_windows <= COARSE_WINDOWS, $sformatf("%0d windows to the fine step", coarse_windows));
         check(error < 0.5 && error > -0.5, $sformatf("residual %.2f LSB", error));
         check(error < 0.5 * step + 0.05 && error > -0.5 * step - 0.05,
               $sformatf("residual %.2f LSB against a fine step of %.2f LSB", error, step));
@@ -239,9 +268,60 @@ module tb_logic;
         #1;
         check(lock && !lol && !cal_fail && present_code() == code, "lock not held for 300 cycles");
         check(timing_error < 0.05 && timing_error > -0.05, $sformatf("phase error %.3f ns in lock", timing_error));
-        end_case($sformatf("N=%0d reference %.0f MHz ring scale %.2f code %0d residual %.2f LSB, first window %0d cycles into hold, hand-over %0d and lock %0d cycles after reset (%.2f us), vctrl %.3f V",
-                           divide, 1000.0 / reference, ring_scale, code, error, first, handover - start, locked - start,
-                           (locked - start) * period / 1000.0, vctrl));
+        end_case($sformatf("N=%0d reference %.0f MHz ring scale %.2f code %0d residual %.2f LSB, %0d windows to the fine step and %0d to the hand-over, first window %0d cycles into hold, hand-over %0d and lock %0d cycles after reset (%.2f us), vctrl %.3f V",
+                           divide, 1000.0 / reference, ring_scale, code, error, coarse_windows, to_end, first, handover - start,
+                           locked - start, (locked - start) * period / 1000.0, vctrl));
+    endtask
+
+    // one acquisition from power-up to a target on the unscaled map, in GHz; the windows are
+    // counted from the first of acquisition to the one that ends the coarse step
+    task automatic coarse_once(input integer divide, input real position, inout integer fewest, inout integer worst,
+                               inout integer longest);
+        integer handover;
+        power_up(divide, divide / REFERENCE / position, REFERENCE);
+        await(HANDOVER, LIMIT_CYCLES, handover);
+        check(handover >= 0 && !cal_fail, $sformatf("no hand-over at %.4f GHz", position));
+        check(to_fine > 0 && to_fine <= COARSE_WINDOWS,
+              $sformatf("%0d windows to the fine step at %.4f GHz", to_fine, position));
+        if (to_fine > worst)
+            worst = to_fine;
+        if (to_fine < fewest)
+            fewest = to_fine;
+        if (to_end > longest)
+            longest = to_end;
+        $display("  N=%0d target %.4f GHz on the map: code %0d, %0d windows to the fine step and %0d to the hand-over, residual %.2f LSB",
+                 divide, position, present_code(), to_fine, to_end, residual());
+    endtask
+
+    // targets spread evenly in log frequency over the map's range
+    task automatic coarse_sweep(input integer divide, output integer worst);
+        integer fewest, longest;
+        real low, high;
+        begin_case($sformatf("coarse_n%0d", divide));
+        low = map_ghz(0);
+        high = map_ghz(255);
+        worst = 0;
+        longest = 0;
+        fewest = LIMIT_CYCLES;
+        for (int i = 0; i < SWEEP_TARGETS; i++)
+            coarse_once(divide, low * (high / low) ** ((i + 0.5) / SWEEP_TARGETS), fewest, worst, longest);
+        end_case($sformatf("N=%0d %0d targets from %.3f to %.3f GHz on the map: %0d to %0d windows to the fine step, up to %0d to the hand-over",
+                           divide, SWEEP_TARGETS, low * (high / low) ** (0.5 / SWEEP_TARGETS),
+                           low * (high / low) ** ((SWEEP_TARGETS - 0.5) / SWEEP_TARGETS), fewest, worst, longest));
+    endtask
+
+    // one target from several start phases; with a gain of 0.7 across bands, 1.2 inside, the
+    // code swung across this target to the time-out in 8 of 30 starts
+    task automatic coarse_repeat(input integer divide, input real position, input integer starts);
+        integer fewest, worst, longest;
+        begin_case($sformatf("coarse_repeat_n%0d", divide));
+        worst = 0;
+        longest = 0;
+        fewest = LIMIT_CYCLES;
+        for (int i = 0; i < starts; i++)
+            coarse_once(divide, position, fewest, worst, longest);
+        end_case($sformatf("N=%0d target %.4f GHz on the map, %0d starts: %0d to %0d windows to the fine step, up to %0d to the hand-over",
+                           divide, position, starts, fewest, worst, longest));
     endtask
 
     // ring scaled so that the end code at vmid is beyond reach by beyond phase steps a window
@@ -254,7 +334,7 @@ module tb_logic;
         side = top ? "top" : "bottom";
         begin_case($sformatf("%s_%.1f", side, beyond));
         target = divide / REFERENCE * (1.0 + (top ? -beyond : beyond) / (8.0 * divide));
-        power_up(divide, target / ring_ghz(RING_BASE, BAND_RATIO, FINE_RANGE, end_code / 32, end_code % 32), REFERENCE);
+        power_up(divide, target / map_ghz(end_code), REFERENCE);
         await(HANDOVER, LIMIT_CYCLES, handover);
         failed = cal_fail;
         error = residual();
@@ -615,6 +695,8 @@ module tb_logic;
     endtask
 
     initial begin
+        integer windows_to_fine [8:12];
+
         // unknown outputs from reset on
         rst_n = 1'b0;
         #1;
@@ -622,7 +704,7 @@ module tb_logic;
         note_unknown();
 
         for (int divide = 8; divide <= 12; divide++)
-            cold_start(divide, divide == 8 ? 1.40 : divide == 12 ? 0.67 : 1.0, REFERENCE);
+            cold_start(divide, divide == 8 ? FAST : divide == 12 ? SLOW : 1.0, REFERENCE);
 
         saturated(1'b1, 0.1);
         saturated(1'b1, 0.6);
@@ -633,12 +715,12 @@ module tb_logic;
         saturated(1'b0, 0.9);
         saturated(1'b0, 3.0);
 
-        out_of_range("reference_high", 12, 1000.0 / 60.0, 0.67, 255);
-        out_of_range("reference_low", 8, 1000.0 / 40.0, 1.40, 0);
+        out_of_range("reference_high", 12, 1000.0 / 60.0, SLOW, 255);
+        out_of_range("reference_low", 8, 1000.0 / 40.0, FAST, 0);
         out_of_range("reference_far_high", 12, 1000.0 / 90.0, 1.0, 255);
         cold_start(8, 1.0, 10.0);
-        between(9, 0.9455);
-        between(12, 0.7015);
+        between(9, 32 * 4 + 14);
+        between(12, 32 * 7 + 18);
         missing_reference();
         missing_in_acquisition();
         relock();
@@ -651,6 +733,12 @@ module tb_logic;
         late_lock();
         registers();
 
+        for (int divide = 8; divide <= 12; divide++)
+            coarse_sweep(divide, windows_to_fine[divide]);
+        coarse_repeat(10, 0.4267, 12);
+
+        for (int divide = 8; divide <= 12; divide++)
+            $display("windows_to_fine_n%0d = %0d", divide, windows_to_fine[divide]);
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", $countones(unknown));

@@ -278,7 +278,7 @@ module tb_ruban_ctrl;
         code = {3'(band_of(b)), n};
         error = residual(divide);
         check(handover >= START_CYCLES, $sformatf("%s hand-over after %0d cycles, before the start-up", name, handover));
-        // the exit on a four-window sum within one step bounds the residual to half a step
+        // the code kept is at most 0.125 LSB past half a step, and a step here is 0.71 LSB at most
         check(error < 0.5 && error > -0.5, $sformatf("%s residual %.2f LSB", name, error));
         await_lock(locked);
         check(locked >= 0, $sformatf("%s no lock", name));

@@ -8,64 +8,66 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
  ref ─┬──────────────► pfd ─ up/dn ─► cp ──┬── vctrl ─────────────────────┐
       │                ▲                   lpf (rppd, cap_cmim), vc1      ▼
       │                │ fb                hold: vctrl, vc1 = vmid  ring_ctrl ◄─ n[4:0]
-      │             divider ◄── clock buffers on ring nodes 0 and 4      │ tail
+      │             divider ◄── clock buffers on ring nodes 0 and 4      │ vring
       │             (TSPC /N, count c)     (dummies on the other six)    ▼
-      │                │                    ┌─ ring (4 stages, 7 thermometer caps a node) ◄─ b[6:0]
+      │                │                    ┌─ ring (4 full-swing stages, 7 caps a node) ◄─ b[6:0]
       │                ▼                    │ 8 nodes
       │             sampler ◄── ph[7:0] ── phase_buf x8, equal loads ──► ph[7:0] out
       └───────────►  (8 phase flops, two count captures) ──► ruban_ctrl (SystemVerilog, ref domain)
                                                       sequencer, fcomp (Q), acq (m + n/32), lockdet, regs
- bias (beta multiplier, rppd) ──► nb/pb to every block, vmid 0.6 V
+ bias (beta multiplier, rsil and rppd) ──► nb/pb to every block, vmid 0.6 V
 ```
 
 ## Results
 
-Figures of the analog core come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks. The core is not drawn yet, so none of its figures comes from an extracted layout. The controller's timing and routing rows come from its routed layout (controller flow, below). Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). Every figure below other than the controller's flow rows and the two stretch rows comes from the whole run of `.ci/run` on a clean clone of commit d9dadc8, whose `signoff run signoff/ruban.toml` runs the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator` and `pump` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` bench once. The whole run at commit 9e8cebc, which adds the `flow` and `supply` benches and the pump's spur, gave the same figures for every row that both runs judge (schematic unchanged): its spec check ended OPEN with 23 of 28 items passed and every failing item in `signoff/pending`, its faults check passed 3 of 3, and `make test` passed 355 tests. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures of the analog core come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks. The core is not drawn yet, so none of its figures comes from an extracted layout. The controller's timing and routing rows come from its routed layout (controller flow, below). Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The figures below come from the whole run of `.ci/run` on a clean clone of commit 61bb17e, beside one busy core, whose `signoff run signoff/ruban.toml` ran the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator`, `pump` and `supply` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` and `flow` benches once. Its spec check passed 29 of 32 items in 5588 s; the three others are in `signoff/pending`. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
-| range_low | ≤ 400 MHz | 266.3 / 197.2 / 390.0 MHz | schematic | `ring` bench |
-| range_high | ≥ 600 MHz | 982 / 727.2 / 1361 MHz | schematic | `ring` bench |
-| band_overlap | ≥ 30 % | 116.9 / 68.9 / 196.3 % | schematic | `ring` bench |
-| range_high_cold | ≥ 600 MHz, slow at −40 °C | 544.7 MHz (missed) | schematic | `ring` bench, slow at −40 °C |
-| range_low_hot | ≤ 400 MHz, fast at 125 °C | 382.6 MHz | schematic | `ring` bench, fast at 125 °C |
-| band_overlap_cold | ≥ 30 %, slow at −40 °C | −59.5 % (missed) | schematic | `ring` bench, slow at −40 °C |
-| band_overlap_hot | ≥ 30 %, fast at 125 °C | 168.6 % | schematic | `ring` bench, fast at 125 °C |
-| count_error | ≤ 1 LSB | 1 / 1 / 1 LSB | schematic | `comparator` bench (635 / 595 / 917 CPU s) |
-| residual_error | ≤ 1 LSB | 0.39 / 0.32 / 0.62 LSB, worst of N = 8 to 12 | model | `model` bench |
-| lock_time | ≤ 10 µs | 4.82 / 4.62 / 4.86 µs, worst N | model | `model` bench |
-| drift_margin | ≥ 50 mV | 280.3 / −297.7 (missed) / 157.8 mV | model | `model` bench |
-| phase_margin | ≥ 55° | 67.9 / 68.0 / 66.4° | model | `model` bench |
-| random_jitter | ≤ 15 ps | 29.1 / 28.2 / 26.4 ps (missed), an estimate from .noise and impulse sensitivity; at typical ring 22.5 ps (flicker as an upper bound), ring control and bias 18.4 ps | model | `model` bench |
+| range_low | ≤ 400 MHz | 230.1 / 183.3 / 296.4 MHz | schematic | `ring` bench |
+| range_high | ≥ 600 MHz | 835.4 / 713.5 / 984.8 MHz | schematic | `ring` bench |
+| band_overlap | ≥ 30 % | 70.69 / 52.11 / 84.15 % | schematic | `ring` bench |
+| range_high_cold | ≥ 600 MHz, slow at −40 °C | 712.9 MHz | schematic | `ring` bench, slow at −40 °C |
+| range_low_hot | ≤ 400 MHz, fast at 125 °C | 300.4 MHz | schematic | `ring` bench, fast at 125 °C |
+| band_overlap_cold | ≥ 30 %, slow at −40 °C | 60.29 % | schematic | `ring` bench, slow at −40 °C |
+| band_overlap_hot | ≥ 30 %, fast at 125 °C | 71.46 % | schematic | `ring` bench, fast at 125 °C |
+| ring_start, ring_start_cold, ring_start_hot | 0 failures | 0 at every corner and both crossings | schematic | `ring` bench |
+| supply_sensitivity | ≤ 0.15 per V | 0.045 / 0.050 / 0.050 per V (0.086 at slow −40 °C, 0.035 at fast 125 °C) | schematic | `ring` bench |
+| count_error | ≤ 1 LSB | 1 / not measured / 1 LSB; at slow the transistor run stops with ngspice's time step too small at the reference's driver (open) | schematic | `comparator` bench |
+| residual_error | ≤ 1 LSB | 0.22 / 0.86 / 0.35 LSB, worst of N = 8 to 12 | model | `model` bench |
+| lock_time | ≤ 10 µs | 4.92 / 5.14 / 5.10 µs, worst N | model | `model` bench |
+| drift_margin | ≥ 50 mV | 293.7 / 217.7 / 285.2 mV | model | `model` bench |
+| phase_margin | ≥ 55° | 65.9 / 65.5 / 65.8° | model | `model` bench |
+| random_jitter | ≤ 15 ps | 4.32 / 5.32 / 3.93 ps, an estimate from .noise and impulse sensitivity; at typical the ring control 3.49 ps, the ring 1.58 ps | model | `model` bench |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `loop` bench |
-| lock | ≥ 64 cycles | 195 / 195 / 194 cycles | schematic, split run | `loop` bench |
-| static_phase_error | ≤ 40 ps | 4.3 / 5.3 / 1.8 ps | schematic, split run | `loop` bench |
-| model_agreement | ≤ 20 % | 1.6 / 5.0 / 2.4 % | schematic against model | `loop` bench |
-| power | ≤ 14 mW at typical | 6.4 mW at typical for the analog core, 7.7 mW with the controller's 1.34 mW in lock | schematic; controller from its routed layout and gate-level activity | `loop` bench (ten cycles at 600 MHz); controller from the `flow` bench at commit 75f9998 |
-| lock_count | ≤ 1 LSB | 0 / 0 / 1 LSB | schematic, ten cycles started in lock | `loop` bench |
-| lock_sign | +1 | +1 / +1 / +1 | schematic, ten cycles started in lock | `loop` bench |
-| lock_hold | ≤ 100 ps | 13.3 / 17.6 / 12.8 ps | schematic, ten cycles started in lock | `loop` bench |
-| phase_spacing | ≤ 10 ps, 3σ, slow | 69.5 ps at slow (missed): mean 34.6 ps, σ 11.7 ps | schematic | `phases` bench, 30 samples |
-| logic_bench | 0 failures | 0 failures | RTL around the behavioural loop | `logic` bench |
-| logic_cases | ≥ 10 cases | 30 cases | RTL around the behavioural loop | `logic` bench |
+| lock | ≥ 64 cycles | 195 / 195 / 195 cycles | schematic, split run | `loop` bench |
+| static_phase_error | ≤ 40 ps | 6.5 / 4.4 / 3.1 ps | schematic, split run | `loop` bench |
+| model_agreement | ≤ 20 % | 2.4 / 5.9 / 2.7 % | schematic against model | `loop` bench |
+| power | ≤ 14 mW at typical | 7.95 mW at typical for the analog core, 9.27 mW with the controller's 1.32 mW in lock | schematic; controller from its routed layout and gate-level activity | `loop` bench (ten cycles at 600 MHz); controller from the `flow` bench |
+| lock_count | ≤ 1 LSB | 1 / 0 / 1 LSB | schematic, ten cycles started in lock | `loop` bench |
+| lock_sign | +1 | +1 / −1 (missed) / +1 | schematic, ten cycles started in lock | `loop` bench |
+| lock_hold | ≤ 100 ps | 29.5 / 51.3 / 24.5 ps | schematic, ten cycles started in lock | `loop` bench |
+| phase_spacing | ≤ 10 ps, 3σ, slow | 20.35 ps at slow (missed): mean 9.59 ps, σ 3.59 ps | schematic | `phases` bench, 30 samples |
+| logic_bench | 0 failures | 0 failures, 15 windows to the fine search at every N | RTL around the behavioural loop | `logic` bench |
+| logic_cases | ≥ 10 cases | 36 cases | RTL around the behavioural loop | `logic` bench |
 | reset_unknowns | 0 bits | 0 bits | RTL in Icarus | `logic` bench |
-| setup_slack | ≥ 0 ns | 0.819 ns, worst of the slow (0.819) and fast (1.333) Liberty corners | routed controller, extracted | `flow` bench at commit 2f6eb6c |
-| hold_slack | ≥ 0 ns | 0.097 ns, worst of slow (0.238) and fast (0.097) | routed controller, extracted | `flow` bench at commit 2f6eb6c |
-| route_violations | 0 | 0 (detailed route 0, antenna 0) | routed controller | `flow` bench at commit 2f6eb6c |
-| reference_spur (stretch) | ≤ −35 dBc | −103.1 / −108.0 / −101.6 dBc | schematic | `pump` bench, `signoff sim -j 1` at commit 41c3810 (147 / 129 / 130 CPU s) |
-| supply_jitter (stretch) | ≤ 40 ps p-p | 317.5 / 551.8 / 245.9 ps (missed) | schematic | `supply` bench, `signoff sim -j 1` at commit 41c3810 (545 / 528 / 564 CPU s) |
+| setup_slack | ≥ 0 ns | 0.829 ns, worst of the slow (0.829) and fast (1.336) Liberty corners | routed controller, extracted | `flow` bench |
+| hold_slack | ≥ 0 ns | 0.097 ns, worst of slow (0.182) and fast (0.097) | routed controller, extracted | `flow` bench |
+| route_violations | 0 | 0 (detailed route 0, antenna 0) | routed controller | `flow` bench |
+| reference_spur (stretch) | ≤ −35 dBc | −103.8 / −103.6 / −100.1 dBc | schematic | `pump` bench |
+| supply_jitter (stretch) | ≤ 40 ps p-p | 45.01 / 48.34 / 42.86 ps (missed) | schematic | `supply` bench |
 
-The two stretch rows come from `signoff sim -j 1 signoff/ruban.toml pump --corner CORNER` and `signoff sim -j 1 signoff/ruban.toml supply --corner CORNER` at each corner at commit 41c3810, not from the whole run. The spur is the 50 MHz part of vctrl's ripple with detector, pump and filter in lock, through the ring's gain measured at the locked code. The supply row is missed at every corner. The ring's frequency moves 0.89, 1.64 and 0.70 times as much as its supply in relative terms at typical, slow and fast, so 10 mV at 10 MHz moves its edges by 220 to 520 ps peak to peak, and at 10 MHz the loop no longer corrects them (design notes, reference spur and supply ripple).
+The supply row is a stretch row and is missed by 3 to 8 ps. In the supply bench the ring's frequency moves 0.10 to 0.11 times as much as its supply in relative terms at 600 MHz, and 10 mV of ripple at 10 MHz moves its edges 34 ps peak to peak open loop; at 10 MHz the loop's error transfer is 1.12 to 1.13, so it adds a little instead of removing any. The first ring gave 246 to 552 ps there.
 
-The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The direct run, every block on transistors for 100 reference cycles at N = 8 from a 0.5 ns step at typical (schematic), ran with ngspice's default truncation (`make loop-direct-default`, 4746 CPU seconds in all) at commit 1695a71: 95 of 101 cycles within 100 ps, −24.3 ps of static phase over the last 64 cycles, count error 0, and at most 5.0 % of the step from the model on the same step (the datasheet draft has the figures). `make loop-direct`, the same run with the settling run's truncation control, needed about 7.7 CPU hours on the first ring, past its six-hour time-out, and has not been run on the present ring.
+The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. No direct run of the whole transistor loop (`make loop-direct`) has been made on the current-fed ring; the datasheet draft gives the first ring's.
 
-Open items, with their reasons, are listed in `signoff/pending`. The largest are the ring at ss, 1.14 V, −40 °C, where the stage's diode load is too weak at its top currents (range_high_cold, band_overlap_cold; three recorded attempts on the diode load met both rows there but stopped the ring at ff, 1.26 V, 125 °C, and four on a load whose swing a replica sets met them too, the last with every range row met in a whole run, but raised the random jitter estimate about fourfold) and still drifts about 23 % end to end over temperature at slow, the phase spacing, the random jitter (three recorded attempts on the ring control), and the drift margin at slow, where a code acquired at one end of the temperature range needs a control voltage far outside the pump's working range at the other (drift_margin).
+Open items, with their reasons, are listed in `signoff/pending`. The largest are the phase spacing (20.35 ps against 10 ps, set by the phase buffers' delay spread, three recorded buffer attempts), the correction sign of the ten transistor cycles at slow, where the ring starts 185 ppm off while its open band plates still charge, the comparator at slow, whose transistor run stops with a time step too small, and the ring's layout.
 
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in `signoff/pending`.
 
-On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 30 minutes on three cores, from the loop bench's own timing at typical in the whole run above):
+On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 33 minutes on three cores and 2553 CPU seconds, from `signoff sim signoff/ruban.toml loop --corner typical,slow,fast`, the three corners side by side, on the loop bench of commit a75e96f with its warm-ups then limited to four, of which typical took four):
 
     make loop
 
@@ -73,11 +75,11 @@ The second does the same set-up and runs the project's tests:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with twice as many jobs as cores and then `make test`. The benches lower their own priority by their length, so that the loop's chains of transistor runs and the comparator's run keep a core each while the shorter runs fill the rest. The whole run takes about 54 minutes on 8 cores (3225 s at commit 9e8cebc: spec check 2360 s, faults 812 s), over the specification's aim of 30 minutes (listed in `signoff/pending` as ci_aim).
+CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with as many jobs as cores, every bench at normal priority, and then `make test`. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The spec check of the whole run at commit 61bb17e took 5588 s on 8 cores beside one busy core, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
 
 ## Datasheet plots and area
 
-`make plots` runs the `ring` bench at typical, slow and fast and the `model` bench at typical (about 40 CPU minutes), then writes the datasheet's plots `doc/img/tuning.png`, `lock.png` and `phase_noise.png` with `python3 -m ruban.plots`; it installs matplotlib from `requirements-plots.txt` first. The committed plots come from runs at commit 9378172 on the schematic. `make area` estimates each analog block's area from its netlist until the block is drawn (about 0.060 mm² for the core at commit ccc35ec, more than half of it the loop filter's capacitors); the datasheet gives the rule and the table.
+`make plots` runs the `ring` bench at typical, slow and fast and the `model` bench at typical (about 40 CPU minutes), then writes the datasheet's plots `doc/img/tuning.png`, `lock.png` and `phase_noise.png` with `python3 -m ruban.plots`; it installs matplotlib from `requirements-plots.txt` first. The committed plots come from the `ring` and `model` runs of the whole run of `.ci/run` at commit 09544ec on the schematic, written by `python3 -m ruban.plots` from that run's folder. `make area` estimates each analog block's area from its netlist until the block is drawn (about 0.060 mm² for the core at commit ccc35ec, more than half of it the loop filter's capacitors); the datasheet gives the rule and the table.
 
 ## Controller flow
 
