@@ -11,7 +11,9 @@ Every figure of the analog core below is from the schematic with estimated
 wire loads, or from the behavioural model, as its row says. The core is not
 drawn yet, so none of its figures comes from an extracted layout, and its
 areas are estimates. The controller's area, power and timing come from its
-routed layout in the kit's OpenROAD flow.
+routed layout in the kit's OpenROAD flow. Commits named below that are not in
+the project's history are listed in the design notes, section "Commits not
+kept".
 
 Block diagram
 -------------

@@ -3015,6 +3015,19 @@ Bench cost
    The pump bench takes 130 to 150 s, of which the ring's code search and
    gain runs take about half.
 
+Commits not kept
+----------------
+
+The sections from here to "CI time on the current-fed ring" name commits
+(51c1e3b, c6eb5de, ff2f3ab, b212a1b, 9f658d5, 21f753d, 736510f, a7e918d,
+f8797ab, 0d3b69a, 0cd6e79, 4f36b9c, 09544ec, 2975ec3, a75e96f and 61bb17e)
+that are not in the project's history: that line of work did not land, and
+its history was lost with the machine that held it. Its final tree, with
+the circuits, benches and documents of 61bb17e and a comparator time-out of
+165 minutes, is commit 64e5787. A figure named by one of those commits came
+from that commit's deck as the section describes it; those decks cannot be
+checked out. Figures from runs of commits in the history say so.
+
 Coarse gain on the measured code map
 ------------------------------------
 

@@ -10,7 +10,9 @@ ring added findings R1 to R7 (from the ring) and B1 to B5 (from the revised
 plan). "Pending" names the part of the work that will build the covering test,
 and "open" a finding whose fix is not yet met. The failing cases of rows R1 to
 B5 give figures of the rings before the current-fed one, and their fixes give
-the runs of the current-fed ring.
+the runs of the current-fed ring. Commits named there that are not in the
+project's history are listed in the design notes, section "Commits not
+kept".
 
 .. list-table::
    :header-rows: 1

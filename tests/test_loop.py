@@ -230,7 +230,7 @@ def test_next_voltage_uses_the_fitted_gain_then_the_secant():
 
 
 def test_next_voltage_takes_the_fitted_gain_on_a_falling_secant():
-    # the trim of typical at 09544ec: 0.67 mV up read 4 kHz lower
+    # a trim of the loop bench at typical (commit 09544ec, not kept): 0.67 mV up read 4 kHz lower
     voltage = loop.next_voltage([0.626826, 0.627499], [599.8603e6, 599.8562e6], 0.379, 600e6)
     assert voltage == pytest.approx(0.627499 + (600 / 599.8562 - 1) / 0.379)
     with pytest.raises(MeasurementError):
