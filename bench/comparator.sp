@@ -22,6 +22,9 @@ vcore vdd_core 0 {vdd}
 * moves it against the ring, so that a second run sees the other half of the windows
 vsource ref_drive 0 pulse(0 {vdd} {t_first + ref_delay} 50p 50p {0.5/f_ref - 50p} {1/f_ref})
 xref_buffer ref_mid ref_drive vdd 0 sg13g2_inv_2
+* the wire between the two pad buffers; with none, trap stopped on this node at
+* ss, 1.14 V, 125 C with 'timestep too small'
+xref_mid_wire ref_mid 0 cparasitic c=2f
 xref_driver ref ref_mid vdd 0 sg13g2_inv_4
 xref_wire ref 0 cparasitic c=20f
 

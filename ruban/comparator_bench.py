@@ -33,6 +33,7 @@ WINDOWS = 20
 READ_AT = 0.9
 CAPTURE_PHASES = (0, 4)
 HALVES = 1
+RUN_TIMEOUT = 9600
 # the ring's map at typical, vctrl 600 mV: band 0 at fine code 0, ratio a band and over the fine range
 MAP_BAND0_MHZ = 230.6
 MAP_BAND_RATIO = 1.161
@@ -129,8 +130,9 @@ def main(argv=None):
                   "windows": WINDOWS // HALVES, "code_start": start_code(target_mhz),
                   "ref_delay": f"{reference_delay(index, args.divide):.6e}"}
         text = sim.assemble(DECK, chosen, CELLS if chosen is not None else (), params)
-        # the bench's own limit stays under signoff's 60 minutes
-        log = sim.run(text, folder / f"half{index}", timeout=3300)
+        # the run's own limit stays under the bench's 165 minutes in signoff/ruban.toml,
+        # three times the 3257 s that the run at fast took in a whole run beside one busy core
+        log = sim.run(text, folder / f"half{index}", timeout=RUN_TIMEOUT)
         search = sim.parse_figures(log)
         for name in ("code", "vctrl_mv", "search_f_mhz", "target_f_mhz", "windows_from_s"):
             if name not in search:

@@ -1085,11 +1085,29 @@ def estimate(folder, chosen, loop, target=None, workers=2):
     its operating point, the pump's mean current and reset pulse, and the
     filter's resistor and capacitors.
     """
-    loop = dict(loop)
     for key in ("n", "f_ref_hz"):
         if not isinstance(loop.get(key), (int, float)) or loop[key] <= 0:
             raise measure.MeasurementError(f"loop value {key} = {loop.get(key)!r} is not a positive number")
-    target = target or loop["n"] * loop["f_ref_hz"]
+    sources = measure_sources(folder, chosen, int(loop["n"]), loop["f_ref_hz"], target, workers)
+    return shape(sources, loop)
+
+
+class Sources:
+    """What the decks measured at the corner, before any loop shapes it."""
+
+    def __init__(self, **values):
+        self.__dict__.update(values)
+
+
+def measure_sources(folder, chosen, n, f_ref, target=None, workers=2):
+    """Every noise deck of the estimate at the corner for N and the reference given.
+
+    Nothing here needs the loop's filter, pump or gain, so a caller can run
+    it beside the runs that fit them, and shape the result once they are known.
+    """
+    if n <= 0 or f_ref <= 0:
+        raise measure.MeasurementError(f"N = {n} and a reference of {f_ref} Hz must be positive")
+    target = target or n * f_ref
     bench = Bench(folder, chosen)
     work = Estimate(bench, target, workers)
     code, control, kvco = work.operating_point()
@@ -1102,7 +1120,7 @@ def estimate(folder, chosen, loop, target=None, workers=2):
         resistor = resistor_spectrum(bench, control)
         gate = work.gate_noise(code, isf)
         feed = work.control_noise(code, control, isf["vring_mean"])
-        edges = work.edges(control, isf, int(loop["n"]), loop["f_ref_hz"])
+        edges = work.edges(control, isf, n, f_ref)
         return pump, resistor, gate, feed, edges
 
     with ThreadPoolExecutor(max_workers=min(workers, 2)) as pool:
@@ -1110,6 +1128,23 @@ def estimate(folder, chosen, loop, target=None, workers=2):
         other_job = pool.submit(others) if workers > 1 else None
         frequency, ring_groups = ring_job.result()
         results = other_job.result() if other_job else others()
+    return Sources(bench=bench, work=work, target=target, n=n, f_ref=f_ref, kvco=kvco, sensitivity=sensitivity,
+                   offsets=offsets, frequency=frequency, ring_groups=ring_groups, results=results)
+
+
+def shape(sources, loop):
+    """The estimate's figures: each measured source shaped by the loop's transfer and integrated.
+
+    loop is as for estimate; its N and reference must be those the sources were measured for.
+    """
+    loop = dict(loop)
+    if loop.get("n") != sources.n or loop.get("f_ref_hz") != sources.f_ref:
+        raise measure.MeasurementError(
+            f"the sources were measured for N = {sources.n} at {sources.f_ref} Hz, "
+            f"not for N = {loop.get('n')} at {loop.get('f_ref_hz')} Hz")
+    bench, work, target, kvco = sources.bench, sources.work, sources.target, sources.kvco
+    sensitivity, offsets = sources.sensitivity, sources.offsets
+    frequency, ring_groups, results = sources.frequency, sources.ring_groups, sources.results
     (pump, pump_frequency, pump_current), (filter_values, resistor_frequency, resistor_current), \
         (gate_frequency, gate_psd, counts), (feed_frequency, bias_current, ctrl_current, ctrl_groups), paths = results
 

@@ -38,11 +38,14 @@ RING_POINTS = 50
 # the ring's fit in four runs, so that no one run holds the slow bands' long
 # settling after others; band 0, slowest and with five points, runs alone
 RING_GROUPS = {"band0": (0,), "bands1-3": (1, 2, 3), "bands4-6": (4, 5, 6), "band7": (7,)}
-# block runs side by side: three of the four ring groups at once, the small
-# blocks and the pump at the two temperature ends as they free, and later the
-# jitter estimate beside the temperature runs; three and not more, so that in a
-# whole run the comparator's single run and the loop's chain keep a core
-WORKERS = 3
+# block runs side by side: the four ring groups at once, then the small blocks,
+# the pump at the two temperature ends, the cold starts and the temperature runs.
+# The jitter estimate's decks need only the corner and N = 12, so they run from
+# the start on a thread of their own, and its loop shaping waits for the fit. A
+# fault run gives this bench two job slots for three corners (two rounds), so
+# its wall time is set by how well one run fills its cores
+WORKERS = 4
+JITTER_N = max(DIVIDES)
 
 CODE_BITS = ["n0", "n1", "n2", "n3", "n4"]
 BAND_BITS = ["b0", "b1", "b2", "b3", "b4", "b5", "b6"]
@@ -502,7 +505,12 @@ def drift_margins(blocks, bands_at, codes_at, divides=DIVIDES):
     return margins
 
 
-def jitter_figures(loop, folder, chosen):
+def jitter_sources(folder, chosen):
+    """The jitter estimate's decks at the corner for N = 12, before any loop is known."""
+    return jitter.measure_sources(Path(folder) / "jitter", chosen, JITTER_N, F_REF, workers=2)
+
+
+def jitter_figures(loop, sources):
     """Random jitter at N = 12 from ruban.jitter on the fitted loop of the band that N acquired.
 
     The detector's reset pulse is left to the estimate's own deck, which
@@ -510,14 +518,15 @@ def jitter_figures(loop, folder, chosen):
     """
     values = {"icp_a": loop.icp, "r_ohm": loop.r, "c1_f": loop.c1, "c2_f": loop.c2,
               "kvco_hz_per_v": loop.kvco, "n": loop.n, "f_ref_hz": loop.f_ref, "pulse_s": None}
-    return jitter.estimate(Path(folder) / "jitter", chosen, values, workers=2)
+    return jitter.shape(sources, values)
 
 
 def bench(folder, chosen):
     folder = Path(folder)
     header = fit.header(chosen)
     figures = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool, ThreadPoolExecutor(max_workers=1) as aside:
+        noise_job = aside.submit(jitter_sources, folder, chosen)
         blocks = fit_blocks(folder / "fit", chosen, pool)
         figures.update(icp_ua=blocks.pump.icp * 1e6, vmid_v=blocks.vmid, pump_low_v=blocks.pump.low,
                        pump_high_v=blocks.pump.high, r_kohm=blocks.r / 1e3, c1_pf=blocks.c1 * 1e12,
@@ -540,14 +549,11 @@ def bench(folder, chosen):
         if not acquired:
             raise MeasurementError("acquisition handed over at no N, so no band is known to measure")
 
-        # jitter estimate on the fitted loop, in the band each N acquired, beside the temperature runs
+        # the small-signal loop in the band each N acquired
         loop_set = loops(blocks)
         chosen_loops = {ndiv: loop_set.get((ndiv, code // 32)) for ndiv, code in acquired.items()}
         if any(loop is None for loop in chosen_loops.values()):
             raise MeasurementError("an acquired band does not hold its N inside the pump's range")
-        jitter_job = None
-        if max(DIVIDES) in chosen_loops:
-            jitter_job = pool.submit(jitter_figures, chosen_loops[max(DIVIDES)], folder, chosen)
 
         codes = sorted(set(acquired.values()), reverse=True)
         others = [temp for temp in fit.TEMPERATURE_ENDS if temp != blocks.temperature]
@@ -573,7 +579,10 @@ def bench(folder, chosen):
             figures[f"acquired_n{ndiv}_at_{temp:g}"] = result["acquired"]
             if result["acquired"]:
                 codes_at.setdefault(temp, {})[ndiv] = int(result["code"])
-        jitter_values = jitter_job.result() if jitter_job is not None else None
+        # jitter estimate on the fitted loop of the band that N = 12 acquired
+        jitter_values = None
+        if JITTER_N in chosen_loops:
+            jitter_values = jitter_figures(chosen_loops[JITTER_N], noise_job.result())
 
     for ndiv, start in starts.items():
         figures[f"acquired_n{ndiv}"] = start["acquired"]

@@ -22,6 +22,11 @@ ACQUISITION_MV = 600
 SUPPLY_STEP_V = 0.025
 SLOPE_MHZ = 600.0
 HALVES = (0, 1)
+# the tuning halves and the start cases run one after another: in a whole run
+# the five ring runs and the comparator's three fill the eight job slots at the
+# start, and the loop bench's chain at fast waits for six of them to end; with
+# three threads a ring run the machine ran 18 threads on 8 cores there
+WORKERS = 1
 TEMPERATURES = (-40, 27, 125)
 
 
@@ -170,7 +175,7 @@ def start_failures(paths, window=START_WINDOW):
 
 
 def run_figures(folder, chosen=None, halves=HALVES, start_deck=True):
-    """Both halves of the tuning deck and, where asked, the start deck side by side; figures of all in one dictionary."""
+    """Both halves of the tuning deck and, where asked, the start decks, WORKERS at a time; figures of all in one dictionary."""
     cells = CELLS if chosen is not None else ()
     folder = Path(folder)
 
@@ -187,14 +192,14 @@ def run_figures(folder, chosen=None, halves=HALVES, start_deck=True):
         return case, folder / "start" / case / "start.txt"
 
     def start():
-        # one case after another beside the tuning halves, each shorter than either half
+        # one case after another, each shorter than either half
         failed = start_failures(dict(start_case(case) for case in START_CASES))
         if failed:
             print(f"ring start failed in {', '.join(failed)}", file=sys.stderr)
         return {"start_failures": float(len(failed))}
 
     figures = {}
-    with ThreadPoolExecutor(max_workers=len(halves) + 1) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(one, half) for half in halves] + ([pool.submit(start)] if start_deck else [])
         for job in jobs:
             figures.update(job.result())

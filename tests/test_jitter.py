@@ -448,3 +448,20 @@ def test_ring_frequency_only_at_full_swing():
     decaying = [0.35 + (node - 0.35) * np.exp(-time / (3 * period)) for node in swing]
     with pytest.raises(MeasurementError):
         jitter.ring_frequency(time, decaying, vring, 2 * period)
+
+
+def test_shaping_refuses_a_loop_of_another_divide_or_reference():
+    sources = jitter.Sources(n=12, f_ref=50e6)
+    loop = {"icp_a": 50e-6, "r_ohm": 10e3, "c1_f": 50e-12, "c2_f": 2e-12, "kvco_hz_per_v": 200e6,
+            "f_ref_hz": 50e6, "pulse_s": 100e-12}
+    with pytest.raises(MeasurementError):
+        jitter.shape(sources, dict(loop, n=8))
+    with pytest.raises(MeasurementError):
+        jitter.shape(sources, dict(loop, n=12, f_ref_hz=25e6))
+    with pytest.raises(MeasurementError):
+        jitter.shape(sources, {key: value for key, value in loop.items() if key != "f_ref_hz"} | {"n": 12})
+
+
+def test_measuring_refuses_a_divide_that_is_not_positive(tmp_path):
+    with pytest.raises(MeasurementError):
+        jitter.measure_sources(tmp_path, None, 0, 50e6)
