@@ -3796,3 +3796,35 @@ Whole run at commit 61bb17e
    here beside more load, so the run is expected under the limit there by a
    small margin, which is not shown. The faults ran their corners two at a
    time, about 12 minutes a model run. ``ci_aim`` stays in ``signoff/pending``.
+
+Comparator at slow, mended
+--------------------------
+
+The reference enters every loop and comparator bench through two kit
+inverters, sg13g2_inv_2 then sg13g2_inv_4, as from the pad. The node between
+them, ``ref_mid``, had no wire capacitance in the comparator bench, and at ss,
+1.14 V, 125 C trap stopped there with "timestep too small" (section above).
+The bench now carries 2 fF of kit wire capacitance (``cparasitic``) on that
+node, as a short wire between two buffers would have; the ring, its control
+and the counter are unchanged. ``signoff sim signoff/ruban.toml comparator
+--corner slow`` (deck of commit 5974955, schematic) ran through with trap:
+code 160 at 613.5 mV, the ring at 402.96 MHz against 402.81 MHz, count error
+1 LSB over 20 windows (10 windows off by one, Q from 0 to 1, 0.45 step a
+window), 1815 CPU seconds and 2268 s of wall time beside about ten other
+ngspice runs. ``count_error`` is met at slow and has left
+``signoff/pending``, and with it the sampler fault's row, which had no
+passing item to fail.
+
+Model bench at the passive crossings
+------------------------------------
+
+``python3 -m ruban.model --corner slow --res bcs --cap bcs`` (commit
+5974955, schematic fits, the kit's rppd, rsil, rhigh and cap_cmim at bcs
+against ss, 1.14 V, 125 C) acquired every N at the corner and at -40 C, and
+gave a residual of 0.959 LSB (N = 11; 0.001 to 0.369 LSB at the other N), a
+lock time of 5.52 us (N = 11), a phase margin of 65.47 deg (N = 8), a drift
+margin of 182.1 mV (N = 12; 232 to 249 mV at the other N) and a random
+jitter of 4.61 ps (estimate from .noise and impulse sensitivity: ring
+control 3.64 ps, ring 1.92 ps, bias 1.42 ps, pump 1.08 ps, filter resistor
+1.06 ps). Every model row is met there; the residual is within 0.04 LSB of
+its limit.

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ruban import comparator, measure, phases, ring, sim
+from ruban import comparator, fit, measure, phases, ring, sim
 
 REFERENCE = 50e6
 SETTLE_DIVIDE = 8
@@ -45,9 +45,10 @@ WARM_PERIODS = 8
 WARM_RUNS = 5
 DRIFT_PERIODS = 2
 SETTLED = 3e-4
-TRIM_PERIODS = 1.5
-# the ring lies within 500 ppm of its new frequency 8 ns after the trim's vctrl step
-TRIM_SETTLE = 10e-9
+# a secant over two warm-ups stands only where its gain lies within these
+# multiples of the fitted gain; the plates' drift between two warm-ups
+# outweighs a vctrl step of well under a millivolt
+SECANT_RANGE = (0.5, 2.0)
 STEPS_PER_CYCLE = 50
 DIRECT_LOCK_STEP = 20e-12
 COLD_START = ".ic v(vctrl)={vstart} v(xcore.vc1)={vstart} v(xcore.p0)={vdd - 0.1} v(xcore.p4)={vdd - 0.6}\n"
@@ -59,6 +60,7 @@ ENABLE_LEAD = 5e-9
 ACCURATE = "trtol=1 reltol=1e-4"
 RELEASE = 8e-9
 CELLS = ["bias", "pfd", "cp", "lpf", "ring", "ring_ctrl", "phase_buf", "clock_buf", "divider", "sampler"]
+FILTER_CELLS = ["bias", "cp", "lpf", "ring", "ring_ctrl"]
 OSDI = sim.ROOT / "build" / "va" / "ring_model.osdi"
 
 
@@ -188,7 +190,7 @@ def start_state(text, vstart=None):
     """.ic lines for a run that continues from the node voltages that wrnodev wrote.
 
     With vstart given, vctrl and vc1 start there instead, so that the filter
-    can be trimmed without losing the ring's settled state. The filter's own
+    can be stepped without losing the ring's settled state. The filter's own
     inner nodes (the capacitors' series nodes) are then left to the operating
     point, since a saved value there would pull vctrl back to where it was.
     """
@@ -214,6 +216,39 @@ def start_state(text, vstart=None):
     return "\n".join(lines) + "\n"
 
 
+def saved_voltages(text):
+    """Node voltages of a .ic file that wrnodev wrote or start_state made, keyed by node."""
+    voltages = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = START_LINE.match(line)
+        if not match:
+            raise measure.MeasurementError(f"unreadable line in a saved state: {line!r}")
+        voltages[match.group(1)] = float(match.group(2))
+    return voltages
+
+
+def filter_moves(start_text, end_text):
+    """How far vc1 and vctrl moved from a run's start state to its end state, in volts."""
+    start, end = saved_voltages(start_text), saved_voltages(end_text)
+    moves = []
+    for node in (FILTER_NODES[1], FILTER_NODES[0]):
+        if node not in start or node not in end:
+            raise measure.MeasurementError(f"v({node}) is missing from a run's start or end state")
+        moves.append(end[node] - start[node])
+    return tuple(moves)
+
+
+def filter_charge(moves, c1, c2):
+    """Charge that the filter's capacitors gained: c1 behind the resistor on vc1, c2 on vctrl."""
+    if not (c1 > 0 and c2 > 0):
+        raise measure.MeasurementError(f"filter capacitors of {c1} and {c2} F are not positive")
+    vc1_move, vctrl_move = moves
+    return c1 * vc1_move + c2 * vctrl_move
+
+
 def end_error(errors, count=LOCK_END):
     """Largest magnitude of the last count phase errors."""
     errors = np.asarray(errors, dtype=float)
@@ -235,15 +270,17 @@ def worst_sign(signs):
 def next_voltage(voltages, frequencies, kv, target):
     """vctrl for the target from the last two (vctrl, frequency) points, or from the fitted gain.
 
-    A trim of well under a millivolt moves the ring less than the plates'
-    drift between the two readings, so a secant that does not rise gives way
-    to the fitted gain.
+    kv is the fitted gain relative to the frequency, per volt. A secant whose
+    relative gain lies outside SECANT_RANGE times kv, which a small step and
+    the plates' drift between the two readings give, yields to the fitted gain.
     """
     if kv <= 0:
         raise measure.MeasurementError("the fitted gain is not positive")
+    if len(voltages) != len(frequencies) or not frequencies:
+        raise measure.MeasurementError(f"{len(voltages)} vctrl points for {len(frequencies)} frequencies")
     if len(voltages) >= 2 and voltages[-1] != voltages[-2]:
         slope = (frequencies[-1] - frequencies[-2]) / (voltages[-1] - voltages[-2])
-        if slope > 0:
+        if SECANT_RANGE[0] * kv <= slope / frequencies[-1] <= SECANT_RANGE[1] * kv:
             return voltages[-1] + (target - frequencies[-1]) / slope
     return voltages[-1] + (target / frequencies[-1] - 1) / kv
 
@@ -255,10 +292,10 @@ class LockStart:
     bias of the ring control settles, and the open band capacitors' plates
     charge for hundreds of ns, so the ring runs until its frequency stays
     within SETTLED over the length of the lock run. The first warm-up covers
-    the start, later ones follow a vctrl step. A short trim run from the
-    same state, whose frequency is measured against the last warm-up's, sets
-    vctrl for the target. A last probe from the settled state at that vctrl
-    checks the frequency and places the reference.
+    the start, later ones follow a vctrl step, set by the secant over the
+    last two warm-ups or by the fitted gain (next_voltage). A last probe from
+    the settled state at that vctrl checks the frequency and places the
+    reference.
     """
 
     def __init__(self, bench, code, voltage, kv, divide, name, step, options=""):
@@ -306,12 +343,8 @@ class LockStart:
                 start = start_state(saved)
                 continue
 
-            # a short trim run from the same state gives the slope for the secant
+            # the next warm-up continues from this state with vctrl stepped
             start = start_state(saved, "{vstart}")
-            trim = next_voltage(self.voltages[-1:], self.frequencies[-1:], self.kv, self.target)
-            folder = self.run(f"trim{index + 1}", trim, TRIM_PERIODS / REFERENCE, start)
-            self.voltages.append(trim)
-            self.frequencies.append(measure.frequency(ring_edges(folder), TRIM_SETTLE))
             self.voltages.append(next_voltage(self.voltages, self.frequencies, self.kv, self.target))
         raise measure.MeasurementError(
             f"ring not settled on {self.target / 1e6:.1f} MHz after {WARM_RUNS} warm-up runs: "
@@ -359,7 +392,7 @@ def lock_run(bench, code, voltage, kv, divide=LOCK_DIVIDE, leads=(LOCK_LEAD,), c
 
 
 def lock_figures(folder, divide, vdd):
-    """Phase errors, comparator counts, vctrl change and supply power of a run of loop_lock.sp."""
+    """Phase errors, comparator counts, vctrl change, supply power and the filter's moves of a run of loop_lock.sp."""
     ref_edges, fb_edges, (time, vctrl) = detector_edges(folder, LOCK_COLUMNS)
     _, errors = measure.phase_errors(ref_edges, fb_edges)
 
@@ -377,7 +410,8 @@ def lock_figures(folder, divide, vdd):
 
     edge_time, (_, _, _, supply, _) = measure.read_wrdata(folder / "edges.txt", LOCK_COLUMNS)
     power = measure.mean_power(edge_time, -supply, vdd, ref_edges[1], ref_edges[-1])
-    return errors, counts, vctrl_change(time, vctrl, ref_edges), power
+    moves = filter_moves((folder / "start.ic").read_text(), (folder / "final.ic").read_text())
+    return errors, counts, vctrl_change(time, vctrl, ref_edges), power, moves
 
 
 def model_error(errors, model_errors):
@@ -389,19 +423,23 @@ def model_error(errors, model_errors):
     return 100 * float(np.max(difference)) / abs(errors[0])
 
 
-def correction_sign(errors, change):
-    """+1 where vctrl moved as the pump's charge over the run says it must.
+def correction_sign(errors, charge):
+    """+1 where the filter's stored charge moved as the pump's net charge over the run says it must.
 
-    A lagging feedback edge (positive error) pumps up, so vctrl must move with
-    the sum of the errors of the edges before the last.
+    A lagging feedback edge (positive error) pumps up, so the charge that the
+    filter's capacitors gain from the run's start to its end, after its last
+    pulse, must have the sign of the sum of the errors. vctrl at one instant
+    does not serve: about 19 ns after a pulse it still holds a third of that
+    pulse's step on the small capacitor (R C2 near 19 ns at typical), which is
+    larger than the ten cycles' net change.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.size < 2 or not np.all(np.isfinite(errors)) or not np.isfinite(change):
-        raise measure.MeasurementError("the correction needs two finite errors and a finite vctrl change")
-    charge = float(np.sum(errors[:-1]))
-    if charge == 0 or change == 0:
-        raise measure.MeasurementError("no net pump charge or no vctrl change to judge")
-    return float(np.sign(charge) * np.sign(change))
+    if errors.size < 2 or not np.all(np.isfinite(errors)) or not np.isfinite(charge):
+        raise measure.MeasurementError("the correction needs two finite errors and a finite filter charge")
+    pumped = float(np.sum(errors))
+    if pumped == 0 or charge == 0:
+        raise measure.MeasurementError("no net pump charge or no filter charge to judge")
+    return float(np.sign(pumped) * np.sign(charge))
 
 
 def vctrl_change(time, vctrl, ref_edges):
@@ -427,7 +465,7 @@ def direct(bench, folder, chosen, options=ACCURATE):
         start = lock_voltage(centre, kv, SETTLE_DIVIDE * REFERENCE)
         runs, offset, _ = lock_run(bench, code, start, kv, SETTLE_DIVIDE, (STEP,), DIRECT_CYCLES, "direct",
                                    options, DIRECT_LOCK_STEP)
-        errors, counts, _, power = runs[0]
+        errors, counts, _, power, _ = runs[0]
         _, model_errors = settle(bench, centre, kv, True)
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"direct loop run failed: {error}", file=sys.stderr)
@@ -493,6 +531,8 @@ def main(argv=None):
             centre, kv = bench.fit(settle_code)
             transistor = pool.submit(settle, bench, centre, kv, False)
             behavioural = pool.submit(settle, bench, centre, kv, True)
+            # the filter's capacitors weigh its two nodes' moves into the charge that the sign reads
+            filter_values = fit.filter_figures(fit.run_deck("fit_filter.sp", folder / "filter", chosen, FILTER_CELLS))
             _, errors = transistor.result()
             _, model_errors = behavioural.result()
             runs, offset, chain = locked.result()
@@ -511,17 +551,22 @@ def main(argv=None):
         figures["lock_warm_drift_ppm"] = chain.drift * 1e6
         figures["lock_start_offset_ppm"] = offset * 1e6
         signs = []
-        for lead, (lock_errors, counts, change, _) in zip(leads, runs):
+        for lead, (lock_errors, counts, change, _, moves) in zip(leads, runs):
             prefix = "lock" if lead > 0 else "lock_lag"
-            signs.append(correction_sign(lock_errors, change))
+            charge = filter_charge(moves, filter_values["c1_f"], filter_values["c2_f"] + filter_values["load_f"])
+            signs.append(correction_sign(lock_errors, charge))
+            figures[f"{prefix}_vc1_change_mv"] = moves[0] * 1e3
+            figures[f"{prefix}_filter_charge_fc"] = charge * 1e15
             figures[f"{prefix}_windows"] = len(counts)
             figures[f"{prefix}_error_first_ps"] = lock_errors[0] * 1e12
             figures[f"{prefix}_error_last_ps"] = lock_errors[-1] * 1e12
             figures[f"{prefix}_vctrl_change_mv"] = change * 1e3
             figures[f"lock_{'lead' if lead > 0 else 'lag'}_sign"] = signs[-1]
-        figures["lock_q_max_lsb"] = max(abs(q) for _, counts, _, _ in runs for q in counts)
-        figures["lock_error_end_ps"] = max(end_error(lock_errors) for lock_errors, _, _, _ in runs) * 1e12
+        figures["lock_q_max_lsb"] = max(abs(q) for _, counts, _, _, _ in runs for q in counts)
+        figures["lock_error_end_ps"] = max(end_error(lock_errors) for lock_errors, *_ in runs) * 1e12
         figures["lock_correction_sign"] = worst_sign(signs)
+        figures["filter_c1_pf"] = filter_values["c1_f"] * 1e12
+        figures["filter_c2_pf"] = (filter_values["c2_f"] + filter_values["load_f"]) * 1e12
         figures["power_mw"] = runs[0][3] * 1e3
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -99,11 +99,37 @@ def test_vctrl_change_has_the_sign_of_the_move():
 
 def test_correction_sign_follows_the_pump_charge():
     lagging = np.array([80e-12, 60e-12, 40e-12, 30e-12])
-    assert loop.correction_sign(lagging, 2e-3) == 1
-    assert loop.correction_sign(lagging, -2e-3) == -1
-    assert loop.correction_sign(-lagging, -2e-3) == 1
-    # the last edge's pulse comes after the last vctrl sample, so it does not count
-    assert loop.correction_sign(np.array([50e-12, -10e-12, -60e-12, 500e-12]), -1e-3) == 1
+    assert loop.correction_sign(lagging, 2e-15) == 1
+    assert loop.correction_sign(lagging, -2e-15) == -1
+    assert loop.correction_sign(-lagging, -2e-15) == 1
+    # every pulse of the run counts, the last one too: it ends before the end state
+    assert loop.correction_sign(np.array([50e-12, -10e-12, -60e-12, 500e-12]), 1e-15) == 1
+    assert loop.correction_sign(np.array([50e-12, -10e-12, -60e-12, 500e-12]), -1e-15) == -1
+
+
+def test_filter_moves_from_start_and_end_states():
+    start = "* saved\n.ic v(vctrl) = 0.600\n.ic v(xcore.vc1) = 0.600\n.ic v(xcore.p0) = 1.1\n"
+    end = ".ic v(vctrl) = 0.5996\n.ic v(xcore.vc1) = 6.001e-01\n"
+    vc1, vctrl = loop.filter_moves(start, end)
+    assert vc1 == pytest.approx(0.1e-3)
+    assert vctrl == pytest.approx(-0.4e-3)
+    # the end less the start, not the other way round
+    assert loop.filter_moves(end, start)[0] == pytest.approx(-0.1e-3)
+    with pytest.raises(MeasurementError):
+        loop.filter_moves(start, ".ic v(vctrl) = 0.6\n")
+    with pytest.raises(MeasurementError):
+        loop.filter_moves(start, end + "garbled line\n")
+
+
+def test_filter_charge_weighs_the_integrating_capacitor():
+    # vctrl falls after the last down pulse while vc1, on 25 pF, still gained charge
+    charge = loop.filter_charge((0.1e-3, -0.4e-3), 25e-12, 0.65e-12)
+    assert charge == pytest.approx(25e-12 * 0.1e-3 - 0.65e-12 * 0.4e-3)
+    assert charge > 0
+    # the two capacitors are not interchangeable
+    assert loop.filter_charge((0.1e-3, -0.4e-3), 0.65e-12, 25e-12) < 0
+    with pytest.raises(MeasurementError):
+        loop.filter_charge((0.1e-3, -0.4e-3), 0.0, 0.65e-12)
 
 
 def test_correction_sign_refuses_what_it_cannot_judge():
@@ -113,6 +139,8 @@ def test_correction_sign_refuses_what_it_cannot_judge():
         loop.correction_sign(np.array([50e-12, np.nan, 10e-12]), 1e-3)
     with pytest.raises(MeasurementError):
         loop.correction_sign(np.array([50e-12, 20e-12]), 0.0)
+    with pytest.raises(MeasurementError):
+        loop.correction_sign(np.array([50e-12, 20e-12]), np.inf)
 
 
 def test_model_error_is_the_largest_difference_in_percent_of_the_step():
@@ -235,3 +263,19 @@ def test_next_voltage_takes_the_fitted_gain_on_a_falling_secant():
     assert voltage == pytest.approx(0.627499 + (600 / 599.8562 - 1) / 0.379)
     with pytest.raises(MeasurementError):
         loop.next_voltage([0.5], [594e6], 0.0, 600e6)
+
+
+def test_next_voltage_takes_the_fitted_gain_on_a_secant_far_from_it():
+    # 0.1 mV that read 300 ppm higher: drift, not gain (5 per volt against 0.4)
+    voltage = loop.next_voltage([0.6000, 0.6001], [599.70e6, 599.88e6], 0.4, 600e6)
+    assert voltage == pytest.approx(0.6001 + (600 / 599.88 - 1) / 0.4)
+    # a secant at 0.3 of the gain yields too, either way round
+    voltage = loop.next_voltage([0.60, 0.61], [594.0e6, 594.72e6], 0.4, 600e6)
+    assert voltage == pytest.approx(0.61 + (600 / 594.72 - 1) / 0.4)
+
+
+def test_next_voltage_needs_a_frequency_for_each_voltage():
+    with pytest.raises(MeasurementError):
+        loop.next_voltage([0.5, 0.52], [594e6], 0.4, 600e6)
+    with pytest.raises(MeasurementError):
+        loop.next_voltage([0.5], [], 0.4, 600e6)
