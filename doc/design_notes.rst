@@ -3828,3 +3828,65 @@ jitter of 4.61 ps (estimate from .noise and impulse sensitivity: ring
 control 3.64 ps, ring 1.92 ps, bias 1.42 ps, pump 1.08 ps, filter resistor
 1.06 ps). Every model row is met there; the residual is within 0.04 LSB of
 its limit.
+
+Correction sign from the filter's charge
+-----------------------------------------
+
+``lock_sign`` compared the sum of the ten cycles' errors with the change of
+vctrl between samples taken 1 ns before the first and the last reference
+edge. With the filter as fitted at typical (R 29.1 kOhm, C1 25.0 pF, C2
+with the ring control's input 0.65 pF, Icp 18.6 uA), a pump pulse steps
+vctrl by Icp t / C2, 28.6 uV for each picosecond of error, and that step
+drains into C1 with R C2 near 19 ns, so 19 ns after a pulse about a third
+of it is still on vctrl. At slow the ten cycles ended with errors near
+-51 ps: the last pulse alone left about -0.5 mV on vctrl at the last
+sample, while the whole run's net pump charge, spread over C1 + C2, moved
+the filter by about +0.1 mV. So the sign read -1 from the last pulse's
+proportional step rather than from the charge the loop integrated. The
+bench now reads the charge that the filter's capacitors gained over the
+run, C1 times the move of vc1 plus C2 times the move of vctrl, from the
+run's start state and its end state 0.6 periods after its last reference
+edge, and compares its sign with the sum of every error of the run. C1 and
+C2 come from the filter's own fit deck (``bench/fit_filter.sp``) at the
+corner, run by the loop bench. vctrl's change is still printed.
+
+Warm-ups without trim runs, tried and not kept
+----------------------------------------------
+
+Each trim run (1.5 periods after a vctrl step) read the ring 150 to 500 ppm
+off the warm-up that followed it at nearly the same vctrl (section CI time
+on the current-fed ring), so a chain that steps vctrl between warm-ups by
+the secant over the last two warm-ups (where its gain lies within 0.5 to 2
+times the search's) or by the fitted gain, with no trim runs, was tried to
+save the trims' 30 ns of transistor time a step (``signoff sim
+signoff/ruban.toml loop --corner typical,slow,fast`` at commit 7045638,
+stopped after its third warm-ups). The first step, taken by the search's
+gain alone, overshot: the second warm-ups read +917, +1677 and +642 ppm at
+typical, slow and fast from -12800, -12251 and -14411 ppm, where the trim's
+secant had measured the deck's own gain at that state. At slow the third
+warm-up read +215.9 ppm, outside the 150 ppm, so the chain needed at least
+four warm-ups (640 ns) where the chain with trims needed three and two
+trims (540 ns). The chain with trims is kept.
+
+Phases at the crossings
+-----------------------
+
+``python3 -m ruban.phases`` at commit 5974955 (schematic, 600 MHz, each
+buffer loaded by its next stage), worst of the eight spacing errors from
+T/8:
+
+============================  ===========  ====================================
+Crossing                      No mismatch  Mismatch samples (--seed)
+============================  ===========  ====================================
+ss, 1.14 V, -40 C (``slow``)  0.110 ps     1 to 10: 9.90, 10.64, 9.00, 10.80,
+                                           5.32, 12.83, 16.70, 8.21, 10.15,
+                                           9.24 ps (mean 10.28 ps)
+ff, 1.26 V, 125 C (``fast``)  0.029 ps     1 to 4: 6.80, 6.97, 8.72, 5.76 ps
+============================  ===========  ====================================
+
+The crossing slope was 7.8 mV/ps at ss, -40 C and 5.4 mV/ps at ff, 125 C.
+At ss, -40 C the ten samples spread as the thirty at the slow corner do
+(mean 9.59 ps there). Samples 5 to 10 at ff, 125 C and the four passive
+crossings were stopped before they ran, and the model bench with the
+passives at wcs against fast was stopped in its fits, to free the machine
+for the whole run; their figures are not known (``signoff/pending``).

@@ -45,10 +45,9 @@ WARM_PERIODS = 8
 WARM_RUNS = 5
 DRIFT_PERIODS = 2
 SETTLED = 3e-4
-# a secant over two warm-ups stands only where its gain lies within these
-# multiples of the fitted gain; the plates' drift between two warm-ups
-# outweighs a vctrl step of well under a millivolt
-SECANT_RANGE = (0.5, 2.0)
+TRIM_PERIODS = 1.5
+# the ring lies within 500 ppm of its new frequency 8 ns after the trim's vctrl step
+TRIM_SETTLE = 10e-9
 STEPS_PER_CYCLE = 50
 DIRECT_LOCK_STEP = 20e-12
 COLD_START = ".ic v(vctrl)={vstart} v(xcore.vc1)={vstart} v(xcore.p0)={vdd - 0.1} v(xcore.p4)={vdd - 0.6}\n"
@@ -270,17 +269,15 @@ def worst_sign(signs):
 def next_voltage(voltages, frequencies, kv, target):
     """vctrl for the target from the last two (vctrl, frequency) points, or from the fitted gain.
 
-    kv is the fitted gain relative to the frequency, per volt. A secant whose
-    relative gain lies outside SECANT_RANGE times kv, which a small step and
-    the plates' drift between the two readings give, yields to the fitted gain.
+    A trim of well under a millivolt moves the ring less than the plates'
+    drift between the two readings, so a secant that does not rise gives way
+    to the fitted gain.
     """
     if kv <= 0:
         raise measure.MeasurementError("the fitted gain is not positive")
-    if len(voltages) != len(frequencies) or not frequencies:
-        raise measure.MeasurementError(f"{len(voltages)} vctrl points for {len(frequencies)} frequencies")
     if len(voltages) >= 2 and voltages[-1] != voltages[-2]:
         slope = (frequencies[-1] - frequencies[-2]) / (voltages[-1] - voltages[-2])
-        if SECANT_RANGE[0] * kv <= slope / frequencies[-1] <= SECANT_RANGE[1] * kv:
+        if slope > 0:
             return voltages[-1] + (target - frequencies[-1]) / slope
     return voltages[-1] + (target / frequencies[-1] - 1) / kv
 
@@ -292,10 +289,10 @@ class LockStart:
     bias of the ring control settles, and the open band capacitors' plates
     charge for hundreds of ns, so the ring runs until its frequency stays
     within SETTLED over the length of the lock run. The first warm-up covers
-    the start, later ones follow a vctrl step, set by the secant over the
-    last two warm-ups or by the fitted gain (next_voltage). A last probe from
-    the settled state at that vctrl checks the frequency and places the
-    reference.
+    the start, later ones follow a vctrl step. A short trim run from the
+    same state, whose frequency is measured against the last warm-up's, sets
+    vctrl for the target. A last probe from the settled state at that vctrl
+    checks the frequency and places the reference.
     """
 
     def __init__(self, bench, code, voltage, kv, divide, name, step, options=""):
@@ -343,8 +340,12 @@ class LockStart:
                 start = start_state(saved)
                 continue
 
-            # the next warm-up continues from this state with vctrl stepped
+            # a short trim run from the same state gives the slope for the secant
             start = start_state(saved, "{vstart}")
+            trim = next_voltage(self.voltages[-1:], self.frequencies[-1:], self.kv, self.target)
+            folder = self.run(f"trim{index + 1}", trim, TRIM_PERIODS / REFERENCE, start)
+            self.voltages.append(trim)
+            self.frequencies.append(measure.frequency(ring_edges(folder), TRIM_SETTLE))
             self.voltages.append(next_voltage(self.voltages, self.frequencies, self.kv, self.target))
         raise measure.MeasurementError(
             f"ring not settled on {self.target / 1e6:.1f} MHz after {WARM_RUNS} warm-up runs: "

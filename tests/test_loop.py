@@ -264,18 +264,3 @@ def test_next_voltage_takes_the_fitted_gain_on_a_falling_secant():
     with pytest.raises(MeasurementError):
         loop.next_voltage([0.5], [594e6], 0.0, 600e6)
 
-
-def test_next_voltage_takes_the_fitted_gain_on_a_secant_far_from_it():
-    # 0.1 mV that read 300 ppm higher: drift, not gain (5 per volt against 0.4)
-    voltage = loop.next_voltage([0.6000, 0.6001], [599.70e6, 599.88e6], 0.4, 600e6)
-    assert voltage == pytest.approx(0.6001 + (600 / 599.88 - 1) / 0.4)
-    # a secant at 0.3 of the gain yields too, either way round
-    voltage = loop.next_voltage([0.60, 0.61], [594.0e6, 594.72e6], 0.4, 600e6)
-    assert voltage == pytest.approx(0.61 + (600 / 594.72 - 1) / 0.4)
-
-
-def test_next_voltage_needs_a_frequency_for_each_voltage():
-    with pytest.raises(MeasurementError):
-        loop.next_voltage([0.5, 0.52], [594e6], 0.4, 600e6)
-    with pytest.raises(MeasurementError):
-        loop.next_voltage([0.5], [], 0.4, 600e6)
