@@ -27,8 +27,10 @@ CELLS = ["bias", "ring", "ring_ctrl", "phase_buf", "clock_buf", "divider", "samp
 DECK = sim.ROOT / "bench" / "comparator.sp"
 REFERENCE = 50e6
 DIVIDE = 8
-OFFSET_STEPS = 0.45
-WINDOWS = 20
+# eleven windows 0.875 step apart sample every phase position at least once
+# and cross both capture phases; twenty at 0.45 step took 45 % more of the run
+OFFSET_STEPS = 0.875
+WINDOWS = 11
 # words are read where the controller's flops take them, just before the next edge
 READ_AT = 0.9
 CAPTURE_PHASES = (0, 4)
@@ -38,6 +40,17 @@ RUN_TIMEOUT = 9600
 MAP_BAND0_MHZ = 230.6
 MAP_BAND_RATIO = 1.161
 MAP_FINE_RATIO = 1.286
+# the ring at one code against typical, by process: the geometric mean of band 0's
+# bottom and band 7's top at slow and fast over typical (ring bench, whole run at
+# commit 61bb17e), so that the search starts a pass or two nearer its code
+MAP_SCALE = {"tt": 1.0, "ss": 0.825, "ff": 1.232}
+
+
+def map_scale(chosen):
+    process = chosen["process"] if chosen is not None else os.environ["SIGNOFF_PROCESS"]
+    if process not in MAP_SCALE:
+        raise measure.MeasurementError(f"no ring map scale for process {process!r}")
+    return MAP_SCALE[process]
 
 
 def supply(chosen):
@@ -125,9 +138,15 @@ def main(argv=None):
     started = time.monotonic()
     target_mhz = REFERENCE * (args.divide + OFFSET_STEPS / 8) / 1e6
 
+    try:
+        first_code = start_code(target_mhz / map_scale(chosen))
+    except measure.MeasurementError as error:
+        print(f"comparator bench failed: {error}", file=sys.stderr)
+        return 1
+
     def half(index):
         params = {"ndiv": args.divide, "f_ref": REFERENCE, "offset_steps": OFFSET_STEPS,
-                  "windows": WINDOWS // HALVES, "code_start": start_code(target_mhz),
+                  "windows": WINDOWS // HALVES, "code_start": first_code,
                   "ref_delay": f"{reference_delay(index, args.divide):.6e}"}
         text = sim.assemble(DECK, chosen, CELLS if chosen is not None else (), params)
         # the run's own limit stays under the bench's 165 minutes in signoff/ruban.toml,

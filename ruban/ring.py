@@ -22,11 +22,12 @@ ACQUISITION_MV = 600
 SUPPLY_STEP_V = 0.025
 SLOPE_MHZ = 600.0
 HALVES = (0, 1)
-# the tuning halves and the start cases run one after another: in a whole run
-# the five ring runs and the comparator's three fill the eight job slots at the
-# start, and the loop bench's chain at fast waits for six of them to end; with
-# three threads a ring run the machine ran 18 threads on 8 cores there
-WORKERS = 1
+# the two tuning halves and the start cases side by side. In a whole run the
+# five ring runs and the comparator's three hold the eight job slots at the
+# start, and the loop bench at fast starts when six of them have ended: one
+# thread a ring run moved that from 28 to 35 minutes, as the ring runs then
+# ended after the comparator at typical
+WORKERS = 3
 TEMPERATURES = (-40, 27, 125)
 
 
@@ -192,7 +193,7 @@ def run_figures(folder, chosen=None, halves=HALVES, start_deck=True):
         return case, folder / "start" / case / "start.txt"
 
     def start():
-        # one case after another, each shorter than either half
+        # one case after another beside the tuning halves, each shorter than either half
         failed = start_failures(dict(start_case(case) for case in START_CASES))
         if failed:
             print(f"ring start failed in {', '.join(failed)}", file=sys.stderr)

@@ -98,10 +98,27 @@ def test_start_code_follows_the_ring_map():
     assert comparator_bench.start_code(2000.0) == 255
 
 
+def test_map_scale_moves_the_start_code_by_process():
+    target = 50 * (8 + 0.875 / 8)
+    codes = {process: comparator_bench.start_code(target / comparator_bench.map_scale({"process": process}))
+             for process in ("tt", "ss", "ff")}
+    # a slower ring needs a higher code, a faster one a lower code
+    assert codes == {"tt": 110, "ss": 148, "ff": 71}
+
+
+def test_map_scale_of_an_unknown_process_fails(monkeypatch):
+    with pytest.raises(MeasurementError):
+        comparator_bench.map_scale({"process": "nokit"})
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    with pytest.raises(KeyError):
+        comparator_bench.map_scale(None)
+
+
 def test_second_half_starts_half_the_travel_later():
     assert comparator_bench.reference_delay(0, 8, 2) == 0
-    target = 50e6 * (8 + 0.45 / 8)
-    assert comparator_bench.reference_delay(1, 8, 2) * 8 * target == pytest.approx(4.5)
+    # five of the eleven windows at 0.875 step a window
+    target = 50e6 * (8 + 0.875 / 8)
+    assert comparator_bench.reference_delay(1, 8, 2) * 8 * target == pytest.approx(4.375)
 
 
 def halves(tmp_path, offset_steps, word_offsets=(None, None)):
