@@ -3836,13 +3836,15 @@ Correction sign from the filter's charge
 vctrl between samples taken 1 ns before the first and the last reference
 edge. With the filter as fitted at typical (R 29.1 kOhm, C1 25.0 pF, C2
 with the ring control's input 0.65 pF, Icp 18.6 uA), a pump pulse steps
-vctrl by Icp t / C2, 28.6 uV for each picosecond of error, and that step
+vctrl by Icp t / C2, 28.8 uV for each picosecond of error, and that step
 drains into C1 with R C2 near 19 ns, so 19 ns after a pulse about a third
 of it is still on vctrl. At slow the ten cycles ended with errors near
--51 ps: the last pulse alone left about -0.5 mV on vctrl at the last
-sample, while the whole run's net pump charge, spread over C1 + C2, moved
-the filter by about +0.1 mV. So the sign read -1 from the last pulse's
-proportional step rather than from the charge the loop integrated. The
+-51 ps (75.7 to -51.3 ps, whole run at commit 61bb17e): estimated with the
+filter fitted at typical, the last pulse alone left about -0.5 mV on vctrl
+at the last sample, while the run's net pump charge, spread over C1 + C2,
+moved the filter by about +0.1 mV, against the -0.38 mV that the bench
+read. So the sign read -1 from the last pulse's proportional step rather
+than from the charge the loop integrated. The
 bench now reads the charge that the filter's capacitors gained over the
 run, C1 times the move of vc1 plus C2 times the move of vctrl, from the
 run's start state and its end state 0.6 periods after its last reference
@@ -3890,3 +3892,39 @@ At ss, -40 C the ten samples spread as the thirty at the slow corner do
 crossings were stopped before they ran, and the model bench with the
 passives at wcs against fast was stopped in its fits, to free the machine
 for the whole run; their figures are not known (``signoff/pending``).
+
+Comparator bench shortened for CI
+---------------------------------
+
+The whole run at commit 61bb17e took 7333 s beside one busy core, 133 s over
+CI's limit, and since then the comparator at slow runs through, so the
+sampler fault reruns the comparator at three corners in the faults check,
+two at a time. The comparator bench was the largest single run: a search of
+five passes at slow and seven at fast from a start code on the typical map,
+then 20 windows 0.45 phase step apart, about 600 ns of simulated time.
+Two changes, neither to a circuit or a limit:
+
+* Eleven windows 0.875 step apart in place of twenty 0.45 step apart. The
+  reference moves 9.6 steps over them, so every phase position is sampled
+  at least once and both capture phases are crossed, as in
+  ``bench/counting_fast.sp``.
+* The search starts at the code that the typical map gives for the target
+  scaled by the process's ring speed (0.825 at ss, 1.232 at ff: the
+  geometric mean of band 0's bottom and band 7's top over typical, ring
+  bench in the whole run at commit 61bb17e).
+
+``signoff sim -j 1 signoff/ruban.toml comparator --corner CORNER`` (the
+three corners side by side, beside a loop bench and a model bench, deck of
+commit a3e1aa5, schematic):
+
+=========  ====  ==========  ======  ==========  ===========  ==================  =======
+Corner     Code  vctrl (mV)  Passes  Ring (MHz)  count_error  Windows off by one  CPU (s)
+=========  ====  ==========  ======  ==========  ===========  ==================  =======
+typical    110   615.4       3       405.68      1 LSB        4 of 11             684
+slow       148   600.0       1       405.25      1 LSB        2 of 11             478
+fast       71    560.1       3       405.65      1 LSB        1 of 11             734
+=========  ====  ==========  ======  ==========  ===========  ==================  =======
+
+The target is 405.47 MHz at N = 8. With the old search and windows the
+bench took 862 CPU seconds at typical beside the same runs and 1815 at slow
+(deck of commit 5974955, section comparator at slow, mended).
