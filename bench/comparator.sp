@@ -21,10 +21,13 @@ vcore vdd_core 0 {vdd}
 * reference through kit buffers, as from the pad, running from the start; ref_delay
 * moves it against the ring, so that a second run sees the other half of the windows
 vsource ref_drive 0 pulse(0 {vdd} {t_first + ref_delay} 50p 50p {0.5/f_ref - 50p} {1/f_ref})
-xref_buffer ref_mid ref_drive vdd 0 sg13g2_inv_2
-* the wire between the two pad buffers; with none, trap stopped on this node at
-* ss, 1.14 V, 125 C with 'timestep too small'
-xref_mid_wire ref_mid 0 cparasitic c=2f
+* the source's impedance, about 1 kOhm of kit rppd as a pad's series resistor
+xref_source ref_drive ref_pin 0 rppd w=0.5e-6 l=1.9e-6 m=1 b=0
+xref_buffer ref_mid ref_pin vdd 0 sg13g2_inv_2
+* the wire between the two pad buffers, about 100 um; with none trap stopped on this
+* node at ss, 1.14 V, 125 C with 'timestep too small', and with 2 fF at typical
+* in the sampler fault's copy
+xref_mid_wire ref_mid 0 cparasitic c=10f
 xref_driver ref ref_mid vdd 0 sg13g2_inv_4
 xref_wire ref 0 cparasitic c=20f
 

@@ -3928,3 +3928,48 @@ fast       71    560.1       3       405.65      1 LSB        1 of 11           
 The target is 405.47 MHz at N = 8. With the old search and windows the
 bench took 862 CPU seconds at typical beside the same runs and 1815 at slow
 (deck of commit 5974955, section comparator at slow, mended).
+
+Model bench with the passives at wcs against fast
+-------------------------------------------------
+
+``python3 -m ruban.model --corner fast --res wcs --cap wcs`` (model and
+benches of commit 3061131, schematic fits, the kit's rppd, rsil, rhigh and
+cap_cmim at wcs against ff, 1.26 V, -40 C) acquired every N at the corner
+and at 125 C, and gave a residual of 0.272 LSB (N = 10), a lock time of
+5.04 us (N = 8), a phase margin of 66.49 deg (N = 8), a drift margin of
+271.5 mV (N = 8; 271.5 to 282.5 mV over N) and a random jitter of 4.74 ps
+(estimate from .noise and impulse sensitivity: ring control 3.94 ps, ring
+1.72 ps of which white 1.47 ps and flicker 0.91 ps against a bound of
+3.66 ps, filter resistor 1.35 ps, bias 1.04 ps, pump 1.00 ps, divider
+0.051 ps, reference 0.0045 ps), in 2565 CPU seconds. With the run at bcs
+against slow (section above), every model row is met at both passive
+crossings, and ``passive_crossings`` has left ``signoff/pending``.
+
+Reference source impedance in the comparator bench
+--------------------------------------------------
+
+With the shortened windows, the sampler fault's copy (the patch
+``tests/faults/sampler_clk4_retime_on_clk0.patch`` applied to a copy of the
+tree) stopped at typical with ngspice's "timestep too small" at 70 ns on
+``ref_mid``, the node between the reference's two pad buffers, while the
+clean deck ran through. The first buffer was driven straight from an ideal
+pulse source, so its input moved in 50 ps with no source impedance, and
+``ref_mid`` carried only 2 fF. The bench now drives the first buffer
+through about 1 kOhm of kit rppd (a pad's series resistor) and gives
+``ref_mid`` 10 fF of kit wire capacitance, about 100 um of wire; the ring,
+its control and the counter are unchanged. On the saved failing deck, each
+change alone ran through. With both, ``signoff sim -j 1 signoff/ruban.toml
+comparator --corner CORNER`` (six runs side by side beside a direct loop
+run, schematic, deck of this change on commit 528369c):
+
+=========  ====  ==========  ==========  =====================  =====================  =======
+Corner     Code  vctrl (mV)  Ring (MHz)  count_error, clean     count_error, fault     CPU (s)
+=========  ====  ==========  ==========  =====================  =====================  =======
+typical    110   615.28      405.69      1 LSB, 2 of 11 off     8 LSB, Q -7 to 8       727
+slow       148   600.0       405.24      1 LSB, 2 of 11 off     9 LSB, Q -7 to 9       510
+fast       71    560.4       405.30      1 LSB, 2 of 11 off     8 LSB, Q -7 to 8       806
+=========  ====  ==========  ==========  =====================  =====================  =======
+
+CPU is the clean run's. The row is met at every corner and the fault's copy
+misses it by 7 to 8 LSB at every corner. ``method=gear`` also ran the
+failing deck through, at about 1.9 times the CPU, and was not taken.
