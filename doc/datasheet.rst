@@ -334,7 +334,7 @@ Specification rows
 
 Every row of the specification with its limit and its figure at each corner.
 The figures of the analog core and of the logic bench are from the whole run
-of ``.ci/run`` on a clean clone of commit 61bb17e, beside one busy core, whose
+of ``.ci/run`` on a clean clone of commit dd84e04, beside one busy core, whose
 ``signoff run signoff/ruban.toml`` ran each bench named in the last column at
 every corner of its row. A row judged at one corner only, or at a crossing,
 has its figure in that corner's column. Nothing is drawn yet, so no figure of
@@ -433,7 +433,7 @@ corners in the typical column.
    * - count_error
      - at most 1 LSB
      - 1
-     - not measured
+     - 1
      - 1
      - schematic
      - comparator
@@ -579,36 +579,34 @@ corners in the typical column.
      - flow
    * - reference_spur (stretch)
      - at most -35 dBc
-     - -103.1
-     - -108.0
-     - -101.6
+     - -103.8
+     - -103.6
+     - -100.1
      - schematic
      - pump
    * - supply_jitter (stretch)
      - at most 40 ps peak to peak
-     - 317.5 (missed)
-     - 551.8 (missed)
-     - 245.9 (missed)
+     - 45.01 (missed)
+     - 48.34 (missed)
+     - 42.86 (missed)
      - schematic
      - supply
 
 The crossings are ss, 1.14 V, -40 C in the slow column and ff, 1.26 V,
 125 C in the fast column. Units are those of the limit. The two stretch rows
-gate nothing and are not in the table; in the same whole run ``reference_spur``
-was -103.8, -103.6 and -100.1 dBc at typical, slow and fast (at most -35 dBc),
-and ``supply_jitter`` 45.01, 48.34 and 42.86 ps peak to peak (at most 40 ps,
-missed; section Reference spur and supply ripple below).
+gate nothing; they are printed with their figures from the same whole run
+(section Reference spur and supply ripple below).
 
 Power and area
 --------------
 
-The analog core draws 6.4 mW at typical at 600 MHz and N = 12, from the
+The analog core draws 7.95 mW at typical at 600 MHz and N = 12, from the
 supply current of the loop bench's ten cycles in lock (schematic, whole run
-at commit d9dadc8), against 14 mW. Of this, the ring draws 2.91 mW and its
-control 0.22 mW in band 4 at fine code 16 and vctrl = 0.6 V (584.8 MHz,
-``ring`` bench, same run). The sixteen buffers, the divider, the sampler and
-the bias with detector and pump are not measured one by one, and together
-draw the remaining 3.3 mW.
+at commit dd84e04), against 14 mW. Of this, the ring draws 1.68 mW and its
+control 0.75 mW in band 4 at fine code 16 and vctrl = 0.6 V (``ring``
+bench, same run). The sixteen buffers, the divider, the sampler and the bias
+with detector and pump are not measured one by one, and together draw the
+rest.
 
 Nothing is drawn yet, so the analog areas below are estimates from the
 schematic netlists (``make area`` at commit ccc35ec). Each counts a
@@ -682,7 +680,7 @@ Plots
 
 The three plots are written by ``python3 -m ruban.plots`` from the ``ring``
 bench at typical, slow and fast and the ``model`` bench at typical in the
-whole run of ``.ci/run`` at commit 09544ec, on the schematic. ``make plots``
+whole run of ``.ci/run`` at commit dd84e04, on the schematic. ``make plots``
 runs the same benches with ``signoff sim -j 1`` and writes them again.
 
 .. figure:: img/tuning.png
@@ -709,13 +707,14 @@ Ring tuning
 
 The ``ring`` bench holds ring, ring control, bias and the sixteen buffers
 with the core's own loads, and steps band ends, fine codes and vctrl in two
-transients run side by side, beside four short runs that each release one
-ring from a latched state (bands 0 and 7, each from both latched states). Frequencies are at vctrl = 0.6 V and are read only where the
+transients, then runs four short transients that each release one ring from
+a latched state (bands 0 and 7, each from both latched states), one run
+after another. Frequencies are at vctrl = 0.6 V and are read only where the
 node pair swings from rail to rail. The gain is taken in band 4 at fine code
 16 over vctrl = 0.35 to 0.85 V, the supply sensitivity there from the supply
 stepped 25 mV either way, and the step from fine code 15 to 16 in units of
 the band's mean step. All figures are from the whole run of ``.ci/run`` at
-commit 09544ec (``signoff run``, schematic), the crossings from its ``at``
+commit dd84e04 (``signoff run``, schematic), the crossings from its ``at``
 rows.
 
 .. list-table::
@@ -795,17 +794,18 @@ at most 1.25 % from its 27 C frequency over -40 to 125 C at the codes nearest
 notes, full-swing current-fed ring). With the passives at bcs against slow
 and at wcs against fast, at both temperatures, the least fine range is 25.7
 to 28.43 %, the least overlap 57.34 to 78.17 % and the gain 0.243 to
-0.410 f_out per volt, with no start failure (``python3 -m ruban.ring`` with
-``--res`` and ``--cap`` at commit 0d3b69a, schematic).
+0.410 f_out per volt, with no start failure; band 0 starts at 205.0 to
+262.4 MHz and band 7 ends at 775.1 to 902.5 MHz, and the supply sensitivity
+is 0.063 to 0.095 per volt (``python3 -m ruban.ring`` with ``--res`` and
+``--cap`` on a clean clone of commit dd84e04, schematic; design notes, ring
+and phases at every crossing).
 
 Closed loop on transistors
 --------------------------
 
-The loop bench uses the two-run split. Its figures are from ``signoff sim
-signoff/ruban.toml loop --corner typical,slow,fast`` on the current-fed ring
-(schematic, the three corners side by side; design notes, CI time on the
-current-fed ring). The codes come from the phases bench's search at the
-corner. Settling at N = 8 from a 0.5 ns phase step, with ring and divider
+The loop bench uses the two-run split. Its figures are from the whole run of
+``.ci/run`` at commit dd84e04 (schematic). The codes come from the phases
+bench's search at the corner. Settling at N = 8 from a 0.5 ns phase step, with ring and divider
 behavioural and fitted at the corner:
 
 .. list-table::
@@ -841,7 +841,12 @@ with the detector off, each continuing from the last one's node voltages,
 until its drift over the ten cycles is within 3e-4. A probe then places the
 reference about 75 ps ahead of the first feedback edge. The error is the
 detector's phase error at the first and the tenth reference edge, and the end
-error the largest over the last five.
+error the largest over the last five. The correction sign compares the sum of
+the run's errors with the charge that the filter's capacitors gained over the
+run, C1 times the move of vc1 plus C2 times the move of vctrl, from the run's
+start and end states (design notes, correction sign from the filter's
+charge); vctrl's own change between the first and the last reference edge is
+shown beside it.
 
 .. list-table::
    :header-rows: 1
@@ -854,6 +859,8 @@ error the largest over the last five.
      - Error, first to tenth (ps)
      - End error (ps)
      - vctrl change (mV)
+     - vc1 change (mV)
+     - Filter charge (fC)
      - Correction sign
    * - typical
      - 185
@@ -863,6 +870,8 @@ error the largest over the last five.
      - 70.6 to -29.5
      - 29.5
      - 0.085
+     - 0.219
+     - 5.45
      - +1
    * - slow
      - 231
@@ -872,7 +881,9 @@ error the largest over the last five.
      - 75.7 to -51.3
      - 51.3
      - -0.38
-     - -1
+     - 0.191
+     - 4.71
+     - +1
    * - fast
      - 145
      - 4
@@ -881,30 +892,34 @@ error the largest over the last five.
      - 72.1 to -24.5
      - 24.5
      - 0.087
+     - 0.215
+     - 4.82
      - +1
 
-At slow the correction sign is -1, against the row's +1: the ten cycles
-start with the ring 185 ppm fast while the open band plates still charge
-(``signoff/pending``). The lock chain starts at the search's vctrl and
-relative gain (0.376, 0.277 and 0.428 per volt at typical, slow and fast).
-The bench's CPU was 2553 s at typical, 1954 s at slow and 2707 s at fast.
+At every corner the charge that the filter's capacitors gained over the ten
+cycles has the sign of the summed errors, so the correction sign is +1. At
+slow vctrl itself ended 0.38 mV lower, from the proportional step of the last
+pump pulse, while vc1 rose by 0.191 mV (design notes, correction sign from
+the filter's charge). The ten cycles at slow start with the ring 185 ppm fast
+while the open band plates still charge. The lock chain starts at the
+search's vctrl and relative gain (0.376, 0.277 and 0.428 per volt at typical,
+slow and fast). The bench's CPU in the whole run was 3171 s at typical,
+2365 s at slow and 3413 s at fast, beside the other benches.
 
 Direct run
 ~~~~~~~~~~
 
-The direct run below is of the first ring, with its diode loads. Neither
-``make loop-direct`` nor ``make loop-direct-default`` has been run on the
-current-fed ring, so the model's error against a whole transistor loop is
-not known for it; the loop bench's split run gives its settling figures.
-
-The direct run has every block on transistors: 100 reference cycles at N = 8
-from a phase step with the reference about 0.5 ns ahead of feedback, at
+The direct run has every block on transistors: 101 reference cycles at N = 8
+from a phase step with the reference about 0.48 ns ahead of feedback, at
 typical (schematic), on a ring settled by the same warm-up runs as the ten
-cycles in lock. It was run with ngspice's default truncation control (``make
-loop-direct-default``) at commit 1695a71, at code 74 (band 2, fine code 10).
+cycles in lock. On the current-fed ring it was run with ngspice's default
+truncation control (``make loop-direct-default``) on a clean clone of commit
+528369c, whose circuits and loop bench are those of commit dd84e04, at code
+108 (band 3, fine code 12), starting 40 ppm off target after three warm-ups.
 The model's run on the same fit and step is the behavioural settling run of
-the loop bench. The whole command, with the ring bench, the fit, the warm-ups,
-the main run and the model's run, took 4746 CPU seconds.
+the loop bench. The whole command, with the ring bench, the fit, the
+warm-ups, the main run and the model's run, took 6862 CPU seconds and 8786 s
+of wall time beside a whole run of ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -913,40 +928,47 @@ the main run and the model's run, took 4746 CPU seconds.
      - Transistors
      - Model
    * - First error (ps)
-     - 476.1
+     - 475.8
      - 458.2
    * - Cycles within 100 ps (of 101)
      - 95
      - 95
+   * - First cycle below zero
+     - 8
+     - 10
    * - Largest undershoot (ps)
-     - -54.6
-     - -44.3
+     - -70.5
+     - -42.9
    * - Static phase, last 64 cycles (ps)
-     - -24.3
-     - -12.2
+     - -33.1
+     - -10.8
+   * - Error over the last 15 cycles (ps)
+     - -26.6 to -23.3
+     - -6.1 to -2.8
    * - Largest count error, last 64 cycles (LSB)
      - 0
      - not in the model
    * - Power (mW)
-     - 5.52
+     - 7.26
      - not in the model
 
-The model differs from the transistors by at most 23.9 ps, 5.0 % of the step,
-at the second cycle. Both cross zero near the ninth cycle. Over the last 15
-cycles the transistor loop lies between -19.3 and -16.6 ps and still moves
-toward zero, the model between -6.1 and -5.4 ps. The static phase is the mean
-over the last 64 cycles, so it includes the transistor loop's slow approach,
-and under default truncation it is less exact than in the settling run, whose
-first runs at default truncation ended tens of ps off (design notes, False
-static phase).
+The model differs from the transistors by at most 34.7 ps, 7.3 % of the
+step, at the tenth cycle, against the 20 % of ``model_agreement``. The
+transistor loop turns faster and undershoots further than the model, and
+ends about 20 ps below it, still moving toward zero. The static phase is the
+mean over the last 64 cycles, so it includes that slow approach, and under
+default truncation it is less exact than in the settling run, whose first
+runs at default truncation ended tens of ps off (design notes, False static
+phase); the split run's static phase at typical is 6.5 ps.
 
 ``make loop-direct`` runs the same deck with the settling run's truncation
-control (``trtol=1 reltol=1e-4``). On the first ring, before the ring's bias
-and control were repaired for temperature, a copy of its deck cut at 126 ns
-put the whole run near 7.7 CPU hours, past its six-hour time-out, and it has
-no result. It has not been run on the present ring. The first ring's run at
-default truncation gave 94 of 101 cycles within 100 ps, -6.0 ps of static
-phase and 11.6 % from the model.
+control (``trtol=1 reltol=1e-4``). It has no result on the current-fed ring:
+it was started once on the same clone and stopped in its first warm-up, so
+that the default-truncation run could finish beside the whole run. On the
+first ring a copy of its deck cut at 126 ns put the whole run near 7.7 CPU
+hours, past its six-hour time-out. The first ring's run at default
+truncation (commit 1695a71, 4746 CPU seconds) gave 95 of 101 cycles within
+100 ps, -24.3 ps of static phase and 5.0 % from the model.
 
 Reference spur and supply ripple
 --------------------------------
@@ -962,9 +984,11 @@ ring, its control, bias and buffers with their next stages at 600 MHz, with
 decoupling capacitor, since the core has none. The ring's edge modulation is
 shaped by the loop's error transfer 1 - H at N = 12, from this bench's own
 pump current, filter and ring gain, and the phase buffer's delay modulation
-is added unshaped. Figures are from ``signoff sim -j 1 signoff/ruban.toml
-pump`` and ``signoff sim -j 1 signoff/ruban.toml supply`` at each corner at
-commit 41c3810 (schematic).
+is added unshaped. The table below is of the first ring, with its diode
+loads, from ``signoff sim -j 1 signoff/ruban.toml pump`` and ``signoff sim
+-j 1 signoff/ruban.toml supply`` at each corner at commit 41c3810
+(schematic); the current-fed ring's figures are in the specification rows
+above.
 
 .. list-table::
    :header-rows: 1
@@ -1038,26 +1062,31 @@ commit 41c3810 (schematic).
      - 528
      - 564
 
-The spur meets the specification's -35 dBc at every corner. The supply
-jitter is 6 to 14 times the specification's 40 ps, because the ring's
-frequency follows its supply almost one for one in relative terms and 10 MHz
-lies above the loop's bandwidth, where the error transfer peaks a little
-above 1. Both are noiseless schematic figures.
+The spur meets the specification's -35 dBc at every corner on both rings.
+On the first ring the supply jitter was 6 to 14 times the specification's
+40 ps, because that ring's frequency followed its supply almost one for one
+in relative terms and 10 MHz lies above the loop's bandwidth, where the
+error transfer peaks a little above 1. The current-fed ring's frequency
+moves about a tenth as much as its supply, and its supply jitter is within
+about 9 ps of the 40 ps (specification rows above). Both are noiseless
+schematic figures.
 
 Other benches
 -------------
 
 The counting comparator (``comparator`` bench, ring, buffers, divider and
 sampler on transistors, Q from the controller's fcomp under Icarus against the
-phase edges counted in the waveform over 20 windows at N = 8) gave a largest
-count error of 1 LSB at typical in the whole run at commit 09544ec, and
-1 LSB at fast in ``signoff sim signoff/ruban.toml comparator --corner fast``
-with the deck's start state mended (design notes, whole run on the
-current-fed ring). At slow the transistor run stops with a time step too small at a reference edge, so the row is not measured there (``signoff/pending``).
+phase edges counted in the waveform over 11 windows 0.875 phase step apart
+at N = 8) gave a largest count error of 1 LSB at typical, slow and fast in
+the whole run at commit dd84e04. At slow it ran through once the bench
+carried a wire load between the reference's two pad buffers, and the first
+buffer is driven through about 1 kOhm of kit rppd as from a pad (design
+notes, comparator at slow, mended, and reference source impedance in the
+comparator bench).
 
 The model bench fits every block at the corner and runs cold starts for N = 8
 to 12 on the behavioural loop with the controller's RTL. In the whole run of
-``.ci/run`` at commit 09544ec (schematic fits) it gave:
+``.ci/run`` at commit dd84e04 (schematic fits) it gave:
 
 .. list-table:: Model bench, worst of N = 8 to 12
    :header-rows: 1
@@ -1067,39 +1096,44 @@ to 12 on the behavioural loop with the controller's RTL. In the whole run of
      - Slow
      - Fast
    * - Residual after acquisition (LSB)
-     - 0.30
-     - 0.30
-     - 0.29
+     - 0.22
+     - 0.86
+     - 0.35
    * - Cold start to lock (us)
-     - 4.76
-     - 5.46
-     - 5.02
+     - 4.92
+     - 5.14
+     - 5.10
    * - Phase margin (degrees)
      - 65.9
      - 65.5
      - 65.8
    * - Drift margin (mV)
-     - 294.9
-     - not measured
-     - 287.8
+     - 293.7
+     - 217.7
+     - 285.2
    * - Random jitter, estimate (ps)
      - 4.32
-     - 5.34
+     - 5.32
      - 3.93
 
-At slow the acquisition at N = 11 with the ring fitted at -40 C ends in
-cal_fail, so the drift margin there has no figure (design notes, whole run
-on the current-fed ring). The random jitter is an estimate from .noise and
-impulse sensitivity, shaped by the fitted loop at N = 12. At typical the ring
-control gives 3.49 ps, the ring 1.58 ps (its flicker through threshold
-sensitivity 0.96 ps, against a bound of 3.30 ps), the filter resistor
-1.31 ps, the pump 1.10 ps, the bias 1.04 ps, the divider path 0.064 ps and
-the reference path 0.007 ps.
+The random jitter is an estimate from .noise and impulse sensitivity, shaped
+by the fitted loop at N = 12. At typical the ring control gives 3.48 ps,
+the ring 1.58 ps (its flicker through threshold sensitivity 0.96 ps,
+against a bound of 3.30 ps), the filter resistor 1.31 ps, the pump
+1.10 ps, the bias 1.04 ps, the divider path 0.064 ps and the
+reference path 0.007 ps. With the passives at bcs against slow and at wcs
+against fast every model row is met (design notes, model bench at the
+passive crossings, and model bench with the passives at wcs against fast).
 
 The phases bench gave 20.35 ps of spacing error at slow (mean 9.59 ps plus
 three times 3.59 ps over 30 mismatch samples, same run), against 10 ps. The
 ring crosses at 6.7 mV/ps there, and the phase buffers' delay spread sets the
 rest (design notes, phase buffer delay mismatch on the full-swing ring).
+Without mismatch the spacing error is under 0.12 ps at ss, 1.14 V, -40 C,
+at ff, 1.26 V, 125 C and at the four passive crossings; over ten mismatch
+samples at each of these its mean is 6.46 to 10.35 ps, as at slow
+(``python3 -m ruban.phases`` on a clean clone of commit dd84e04, schematic;
+design notes, ring and phases at every crossing).
 
 The logic bench closes the controller around a behavioural ring on the ring
 bench's measured map, divider, sampler and analog loop in Icarus, and ran 36

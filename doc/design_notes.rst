@@ -3973,3 +3973,107 @@ fast       71    560.4       405.30      1 LSB, 2 of 11 off     8 LSB, Q -7 to 8
 CPU is the clean run's. The row is met at every corner and the fault's copy
 misses it by 7 to 8 LSB at every corner. ``method=gear`` also ran the
 failing deck through, at about 1.9 times the CPU, and was not taken.
+
+Whole run at commit dd84e04
+---------------------------
+
+The whole ``.ci/run`` on a clean clone of commit dd84e04, beside one busy
+core (``make loop-direct-default`` in another clone, one ngspice thread but
+for its first ring tuning on three), took 6861 s from start to its last
+line: the spec check 5134 s, the faults 1670 s, ``make test`` 419 passed in
+52 s. Against the whole run at commit 61bb17e (7333 s beside ``yes``), the
+spec check is 454 s shorter and the faults 36 s. The spec check printed FAIL
+(31 of 33 items): 31 of its 32 rows were met, ``phase_spacing`` was missed
+(20.35 ps, pending), and the 33rd item was the pending row ``lock_sign``,
+under which nothing failed. With the correction sign read
+from the filter's charge (section correction sign from the filter's charge)
+the ten transistor cycles gave +1 at every corner, and at slow the filter
+gained 4.707 fC (vc1 +0.191 mV) while vctrl itself ended 0.377 mV lower, from
+the last pump pulse's proportional step. The row has left
+``signoff/pending``; the verdict of this run with the row gone is not run
+here, and every other item of that run is unchanged by the removal.
+
+Every other figure of the spec check equals that of the whole run at commit
+61bb17e (ring, model, phases, pump, supply, flow and logic benches, whose
+circuits and decks did not change), and the comparator gave 1 LSB at every
+corner on its shortened windows. The benches' own CPU: loop 8949 s, model
+7703 s, ring 5621 s, supply 4262 s, phases 3829 s, comparator 2088 s for
+three corners (2365 s for two at 61bb17e), pump 1774 s, flow 890 s, logic
+57 s, 35173 s in all. The loop benches started 1033 to 1147 s in and ended
+at 3884 to 4950 s, the loop at fast taking 3803 s of wall time; the supply
+bench at fast ended the spec check at 5137 s. Every bench's wall time was
+under a third of its time-out in ``signoff/ruban.toml`` (largest share the
+loop at fast, 3803 s against 210 minutes). In the faults the filter fault
+reran the model at three corners in 1669 s (phase margin 27.3 to 30.2 deg
+against 55, caught), the sampler fault the comparator in 1526 s (count error
+8 to 9 LSB, caught) and the logic fault the logic bench in 63 s (12 failed
+checks, caught), side by side.
+
+That is 339 s under CI's limit of 7200 s here with one core busy, and still
+3.8 times the specification's aim of 30 minutes; ``ci_aim`` stays in
+``signoff/pending`` with this run's time.
+
+Ring and phases at every crossing
+---------------------------------
+
+On a clean clone of commit dd84e04 (schematic), ``python3 -m ruban.ring``
+and ``python3 -m ruban.phases`` ran once at each crossing, with the passives
+at bcs against slow and at wcs against fast by the project's ``--res`` and
+``--cap`` options (``signoff sim`` cannot set them, ``signoff/pending`` row
+``passive_sections``), six to seven runs side by side beside a direct loop
+run, 10667 CPU s for the ring and the first 50 phases runs. The ring bench:
+
+=================================  =======  =======  =======  ==========  ==========  ==========  =======  ==============
+Crossing                           fmin     fmax     Overlap  Fine range  Kvco        Supply      Start    Crossing slope
+                                   (MHz)    (MHz)    (%)      (%)         (f_out/V)   (1/V)       fails    (mV/ps)
+=================================  =======  =======  =======  ==========  ==========  ==========  =======  ==============
+ss, 1.14 V, 125 C, passives bcs    262.4    891.0    65.98    25.70       0.2432      0.0633      0        6.93
+ss, 1.14 V, -40 C, passives bcs    258.1    902.5    78.17    28.13       0.3862      0.0947      0        7.96
+ff, 1.26 V, -40 C, passives wcs    205.0    775.1    67.59    28.43       0.4102      0.0727      0        6.31
+ff, 1.26 V, 125 C, passives wcs    211.5    776.0    57.34    26.20       0.2704      0.0651      0        5.14
+=================================  =======  =======  =======  ==========  ==========  ==========  =======  ==============
+
+Every ring row (range, overlap, start, supply sensitivity) is met at the four
+passive crossings, with the fine range at least 25 % and Kvco at least 0.24
+f_out per volt. The phases bench, worst of the eight spacing errors from T/8
+at 600 MHz, without mismatch and over mismatch samples ``--seed`` 1 to 10:
+
+=================================  ===========  ==========  ==========  =============  ==============
+Crossing                           No mismatch  Mean (ps)   Sigma (ps)  Range (ps)     Crossing slope
+                                   (ps)                                                (mV/ps)
+=================================  ===========  ==========  ==========  =============  ==============
+ss, 1.14 V, -40 C                  0.110        10.28       2.98        5.32 to 16.70  7.83
+ff, 1.26 V, 125 C                  0.029        7.29        2.53        3.17 to 11.64  5.42
+ss, 1.14 V, 125 C, passives bcs    0.041        9.50        3.92        5.03 to 16.39  6.84
+ss, 1.14 V, -40 C, passives bcs    0.063        10.35       3.35        4.82 to 17.32  7.93
+ff, 1.26 V, -40 C, passives wcs    0.091        6.46        2.32        2.89 to 10.62  6.36
+ff, 1.26 V, 125 C, passives wcs    0.061        8.34        2.48        4.42 to 11.96  5.19
+=================================  ===========  ==========  ==========  =============  ==============
+
+The samples at ss, 1.14 V, -40 C and at ff, 1.26 V, 125 C seeds 1 to 4 gave
+the figures of commit 5974955 (section phases at the crossings) to the last
+digit. Without mismatch the spacing error stays under 0.12 ps at every
+crossing; with mismatch it spreads as at the slow corner (mean 9.59 ps,
+sigma 3.59 ps over 30 samples), from the phase buffers' delay spread that
+keeps ``phase_spacing`` in ``signoff/pending``; no crossing adds a failure
+of its own. The row ``crossings_once`` has left ``signoff/pending``.
+
+Direct run on the current-fed ring
+----------------------------------
+
+``make loop-direct-default`` (every block on transistors, 101 reference
+cycles at N = 8 from a 475.8 ps step, typical, default truncation control,
+clean clone of commit 528369c with the circuits and loop bench of commit
+dd84e04) took 6862 CPU seconds and 8786 s of wall time beside a whole run.
+It locked (95 of 101 cycles within 100 ps, as the model), with a count error
+of 0 over the last 64 cycles and 7.26 mW, and differed from the model by at
+most 34.7 ps, 7.3 % of the step, at the tenth cycle. The transistor loop
+crossed zero two cycles before the model and undershot to -70.5 ps against
+-42.9 ps, and its last 15 cycles lay between -26.6 and -23.3 ps, still
+rising, against -6.1 to -2.8 ps for the model. The mean of the last 64
+cycles, -33.1 ps, is not the static phase of the loop: under default
+truncation the settling run's first runs ended tens of ps off (section false
+static phase), and the split run's ten cycles in lock give 6.5 ps at
+typical. ``make loop-direct`` with ``trtol=1 reltol=1e-4`` was started on
+the same clone and stopped in its first warm-up, so that this run could end
+beside the whole run; it has no result on this ring (datasheet, direct run).

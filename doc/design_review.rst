@@ -439,12 +439,16 @@ kept".
      - low
      - Open. The comparator's windows in two halves saved only 9 % of wall
        time at typical and left a capture phase uncrossed at slow, so they
-       run as one again. The loop's warm-ups stay at eight periods while the
-       open band plates charge (design notes, whole run on the current-fed
-       ring).
+       run as one again. Its eleven windows 0.875 phase step apart and the
+       search's start code scaled by the process's ring speed took its CPU
+       from 862 to 727 s at typical (design notes, comparator bench
+       shortened for CI). The loop's warm-ups stay at eight periods while
+       the open band plates charge (design notes, whole run on the
+       current-fed ring).
      - The whole run's own time under ``ci_aim`` in ``signoff/pending``: the
-       spec check of the whole run at commit 09544ec took 5882 s beside one
-       busy core and two more single-thread runs.
+       whole run at commit dd84e04 took 6861 s beside one busy core, its
+       spec check 5134 s and its faults 1670 s (design notes, whole run at
+       commit dd84e04).
    * - R7
      - A whole ``.ci/run`` with more single-thread ngspice runs beside it
        ended with the ring bench at typical, at ss, 1.14 V, -40 C and at

@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures of the analog core come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks. The core is not drawn yet, so none of its figures comes from an extracted layout. The controller's timing and routing rows come from its routed layout (controller flow, below). Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The figures below come from the whole run of `.ci/run` on a clean clone of commit 61bb17e, beside one busy core, whose `signoff run signoff/ruban.toml` ran the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator`, `pump` and `supply` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` and `flow` benches once. Its spec check passed 29 of 32 items in 5588 s; the three others are in `signoff/pending`. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures of the analog core come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks. The core is not drawn yet, so none of its figures comes from an extracted layout. The controller's timing and routing rows come from its routed layout (controller flow, below). Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The figures below come from the whole run of `.ci/run` on a clean clone of commit dd84e04, beside one busy core, whose `signoff run signoff/ruban.toml` ran the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator`, `pump` and `supply` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` and `flow` benches once. Its spec check met 31 of the 32 rows in 5134 s, and missed `phase_spacing`, which is in `signoff/pending`; it failed on one more item, the pending row `lock_sign`, under which nothing failed, since the correction sign was +1 at every corner, and that row has left `signoff/pending` since. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
@@ -33,19 +33,19 @@ Figures of the analog core come from the schematic with estimated wire loads or 
 | band_overlap_hot | ≥ 30 %, fast at 125 °C | 71.46 % | schematic | `ring` bench, fast at 125 °C |
 | ring_start, ring_start_cold, ring_start_hot | 0 failures | 0 at every corner and both crossings | schematic | `ring` bench |
 | supply_sensitivity | ≤ 0.15 per V | 0.045 / 0.050 / 0.050 per V (0.086 at slow −40 °C, 0.035 at fast 125 °C) | schematic | `ring` bench |
-| count_error | ≤ 1 LSB | 1 / not measured / 1 LSB; at slow the transistor run stops with ngspice's time step too small at the reference's driver (open) | schematic | `comparator` bench |
+| count_error | ≤ 1 LSB | 1 / 1 / 1 LSB | schematic | `comparator` bench |
 | residual_error | ≤ 1 LSB | 0.22 / 0.86 / 0.35 LSB, worst of N = 8 to 12 | model | `model` bench |
 | lock_time | ≤ 10 µs | 4.92 / 5.14 / 5.10 µs, worst N | model | `model` bench |
 | drift_margin | ≥ 50 mV | 293.7 / 217.7 / 285.2 mV | model | `model` bench |
 | phase_margin | ≥ 55° | 65.9 / 65.5 / 65.8° | model | `model` bench |
-| random_jitter | ≤ 15 ps | 4.32 / 5.32 / 3.93 ps, an estimate from .noise and impulse sensitivity; at typical the ring control 3.49 ps, the ring 1.58 ps | model | `model` bench |
+| random_jitter | ≤ 15 ps | 4.32 / 5.32 / 3.93 ps, an estimate from .noise and impulse sensitivity; at typical the ring control 3.48 ps, the ring 1.58 ps | model | `model` bench |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `loop` bench |
 | lock | ≥ 64 cycles | 195 / 195 / 195 cycles | schematic, split run | `loop` bench |
 | static_phase_error | ≤ 40 ps | 6.5 / 4.4 / 3.1 ps | schematic, split run | `loop` bench |
 | model_agreement | ≤ 20 % | 2.4 / 5.9 / 2.7 % | schematic against model | `loop` bench |
 | power | ≤ 14 mW at typical | 7.95 mW at typical for the analog core, 9.27 mW with the controller's 1.32 mW in lock | schematic; controller from its routed layout and gate-level activity | `loop` bench (ten cycles at 600 MHz); controller from the `flow` bench |
 | lock_count | ≤ 1 LSB | 1 / 0 / 1 LSB | schematic, ten cycles started in lock | `loop` bench |
-| lock_sign | +1 | +1 / −1 (missed) / +1 | schematic, ten cycles started in lock | `loop` bench |
+| lock_sign | +1 | +1 / +1 / +1, from the charge that the filter's capacitors gained over the ten cycles | schematic, ten cycles started in lock | `loop` bench |
 | lock_hold | ≤ 100 ps | 29.5 / 51.3 / 24.5 ps | schematic, ten cycles started in lock | `loop` bench |
 | phase_spacing | ≤ 10 ps, 3σ, slow | 20.35 ps at slow (missed): mean 9.59 ps, σ 3.59 ps | schematic | `phases` bench, 30 samples |
 | logic_bench | 0 failures | 0 failures, 15 windows to the fine search at every N | RTL around the behavioural loop | `logic` bench |
@@ -59,15 +59,15 @@ Figures of the analog core come from the schematic with estimated wire loads or 
 
 The supply row is a stretch row and is missed by 3 to 8 ps. In the supply bench the ring's frequency moves 0.10 to 0.11 times as much as its supply in relative terms at 600 MHz, and 10 mV of ripple at 10 MHz moves its edges 34 ps peak to peak open loop; at 10 MHz the loop's error transfer is 1.12 to 1.13, so it adds a little instead of removing any. The first ring gave 246 to 552 ps there.
 
-The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. No direct run of the whole transistor loop (`make loop-direct`) has been made on the current-fed ring; the datasheet draft gives the first ring's.
+The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The whole transistor loop at typical, run once with ngspice's default truncation control (`make loop-direct-default`, 6862 CPU seconds, schematic, on the circuits of commit dd84e04), had 95 of 101 cycles within 100 ps after a 476 ps step, a count error of 0 and a mean error of −33 ps over its last 64 cycles, still moving toward zero and less exact under default truncation than the split run's 6.5 ps, and differed from the model by at most 7.3 % of the step; `make loop-direct`, with the settling run's truncation control, has no result on this ring (datasheet, direct run).
 
-Open items, with their reasons, are listed in `signoff/pending`. The largest are the phase spacing (20.35 ps against 10 ps, set by the phase buffers' delay spread, three recorded buffer attempts), the correction sign of the ten transistor cycles at slow, where the ring starts 185 ppm off while its open band plates still charge, the comparator at slow, whose transistor run stops with a time step too small, and the ring's layout.
+Open items, with their reasons, are listed in `signoff/pending`. The largest are the phase spacing (20.35 ps against 10 ps, set by the phase buffers' delay spread, three recorded buffer attempts) and the ring's layout.
 
 ## Getting started
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in `signoff/pending`.
 
-On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 33 minutes on three cores and 2553 CPU seconds, from `signoff sim signoff/ruban.toml loop --corner typical,slow,fast`, the three corners side by side, on the loop bench of commit a75e96f with its warm-ups then limited to four, of which typical took four):
+On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 41 minutes of wall time and 3107 CPU seconds on up to three cores, from `signoff sim signoff/ruban.toml loop --corner typical` on the loop bench of commit 3061131, whose loop bench and circuits are this one's, beside a model bench and six comparator runs; its chain took four warm-ups):
 
     make loop
 
@@ -75,11 +75,11 @@ The second does the same set-up and runs the project's tests:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with as many jobs as cores, every bench at normal priority, and then `make test`. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The spec check of the whole run at commit 61bb17e took 5588 s on 8 cores beside one busy core, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
+CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with as many jobs as cores, every bench at normal priority, and then `make test`. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit dd84e04 took 6861 s on 8 cores beside one busy core, its spec check 5134 s and its faults 1670 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
 
 ## Datasheet plots and area
 
-`make plots` runs the `ring` bench at typical, slow and fast and the `model` bench at typical (about 40 CPU minutes), then writes the datasheet's plots `doc/img/tuning.png`, `lock.png` and `phase_noise.png` with `python3 -m ruban.plots`; it installs matplotlib from `requirements-plots.txt` first. The committed plots come from the `ring` and `model` runs of the whole run of `.ci/run` at commit 09544ec on the schematic, written by `python3 -m ruban.plots` from that run's folder. `make area` estimates each analog block's area from its netlist until the block is drawn (about 0.060 mm² for the core at commit ccc35ec, more than half of it the loop filter's capacitors); the datasheet gives the rule and the table.
+`make plots` runs the `ring` bench at typical, slow and fast and the `model` bench at typical (about 40 CPU minutes), then writes the datasheet's plots `doc/img/tuning.png`, `lock.png` and `phase_noise.png` with `python3 -m ruban.plots`; it installs matplotlib from `requirements-plots.txt` first. The committed plots come from the `ring` and `model` runs of the whole run of `.ci/run` at commit dd84e04 on the schematic, written by `python3 -m ruban.plots` from that run's folder. `make area` estimates each analog block's area from its netlist until the block is drawn (about 0.060 mm² for the core at commit ccc35ec, more than half of it the loop filter's capacitors); the datasheet gives the rule and the table.
 
 ## Controller flow
 
