@@ -28,7 +28,8 @@ DECK = sim.ROOT / "bench" / "comparator.sp"
 REFERENCE = 50e6
 DIVIDE = 8
 # eleven windows 0.875 step apart sample every phase position at least once
-# and cross both capture phases; twenty at 0.45 step took 45 % more of the run
+# and cross both capture phases; twenty at 0.45 step ran 20/11 times the windows'
+# simulated time
 OFFSET_STEPS = 0.875
 WINDOWS = 11
 # words are read where the controller's flops take them, just before the next edge
