@@ -309,7 +309,9 @@ hand-over edge, so its first output edge comes exactly N ring cycles later.
 Every entry to acquisition holds vctrl and vc1 at vmid for 64 reference
 cycles before the first window is used. The reset values of the two waits and
 this hold cover the bias start (1 us), the ring start (200 ns) and the hold's
-settling for any reference up to 100 MHz.
+settling for any reference up to 100 MHz. Release rst_n, or set enable, only
+once vdd is within its operating range, because the bias's start-up bypass is
+timed from the fall of pd.
 
 In tracking, lock is set once 32 windows in a row keep the sampled phase
 within one step of where it settled and the sum of the last four Q is within
@@ -496,7 +498,7 @@ corners in the typical column.
    * - lock_sign
      - +1
      - +1
-     - -1 (missed)
+     - +1
      - +1
      - schematic, ten cycles in lock
      - loop
