@@ -517,20 +517,21 @@ def model_error(errors, model_errors):
     return 100 * float(np.max(difference)) / abs(errors[0])
 
 
-def correction_sign(errors, charge):
+def correction_sign(errors, charge, rest=0.0):
     """+1 where the filter's stored charge moved as the pump's net charge over the run says it must.
 
-    A lagging feedback edge (positive error) pumps up, so the charge that the
-    filter's capacitors gain from the run's start to its end, after its last
-    pulse, must have the sign of the sum of the errors. vctrl at one instant
-    does not serve: about 19 ns after a pulse it still holds a third of that
-    pulse's step on the small capacitor (R C2 near 19 ns at typical), which is
-    larger than the ten cycles' net change.
+    The pump gives no net charge at the offset rest where the loop rests
+    (the static phase), and up charge where fb lags that, so the charge that
+    the filter's capacitors gain from the run's start to its end, after its
+    last pulse, must have the sign of the summed errors less rest. vctrl at
+    one instant does not serve: about 19 ns after a pulse it still holds a
+    third of that pulse's step on the small capacitor (R C2 near 19 ns at
+    typical), which is larger than the ten cycles' net change.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.size < 2 or not np.all(np.isfinite(errors)) or not np.isfinite(charge):
-        raise measure.MeasurementError("the correction needs two finite errors and a finite filter charge")
-    pumped = float(np.sum(errors))
+    if errors.size < 2 or not np.all(np.isfinite(errors)) or not (np.isfinite(charge) and np.isfinite(rest)):
+        raise measure.MeasurementError("the correction needs two finite errors, a finite filter charge and rest")
+    pumped = float(np.sum(errors - rest))
     if pumped == 0 or charge == 0:
         raise measure.MeasurementError("no net pump charge or no filter charge to judge")
     return float(np.sign(pumped) * np.sign(charge))
@@ -657,7 +658,7 @@ def main(argv=None):
         for lead, (lock_errors, counts, change, _, moves) in zip(leads, runs):
             prefix = "lock" if lead > 0 else "lock_lag"
             charge = filter_charge(moves, filter_values["c1_f"], c2)
-            signs.append(correction_sign(lock_errors, charge))
+            signs.append(correction_sign(lock_errors, charge, static))
             figures[f"{prefix}_vc1_change_mv"] = moves[0] * 1e3
             figures[f"{prefix}_filter_charge_fc"] = charge * 1e15
             figures[f"{prefix}_windows"] = len(counts)

@@ -107,6 +107,18 @@ def test_correction_sign_follows_the_pump_charge():
     assert loop.correction_sign(np.array([50e-12, -10e-12, -60e-12, 500e-12]), -1e-15) == -1
 
 
+def test_correction_sign_counts_the_errors_from_where_the_loop_rests():
+    # the ten cycles at slow (whole run at commit b2132e6): the errors sum below zero, but the
+    # loop rests at -32.6 ps, so the pump gave net up charge and the filter gained 5.79 fC
+    errors = 1e-12 * np.array([77.15, 60.94, 39.76, 18.16, -2.16, -22.79, -36.55, -47.08, -54.44, -61.38, -64.49])
+    assert np.sum(errors) < 0
+    assert loop.correction_sign(errors, 5.79e-15) == -1
+    assert loop.correction_sign(errors, 5.79e-15, -32.6e-12) == 1
+    assert loop.correction_sign(errors, -5.79e-15, -32.6e-12) == -1
+    # a resting point above every error turns the expected charge down
+    assert loop.correction_sign(errors, -5.79e-15, 80e-12) == 1
+
+
 def test_filter_moves_from_start_and_end_states():
     start = "* saved\n.ic v(vctrl) = 0.600\n.ic v(xcore.vc1) = 0.600\n.ic v(xcore.p0) = 1.1\n"
     end = ".ic v(vctrl) = 0.5996\n.ic v(xcore.vc1) = 6.001e-01\n"
@@ -141,6 +153,11 @@ def test_correction_sign_refuses_what_it_cannot_judge():
         loop.correction_sign(np.array([50e-12, 20e-12]), 0.0)
     with pytest.raises(MeasurementError):
         loop.correction_sign(np.array([50e-12, 20e-12]), np.inf)
+    with pytest.raises(MeasurementError):
+        loop.correction_sign(np.array([50e-12, 20e-12]), 1e-15, np.nan)
+    with pytest.raises(MeasurementError):
+        # errors of 2**-36 and 2**-38 s sum exactly to zero about their mean
+        loop.correction_sign(np.array([2.0 ** -36, 2.0 ** -38]), 1e-15, (2.0 ** -36 + 2.0 ** -38) / 2)
 
 
 def test_model_error_is_the_largest_difference_in_percent_of_the_step():
