@@ -1,5 +1,5 @@
 ruban loop on transistors, started in lock
-* parameters from ruban.loop: ndiv, code, f_ref, vstart, running, t_release, t_enable, t_ref, tstop, step
+* parameters from ruban.loop: ndiv, code, vstart, running, t_release, t_enable, t_ref, tstop, step
 * the analog core is spice/pll_core.spice, the code and control are tied off
 
 .include pll_core.spice
@@ -51,22 +51,11 @@ xenable pfd_en enable_bar vdd 0 sg13g2_inv_1
 * continues from a saved state starts with the divider running
 vrestart restart_bar 0 pwl(0 {vdd*running} {t_release} {vdd*running} {t_release + 50p} {vdd})
 xrestart div_rst restart_bar vdd 0 sg13g2_inv_1
-* fb is low while the divider is held; without this guess the operating point
-* at slow failed once fb carried the controller's input
-.nodeset v(fb)=0
 
 vcore vdd_core 0 {vdd}
 xcore vdd_core 0 ref pd hold pfd_en div_rst b0 b1 b2 b3 b4 b5 b6 n0 n1 n2 n3 n4 nd0 nd1 nd2 nd3
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 s4 s5 s6 s7 k0 k1 k2 k3 k4 k5 j0 j1 j2 j3 j4 j5
 + fb vctrl pll_core
-
-* the controller's fb input, the largest load that the datasheet allows on fb
-* outside the core: one gate and 5 fF of wire. The gate's output carries 1 fF
-* of the cell's own wiring; with its junctions alone a sweep at fast hit NaN
-xfb_n fb_sensed fb 0 0 sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
-xfb_p fb_sensed fb vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
-xfb_wire fb 0 cparasitic c=5f
-xfb_inner fb_sensed 0 cparasitic c=1f
 
 * phy clock inputs on the eight phases
 .subckt phy_clock in vdd vss
@@ -89,7 +78,7 @@ xphy7 ph7 vdd 0 phy_clock
 
 * only what the measurement reads is kept: a 2 us run of the whole core would
 * otherwise hold every node, several GB
-.save v(ref) v(fb) v(vctrl) v(xcore.vc1) i(vcore) v(ph0) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
+.save v(ref) v(fb) v(vctrl) i(vcore) v(ph0) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 + v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(j0) v(j1) v(j2) v(j3) v(j4) v(j5)
 
 .tran 10p {tstop} 0 {step}
@@ -97,7 +86,6 @@ xphy7 ph7 vdd 0 phy_clock
 .control
 run
 wrdata edges.txt v(ref) v(fb) v(vctrl) i(vcore) v(ph0)
-wrdata filter.txt v(vctrl) v(xcore.vc1)
 wrdata words.txt v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 + v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(j0) v(j1) v(j2) v(j3) v(j4) v(j5)
 wrnodev final.ic
