@@ -4077,3 +4077,92 @@ static phase), and the split run's ten cycles in lock give 6.5 ps at
 typical. ``make loop-direct`` with ``trtol=1 reltol=1e-4`` was started on
 the same clone and stopped in its first warm-up, so that this run could end
 beside the whole run; it has no result on this ring (datasheet, direct run).
+
+Static phase of the transistor core
+-----------------------------------
+
+The loop bench takes ``static_phase_ps`` from the settling run, 6.5, 4.4 and
+3.1 ps at typical, slow and fast (whole run at commit dd84e04). There a
+behavioural divider drives the detector's fb input through two kit inv_2. In
+the core that input is the TSPC divider's own output node, which also leaves
+the core for the controller's watchdog. With the controller's input on fb its
+edge at the detector rose from 20 to 80 % in 137 ps at typical and 200 ps at
+slow, against 62 and 89 ps for the reference through a kit inv_2 and inv_4
+and 20 fF of wire, and the detector's delay from each input grows with that
+input's transition time. The loop therefore rests with fb's half-supply
+crossing ahead of the reference's. The ten cycles in lock show ten cycles of
+error, not where the loop rests, so neither run showed it.
+
+Commit b2132e6 added a sweep to the loop bench, run beside the ten cycles
+from the same settled ring at N = 12. The reference's period is 12 ps shorter
+than fb's, so the offset at the detector (fb less ref at half supply) walks up
+from about -140 ps, faster while the pump pulls the ring the same way. The
+pump's charge in each cycle is C1 times the move of vc1 plus C2 (with the ring
+control's input) times the move of vctrl between idle points half-way between
+reference edges, each averaged over three ring periods, with C1 and C2 from
+the filter's fit deck. The static phase is the offset at zero charge,
+interpolated between the two cycles on either side. The lock deck carried the
+controller's input (one gate, 0.42/0.13 um n and p, 5 fF of wire and 1 fF on
+the gate's output) in every run.
+
+=========  ===============  ==========================================
+Corner     Static phase     Run
+=========  ===============  ==========================================
+typical    -25.6 ps         ``signoff sim`` of the loop bench, twelve
+                            cycles, before the nodeset and the 1 fF
+slow       -32.6 ps         whole run at commit b2132e6 (-32.9 ps in
+                            a ``signoff sim`` without the 1 fF)
+fast       -15.5 ps         whole run at commit b2132e6
+=========  ===============  ==========================================
+
+Every figure is within the 40 ps of ``static_phase_error``, fb leading. The
+sweep is not kept yet: commit 641b237 reverts it with the commit after it,
+for the reasons below. The failures met on the way:
+
+Operating point at slow
+   With the load on fb the first warm-up's operating point at slow failed
+   (timestep too small at the initial point), while either half of the load
+   alone converged. A nodeset of fb to 0 V, its level while the divider is
+   held, converged at every corner. A run that continues from a saved state
+   sets every node by .ic, which overrides the nodeset.
+
+NaN at fast
+   The first sweep at fast stopped at 189.5 ns with every node NaN, and
+   raising itl4 to 30 or 100 did not help. The load gate's output had only
+   its own junctions. With 1 fF there, as the gate's own cell wiring gives,
+   a copy of the same deck from the same state ran past that point to its
+   195 ns end, and so did the copy without the load. A reference period
+   rounded to 0.1 ps, or xmu = 0.45, also passed, so the failure rests on
+   one time point.
+
+Offset stalls once the charge turns
+   The first sweeps required the offset to rise in every cycle. Once the
+   charge turns positive the loop follows the shorter reference period, and
+   the offset stalled near +20 ps at typical and +11 ps at slow from the
+   seventh cycle on. Only the two cycles around zero charge need to rise,
+   and nine cycles cover them.
+
+Correction sign with fb ahead
+   In the whole run at commit b2132e6 the ten cycles at slow ran from 77.2
+   to -64.5 ps and summed to -92.9 ps while the filter gained 5.79 fC, so
+   ``lock_sign`` read -1. The pump gives no net charge at the resting offset
+   (-32.6 ps there), not at zero, and counted from it the errors sum
+   positive and the sign is +1. Commit 854f53a counts them so.
+
+Lock chain at typical
+   In the same run the chain at typical ended after five warm-ups 12 ppm
+   from target but with a drift of 338 ppm over the lock run, against its
+   own 300 ppm, and the bench failed. Successive 20 ns windows of one
+   warm-up differ by up to 250 ppm, and the restart into the fourth
+   warm-up moved the ring by about 120 ppm. A line fitted to six 20 ns
+   windows was tried on the runs' edges and not kept, since it moved the
+   figure both ways (the third warm-up at fast in the ``signoff sim`` run
+   from -192 to -455 ppm).
+
+CI time
+   That whole run, beside one busy core, was stopped after about 7400 s
+   with its spec check unfinished: the loop at fast took 5513 s of wall time
+   against 3803 s in the whole run at commit dd84e04, and the supply benches
+   started 5760 to 6720 s in. The sweep cannot land until the whole run
+   fits CI's 7200 s with it, which wants the chain's warm-ups shortened or
+   the sweep taken from a run that the chain already makes.

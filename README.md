@@ -41,7 +41,7 @@ Figures of the analog core come from the schematic with estimated wire loads or 
 | random_jitter | ≤ 15 ps | 4.32 / 5.32 / 3.93 ps, an estimate from .noise and impulse sensitivity; at typical the ring control 3.48 ps, the ring 1.58 ps | model | `model` bench |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `loop` bench |
 | lock | ≥ 64 cycles | 195 / 195 / 195 cycles | schematic, split run | `loop` bench |
-| static_phase_error | ≤ 40 ps | 6.5 / 4.4 / 3.1 ps | schematic, split run | `loop` bench |
+| static_phase_error | ≤ 40 ps | 6.5 / 4.4 / 3.1 ps, the settling run's, whose fb comes from kit inverters; the whole core rests at −25.6 / −32.6 / −15.5 ps with the controller's input on fb (design notes, static phase of the transistor core) | schematic, split run | `loop` bench |
 | model_agreement | ≤ 20 % | 2.4 / 5.9 / 2.7 % | schematic against model | `loop` bench |
 | power | ≤ 14 mW at typical | 7.95 mW at typical for the analog core, 9.27 mW with the controller's 1.32 mW in lock | schematic; controller from its routed layout and gate-level activity | `loop` bench (ten cycles at 600 MHz); controller from the `flow` bench |
 | lock_count | ≤ 1 LSB | 1 / 0 / 1 LSB | schematic, ten cycles started in lock | `loop` bench |
@@ -59,7 +59,7 @@ Figures of the analog core come from the schematic with estimated wire loads or 
 
 The supply row is a stretch row and is missed by 3 to 8 ps. In the supply bench the ring's frequency moves 0.10 to 0.11 times as much as its supply in relative terms at 600 MHz, and 10 mV of ripple at 10 MHz moves its edges 34 ps peak to peak open loop; at 10 MHz the loop's error transfer is 1.12 to 1.13, so it adds a little instead of removing any. The first ring gave 246 to 552 ps there.
 
-The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The whole transistor loop at typical, run once with ngspice's default truncation control (`make loop-direct-default`, 6862 CPU seconds, schematic, on the circuits of commit dd84e04), had 95 of 101 cycles within 100 ps after a 476 ps step, a count error of 0 and a mean error of −33 ps over its last 64 cycles, still moving toward zero and less exact under default truncation than the split run's 6.5 ps, and differed from the model by at most 7.3 % of the step; `make loop-direct`, with the settling run's truncation control, has no result on this ring (datasheet, direct run).
+The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The whole transistor loop at typical, run once with ngspice's default truncation control (`make loop-direct-default`, 6862 CPU seconds, schematic, on the circuits of commit dd84e04), had 95 of 101 cycles within 100 ps after a 476 ps step, a count error of 0 and a mean error of −33 ps over its last 64 cycles, still rising, and differed from the model by at most 7.3 % of the step; `make loop-direct`, with the settling run's truncation control, has no result on this ring (datasheet, direct run).
 
 Open items, with their reasons, are listed in `signoff/pending`. The largest are the phase spacing (20.35 ps against 10 ps, set by the phase buffers' delay spread, three recorded buffer attempts) and the ring's layout.
 
