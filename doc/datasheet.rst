@@ -95,7 +95,8 @@ are full CMOS swing.
      - 1.2 V supply and ground
    * - ref
      - in
-     - 50 MHz reference, CMOS
+     - 50 MHz reference, CMOS, with edges as a kit inv_4 gives through
+       20 fF of wire
    * - pd
      - in
      - power-down of the bias and everything it feeds, high active
@@ -127,7 +128,9 @@ are full CMOS swing.
        edge of ref
    * - fb
      - out
-     - divided clock at the detector
+     - divided clock, also the detector's input: the static phase error
+       holds with at most one gate (0.42/0.13 um n and p) and 5 fF on fb
+       outside the core
    * - vctrl
      - out
      - control voltage, for observation only
