@@ -848,9 +848,11 @@ reference's. A zero-charge sweep on the whole transistor core at N = 12, with
 the reference through a kit inv_2 and inv_4 and 20 fF of wire and the
 controller's input (one gate, 0.42/0.13 um n and p, and 5 fF) on fb, put the
 resting offset at -25.6, -32.6 and -15.5 ps at typical, slow and fast, fb
-leading, within the 40 ps of ``static_phase_error``. These come from the loop
-bench of commit b2132e6, which the project does not keep yet (design notes,
-static phase of the transistor core).
+leading, within the 40 ps of ``static_phase_error``. The slow and fast
+figures come from the whole run at commit b2132e6 and the typical one from a
+``signoff sim`` of an earlier version of that loop bench (schematic). The
+project does not keep that bench yet (design notes, static phase of the
+transistor core).
 
 Ten cycles on transistors at N = 12 start from a ring settled by warm-up runs
 with the detector off, each continuing from the last one's node voltages,
@@ -972,12 +974,9 @@ The model differs from the transistors by at most 34.7 ps, 7.3 % of the
 step, at the tenth cycle, against the 20 % of ``model_agreement``. The
 transistor loop turns faster and undershoots further than the model, and
 ends about 20 ps below it, still rising. The mean over the last 64 cycles
-includes that slow approach. The model's divider drives the detector through
-kit inverters, while in the core the divider's own output stage gives fb an
-edge about twice as slow as the reference's, so the core rests with fb
-ahead (design notes, static phase of the transistor core). This run's deck
-had no load on fb outside the core. The static phase error in the table of
-specification rows is the settling run's, whose fb comes from kit inverters.
+includes that slow approach. The model rests nearer zero than the core,
+which rests with fb ahead (section closed loop on transistors). This run's
+deck had no load on fb outside the core.
 
 ``make loop-direct`` runs the same deck with the settling run's truncation
 control (``trtol=1 reltol=1e-4``). It has no result on the current-fed ring:

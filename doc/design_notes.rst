@@ -4086,7 +4086,7 @@ The loop bench takes ``static_phase_ps`` from the settling run, 6.5, 4.4 and
 behavioural divider drives the detector's fb input through two kit inv_2. In
 the core that input is the TSPC divider's own output node, which also leaves
 the core for the controller's watchdog. With the controller's input on fb its
-edge at the detector rose from 20 to 80 % in 137 ps at typical and 200 ps at
+edge at the detector (the two ``signoff sim`` sweeps below) rose from 20 to 80 % in 137 ps at typical and 200 ps at
 slow, against 62 and 89 ps for the reference through a kit inv_2 and inv_4
 and 20 fF of wire, and the detector's delay from each input grows with that
 input's transition time. The loop therefore rests with fb's half-supply
