@@ -458,7 +458,7 @@ kept".
        short benches ran at nice 10 (design notes, short benches past their
        time-out).
      - medium
-     - ``.ci/run`` gives ``signoff run`` as many jobs as cores, every bench
+     - ``.ci/run`` gives ``signoff run`` one job more than cores, every bench
        runs at normal priority (the priority helpers are gone from
        ``ruban/sim.py``), and the time-outs in ``signoff/ruban.toml`` are 90
        minutes for ring and supply, 60 for phases, 45 for pump and flow, 165

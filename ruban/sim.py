@@ -4,11 +4,14 @@ import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
+
+from ruban import runcache
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ruban.limits.toml"
@@ -198,10 +201,65 @@ def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log"):
     """Run one deck in its own folder and return its log text.
 
     A non-zero exit, an ngspice error line or a time-out raises SimulationError.
+    A run whose deck and inputs equal one already kept in this build takes the
+    kept run's files instead (ruban.runcache); a failed run is never kept.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(extra_osdi))
+    init = spiceinit(extra_osdi)
+    cache = run_cache(folder)
+    if cache is None:
+        return simulate(deck_text, init, folder, timeout, log_name)
+
+    key = runcache.run_key(deck_text, init, folder, cache_roots(), simulator())
+    with cache.lock(key):
+        log = cache.restore(key, folder, log_name)
+        if log is not None:
+            (folder / ".spiceinit").write_text(init)
+            (folder / "deck.spice").write_text(deck_text)
+            return log
+        before = runcache.snapshot(folder)
+        log = simulate(deck_text, init, folder, timeout, log_name)
+        cache.keep(key, folder, before)
+        return log
+
+
+def run_cache(folder):
+    """Kept runs, or None where they are switched off or the folder holds other folders.
+
+    They lie outside the project, under the user's cache folder, so that the
+    copies of the project that signoff plants faults in share them without
+    copying them, and the project's own size stays that of its builds.
+    """
+    if os.environ.get("RUBAN_RUN_CACHE", "on") == "off":
+        return None
+    if any(path.is_dir() for path in Path(folder).iterdir()):
+        return None
+    place = os.environ.get("RUBAN_RUN_CACHE_DIR")
+    if not place:
+        place = Path(os.environ.get("XDG_CACHE_HOME") or Path.home() / ".cache") / "ruban" / "runs"
+    return runcache.Cache(Path(place))
+
+
+def simulator():
+    """The ngspice that runs the decks, a file whose content is part of each run's key."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise SimulationError("ngspice is not on PATH")
+    return Path(found)
+
+
+def cache_roots():
+    """Folders that differ between copies of the project, named by tag in a run's key."""
+    roots = [(ROOT, "@ROOT@")]
+    bench = os.environ.get("SIGNOFF_DIR")
+    if bench:
+        roots.append((Path(bench).resolve(), "@BENCH@"))
+    return roots
+
+
+def simulate(deck_text, init, folder, timeout, log_name):
+    (folder / ".spiceinit").write_text(init)
     deck = folder / "deck.spice"
     deck.write_text(deck_text)
     log = folder / log_name

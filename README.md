@@ -75,7 +75,7 @@ The second does the same set-up and runs the project's tests:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with as many jobs as cores, every bench at normal priority, and then `make test`. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit dd84e04 took 6861 s on 8 cores beside one busy core, its spec check 5134 s and its faults 1670 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
+CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with one job more than cores, so that each of the three planted faults gets three jobs and runs its corners side by side, every bench at normal priority, and then `make test`. A run of ngspice whose deck, inputs, model files and simulator equal those of one already made is taken from the kept runs (`ruban/runcache.py`) in place of simulating it again; they lie under `$XDG_CACHE_HOME/ruban/runs` (by default `~/.cache/ruban/runs`), outside the project, so the fault copies share them, and `RUBAN_RUN_CACHE=off` switches them off. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit dd84e04 took 6861 s on 8 cores beside one busy core, its spec check 5134 s and its faults 1670 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
 
 ## Datasheet plots and area
 
