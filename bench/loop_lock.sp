@@ -1,5 +1,5 @@
 ruban loop on transistors, started in lock
-* parameters from ruban.loop: ndiv, code, vstart, running, t_release, t_enable, t_ref, tstop, step
+* parameters from ruban.loop: ndiv, code, f_ref, vstart, running, t_release, t_enable, t_ref, tstop, step
 * the analog core is spice/pll_core.spice, the code and control are tied off
 
 .include pll_core.spice
@@ -57,6 +57,9 @@ xcore vdd_core 0 ref pd hold pfd_en div_rst b0 b1 b2 b3 b4 b5 b6 n0 n1 n2 n3 n4 
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 s0 s1 s2 s3 s4 s5 s6 s7 k0 k1 k2 k3 k4 k5 j0 j1 j2 j3 j4 j5
 + fb vctrl pll_core
 
+* what fb drives outside the core: nothing, or the controller's input
+.include fb_load.spice
+
 * phy clock inputs on the eight phases
 .subckt phy_clock in vdd vss
 xinput out in vdd vss sg13g2_inv_4
@@ -78,7 +81,7 @@ xphy7 ph7 vdd 0 phy_clock
 
 * only what the measurement reads is kept: a 2 us run of the whole core would
 * otherwise hold every node, several GB
-.save v(ref) v(fb) v(vctrl) i(vcore) v(ph0) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
+.save v(ref) v(fb) v(vctrl) v(xcore.vc1) i(vcore) v(ph0) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 + v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(j0) v(j1) v(j2) v(j3) v(j4) v(j5)
 
 .tran 10p {tstop} 0 {step}
@@ -86,6 +89,7 @@ xphy7 ph7 vdd 0 phy_clock
 .control
 run
 wrdata edges.txt v(ref) v(fb) v(vctrl) i(vcore) v(ph0)
+wrdata filter.txt v(vctrl) v(xcore.vc1)
 wrdata words.txt v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 + v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(j0) v(j1) v(j2) v(j3) v(j4) v(j5)
 wrnodev final.ic

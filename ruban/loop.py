@@ -1,5 +1,6 @@
-"""Closed loop at one corner: the fit, the settling run against the model, and
-ten reference cycles on transistors started in lock.
+"""Closed loop at one corner: the fit, the settling run against the model,
+ten reference cycles on transistors started in lock, and the static phase of
+the transistor loop from a sweep of the offset through its resting point.
 
 The whole transistor loop from a phase step takes more than 30 minutes a corner,
 so the settling run has the ring and divider behavioural, fitted to the ring's
@@ -43,6 +44,10 @@ START_PERIODS = 8
 # charge 3 mV every 40 ns at 300 to 400 ns from start, so a warm-up keeps eight periods
 WARM_PERIODS = 8
 WARM_RUNS = 5
+# the lock deck's ring ran 1.2 to 1.4 % below the search deck's at the same code
+# and vctrl (first warm-ups of the whole run at commit b2132e6), since the divider
+# and the counter's captures load the clock buffers
+LOAD_SHIFT = 0.013
 DRIFT_PERIODS = 2
 SETTLED = 3e-4
 TRIM_PERIODS = 1.5
@@ -61,6 +66,19 @@ RELEASE = 8e-9
 CELLS = ["bias", "pfd", "cp", "lpf", "ring", "ring_ctrl", "phase_buf", "clock_buf", "divider", "sampler"]
 FILTER_CELLS = ["bias", "cp", "lpf", "ring", "ring_ctrl"]
 OSDI = sim.ROOT / "build" / "va" / "ring_model.osdi"
+# fb as the chain and the ten cycles leave it, and with the controller's input on it
+FB_OPEN = sim.ROOT / "bench" / "fb_open.spice"
+FB_INPUT = sim.ROOT / "bench" / "fb_input.spice"
+# static phase sweep: the reference's period is STATIC_WALK shorter than fb's, so
+# the offset at the detector walks up from STATIC_START through the point where
+# the pump's charge in a cycle is zero; the loop then follows, and the offset
+# stalls near +20 ps at typical by the seventh cycle
+STATIC_START = -120e-12
+STATIC_WALK = 12e-12
+STATIC_CYCLES = 9
+# the filter's charge is averaged over whole ring periods, so that the ring's
+# ripple on vctrl drops out
+CHARGE_PERIODS = 3
 
 
 def preset_code(table, target_mhz):
@@ -85,6 +103,13 @@ def fit_line(points):
     return centre, slope / centre
 
 
+def loaded_voltage(vctrl, kv, shift=LOAD_SHIFT):
+    """vctrl that puts the loaded ring where the search's vctrl put the search deck's, from the relative gain."""
+    if not kv > 0:
+        raise measure.MeasurementError(f"a relative gain of {kv} per volt is not positive")
+    return vctrl + shift / kv
+
+
 def lock_voltage(centre, kv, target):
     return ring.ACQUISITION_MV / 1e3 + (target / centre - 1) / kv
 
@@ -96,11 +121,13 @@ class Bench:
         self.cells = CELLS if chosen is not None else ()
         self.timeout = 3600
 
-    def run(self, deck, name, params, extra=(), options="", start=None):
+    def run(self, deck, name, params, extra=(), options="", start=None, copies=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for path in extra:
             shutil.copy(path, folder)
+        for target, path in (copies or {}).items():
+            shutil.copy(path, folder / target)
         if start is not None:
             (folder / "start.ic").write_text(start)
         text = sim.assemble(sim.ROOT / "bench" / deck, self.chosen, self.cells, params, options=options)
@@ -310,11 +337,13 @@ class LockStart:
         self.drift = None
         self.warm_runs = 0
 
-    def run(self, name, voltage, tstop, start, running=1, **extra):
+    def run(self, name, voltage, tstop, start, running=1, load=None, **extra):
+        """One run of the lock deck; load is the file that fb drives outside the core, none by default."""
         if not 0 < voltage < bench_vdd(self.bench):
             raise measure.MeasurementError(f"vctrl of {voltage:.3f} V for {self.name}-{name} is outside the supply")
         params = dict(self.params, vstart=f"{voltage:.6f}", running=running, tstop=f"{tstop:.6e}", **extra)
-        return self.bench.run("loop_lock.sp", f"{self.name}-{name}", params, self.core, self.options, start)
+        return self.bench.run("loop_lock.sp", f"{self.name}-{name}", params, self.core, self.options, start,
+                              {"fb_load.spice": load or FB_OPEN})
 
     def settle(self):
         """The saved state of a settled ring on target, and its vctrl."""
@@ -367,12 +396,27 @@ class LockStart:
         return offset, first, reference_delay(folder, LOCK_COLUMNS, tstop - 0.1 * period)
 
 
+def sweep_run(chain, start, voltage, offset, first, delay):
+    """The loop from the settled ring with the reference's period STATIC_WALK shorter than fb's.
+
+    The offset at the detector starts near STATIC_START and walks up by
+    STATIC_WALK a cycle and more, since the pump pulls the ring the same way
+    until the charge turns.
+    """
+    period = 1 / (REFERENCE * (1 + offset)) - STATIC_WALK
+    t_ref = first - STATIC_START - delay
+    return chain.run("sweep", voltage, t_ref + (STATIC_CYCLES + 0.6) * period, start, load=FB_INPUT,
+                     f_ref=f"{1 / period:.9e}", t_enable=f"{t_ref - ENABLE_LEAD:.6e}", t_ref=f"{t_ref:.6e}")
+
+
 def lock_run(bench, code, voltage, kv, divide=LOCK_DIVIDE, leads=(LOCK_LEAD,), cycles=LOCK_CYCLES, name="lock",
-             options="", step=None, workers=1):
+             options="", step=None, workers=1, sweep=False):
     """The whole loop on transistors from a settled ring, once for each lead of the reference.
 
     voltage and kv start the search for the vctrl that puts the ring on
     target. A positive lead puts the reference ahead of the first feedback edge.
+    With sweep, the static phase sweep runs beside them from the same state,
+    and its folder is returned.
     """
     if step is None:
         step = 1 / (STEPS_PER_CYCLE * divide * REFERENCE)
@@ -388,8 +432,10 @@ def lock_run(bench, code, voltage, kv, divide=LOCK_DIVIDE, leads=(LOCK_LEAD,), c
 
     tags = ["lead" if lead > 0 else "lag" for lead in leads]
     with ThreadPoolExecutor(max_workers=workers) as pool:
+        swept = pool.submit(sweep_run, chain, start, voltage, offset, first, delay) if sweep else None
         runs = list(pool.map(one, leads, tags))
-    return runs, offset, chain
+        folder = swept.result() if swept else None
+    return runs, offset, chain, folder
 
 
 def lock_figures(folder, divide, vdd):
@@ -413,6 +459,71 @@ def lock_figures(folder, divide, vdd):
     power = measure.mean_power(edge_time, -supply, vdd, ref_edges[1], ref_edges[-1])
     moves = filter_moves((folder / "start.ic").read_text(), (folder / "final.ic").read_text())
     return errors, counts, vctrl_change(time, vctrl, ref_edges), power, moves
+
+
+def cycle_charges(time, vctrl, vc1, ref_edges, c1, c2, window):
+    """Charge that the pump gave the filter in each reference cycle but the first and the last.
+
+    The filter holds c1 vc1 + c2 vctrl, whatever its resistor is doing, so the
+    charge of the cycle around a reference edge is the difference of that sum
+    between the two idle points half-way to the edges on either side, each
+    averaged over window.
+    """
+    time, vctrl = measure._trace(time, vctrl)
+    _, vc1 = measure._trace(time, vc1)
+    if not window > 0:
+        raise measure.MeasurementError(f"a charge window of {window} s is not positive")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 3 or np.any(np.diff(ref_edges) <= 0):
+        raise measure.MeasurementError(f"{ref_edges.size} reference edges; three or more rising in time are needed")
+    middles = 0.5 * (ref_edges[:-1] + ref_edges[1:])
+    if middles[0] - window / 2 < time[0] or middles[-1] + window / 2 > time[-1]:
+        raise measure.MeasurementError("a charge window lies outside the trace")
+    charge = filter_charge((vc1, vctrl), c1, c2)
+    stored = [np.mean(np.interp(np.linspace(middle - window / 2, middle + window / 2, 201), time, charge))
+              for middle in middles]
+    return np.diff(stored)
+
+
+def zero_charge_offset(offsets, charges):
+    """Offset at which the pump's charge in a cycle is zero, between the two cycles on either side of it.
+
+    The cycles are taken in the order run. Once the charge has turned, the
+    loop starts to follow the reference's shorter period and the offset
+    stalls, so it need not rise all along; but the charge must pass zero
+    once, and rise with the offset there, since a lagging fb pumps up.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1 or offsets.size < 2:
+        raise measure.MeasurementError(f"{offsets.size} offsets and {charges.size} charges; two pairs or more are needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise measure.MeasurementError("an offset or a charge is not finite")
+    positive = charges > 0
+    turns = np.nonzero(positive[:-1] != positive[1:])[0]
+    if turns.size != 1:
+        raise measure.MeasurementError(f"the charge passes zero {turns.size} times over offsets of "
+                                       f"{offsets.min() * 1e12:.1f} to {offsets.max() * 1e12:.1f} ps, once is needed")
+    index = int(turns[0])
+    low, high = charges[index], charges[index + 1]
+    step = offsets[index + 1] - offsets[index]
+    if step == 0:
+        raise measure.MeasurementError("the two cycles on either side of zero charge have the same offset")
+    if (high - low) / step < 0:
+        raise measure.MeasurementError("the charge falls as fb lags more: the pump's sign is reversed")
+    return float(offsets[index] - low * step / (high - low))
+
+
+def sweep_figures(folder, c1, c2, divide=LOCK_DIVIDE):
+    """Offsets at the detector and the pump's charge of each inner cycle of the sweep, and the static phase."""
+    ref_edges, fb_edges, _ = detector_edges(folder, LOCK_COLUMNS)
+    kept, errors = measure.phase_errors(ref_edges, fb_edges)
+    if kept.size != ref_edges.size:
+        raise measure.MeasurementError(f"{ref_edges.size - kept.size} reference edges without fb in {folder}")
+    time, (vctrl, vc1) = measure.read_wrdata(folder / "filter.txt", 2)
+    charges = cycle_charges(time, vctrl, vc1, kept, c1, c2, CHARGE_PERIODS / (divide * REFERENCE))
+    offsets = errors[1:-1]
+    return offsets, charges, zero_charge_offset(offsets, charges)
 
 
 def model_error(errors, model_errors):
@@ -464,8 +575,8 @@ def direct(bench, folder, chosen, options=ACCURATE):
         code = preset_code(table, SETTLE_DIVIDE * REFERENCE / 1e6)
         centre, kv = bench.fit(code)
         start = lock_voltage(centre, kv, SETTLE_DIVIDE * REFERENCE)
-        runs, offset, _ = lock_run(bench, code, start, kv, SETTLE_DIVIDE, (STEP,), DIRECT_CYCLES, "direct",
-                                   options, DIRECT_LOCK_STEP)
+        runs, offset, _, _ = lock_run(bench, code, start, kv, SETTLE_DIVIDE, (STEP,), DIRECT_CYCLES, "direct",
+                                      options, DIRECT_LOCK_STEP)
         errors, counts, _, power, _ = runs[0]
         _, model_errors = settle(bench, centre, kv, True)
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
@@ -526,8 +637,8 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=3) as pool:
             settle_search = pool.submit(code_search, folder / "search-settle", chosen, SETTLE_DIVIDE * REFERENCE)
             lock_code, lock_vctrl, tuning_kv = code_search(folder / "search-lock", chosen, LOCK_DIVIDE * REFERENCE)
-            locked = pool.submit(lock_run, bench, lock_code, lock_vctrl, tuning_kv,
-                                 leads=leads, workers=len(leads))
+            locked = pool.submit(lock_run, bench, lock_code, loaded_voltage(lock_vctrl, tuning_kv), tuning_kv,
+                                 leads=leads, workers=len(leads) + 1, sweep=True)
             settle_code = settle_search.result()[0]
             centre, kv = bench.fit(settle_code)
             transistor = pool.submit(settle, bench, centre, kv, False)
@@ -536,14 +647,23 @@ def main(argv=None):
             filter_values = fit.filter_figures(fit.run_deck("fit_filter.sp", folder / "filter", chosen, FILTER_CELLS))
             _, errors = transistor.result()
             _, model_errors = behavioural.result()
-            runs, offset, chain = locked.result()
+            runs, offset, chain, swept = locked.result()
 
-        static = measure.static_phase(errors, LOCKED_NEEDED)
+        c2 = filter_values["c2_f"] + filter_values["load_f"]
+        offsets, charges, static = sweep_figures(swept, filter_values["c1_f"], c2)
+        np.savetxt(swept / "charges.txt", np.column_stack([offsets * 1e12, charges * 1e15]), fmt="%.4f",
+                   header="offset at the detector (ps), pump charge in the cycle (fC)")
+        figures["static_phase_ps"] = abs(static) * 1e12
+        figures["static_phase_signed_ps"] = static * 1e12
+        figures["sweep_offset_first_ps"] = offsets[0] * 1e12
+        figures["sweep_offset_last_ps"] = offsets[-1] * 1e12
+        figures["sweep_charge_first_fc"] = charges[0] * 1e15
+        figures["sweep_charge_last_fc"] = charges[-1] * 1e15
+
         figures.update(settle_code=settle_code, settle_f_mhz=centre / 1e6, settle_kv_per_v=kv)
         figures["step_ps"] = errors[0] * 1e12
         figures["locked_cycles"] = measure.locked_cycles(errors, LOCK_WINDOW)
-        figures["static_phase_ps"] = abs(static) * 1e12
-        figures["static_phase_signed_ps"] = static * 1e12
+        figures["settle_static_phase_ps"] = measure.static_phase(errors, LOCKED_NEEDED) * 1e12
         figures["model_tail_ps"] = measure.static_phase(model_errors, LOCKED_NEEDED) * 1e12
         figures["model_error_pct"] = model_error(errors, model_errors)
 
@@ -554,7 +674,7 @@ def main(argv=None):
         signs = []
         for lead, (lock_errors, counts, change, _, moves) in zip(leads, runs):
             prefix = "lock" if lead > 0 else "lock_lag"
-            charge = filter_charge(moves, filter_values["c1_f"], filter_values["c2_f"] + filter_values["load_f"])
+            charge = filter_charge(moves, filter_values["c1_f"], c2)
             signs.append(correction_sign(lock_errors, charge))
             figures[f"{prefix}_vc1_change_mv"] = moves[0] * 1e3
             figures[f"{prefix}_filter_charge_fc"] = charge * 1e15
@@ -567,7 +687,7 @@ def main(argv=None):
         figures["lock_error_end_ps"] = max(end_error(lock_errors) for lock_errors, *_ in runs) * 1e12
         figures["lock_correction_sign"] = worst_sign(signs)
         figures["filter_c1_pf"] = filter_values["c1_f"] * 1e12
-        figures["filter_c2_pf"] = (filter_values["c2_f"] + filter_values["load_f"]) * 1e12
+        figures["filter_c2_pf"] = c2 * 1e12
         figures["power_mw"] = runs[0][3] * 1e3
     except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -264,3 +264,146 @@ def test_next_voltage_takes_the_fitted_gain_on_a_falling_secant():
     with pytest.raises(MeasurementError):
         loop.next_voltage([0.5], [594e6], 0.0, 600e6)
 
+
+
+C1 = 25e-12
+C2 = 0.65e-12
+SWEEP_PERIOD = 19.988e-9
+SWEEP_EDGES = 10e-9 + SWEEP_PERIOD * np.arange(13)
+SWEEP_OFFSETS = -120e-12 + 13e-12 * np.arange(13)
+
+
+def filter_traces(pulses, tau=15e-9, ripple=1e-3):
+    """vctrl and vc1 of a filter given each charge at its reference edge, with 600 MHz ripple on vctrl."""
+    time = np.arange(0, 13 * SWEEP_PERIOD + 10e-9, 10e-12)
+    total = np.zeros_like(time)
+    excess = np.zeros_like(time)
+    for edge, charge in zip(SWEEP_EDGES, pulses):
+        after = time >= edge
+        total[after] += charge
+        excess[after] += charge * (1 / C2 - 1 / (C1 + C2)) * np.exp(-(time[after] - edge) / tau)
+    vctrl = 0.6 + total / (C1 + C2) + excess
+    vc1 = (0.6 * (C1 + C2) + total - C2 * vctrl) / C1
+    return time, vctrl + ripple * np.sin(2 * np.pi * 600e6 * time), vc1
+
+
+def test_cycle_charges_read_each_pulse_through_the_ripple():
+    pulses = 20e-6 * (SWEEP_OFFSETS + 27e-12)
+    time, vctrl, vc1 = filter_traces(pulses)
+    window = 3 / 600e6
+    charges = loop.cycle_charges(time, vctrl, vc1, SWEEP_EDGES, C1, C2, window)
+    assert charges.size == 11
+    assert np.allclose(charges, pulses[1:-1], rtol=0, atol=0.01e-15)
+    # vc1 weighed by C2 and vctrl by C1 is not the filter's charge
+    swapped = loop.cycle_charges(time, vctrl, vc1, SWEEP_EDGES, C2, C1, window)
+    assert not np.allclose(swapped, pulses[1:-1], rtol=0, atol=0.1e-15)
+
+
+def test_cycle_charges_refuse_a_broken_trace_or_window():
+    time, vctrl, vc1 = filter_traces(np.full(13, 1e-15))
+    with pytest.raises(MeasurementError):
+        loop.cycle_charges(time, vctrl, vc1[:-1], SWEEP_EDGES, C1, C2, 5e-9)
+    with pytest.raises(MeasurementError):
+        loop.cycle_charges(time, vctrl, vc1, SWEEP_EDGES[:2], C1, C2, 5e-9)
+    with pytest.raises(MeasurementError):
+        loop.cycle_charges(time, vctrl, vc1, SWEEP_EDGES[::-1], C1, C2, 5e-9)
+    with pytest.raises(MeasurementError):
+        loop.cycle_charges(time, vctrl, vc1, SWEEP_EDGES + 40e-9, C1, C2, 5e-9)
+    with pytest.raises(MeasurementError):
+        loop.cycle_charges(time, vctrl, vc1, SWEEP_EDGES, C1, 0.0, 5e-9)
+    with pytest.raises(MeasurementError):
+        loop.cycle_charges(time, vctrl, vc1, SWEEP_EDGES, C1, C2, 0.0)
+
+
+def test_zero_charge_offset_finds_the_resting_point():
+    offsets = SWEEP_OFFSETS[1:-1]
+    assert loop.zero_charge_offset(offsets, 20e-6 * (offsets + 27e-12)) == pytest.approx(-27e-12, abs=1e-15)
+    # twice the pump current moves the charge, not the point where it is zero
+    assert loop.zero_charge_offset(offsets, 40e-6 * (offsets + 27e-12)) == pytest.approx(-27e-12, abs=1e-15)
+    # a curved charge is read between the two cycles around zero
+    curved = 20e-6 * (offsets + 27e-12) + 1e5 * (offsets + 27e-12) ** 2
+    assert loop.zero_charge_offset(offsets, curved) == pytest.approx(-27e-12, abs=1e-12)
+    # a cycle with exactly no charge is the resting point
+    exact = 20e-6 * (offsets - offsets[4])
+    assert loop.zero_charge_offset(offsets, exact) == pytest.approx(offsets[4], abs=1e-18)
+    # a sweep that walks down reads the same point
+    assert loop.zero_charge_offset(offsets[::-1], 20e-6 * (offsets[::-1] + 27e-12)) == pytest.approx(-27e-12)
+
+
+def test_zero_charge_offset_reads_a_sweep_that_stalls_once_the_loop_follows():
+    # the loop bench's first sweep at typical (schematic, signoff sim): the offset
+    # stops rising near +20 ps while the charge stays positive
+    offsets = 1e-12 * np.array([-116.56, -87.59, -60.28, -33.97, -19.18, -4.87, 5.82, 14.01, 19.89, 19.46, 19.61])
+    charges = 1e-15 * np.array([-1.892, -1.275, -0.686, -0.159, 0.125, 0.51, 0.749, 0.885, 1.004, 1.011, 1.026])
+    static = loop.zero_charge_offset(offsets, charges)
+    assert static == pytest.approx(-33.97e-12 + 0.159 / 0.284 * 14.79e-12, abs=0.01e-12)
+    # ref and fb swapped at the detector turn every offset round
+    with pytest.raises(MeasurementError, match="reversed"):
+        loop.zero_charge_offset(-offsets, charges)
+
+
+def test_zero_charge_offset_refuses_a_reversed_pump_or_an_undecided_sweep():
+    offsets = SWEEP_OFFSETS[1:-1]
+    charges = 20e-6 * (offsets + 27e-12)
+    with pytest.raises(MeasurementError, match="reversed"):
+        loop.zero_charge_offset(offsets, -charges)
+    with pytest.raises(MeasurementError, match="0 times"):
+        loop.zero_charge_offset(offsets, charges + 5e-15)
+    noisy = charges.copy()
+    noisy[8] = -1e-16
+    with pytest.raises(MeasurementError, match="3 times"):
+        loop.zero_charge_offset(offsets, noisy)
+    with pytest.raises(MeasurementError, match="same offset"):
+        loop.zero_charge_offset(np.where(offsets > -30e-12, -20e-12, offsets), charges)
+    with pytest.raises(MeasurementError):
+        loop.zero_charge_offset(offsets, charges[:-1])
+    with pytest.raises(MeasurementError):
+        loop.zero_charge_offset(offsets, np.where(offsets > 0, np.nan, charges))
+
+
+def square(time, edges, vdd=1.2, edge=50e-12, width=5e-9):
+    """A train of pulses rising at edges, linear ramps of the given length."""
+    points = []
+    for start in edges:
+        points += [(start - edge / 2, 0.0), (start + edge / 2, vdd),
+                   (start + width - edge / 2, vdd), (start + width + edge / 2, 0.0)]
+    at, level = np.array(points).T
+    return np.interp(time, at, level, left=0.0, right=0.0)
+
+
+def test_sweep_figures_read_a_written_sweep(tmp_path):
+    pulses = 20e-6 * (SWEEP_OFFSETS + 27e-12)
+    time, vctrl, vc1 = filter_traces(pulses)
+    ref = square(time, SWEEP_EDGES)
+    fb = square(time, SWEEP_EDGES + SWEEP_OFFSETS)
+    other = np.zeros_like(time)
+    write_edges(tmp_path / "edges.txt", time, [ref, fb, vctrl, other, other])
+    write_edges(tmp_path / "filter.txt", time, [vctrl, vc1])
+    offsets, charges, static = loop.sweep_figures(tmp_path, C1, C2)
+    assert np.allclose(offsets, SWEEP_OFFSETS[1:-1], rtol=0, atol=0.05e-12)
+    assert np.allclose(charges, pulses[1:-1], rtol=0, atol=0.01e-15)
+    assert static == pytest.approx(-27e-12, abs=0.1e-12)
+
+    # fb and ref swapped: fb lags where it led, and the charge no longer fits the offset
+    write_edges(tmp_path / "edges.txt", time, [fb, ref, vctrl, other, other])
+    with pytest.raises(MeasurementError):
+        loop.sweep_figures(tmp_path, C1, C2)
+
+
+def test_sweep_figures_refuse_a_missing_or_short_filter_file(tmp_path):
+    time, vctrl, vc1 = filter_traces(20e-6 * (SWEEP_OFFSETS + 27e-12))
+    other = np.zeros_like(time)
+    write_edges(tmp_path / "edges.txt", time,
+                [square(time, SWEEP_EDGES), square(time, SWEEP_EDGES + SWEEP_OFFSETS), vctrl, other, other])
+    with pytest.raises(MeasurementError):
+        loop.sweep_figures(tmp_path, C1, C2)
+    write_edges(tmp_path / "filter.txt", time, [vctrl])
+    with pytest.raises(MeasurementError):
+        loop.sweep_figures(tmp_path, C1, C2)
+
+
+def test_loaded_voltage_raises_vctrl_by_the_shift_over_the_gain():
+    assert loop.loaded_voltage(0.6, 0.4, 0.013) == pytest.approx(0.6325)
+    assert loop.loaded_voltage(0.6, 0.2, 0.013) == pytest.approx(0.665)
+    with pytest.raises(loop.measure.MeasurementError):
+        loop.loaded_voltage(0.6, 0.0)

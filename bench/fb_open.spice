@@ -1,0 +1,1 @@
+* fb drives nothing outside the core
