@@ -339,7 +339,7 @@ Specification rows
 
 Every row of the specification with its limit and its figure at each corner.
 The figures of the analog core and of the logic bench are from the whole run
-of ``.ci/run`` on a clean clone of commit dd84e04, beside one busy core, whose
+of ``.ci/run`` on a clean clone of commit b52942b, whose
 ``signoff run signoff/ruban.toml`` ran each bench named in the last column at
 every corner of its row. A row judged at one corner only, or at a crossing,
 has its figure in that corner's column. Nothing is drawn yet, so no figure of
@@ -507,17 +507,17 @@ corners in the typical column.
      - loop
    * - lock_hold
      - at most 100 ps
-     - 29.54
-     - 51.25
-     - 24.49
+     - 30.96
+     - 41.9
+     - 21.76
      - schematic, ten cycles in lock
      - loop
    * - static_phase_error
      - at most 40 ps
-     - 6.47
-     - 4.36
-     - 3.09
-     - schematic, split run
+     - 26.12
+     - 32.48
+     - 15.62
+     - schematic, zero-charge sweep on the whole core, fb leading
      - loop
    * - model_agreement
      - at most 20 %
@@ -808,35 +808,41 @@ and phases at every crossing).
 Closed loop on transistors
 --------------------------
 
-The loop bench uses the two-run split. Its figures are from the whole run of
-``.ci/run`` at commit dd84e04 (schematic). The codes come from the phases
-bench's search at the corner. Settling at N = 8 from a 0.5 ns phase step, with ring and divider
-behavioural and fitted at the corner:
+The loop bench uses the two-run split, and takes the static phase from a
+third run on the whole transistor core. Its figures are from the whole run of
+``.ci/run`` on a clean clone of commit b52942b (schematic). The codes come
+from the phases bench's search at the corner. Settling at N = 8 from a 0.5 ns
+phase step, with ring and divider behavioural and fitted at the corner, and
+the static phase of the core from the sweep described below the table:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Locked cycles (of 200)
-     - Static phase (ps)
+     - Static phase of the settling run (ps)
+     - Static phase of the core, sweep (ps)
      - Model tail (ps)
      - Model error (%)
      - Power at 600 MHz (mW)
    * - typical
      - 195
      - -6.5
+     - -26.1
      - -1.4
      - 2.4
      - 7.95
    * - slow
      - 195
      - -4.4
+     - -32.5
      - -1.8
      - 5.9
      - 6.34
    * - fast
      - 195
      - -3.1
+     - -15.6
      - -1.2
      - 2.7
      - 10.21
@@ -844,15 +850,19 @@ behavioural and fitted at the corner:
 The settling run's static phase is not the core's. Its behavioural divider
 drives the detector through kit inverters, while in the core fb is the TSPC
 divider's own output node, whose edge is about twice as slow as the
-reference's. A zero-charge sweep on the whole transistor core at N = 12, with
-the reference through a kit inv_2 and inv_4 and 20 fF of wire and the
-controller's input (one gate, 0.42/0.13 um n and p, and 5 fF) on fb, put the
-resting offset at -25.6, -32.6 and -15.5 ps at typical, slow and fast, fb
-leading, within the 40 ps of ``static_phase_error``. The slow and fast
-figures come from the whole run at commit b2132e6 and the typical one from a
-``signoff sim`` of an earlier version of that loop bench (schematic). The
-project does not keep that bench yet (design notes, static phase of the
-transistor core).
+reference's. ``static_phase_error`` is therefore judged on a sweep of the
+whole transistor core at N = 12, from the ring settled for the ten cycles
+below, with the reference through a kit inv_2 and inv_4 and 20 fF of wire and
+the controller's input (one gate, 0.42/0.13 um n and p, 5 fF of wire and 1 fF
+on the gate's output) on fb. The reference's period is 12 ps shorter than
+fb's, so the offset at the detector (fb less ref at half supply) walks up
+through the point where the pump's charge in a reference cycle is zero: from
+-101.9 to 16.4 ps over eight cycles at typical, -95.2 to 9.4 ps at slow and
+-109.3 to 24.9 ps at fast. The charge of a cycle is C1 times the move of vc1
+plus C2 times the move of vctrl, with C1 and C2 from the filter's fit, and the
+static phase is the offset at zero charge, interpolated between the two
+cycles on either side. The loop rests there with fb leading: by 26.1, 32.5
+and 15.6 ps at typical, slow and fast, within the 40 ps of the row.
 
 Ten cycles on transistors at N = 12 start from a ring settled by warm-up runs
 with the detector off, each continuing from the last one's node voltages,
@@ -883,46 +893,50 @@ shown beside it.
    * - typical
      - 185
      - 4
-     - 66.6
+     - 64.8
      - 1
-     - 70.6 to -29.5
-     - 29.5
-     - 0.085
-     - 0.219
-     - 5.45
+     - 76.0 to -31.0
+     - 31.0
+     - 0.089
+     - 0.237
+     - 5.90
      - +1
    * - slow
      - 231
      - 3
-     - 185.4
+     - 122.0
      - 0
-     - 75.7 to -51.3
-     - 51.3
-     - -0.38
-     - 0.191
-     - 4.71
+     - 77.0 to -41.9
+     - 41.9
+     - -0.108
+     - 0.243
+     - 6.40
      - +1
    * - fast
      - 145
-     - 4
-     - 94.5
+     - 2
+     - 91.2
      - 1
-     - 72.1 to -24.5
-     - 24.5
-     - 0.087
+     - 68.7 to -21.8
+     - 21.8
+     - 0.096
      - 0.215
-     - 4.82
+     - 4.85
      - +1
 
 At every corner the charge that the filter's capacitors gained over the ten
 cycles has the sign of the summed errors, so the correction sign is +1. At
-slow vctrl itself ended 0.38 mV lower, from the proportional step of the last
-pump pulse, while vc1 rose by 0.191 mV (design notes, correction sign from
-the filter's charge). The ten cycles at slow start with the ring 185 ppm fast
-while the open band plates still charge. The lock chain starts at the
-search's vctrl and relative gain (0.376, 0.277 and 0.428 per volt at typical,
-slow and fast). The bench's CPU in the whole run was 3171 s at typical,
-2365 s at slow and 3413 s at fast, beside the other benches.
+slow vctrl itself ended 0.108 mV lower, from the proportional step of the last
+pump pulse, while vc1 rose by 0.243 mV (design notes, correction sign from
+the filter's charge). The ten cycles at slow start with the ring 122 ppm fast
+while the open band plates still charge. The ten cycles and the warm-ups have
+nothing on fb outside the core; only the sweep carries the controller's
+input. The lock chain starts 0.013 of relative frequency above the search's
+vctrl, at the search's relative gain (0.376, 0.277 and 0.428 per volt at
+typical, slow and fast), since the lock deck's ring runs 1.2 to 1.4 % below
+the search deck's at the same code and vctrl. The bench's CPU in the whole
+run was 4484 s at typical, 3521 s at slow and 3807 s at fast, beside the
+other benches.
 
 Direct run
 ~~~~~~~~~~

@@ -4071,53 +4071,53 @@ most 34.7 ps, 7.3 % of the step, at the tenth cycle. The transistor loop
 crossed zero two cycles before the model and undershot to -70.5 ps against
 -42.9 ps, and its last 15 cycles lay between -26.6 and -23.3 ps, still
 rising, against -6.1 to -2.8 ps for the model. The mean of the last 64
-cycles, -33.1 ps, is not the static phase of the loop: under default
-truncation the settling run's first runs ended tens of ps off (section false
-static phase), and the split run's ten cycles in lock give 6.5 ps at
-typical. ``make loop-direct`` with ``trtol=1 reltol=1e-4`` was started on
+cycles, -33.1 ps, includes that slow approach; the zero-charge sweep puts
+the core's static phase at -26.1 ps at typical, fb leading (section static
+phase of the transistor core). ``make loop-direct`` with ``trtol=1 reltol=1e-4`` was started on
 the same clone and stopped in its first warm-up, so that this run could end
 beside the whole run; it has no result on this ring (datasheet, direct run).
 
 Static phase of the transistor core
 -----------------------------------
 
-The loop bench takes ``static_phase_ps`` from the settling run, 6.5, 4.4 and
-3.1 ps at typical, slow and fast (whole run at commit dd84e04). There a
-behavioural divider drives the detector's fb input through two kit inv_2. In
-the core that input is the TSPC divider's own output node, which also leaves
-the core for the controller's watchdog. With the controller's input on fb its
-edge at the detector (the two ``signoff sim`` sweeps below) rose from 20 to 80 % in 137 ps at typical and 200 ps at
-slow, against 62 and 89 ps for the reference through a kit inv_2 and inv_4
+Up to commit dd84e04 the loop bench took ``static_phase_ps`` from the
+settling run, 6.5, 4.4 and 3.1 ps at typical, slow and fast (whole run at
+commit dd84e04). There a behavioural divider drives the detector's fb input
+through two kit inv_2. In the core that input is the TSPC divider's own
+output node, which also leaves the core for the controller's watchdog. With
+the controller's input on fb its edge at the detector rose from 20 to 80 % in
+137 ps at typical and 200 ps at slow (``signoff sim`` runs of the first
+sweep, at typical and slow), against 62 and 89 ps for the reference through a kit inv_2 and inv_4
 and 20 fF of wire, and the detector's delay from each input grows with that
 input's transition time. The loop therefore rests with fb's half-supply
 crossing ahead of the reference's. The ten cycles in lock show ten cycles of
 error, not where the loop rests, so neither run showed it.
 
-Commit b2132e6 added a sweep to the loop bench, run beside the ten cycles
-from the same settled ring at N = 12. The reference's period is 12 ps shorter
-than fb's, so the offset at the detector (fb less ref at half supply) walks up
-from about -140 ps, faster while the pump pulls the ring the same way. The
-pump's charge in each cycle is C1 times the move of vc1 plus C2 (with the ring
-control's input) times the move of vctrl between idle points half-way between
-reference edges, each averaged over three ring periods, with C1 and C2 from
-the filter's fit deck. The static phase is the offset at zero charge,
-interpolated between the two cycles on either side. The lock deck carried the
-controller's input (one gate, 0.42/0.13 um n and p, 5 fF of wire and 1 fF on
-the gate's output) in every run.
+The loop bench takes it from a sweep run beside the ten cycles from the same
+settled ring at N = 12 (commit b52942b; first tried at commit b2132e6). The
+reference's period is 12 ps shorter than fb's, so the offset at the detector
+(fb less ref at half supply) walks up from about -100 ps, faster while the
+pump pulls the ring the same way. The pump's charge in each cycle is C1 times
+the move of vc1 plus C2 (with the ring control's input) times the move of
+vctrl between idle points half-way between reference edges, each averaged
+over three ring periods, with C1 and C2 from the filter's fit deck. The
+static phase is the offset at zero charge, interpolated between the two
+cycles on either side. Only the sweep carries the controller's input on fb
+(one gate, 0.42/0.13 um n and p, 5 fF of wire and 1 fF on the gate's
+output, ``bench/fb_input.spice``); the warm-ups and the ten cycles have
+nothing on fb outside the core (``bench/fb_open.spice``).
 
-=========  ===============  ==========================================
-Corner     Static phase     Run
-=========  ===============  ==========================================
-typical    -25.6 ps         ``signoff sim`` of the loop bench, twelve
-                            cycles, before the nodeset and the 1 fF
-slow       -32.6 ps         whole run at commit b2132e6 (-32.9 ps in
-                            a ``signoff sim`` without the 1 fF)
-fast       -15.5 ps         whole run at commit b2132e6
-=========  ===============  ==========================================
+=========  ================  ==================  ===============================
+Corner     Static phase      Offsets swept       Run
+=========  ================  ==================  ===============================
+typical    -26.12 ps         -101.9 to 16.4 ps   whole run at commit b52942b
+slow       -32.48 ps         -95.2 to 9.4 ps     whole run at commit b52942b
+fast       -15.62 ps         -109.3 to 24.9 ps   whole run at commit b52942b
+=========  ================  ==================  ===============================
 
-Every figure is within the 40 ps of ``static_phase_error``, fb leading. The
-sweep is not kept yet: commit 641b237 reverts it with the commit after it,
-for the reasons below. The failures met on the way:
+Every figure is within the 40 ps of ``static_phase_error``, fb leading, and
+within 0.5 ps of the whole run at commit b2132e6 (-32.6 and -15.5 ps at slow
+and fast). The failures met on the way:
 
 Operating point at slow
    With the load on fb the first warm-up's operating point at slow failed
@@ -4143,11 +4143,14 @@ Offset stalls once the charge turns
    and nine cycles cover them.
 
 Correction sign with fb ahead
-   In the whole run at commit b2132e6 the ten cycles at slow ran from 77.2
-   to -64.5 ps and summed to -92.9 ps while the filter gained 5.79 fC, so
-   ``lock_sign`` read -1. The pump gives no net charge at the resting offset
-   (-32.6 ps there), not at zero, and counted from it the errors sum
-   positive and the sign is +1. Commit 854f53a counts them so.
+   In the whole run at commit b2132e6, with the load on fb in every run, the
+   ten cycles at slow ran from 77.2 to -64.5 ps and summed to -92.9 ps while
+   the filter gained 5.79 fC, so ``lock_sign`` read -1. The pump gives no
+   net charge at the resting offset (-32.6 ps there), not at zero. Commit
+   854f53a counted the errors from the resting offset, and was reverted with
+   the sweep. The ten cycles now run with nothing on fb outside the core, as
+   before the sweep, and their sign was +1 at every corner in the whole run
+   at commit b52942b (errors 77.0 to -41.9 ps at slow, 6.40 fC gained).
 
 Lock chain at typical
    In the same run the chain at typical ended after five warm-ups 12 ppm
@@ -4162,7 +4165,84 @@ Lock chain at typical
 CI time
    That whole run, beside one busy core, was stopped after about 7400 s
    with its spec check unfinished: the loop at fast took 5513 s of wall time
-   against 3803 s in the whole run at commit dd84e04, and the supply benches
-   started 5760 to 6720 s in. The sweep cannot land until the whole run
-   fits CI's 7200 s with it, which wants the chain's warm-ups shortened or
-   the sweep taken from a run that the chain already makes.
+   against 3803 s in the whole run at commit dd84e04. Its first warm-ups ran
+   -12307, -12242 and -14369 ppm from target at typical, slow and fast,
+   since the lock deck's ring, loaded by the divider and the counter's
+   captures, runs 1.2 to 1.4 % below the search deck's at the same code and
+   vctrl. The chain now starts 0.013 of relative frequency above the search's
+   vctrl, at the search's gain (``LOAD_SHIFT`` in ``ruban/loop.py``), and
+   the first warm-ups of the whole run at commit b52942b ran +728, +2319 and
+   -1283 ppm from target; the chain took four, three and two warm-ups, and
+   the loop at fast 3325 s of wall time. The kept runs (section kept runs and
+   the faults' jobs) took the rest of the time back.
+
+Kept runs and the faults' jobs
+------------------------------
+
+In the whole run at commit dd84e04 the faults took 1670 s, nearly all of it
+the filter fault's three model benches (1669 s), although the filter's patch
+leaves the ring's fit decks and the jitter decks, most of the model bench's
+time, as they were; and the pump and supply benches ran the same ring decks
+at each corner. ``ruban/runcache.py`` now keeps every ngspice run that
+``ruban.sim.run`` makes, keyed by the content of what the run reads: the deck
+without comments and with only the subcircuits that it reaches, its
+``.spiceinit``, the files already in its folder, every file that they name
+(includes, libraries, OSDI models, recursively) and the ngspice binary, with
+the project's folder and the run's own folder named by tag, so that a copy
+of the project gives the same keys. A run with the key of a kept run takes
+that run's files in place of simulating; a run that fails is never kept, and
+a kept run that lacks a file it listed is run again. A lock per key lets two
+benches that want the same run at once simulate it once. The kept runs lie
+under ``$XDG_CACHE_HOME/ruban/runs`` (by default ``~/.cache/ruban/runs``),
+outside the project, so that signoff's copies of the project share them
+without copying them; ``RUBAN_RUN_CACHE=off`` switches them off. Where a
+run's folder holds other folders (a bench that runs several decks in one
+tree), it is never kept.
+
+``.ci/run`` gives ``signoff run`` one job more than cores (9 on 8 cores), so
+that each of the three faults gets three jobs (signoff divides the jobs
+among the faults) and runs its three corners at once.
+
+In the whole run at commit b52942b (next section) 36 of the spec check's
+527 runs were taken from kept runs (the supply bench's 22 ring runs, 5 of the
+pump's, and the filter and pump fits of the loop and supply benches), and the
+filter fault's model benches took 94 s in place of 1669 s, with the same
+verdict (phase margin 27.3 to 30.16 deg against 55, caught). The sampler
+fault's comparator benches, whose every deck holds the patched sampler, set
+the faults' time: 965 s at three corners side by side (count error 8 to
+9 LSB, caught).
+
+Whole run at commit b52942b
+---------------------------
+
+The whole ``.ci/run`` on a clean clone of commit b52942b, with an empty HOME
+and nothing else running but short reads of its output, took 6669 s from start to its last line on 8 cores
+of an Intel Xeon at 2.6 GHz: the spec check 5641 s, the faults 967 s and
+``make test`` 438 passed in 55 s. Its verdict was SIGNOFF OPEN: the spec
+check met 31 of its 32 rows, and missed ``phase_spacing`` (20.35 ps,
+pending); the stretch row ``supply_jitter`` was missed (48.34 ps at slow,
+pending) and ``reference_spur`` met (-100.1 dBc); all three faults were
+caught. Every figure of the spec check equals that of the whole run at
+commit dd84e04 but those of the loop bench, whose ten cycles start from a
+different chain: ``lock_hold`` 30.96, 41.9 and 21.76 ps, ``lock_count`` 1,
+0 and 1 LSB and ``lock_sign`` +1 at typical, slow and fast, and
+``static_phase_error`` now from the sweep (26.12, 32.48 and 15.62 ps).
+
+This machine is slower than the one of the whole run at commit dd84e04: the
+benches that neither share runs nor changed took 21 to 36 % more CPU (ring
+7292 s against 5621 s, model 9468 s against 7703 s, phases 5200 s against
+3829 s, comparator 2520 s against 2088 s). The benches' own CPU: loop
+11812 s (4484, 3521 and 3807 s at typical, slow and fast, with the sweep),
+model 9468 s, ring 7292 s, phases 5200 s, supply 3813 s, comparator 2520 s,
+pump 1869 s, flow 1085 s, logic 55 s, 43114 s in all, so the spec check ran
+the 8 cores near full. The loop benches started 1495 to 1587 s in, after the
+ring, comparator and model benches that precede them in the row order, and
+the loop at typical ended the spec check after 4146 s of wall time. Every
+bench's wall time but one was under a third of its time-out in
+``signoff/ruban.toml`` (largest share the loop at typical, 4146 s against
+210 minutes). The pump at fast took 970 s against 45 minutes, 2.8 times
+over, so its time-out is now 50 minutes.
+
+That is 531 s under CI's limit of 7200 s on this machine, and still 3.7
+times the specification's aim of 30 minutes; ``ci_aim`` stays in
+``signoff/pending`` with this run's time.

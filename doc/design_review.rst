@@ -7,7 +7,7 @@ the specification was eased. A later reading of the plan added findings 12 to 15
 The review of the first transistor loop added findings L1 to L10 (from the
 loop) and A1 to A5 (from the revised plan). The review of the current-fed
 ring added findings R1 to R7 (from the ring) and B1 to B5 (from the revised
-plan). "Pending" names the part of the work that will build the covering test,
+plan). A later check of the loop's static phase added S1. "Pending" names the part of the work that will build the covering test,
 and "open" a finding whose fix is not yet met. The failing cases of rows R1 to
 B5 give figures of the rings before the current-fed one, and their fixes give
 the runs of the current-fed ring. Commits named there that are not in the
@@ -444,11 +444,13 @@ kept".
        from 862 to 727 s at typical (design notes, comparator bench
        shortened for CI). The loop's warm-ups stay at eight periods while
        the open band plates charge (design notes, whole run on the
-       current-fed ring).
+       current-fed ring); its chain starts where the loaded ring meets its
+       target. Runs that equal a kept run are not simulated again (design
+       notes, kept runs and the faults' jobs).
      - The whole run's own time under ``ci_aim`` in ``signoff/pending``: the
-       whole run at commit dd84e04 took 6861 s beside one busy core, its
-       spec check 5134 s and its faults 1670 s (design notes, whole run at
-       commit dd84e04).
+       whole run at commit b52942b took 6669 s on a slower machine, its
+       spec check 5641 s and its faults 967 s (design notes, whole run at
+       commit b52942b).
    * - R7
      - A whole ``.ci/run`` with more single-thread ngspice runs beside it
        ended with the ring bench at typical, at ss, 1.14 V, -40 C and at
@@ -461,10 +463,11 @@ kept".
      - ``.ci/run`` gives ``signoff run`` one job more than cores, every bench
        runs at normal priority (the priority helpers are gone from
        ``ruban/sim.py``), and the time-outs in ``signoff/ruban.toml`` are 90
-       minutes for ring and supply, 60 for phases, 45 for pump and flow, 165
-       for the comparator and 210 for loop and model, at least three times
-       each bench's wall time in the whole runs at commits 09544ec and
-       61bb17e (the comparator at fast took 3257 s in the second).
+       minutes for ring and supply, 60 for phases, 50 for pump, 45 for
+       flow, 165 for the comparator and 210 for loop and model, at least
+       three times each bench's wall time in the whole runs at commits
+       09544ec, 61bb17e and b52942b (the comparator at fast took 3257 s in
+       the second, the pump at fast 970 s in the third).
      - That whole run, on a clean clone beside one busy core (``yes``) and
        two more single-thread ngspice runs: no bench passed its time-out (120
        minutes for loop and model then). Its longest benches took 4163 s
@@ -544,3 +547,10 @@ kept".
        ``windows_to_fine_n12`` (15 windows at every N at commit c6eb5de) and
        checks that every power-up leaves the coarse step within 20 windows;
        ``test_testbench`` in ``tests/rtl/test_rtl.py``.
+   * - S1
+     - The settling run's fb came from kit inverters, so its 3.1 to 6.5 ps
+       hid the core's resting offset.
+     - medium
+     - Static phase from a zero-charge sweep of the whole core with the
+       controller's input on fb.
+     - ``loop`` bench, ``static_phase_error``.

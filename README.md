@@ -20,7 +20,7 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures of the analog core come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks. The core is not drawn yet, so none of its figures comes from an extracted layout. The controller's timing and routing rows come from its routed layout (controller flow, below). Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The figures below come from the whole run of `.ci/run` on a clean clone of commit dd84e04, beside one busy core, whose `signoff run signoff/ruban.toml` ran the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator`, `pump` and `supply` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` and `flow` benches once. Its spec check met 31 of the 32 rows in 5134 s, and missed `phase_spacing`, which is in `signoff/pending`; it failed on one more item, the pending row `lock_sign`, under which nothing failed, since the correction sign was +1 at every corner, and that row has left `signoff/pending` since. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures of the analog core come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks. The core is not drawn yet, so none of its figures comes from an extracted layout. The controller's timing and routing rows come from its routed layout (controller flow, below). Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The figures below come from the whole run of `.ci/run` on a clean clone of commit b52942b, whose `signoff run signoff/ruban.toml` ran the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator`, `pump` and `supply` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` and `flow` benches once. Its spec check met 31 of the 32 rows in 5641 s, and missed `phase_spacing`, which is in `signoff/pending`. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
@@ -41,12 +41,12 @@ Figures of the analog core come from the schematic with estimated wire loads or 
 | random_jitter | ≤ 15 ps | 4.32 / 5.32 / 3.93 ps, an estimate from .noise and impulse sensitivity; at typical the ring control 3.48 ps, the ring 1.58 ps | model | `model` bench |
 | lock_typical | ≥ 64 cycles | 195 cycles at typical | schematic, split run | `loop` bench |
 | lock | ≥ 64 cycles | 195 / 195 / 195 cycles | schematic, split run | `loop` bench |
-| static_phase_error | ≤ 40 ps | 6.5 / 4.4 / 3.1 ps, the settling run's, whose fb comes from kit inverters; the whole core rests at −25.6 / −32.6 / −15.5 ps with the controller's input on fb (design notes, static phase of the transistor core) | schematic, split run | `loop` bench |
+| static_phase_error | ≤ 40 ps | 26.1 / 32.5 / 15.6 ps, fb leading, where the pump's charge in a reference cycle is zero, with the controller's input on fb | schematic, sweep on the whole transistor core at N = 12 | `loop` bench |
 | model_agreement | ≤ 20 % | 2.4 / 5.9 / 2.7 % | schematic against model | `loop` bench |
 | power | ≤ 14 mW at typical | 7.95 mW at typical for the analog core, 9.27 mW with the controller's 1.32 mW in lock | schematic; controller from its routed layout and gate-level activity | `loop` bench (ten cycles at 600 MHz); controller from the `flow` bench |
 | lock_count | ≤ 1 LSB | 1 / 0 / 1 LSB | schematic, ten cycles started in lock | `loop` bench |
 | lock_sign | +1 | +1 / +1 / +1, from the charge that the filter's capacitors gained over the ten cycles | schematic, ten cycles started in lock | `loop` bench |
-| lock_hold | ≤ 100 ps | 29.5 / 51.3 / 24.5 ps | schematic, ten cycles started in lock | `loop` bench |
+| lock_hold | ≤ 100 ps | 31.0 / 41.9 / 21.8 ps | schematic, ten cycles started in lock | `loop` bench |
 | phase_spacing | ≤ 10 ps, 3σ, slow | 20.35 ps at slow (missed): mean 9.59 ps, σ 3.59 ps | schematic | `phases` bench, 30 samples |
 | logic_bench | 0 failures | 0 failures, 15 windows to the fine search at every N | RTL around the behavioural loop | `logic` bench |
 | logic_cases | ≥ 10 cases | 36 cases | RTL around the behavioural loop | `logic` bench |
@@ -59,7 +59,7 @@ Figures of the analog core come from the schematic with estimated wire loads or 
 
 The supply row is a stretch row and is missed by 3 to 8 ps. In the supply bench the ring's frequency moves 0.10 to 0.11 times as much as its supply in relative terms at 600 MHz, and 10 mV of ripple at 10 MHz moves its edges 34 ps peak to peak open loop; at 10 MHz the loop's error transfer is 1.12 to 1.13, so it adds a little instead of removing any. The first ring gave 246 to 552 ps there.
 
-The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. The whole transistor loop at typical, run once with ngspice's default truncation control (`make loop-direct-default`, 6862 CPU seconds, schematic, on the circuits of commit dd84e04), had 95 of 101 cycles within 100 ps after a 476 ps step, a count error of 0 and a mean error of −33 ps over its last 64 cycles, still rising, and differed from the model by at most 7.3 % of the step; `make loop-direct`, with the settling run's truncation control, has no result on this ring (datasheet, direct run).
+The closed loop on transistors uses the specification's two-run split, because the whole transistor loop takes hours of one core. The settling run has the ring and divider behavioural, fitted to the ring's transistor bench at the corner, with bias, detector, pump, filter and ring control on transistors. Ten reference cycles on transistors alone, started about 75 ps from lock at N = 12 on a ring settled by warm-up runs with the detector off, show the count, the sign of the correction and the error at the end. A third run from the same settled ring, with the controller's input on fb, shortens the reference's period by 12 ps, so that the offset at the detector walks through the point where the pump's charge in a cycle is zero; that offset is the static phase error. The settling run's own static phase, 6.5 / 4.4 / 3.1 ps, is not the core's, since its fb comes from kit inverters and the core's from the divider's slower output stage. The whole transistor loop at typical, run once with ngspice's default truncation control (`make loop-direct-default`, 6862 CPU seconds, schematic, on the circuits of commit dd84e04), had 95 of 101 cycles within 100 ps after a 476 ps step, a count error of 0 and a mean error of −33 ps over its last 64 cycles, still rising, and differed from the model by at most 7.3 % of the step; `make loop-direct`, with the settling run's truncation control, has no result on this ring (datasheet, direct run).
 
 Open items, with their reasons, are listed in `signoff/pending`. The largest are the phase spacing (20.35 ps against 10 ps, set by the phase buffers' delay spread, three recorded buffer attempts) and the ring's layout.
 
@@ -67,7 +67,7 @@ Open items, with their reasons, are listed in `signoff/pending`. The largest are
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with XSPICE and its Icarus co-simulation library, xschem, OpenVAF, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenSTA, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3.11 with NumPy, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing stands in `signoff/pending`.
 
-On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (about 41 minutes of wall time and 3107 CPU seconds on up to three cores, from `signoff sim signoff/ruban.toml loop --corner typical` on the loop bench of commit 3061131, whose loop bench and circuits are this one's, beside a model bench and six comparator runs; its chain took four warm-ups):
+On a fresh machine, two commands do everything. The first installs the Python packages, builds the netlists, the ring model and the controller, then runs the closed loop at the typical corner and prints its figures (69 minutes of wall time and 4484 CPU seconds on up to four cores for the loop bench at typical in the whole run at commit b52942b, beside the other benches; its chain took four warm-ups):
 
     make loop
 
@@ -75,7 +75,7 @@ The second does the same set-up and runs the project's tests:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with one job more than cores, so that each of the three planted faults gets three jobs and runs its corners side by side, every bench at normal priority, and then `make test`. A run of ngspice whose deck, inputs, model files and simulator equal those of one already made is taken from the kept runs (`ruban/runcache.py`) in place of simulating it again; they lie under `$XDG_CACHE_HOME/ruban/runs` (by default `~/.cache/ruban/runs`), outside the project, so the fault copies share them, and `RUBAN_RUN_CACHE=off` switches them off. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit dd84e04 took 6861 s on 8 cores beside one busy core, its spec check 5134 s and its faults 1670 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
+CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with one job more than cores, so that each of the three planted faults gets three jobs and runs its corners side by side, every bench at normal priority, and then `make test`. A run of ngspice whose deck, inputs, model files and simulator equal those of one already made is taken from the kept runs (`ruban/runcache.py`) in place of simulating it again; they lie under `$XDG_CACHE_HOME/ruban/runs` (by default `~/.cache/ruban/runs`), outside the project, so the fault copies share them, and `RUBAN_RUN_CACHE=off` switches them off. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit b52942b took 6669 s on 8 cores of a 2.6 GHz Xeon, its spec check 5641 s, its faults 967 s and `make test` 55 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
 
 ## Datasheet plots and area
 
