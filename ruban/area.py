@@ -15,6 +15,7 @@ from pathlib import Path
 
 from ruban import sim
 from ruban.measure import MeasurementError
+from ruban.runcache import joined_lines
 
 CELLS = ["bias", "pfd", "cp", "lpf", "ring", "ring_ctrl", "phase_buf", "clock_buf", "divider", "sampler"]
 TRANSISTORS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
@@ -47,13 +48,7 @@ def cell_sizes(text):
 
 def instance_lines(text):
     """Instance lines of a netlist with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [line for line in lines if line[:1] in "xX"]
+    return [line for line in joined_lines(text) if line[:1] in "xX"]
 
 
 def device_area(text, sizes):

@@ -80,15 +80,20 @@ class Key:
         return self.digest.hexdigest()
 
 
-def used_netlist(text):
-    """A deck's lines without comments, with only the subcircuits it reaches, each definition once."""
+def joined_lines(text):
+    """Lines of a netlist with each continuation line joined to the line before it."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
 
+
+def used_netlist(text):
+    """A deck's lines without comments, with only the subcircuits it reaches, each definition once."""
+    lines = joined_lines(text)
     body, definitions, current = [], {}, None
     for line in lines[1:]:
         stripped = line.strip()

@@ -201,8 +201,9 @@ def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log"):
     """Run one deck in its own folder and return its log text.
 
     A non-zero exit, an ngspice error line or a time-out raises SimulationError.
-    A run whose deck and inputs equal one already kept in this build takes the
-    kept run's files instead (ruban.runcache); a failed run is never kept.
+    A run whose deck, inputs, model files and simulator equal those of a kept
+    run takes the kept run's files instead (ruban.runcache); a failed run is
+    never kept.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
