@@ -1,19 +1,25 @@
 ruban counting comparator on transistors, ring held a fraction of a phase step a window off 8N
-* parameters from ruban.comparator_bench: ndiv, f_ref, offset_steps, windows, code_start, ref_delay
-* the control section finds the code and vctrl for the offset while the ring runs,
-* then runs the windows and writes the waveforms that ruban.comparator_bench reads
+* parameters from ruban.comparator_bench: ndiv, f_ref, offset_steps, windows, code_start,
+* vctrl_start, ref_delay, part
+* part -1: the control section finds the code and vctrl for the offset while the ring
+* runs and writes the state at the search's end. Part 0 and on: the ring continues
+* from that state at the code and vctrl found, and the run writes the waveforms of
+* its windows, which ruban.comparator_bench reads
 .options method=trap
 * the divider's dynamic nodes need a shunt for the operating point at fast
 .options rshunt=1e10
 * the ring settles within 1e-4 about 18 ns after a 30 mV vctrl step and within 1e-3 about
 * 15 ns after a code step, so each pass waits 10 cycles, 25 ns at 400 MHz
-.param vctrl_start=0.6 vctrl_low=0.35 vctrl_high=0.85
+.param vctrl_low=0.35 vctrl_high=0.85
 .param settle_cycles=10 measure_cycles=4 code_tolerance=0.02 vctrl_tolerance=1e-3 searches=20
-.param t_release=8n t_first=10n
+* a part's reference starts two ring cycles after the state is taken up, so that every
+* phase has an edge before the first window; the search's after the divider restart
+.param t_release=8n t_first={part < 0 ? 10n : 5n}
 .csparam supply={vdd} reference={f_ref} divide={ndiv} offset={offset_steps} window_count={windows}
 .csparam code_start={code_start} vctrl_start={vctrl_start} vctrl_low={vctrl_low} vctrl_high={vctrl_high}
 .csparam settle_cycles={settle_cycles} measure_cycles={measure_cycles} searches={searches}
 .csparam code_tolerance={code_tolerance} vctrl_tolerance={vctrl_tolerance} t_first={t_first} ref_delay={ref_delay}
+.csparam part={part}
 
 vsupply vdd 0 {vdd}
 vcore vdd_core 0 {vdd}
@@ -62,7 +68,9 @@ vhold filter 0 {vctrl_start}
 xfilter filter vctrl 0 rppd w=0.5e-6 l=13.7e-6 b=3 m=1
 
 * divider restart once the ring runs, as the sequencer does
-vrestart restart_bar 0 pwl(0 0 {t_release} 0 {t_release + 50p} {vdd})
+* a part continues from the search's state with the divider running
+.param running={part < 0 ? 0 : 1}
+vrestart restart_bar 0 pwl(0 {vdd*running} {t_release} {vdd*running} {t_release + 50p} {vdd})
 xrestart div_rst restart_bar vdd 0 sg13g2_inv_1
 
 * the core's oscillator, buffers, divider and sampler, as spice/pll_core.spice connects them
@@ -151,8 +159,10 @@ xlj3 j3 0 cparasitic c=12f
 xlj4 j4 0 cparasitic c=12f
 xlj5 j5 0 cparasitic c=12f
 
-* start the ring off balance, within the full swing of vring
-.ic v(vctrl)={vctrl_start} v(p0)=0.6 v(p4)=0 v(p2)=0.3 v(p6)=0.3
+* start state written by ruban.comparator_bench: for the search the ring off balance,
+* within the full swing of vring, with vctrl at its start; for a part the node
+* voltages at the search's end, the reference's own nodes left to the operating point
+.include start.ic
 
 .save v(ref) v(xsmp.sense) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
@@ -180,6 +190,9 @@ let search = 0
 let found = 0
 let stop_time = t_first
 let started = 0
+if part ge 0
+  let searches = 0
+end
 
 * each pass lets the ring settle on the present code and vctrl, then times a few cycles
 while search lt searches
@@ -347,29 +360,35 @@ while search lt searches
   end
 end
 
-if found = 0
-  echo "Error: no code and vctrl found for the offset"
-  quit 1
-end
-
-* windows from the first reference edge after the search
-let first_edge = t_first + ref_delay + ceil((stop_time - t_first - ref_delay)*reference + 0.25)/reference
-let stop_time = first_edge + (window_count + 0.95)/reference
-delete all
-stop when time > $&stop_time
-resume
-let vctrl_mv = 1000*held
-let f_mhz = f/1e6
-let target_mhz = target/1e6
-echo "code = $&code"
-echo "vctrl_mv = $&vctrl_mv"
-echo "search_f_mhz = $&f_mhz"
-echo "target_f_mhz = $&target_mhz"
-echo "search_passes = $&search"
-echo "windows_from_s = $&first_edge"
-wrdata phases.txt v(ref) v(xsmp.sense) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
-wrdata words.txt v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
+if part lt 0
+  if found = 0
+    echo "Error: no code and vctrl found for the offset"
+    quit 1
+  end
+  wrnodev state.ic
+  let vctrl_mv = 1000*held
+  let f_mhz = f/1e6
+  let target_mhz = target/1e6
+  echo "code = $&code"
+  echo "vctrl_mv = $&vctrl_mv"
+  echo "search_f_mhz = $&f_mhz"
+  echo "target_f_mhz = $&target_mhz"
+  echo "search_passes = $&search"
+  echo "search_end_s = $&stop_time"
+else
+  * windows from the reference's first edge
+  let first_edge = t_first + ref_delay
+  let stop_time = first_edge + (window_count + 0.95)/reference
+  stop when time > $&stop_time
+  run
+  let vctrl_mv = 1000*held
+  echo "code = $&code"
+  echo "vctrl_mv = $&vctrl_mv"
+  echo "windows_from_s = $&first_edge"
+  wrdata phases.txt v(ref) v(xsmp.sense) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+  wrdata words.txt v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 + v(k0) v(k1) v(k2) v(k3) v(k4) v(k5) v(j0) v(j1) v(j2) v(j3) v(j4) v(j5)
+end
 rusage totiter traniter tranpoints
 .endc
 .end

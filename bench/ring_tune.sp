@@ -3,7 +3,10 @@ ring tuning: band ends, fine codes, vctrl and supply points in one stepped trans
 .options method=trap
 .param lead=10n settle=5n extra=15n
 .param dwell={half == 0 ? 18n : 28n}
-.param maxstep={half == 0 ? 16p : 25p}
+* largest steps: at least 40 points a cycle at the top of either half at every corner
+* (band 7 at 985 MHz at fast); against 16 and 25 ps they moved half 0's frequencies
+* at typical by at most 0.16 % for a fifth less CPU
+.param maxstep={half == 0 ? 25p : 40p}
 * steps that change the band, vctrl or the supply get extra settling: the ring's
 * frequency settles within two cycles of a fine code step, within about ten of the
 * others

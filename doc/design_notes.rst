@@ -4199,9 +4199,10 @@ without copying them; ``RUBAN_RUN_CACHE=off`` switches them off. Where a
 run's folder holds other folders (a bench that runs several decks in one
 tree), it is never kept.
 
-``.ci/run`` gives ``signoff run`` one job more than cores (9 on 8 cores), so
-that each of the three faults gets three jobs (signoff divides the jobs
-among the faults) and runs its three corners at once.
+At commit 947b1c0 ``.ci/run`` gave ``signoff run`` one job more than cores
+(9 on 8 cores), so that each of the three faults got three jobs (signoff
+divides the jobs among the faults) and ran its three corners at once; it
+now gives two jobs a core (section whole run past CI's two hours).
 
 In the whole run at commit b52942b (next section) 36 of the spec check's
 527 runs were taken from kept runs (the supply bench's 22 ring runs, 5 of the
@@ -4246,3 +4247,68 @@ over, so its time-out is now 50 minutes.
 That is 531 s under CI's limit of 7200 s on this machine, and still 3.7
 times the specification's aim of 30 minutes; ``ci_aim`` stays in
 ``signoff/pending`` with this run's time.
+
+Whole run past CI's two hours at commit e1df08d
+-----------------------------------------------
+
+CI's own run of commit e1df08d, whose benches equal those of b52942b, ended
+its spec check after 6366 s, 1.13 times the 5641 s of the whole run above,
+and the faults did not finish within 7200 s. The spec check is limited by
+CPU, so the cuts below take CPU out of the benches, keep the cores for whole
+runs rather than shared ones, and keep the loop's lock chain, the longest
+line of runs that wait on each other, off the run's end.
+
+What was tried on single decks, each alone beside the others on this machine
+(user CPU from ``/usr/bin/time``):
+
+* Tighter or looser tolerances do not move the cost. The model's fit deck of
+  band 7 at typical took 298.5 s with ngspice's defaults, 289.5 s with
+  ``abstol=1e-10``, 298.5 s with ``vntol=1e-5`` and 294.8 s with both, at
+  4.5 Newton iterations a time point in each. In the 17 ns top probe of the
+  same deck, 27.9 of its 31.1 s of transient time went to loading the
+  devices.
+* The ring tuning's half 0 at typical took 556 s at its 16 ps step, 449 s at
+  25.6 ps and 487 s at 32 ps, where the truncation error starts to reject
+  steps. At 25.6 ps its frequencies moved by at most 0.16 % (band 7, fine
+  code 0) and its crossing slopes by at most 1.3 %. The tuning deck now
+  takes 25 and 40 ps, at least 40 points a cycle at the top of either half
+  at every corner. In ``signoff sim`` at typical the ring's figures moved by
+  at most 0.26 % (least overlap 70.51 against 70.69 %), but for the DNL of
+  the step from fine code 15 to 16 (0.093 against 0.085 LSB) and the supply
+  sensitivity (0.0471 against 0.0449 1/V).
+* A core shared by two single-thread runs does less. Eight copies of the
+  band 7 fit deck at once took 272 CPU seconds each on average, sixteen at
+  once 299 s, 10 % more. In the whole run at b52942b 23 to 24 runs shared
+  the 8 cores for the first 1250 s and 12 to 17 for the next 1250 s.
+
+What changed:
+
+* Run slots (``ruban/slots.py``). Every ngspice run waits for one of as many
+  slots as the machine has cores (``RUBAN_RUN_SLOTS`` sets another count or
+  ``off``), first come first served, in a folder beside the kept runs that
+  every bench and every copy of the project share. A slot is a file named by
+  its holder's ticket and process, and the files of an ended process count
+  for nothing.
+* The loop bench's lock chain (its search at N = 12, warm-ups, trims, probe,
+  ten cycles and static phase sweep) is urgent: its runs take a free slot
+  where there is one and run without one where there is none, at normal
+  priority, while every other run takes nice 5. ``.ci/run`` gives signoff
+  two jobs a core, so that the loop benches start with the first ones
+  instead of after the ring, comparator and model benches of the row order.
+  The time-outs in ``signoff/ruban.toml`` count the time a bench's runs wait
+  for slots, and are 120 minutes for the ring, supply and phases benches and
+  100 for the pump.
+* The supply bench's clean and rippled runs take 100 steps a cycle in place
+  of 200. At slow (``signoff sim``) the supply jitter was 48.29 ps against
+  48.34 ps, every other figure within 0.3 %, and the bench took 842 CPU
+  seconds against 1394 s.
+* The comparator bench runs its search once, writes the state at its end
+  and runs its windows as three parts of four from that state side by side,
+  each with the reference delayed by a third of the windows' travel of 10.5
+  phase steps; the reference's own nodes are left out of a part's start so
+  that its source starts it, two ring cycles before the first window. The
+  faults' time is the sampler fault's comparator at fast, whose longest line
+  of runs falls from 82465 Newton iterations to 33212 for the search and
+  20585 for a part, while the bench's iterations rise from 82465 to 94260.
+  At fast the count error was 1 LSB over 12 windows (4 off by one, 0.833
+  step a window).

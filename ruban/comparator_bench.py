@@ -5,15 +5,16 @@ ring a fraction of a phase step a window off 8N times the reference, so that
 the reference moves across both capture edges. The controller's fcomp, run
 under Icarus on the words sampled at each reference edge, gives Q, which is
 compared with the phase steps counted in the waveform over the same window.
-The windows can run as halves side by side, each later one with the
-reference delayed by its share of the windows' phase travel. They run as one:
-the search leaves the ring up to 0.05 step a window off its aim, and at slow
-two halves of 0.5 step a window left capture phase 4 uncrossed.
+A first run finds the code and vctrl and writes the state at its end. The
+windows then run as parts side by side, each continuing from that state with
+the reference delayed by its share of the windows' phase travel, so that
+together they sweep the reference across every phase position once.
 """
 
 import argparse
 import math
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -27,16 +28,22 @@ CELLS = ["bias", "ring", "ring_ctrl", "phase_buf", "clock_buf", "divider", "samp
 DECK = sim.ROOT / "bench" / "comparator.sp"
 REFERENCE = 50e6
 DIVIDE = 8
-# eleven windows 0.875 step apart sample every phase position at least once
-# and cross both capture phases; twenty at 0.45 step ran 20/11 times the windows'
-# simulated time
+# twelve windows 0.875 step apart, 10.5 steps of travel, sample every phase
+# position at least once and cross both capture phases, with room for the search
+# leaving the ring up to 0.05 step a window off its aim; twenty at 0.45 step ran
+# 20/11 times the simulated time of eleven
 OFFSET_STEPS = 0.875
-WINDOWS = 11
+WINDOWS = 12
+# three parts of four windows each after the shared search
+PARTS = 3
 # words are read where the controller's flops take them, just before the next edge
 READ_AT = 0.9
 CAPTURE_PHASES = (0, 4)
-HALVES = 1
 RUN_TIMEOUT = 9600
+KICK = ".ic v(vctrl)={vctrl} v(p0)=0.6 v(p4)=0 v(p2)=0.3 v(p6)=0.3\n"
+# the reference's own nodes, left out of a part's start so that its source starts it
+REFERENCE_NODE = re.compile(r"^\.ic v\(x?ref[._)]", re.I)
+SEARCH_START_V = 0.6
 # the ring's map at typical, vctrl 600 mV: band 0 at fine code 0, ratio a band and over the fine range
 MAP_BAND0_MHZ = 230.6
 MAP_BAND_RATIO = 1.161
@@ -68,10 +75,21 @@ def start_code(target_mhz):
     return 32 * band + min(31, max(0, round(fine)))
 
 
-def reference_delay(half, divide, halves=HALVES):
-    """Delay of the reference in one half, which moves the ring by that half's share of the windows' travel."""
+def reference_delay(part, divide, parts=PARTS):
+    """Delay of the reference in one part, which moves the ring by that part's share of the windows' travel."""
     target = REFERENCE * (divide + OFFSET_STEPS / 8)
-    return half * (WINDOWS // halves) * OFFSET_STEPS / (8 * target)
+    return part * (WINDOWS // parts) * OFFSET_STEPS / (8 * target)
+
+
+def part_start(state):
+    """The search's end state for a part: every node but the reference's own."""
+    lines = [line for line in state.splitlines() if line.strip() and not line.startswith("*")]
+    if not any(line.startswith(".ic v(vctrl)") for line in lines):
+        raise measure.MeasurementError("the search's state holds no vctrl")
+    kept = [line for line in lines if not REFERENCE_NODE.match(line)]
+    if len(kept) == len(lines):
+        raise measure.MeasurementError("the search's state holds no reference node")
+    return "\n".join(kept) + "\n"
 
 
 def figures_from(folder, vdd, divide, windows_from):
@@ -145,39 +163,45 @@ def main(argv=None):
         print(f"comparator bench failed: {error}", file=sys.stderr)
         return 1
 
-    def half(index):
-        params = {"ndiv": args.divide, "f_ref": REFERENCE, "offset_steps": OFFSET_STEPS,
-                  "windows": WINDOWS // HALVES, "code_start": first_code,
-                  "ref_delay": f"{reference_delay(index, args.divide):.6e}"}
-        text = sim.assemble(DECK, chosen, CELLS if chosen is not None else (), params)
-        # the run's own limit stays under the bench's 165 minutes in signoff/ruban.toml,
-        # three times the 3257 s that the run at fast took in a whole run beside one busy core
-        log = sim.run(text, folder / f"half{index}", timeout=RUN_TIMEOUT)
-        search = sim.parse_figures(log)
-        for name in ("code", "vctrl_mv", "search_f_mhz", "target_f_mhz", "windows_from_s"):
-            if name not in search:
-                raise measure.MeasurementError(f"the deck printed no {name} in half {index}")
-        return search, half_counts(folder / f"half{index}", supply(chosen), args.divide, search["windows_from_s"])
+    params = {"ndiv": args.divide, "f_ref": REFERENCE, "offset_steps": OFFSET_STEPS}
+
+    def run(name, start_state, **extra):
+        run_folder = folder / name
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "start.ic").write_text(start_state)
+        text = sim.assemble(DECK, chosen, CELLS if chosen is not None else (), dict(params, **extra))
+        # the run's own limit stays under the bench's time-out in signoff/ruban.toml
+        return sim.parse_figures(sim.run(text, run_folder, timeout=RUN_TIMEOUT))
+
+    def part(index):
+        found = run(f"part{index}", start, windows=WINDOWS // PARTS, code_start=int(search["code"]),
+                    vctrl_start=f"{search['vctrl_mv'] / 1e3:.6f}", part=index,
+                    ref_delay=f"{reference_delay(index, args.divide):.6e}")
+        if "windows_from_s" not in found:
+            raise measure.MeasurementError(f"part {index} printed no windows_from_s")
+        return half_counts(folder / f"part{index}", supply(chosen), args.divide, found["windows_from_s"])
 
     try:
-        with ThreadPoolExecutor(max_workers=HALVES) as pool:
-            runs = list(pool.map(half, range(HALVES)))
-        figures = combined([counts for _, counts in runs], args.divide)
-    except (sim.SimulationError, measure.MeasurementError, KeyError) as error:
+        search = run("search", KICK.format(vctrl=SEARCH_START_V), windows=0, code_start=first_code,
+                     vctrl_start=SEARCH_START_V, part=-1, ref_delay=0)
+        for name in ("code", "vctrl_mv", "search_f_mhz", "target_f_mhz", "search_passes"):
+            if name not in search:
+                raise measure.MeasurementError(f"the search printed no {name}")
+        start = part_start((folder / "search" / "state.ic").read_text())
+        with ThreadPoolExecutor(max_workers=PARTS) as pool:
+            counts = list(pool.map(part, range(PARTS)))
+        figures = combined(counts, args.divide)
+    except (sim.SimulationError, measure.MeasurementError, KeyError, OSError) as error:
         print(f"comparator bench failed: {error}", file=sys.stderr)
-        for index in range(HALVES):
-            log_path = folder / f"half{index}" / "ngspice.log"
-            if log_path.exists():
-                for line in log_path.read_text(errors="replace").splitlines():
-                    if line.startswith("search_"):
-                        print(f"half {index}: {line}", file=sys.stderr)
+        log_path = folder / "search" / "ngspice.log"
+        if log_path.exists():
+            for line in log_path.read_text(errors="replace").splitlines():
+                if line.startswith("search_"):
+                    print(line, file=sys.stderr)
         return 1
-    search = runs[0][0]
     figures.update(divide=args.divide, code=search["code"], vctrl_mv=search["vctrl_mv"],
-                   ring_mhz=search["search_f_mhz"], target_mhz=search["target_f_mhz"])
-    for index, (other, _) in enumerate(runs[1:], 1):
-        figures[f"half{index}_code"] = other["code"]
-        figures[f"half{index}_vctrl_mv"] = other["vctrl_mv"]
+                   ring_mhz=search["search_f_mhz"], target_mhz=search["target_f_mhz"],
+                   search_passes=search["search_passes"], parts=PARTS)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_s = {sim.cpu_seconds():.0f}")

@@ -135,7 +135,7 @@ def next_code(known, target):
 
 
 class Bench:
-    def __init__(self, folder, chosen, seed=1, mismatch=False, target=TARGET):
+    def __init__(self, folder, chosen, seed=1, mismatch=False, target=TARGET, urgent=False):
         self.folder = Path(folder)
         self.chosen = chosen
         self.target = target
@@ -145,6 +145,7 @@ class Bench:
         self.vdd = chosen["vdd"] if chosen is not None else float(os.environ["SIGNOFF_VDD"])
         self.state = KICK
         self.runs = 0
+        self.urgent = urgent
 
     def run(self, code, vctrl, cycles, steps, counted=0):
         """One transient from the state the last run ended in; returns its folder."""
@@ -157,7 +158,7 @@ class Bench:
                   "tmax": f"{period / steps:.6e}", "tsave": f"{(cycles - counted - 1) * period:.6e}"
                   if counted else 0}
         text = sim.assemble(DECK, self.chosen, self.cells, params, self.seed, mismatch=self.mismatch)
-        sim.run(text, folder)
+        sim.run(text, folder, urgent=self.urgent)
         state = folder / "state.ic"
         if not state.exists():
             raise sim.SimulationError(f"{folder} wrote no state")

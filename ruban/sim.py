@@ -1,6 +1,7 @@
 """ngspice runs on the kit, outside signoff and inside its command benches."""
 
 import argparse
+import contextlib
 import os
 import re
 import resource
@@ -11,7 +12,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from ruban import runcache
+from ruban import runcache, slots
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ruban.limits.toml"
@@ -28,6 +29,10 @@ LIBRARIES = [
 ]
 PASSIVE_SECTIONS = ("typ", "bcs", "wcs")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+# every run but the loop bench's lock chain runs at this niceness, so that the
+# chain, the longest line of runs that wait on each other in a whole run, keeps
+# a core while the other runs share the rest
+BACKGROUND_NICE = 5
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -197,8 +202,10 @@ def failure_lines(text):
             or "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line]
 
 
-def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log"):
+def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log", urgent=False):
     """Run one deck in its own folder and return its log text.
+
+    An urgent run keeps normal priority; every other run takes BACKGROUND_NICE.
 
     A non-zero exit, an ngspice error line or a time-out raises SimulationError.
     A run whose deck, inputs, model files and simulator equal those of a kept
@@ -210,7 +217,7 @@ def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log"):
     init = spiceinit(extra_osdi)
     cache = run_cache(folder)
     if cache is None:
-        return simulate(deck_text, init, folder, timeout, log_name)
+        return simulate(deck_text, init, folder, timeout, log_name, urgent)
 
     key = runcache.run_key(deck_text, init, folder, cache_roots(), simulator())
     with cache.lock(key):
@@ -220,7 +227,7 @@ def run(deck_text, folder, extra_osdi=(), timeout=3600, log_name="ngspice.log"):
             (folder / "deck.spice").write_text(deck_text)
             return log
         before = runcache.snapshot(folder)
-        log = simulate(deck_text, init, folder, timeout, log_name)
+        log = simulate(deck_text, init, folder, timeout, log_name, urgent)
         cache.keep(key, folder, before)
         return log
 
@@ -236,10 +243,30 @@ def run_cache(folder):
         return None
     if any(path.is_dir() for path in Path(folder).iterdir()):
         return None
-    place = os.environ.get("RUBAN_RUN_CACHE_DIR")
-    if not place:
-        place = Path(os.environ.get("XDG_CACHE_HOME") or Path.home() / ".cache") / "ruban" / "runs"
+    place = os.environ.get("RUBAN_RUN_CACHE_DIR") or cache_home() / "runs"
     return runcache.Cache(Path(place))
+
+
+def cache_home():
+    """The project's folder under the user's cache folder, outside the project."""
+    return Path(os.environ.get("XDG_CACHE_HOME") or Path.home() / ".cache") / "ruban"
+
+
+def run_slots():
+    """Slots shared by every run on the machine, one a core unless RUBAN_RUN_SLOTS gives a count; None where it is off."""
+    setting = os.environ.get("RUBAN_RUN_SLOTS", "")
+    if setting == "off":
+        return None
+    if setting:
+        try:
+            count = int(setting)
+        except ValueError:
+            raise SimulationError(f"RUBAN_RUN_SLOTS is {setting!r}, neither a count nor off") from None
+        if count < 1:
+            raise SimulationError(f"RUBAN_RUN_SLOTS is {count}; at least one slot is needed")
+    else:
+        count = len(os.sched_getaffinity(0))
+    return slots.Slots(os.environ.get("RUBAN_RUN_SLOTS_DIR") or cache_home() / "slots", count)
 
 
 def simulator():
@@ -259,17 +286,25 @@ def cache_roots():
     return roots
 
 
-def simulate(deck_text, init, folder, timeout, log_name):
+def command(deck_name, urgent=False):
+    """ngspice in batch mode on the deck, under nice unless the run is urgent."""
+    words = ["ngspice", "-b", deck_name]
+    return words if urgent else ["nice", "-n", str(BACKGROUND_NICE), *words]
+
+
+def simulate(deck_text, init, folder, timeout, log_name, urgent=False):
     (folder / ".spiceinit").write_text(init)
     deck = folder / "deck.spice"
     deck.write_text(deck_text)
     log = folder / log_name
     env = dict(os.environ, PDK=KIT)
+    shared = run_slots()
     try:
-        done = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, env=env,
-            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout,
-        )
+        with shared.slot(urgent) if shared is not None else contextlib.nullcontext():
+            done = subprocess.run(
+                command(deck.name, urgent), cwd=folder, env=env,
+                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout,
+            )
     except subprocess.TimeoutExpired as error:
         output = error.stdout or ""
         log.write_text(output.decode(errors="replace") if isinstance(output, bytes) else output)

@@ -25,6 +25,9 @@ DIVIDE = round(TARGET / REFERENCE)
 RIPPLE = 10e-3
 RIPPLE_FREQUENCY = 10e6
 RIPPLE_PERIODS = 2
+# largest step of the clean and rippled runs, in steps a cycle of the target;
+# the loop's direct edges are found by interpolation between time points
+RIPPLE_STEPS = 100
 COLUMNS = 5
 
 # gain from vctrl below, above and below again, so that a linear drift cancels
@@ -229,7 +232,7 @@ def bench(folder, chosen):
         loop = pool.submit(loop_at, folder, chosen, kvco)
         ring.run(code, vctrl, WARM_CYCLES, phases.COARSE_STEPS, name="warm")
         cycles = RIPPLE_PERIODS * TARGET / RIPPLE_FREQUENCY
-        runs = [pool.submit(ring.run, code, vctrl, cycles, phases.FINE_STEPS, ripple, name, False)
+        runs = [pool.submit(ring.run, code, vctrl, cycles, RIPPLE_STEPS, ripple, name, False)
                 for ripple, name in ((0.0, "clean"), (RIPPLE, "ripple"))]
         clean, rippled = (read_run(run.result(), ring.vdd) for run in runs)
         loop = loop.result()

@@ -114,11 +114,42 @@ def test_map_scale_of_an_unknown_process_fails(monkeypatch):
         comparator_bench.map_scale(None)
 
 
-def test_second_half_starts_half_the_travel_later():
-    assert comparator_bench.reference_delay(0, 8, 2) == 0
-    # five of the eleven windows at 0.875 step a window
+def test_each_part_starts_its_share_of_the_travel_later():
+    assert comparator_bench.reference_delay(0, 8, 3) == 0
+    # four of the twelve windows at 0.875 step a window for each part before
     target = 50e6 * (8 + 0.875 / 8)
-    assert comparator_bench.reference_delay(1, 8, 2) * 8 * target == pytest.approx(4.375)
+    assert comparator_bench.reference_delay(1, 8, 3) * 8 * target == pytest.approx(3.5)
+    assert comparator_bench.reference_delay(2, 8, 3) * 8 * target == pytest.approx(7.0)
+    # the parts together sweep more than the eight steps of a cycle
+    assert comparator_bench.WINDOWS * comparator_bench.OFFSET_STEPS > 8
+
+
+STATE = """* Intermediate Transient Solution
+.ic v(vdd) = 1.2
+.ic v(ref_drive) = 1.2
+.ic v(ref_pin) = 1.19
+.ic v(ref_mid) = 0
+.ic v(ref) = 1.2
+.ic v(xref_source.dt) = 0
+.ic v(vctrl) = 0.56
+.ic v(xsmp.sense) = 1.2
+.ic v(refresh) = 0.3
+"""
+
+
+def test_a_part_starts_from_every_node_but_the_references():
+    kept = comparator_bench.part_start(STATE).splitlines()
+    assert kept == [".ic v(vdd) = 1.2", ".ic v(vctrl) = 0.56", ".ic v(xsmp.sense) = 1.2", ".ic v(refresh) = 0.3"]
+
+
+def test_a_state_without_vctrl_or_reference_fails():
+    with pytest.raises(MeasurementError):
+        comparator_bench.part_start(STATE.replace(".ic v(vctrl) = 0.56\n", ""))
+    no_reference = "\n".join(line for line in STATE.splitlines() if "ref_" not in line and "v(ref)" not in line)
+    with pytest.raises(MeasurementError):
+        comparator_bench.part_start(no_reference)
+    with pytest.raises(MeasurementError):
+        comparator_bench.part_start("")
 
 
 def halves(tmp_path, offset_steps, word_offsets=(None, None)):

@@ -61,3 +61,11 @@ def test_failure_lines_find_a_dead_co_simulator_and_the_usual_failures():
     assert len(found) == 4
     assert found[0].endswith("Unable to open input file.")
     assert sim.failure_lines("Circuit: fine\nNote: Simulation executed from .control section") == []
+
+
+def test_only_an_urgent_run_keeps_normal_priority():
+    assert sim.command("deck.spice", urgent=True) == ["ngspice", "-b", "deck.spice"]
+    background = sim.command("deck.spice")
+    assert background[:3] == ["nice", "-n", str(sim.BACKGROUND_NICE)]
+    assert background[3:] == ["ngspice", "-b", "deck.spice"]
+    assert sim.BACKGROUND_NICE > 0

@@ -75,7 +75,7 @@ The second does the same set-up and runs the project's tests:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with one job more than cores, so that each of the three planted faults gets three jobs and runs its corners side by side, every bench at normal priority, and then `make test`. A run of ngspice whose deck, inputs, model files and simulator equal those of one already made is taken from the kept runs (`ruban/runcache.py`) in place of simulating it again; they lie under `$XDG_CACHE_HOME/ruban/runs` (by default `~/.cache/ruban/runs`), outside the project, so the fault copies share them, and `RUBAN_RUN_CACHE=off` switches them off. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit b52942b took 6669 s on 8 cores of a 2.6 GHz Xeon, its spec check 5641 s, its faults 967 s and `make test` 55 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
+CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with two jobs a core, and then `make test`. Every ngspice run of the benches waits for one of as many run slots as the machine has cores, first come first served (`ruban/slots.py`, under `$XDG_CACHE_HOME/ruban/slots`; `RUBAN_RUN_SLOTS` sets another count or `off`), and runs at nice 5, but for the loop bench's lock chain, whose runs never wait and keep normal priority. A run of ngspice whose deck, inputs, model files and simulator equal those of one already made is taken from the kept runs (`ruban/runcache.py`) in place of simulating it again; they lie under `$XDG_CACHE_HOME/ruban/runs` (by default `~/.cache/ruban/runs`), outside the project, so the fault copies share them, and `RUBAN_RUN_CACHE=off` switches them off. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit b52942b took 6669 s on 8 cores of a 2.6 GHz Xeon, its spec check 5641 s, its faults 967 s and `make test` 55 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
 
 ## Datasheet plots and area
 
