@@ -1,7 +1,6 @@
 """ngspice runs on the kit, outside signoff and inside its command benches."""
 
 import argparse
-import contextlib
 import os
 import re
 import resource
@@ -12,7 +11,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from ruban import runcache, slots
+from ruban import runcache
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "ruban.limits.toml"
@@ -252,23 +251,6 @@ def cache_home():
     return Path(os.environ.get("XDG_CACHE_HOME") or Path.home() / ".cache") / "ruban"
 
 
-def run_slots():
-    """Slots shared by every run on the machine, one a core unless RUBAN_RUN_SLOTS gives a count; None where it is off."""
-    setting = os.environ.get("RUBAN_RUN_SLOTS", "")
-    if setting == "off":
-        return None
-    if setting:
-        try:
-            count = int(setting)
-        except ValueError:
-            raise SimulationError(f"RUBAN_RUN_SLOTS is {setting!r}, neither a count nor off") from None
-        if count < 1:
-            raise SimulationError(f"RUBAN_RUN_SLOTS is {count}; at least one slot is needed")
-    else:
-        count = len(os.sched_getaffinity(0))
-    return slots.Slots(os.environ.get("RUBAN_RUN_SLOTS_DIR") or cache_home() / "slots", count)
-
-
 def simulator():
     """The ngspice that runs the decks, a file whose content is part of each run's key."""
     found = shutil.which("ngspice")
@@ -298,13 +280,11 @@ def simulate(deck_text, init, folder, timeout, log_name, urgent=False):
     deck.write_text(deck_text)
     log = folder / log_name
     env = dict(os.environ, PDK=KIT)
-    shared = run_slots()
     try:
-        with shared.slot(urgent) if shared is not None else contextlib.nullcontext():
-            done = subprocess.run(
-                command(deck.name, urgent), cwd=folder, env=env,
-                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout,
-            )
+        done = subprocess.run(
+            command(deck.name, urgent), cwd=folder, env=env,
+            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=timeout,
+        )
     except subprocess.TimeoutExpired as error:
         output = error.stdout or ""
         log.write_text(output.decode(errors="replace") if isinstance(output, bytes) else output)
