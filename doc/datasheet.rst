@@ -341,7 +341,12 @@ Every row of the specification with its limit and its figure at each corner.
 The figures of the analog core and of the logic bench are from the whole run
 of ``.ci/run`` on a clean clone of commit b52942b, whose
 ``signoff run signoff/ruban.toml`` ran each bench named in the last column at
-every corner of its row. A row judged at one corner only, or at a crossing,
+every corner of its row, but for the ring's rows, from the whole run at
+commit 7235057, whose tuning deck takes longer steps, and the comparator's
+row and the supply jitter at slow, from ``signoff sim`` of those benches at
+commit 7919dd9 (the comparator's windows in three parts, the supply's clean
+and rippled runs at 100 steps a cycle; the typical and fast supply jitter
+are from runs at 200). A row judged at one corner only, or at a crossing,
 has its figure in that corner's column. Nothing is drawn yet, so no figure of
 the analog core comes from an extracted layout. The random jitter is an
 estimate from .noise and impulse sensitivity. The flow's rows are from the
@@ -367,22 +372,22 @@ corners in the typical column.
      - ring
    * - range_high
      - at least 600 MHz
-     - 835.4
-     - 713.5
-     - 984.8
+     - 834.9
+     - 712.6
+     - 985.5
      - schematic
      - ring
    * - band_overlap
      - at least 30 %
-     - 70.69
-     - 52.11
-     - 84.15
+     - 70.51
+     - 52.12
+     - 84.07
      - schematic
      - ring
    * - range_high_cold
      - at least 600 MHz at ss, 1.14 V, -40 C
      -
-     - 712.9
+     - 712.1
      -
      - schematic
      - ring at -40 C
@@ -430,9 +435,9 @@ corners in the typical column.
      - ring at 125 C
    * - supply_sensitivity
      - at most 0.15 per V
-     - 0.0449
-     - 0.0504
+     - 0.0471
      - 0.0502
+     - 0.0513
      - schematic
      - ring
    * - count_error
@@ -592,7 +597,7 @@ corners in the typical column.
    * - supply_jitter (stretch)
      - at most 40 ps peak to peak
      - 45.01 (missed)
-     - 48.34 (missed)
+     - 48.29 (missed)
      - 42.86 (missed)
      - schematic
      - supply
@@ -719,8 +724,9 @@ node pair swings from rail to rail. The gain is taken in band 4 at fine code
 16 over vctrl = 0.35 to 0.85 V, the supply sensitivity there from the supply
 stepped 25 mV either way, and the step from fine code 15 to 16 in units of
 the band's mean step. All figures are from the whole run of ``.ci/run`` at
-commit dd84e04 (``signoff run``, schematic), the crossings from its ``at``
-rows.
+commit 7235057 (``signoff run``, schematic), the crossings from its ``at``
+rows; its tuning deck takes steps of at most 25 ps in bands 7 to 4 and 40 ps
+in bands 4 to 0.
 
 .. list-table::
    :header-rows: 1
@@ -738,58 +744,58 @@ rows.
      - Start failures
    * - typical
      - 230.1
-     - 835.4
-     - 70.69
-     - 15.05 to 16.8
-     - 27.68
-     - 0.346
-     - 6.70
-     - 0.045
-     - 0.085
+     - 834.9
+     - 70.51
+     - 14.96 to 16.78
+     - 27.8
+     - 0.345
+     - 6.67
+     - 0.047
+     - 0.093
      - 0
    * - slow
      - 183.3
-     - 713.5
-     - 52.11
-     - 16.57 to 18.5
-     - 26.91
+     - 712.6
+     - 52.12
+     - 16.53 to 18.48
+     - 26.86
      - 0.270
-     - 6.70
+     - 6.71
      - 0.050
-     - 0.083
+     - 0.089
      - 0
    * - fast
      - 296.4
-     - 984.8
-     - 84.15
-     - 13.1 to 15.56
-     - 27.77
+     - 985.5
+     - 84.07
+     - 13.02 to 15.58
+     - 27.88
      - 0.388
-     - 6.52
-     - 0.050
-     - 0.100
+     - 6.48
+     - 0.051
+     - 0.102
      - 0
    * - ss, 1.14 V, -40 C
-     - 177.5
-     - 712.9
+     - 177.4
+     - 712.1
      - 60.29
-     - 16.8 to 18.59
-     - 29.07
+     - 16.81 to 18.58
+     - 29.04
      - 0.435
-     - 7.85
-     - 0.086
-     - 0.086
+     - 7.81
+     - 0.087
+     - 0.085
      - 0
    * - ff, 1.26 V, 125 C
      - 300.4
-     - 968.9
+     - 968.5
      - 71.46
-     - 12.61 to 15.44
-     - 25.58
-     - 0.249
-     - 5.26
-     - 0.035
-     - 0.125
+     - 12.55 to 15.44
+     - 25.71
+     - 0.248
+     - 5.38
+     - 0.037
+     - 0.121
      - 0
 
 The gain at fast is 1.44 times the gain at slow. The ring draws 1.68 mW and
@@ -1107,9 +1113,10 @@ Other benches
 
 The counting comparator (``comparator`` bench, ring, buffers, divider and
 sampler on transistors, Q from the controller's fcomp under Icarus against the
-phase edges counted in the waveform over 11 windows 0.875 phase step apart
-at N = 8) gave a largest count error of 1 LSB at typical, slow and fast in
-the whole run at commit dd84e04. At slow it ran through once the bench
+phase edges counted in the waveform over 12 windows 0.875 phase step apart
+at N = 8, run as three parts of four windows from the state at the end of
+one search) gave a largest count error of 1 LSB at typical, slow and fast
+(``signoff sim`` of the bench at commit 7919dd9, schematic). At slow it ran through once the bench
 carried a wire load between the reference's two pad buffers, and the first
 buffer is driven through about 1 kOhm of kit rppd as from a pad (design
 notes, comparator at slow, mended, and reference source impedance in the

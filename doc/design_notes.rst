@@ -4254,9 +4254,10 @@ Whole run past CI's two hours at commit e1df08d
 CI's own run of commit e1df08d, whose benches equal those of b52942b, ended
 its spec check after 6366 s, 1.13 times the 5641 s of the whole run above,
 and the faults did not finish within 7200 s. The spec check is limited by
-CPU, so the cuts below take CPU out of the benches, keep the cores for whole
-runs rather than shared ones, and keep the loop's lock chain, the longest
-line of runs that wait on each other, off the run's end.
+CPU and ended with the loop's lock chain, the longest line of runs that wait
+on each other, and the faults with the comparator at fast. The changes below
+take CPU out of two benches, keep the lock chain off the run's end and
+shorten the faults' longest line of runs.
 
 What was tried on single decks, each alone beside the others on this machine
 (user CPU from ``/usr/bin/time``):
@@ -4283,21 +4284,14 @@ What was tried on single decks, each alone beside the others on this machine
 
 What changed:
 
-* Run slots (``ruban/slots.py``). Every ngspice run waits for one of as many
-  slots as the machine has cores (``RUBAN_RUN_SLOTS`` sets another count or
-  ``off``), first come first served, in a folder beside the kept runs that
-  every bench and every copy of the project share. A slot is a file named by
-  its holder's ticket and process, and the files of an ended process count
-  for nothing.
 * The loop bench's lock chain (its search at N = 12, warm-ups, trims, probe,
-  ten cycles and static phase sweep) is urgent: its runs take a free slot
-  where there is one and run without one where there is none, at normal
-  priority, while every other run takes nice 5. ``.ci/run`` gives signoff
-  two jobs a core, so that the loop benches start with the first ones
-  instead of after the ring, comparator and model benches of the row order.
-  The time-outs in ``signoff/ruban.toml`` count the time a bench's runs wait
-  for slots, and are 120 minutes for the ring, supply and phases benches and
-  100 for the pump.
+  ten cycles and static phase sweep) keeps normal priority, and every other
+  ngspice run takes nice 5 (``sim.BACKGROUND_NICE``), so that the chain
+  keeps a core once it starts, about 1500 s into the spec check behind the
+  ring, comparator and model benches of the row order. ``.ci/run`` still
+  gives signoff one job more than cores. The time-outs in
+  ``signoff/ruban.toml`` are now 120 minutes for the ring, supply and phases
+  benches and 100 for the pump.
 * The supply bench's clean and rippled runs take 100 steps a cycle in place
   of 200. At slow (``signoff sim``) the supply jitter was 48.29 ps against
   48.34 ps, every other figure within 0.3 %, and the bench took 842 CPU
@@ -4310,5 +4304,38 @@ What changed:
   faults' time is the sampler fault's comparator at fast, whose longest line
   of runs falls from 82465 Newton iterations to 33212 for the search and
   20585 for a part, while the bench's iterations rise from 82465 to 94260.
-  At fast the count error was 1 LSB over 12 windows (4 off by one, 0.833
-  step a window).
+  In ``signoff sim`` the count error was 1 LSB over 12 windows at each
+  corner: 1, 4 and 4 windows off by one and 0.917, 0.833 and 0.833 step a
+  window at typical, slow and fast, both capture phases crossed.
+
+Run slots, tried and withdrawn
+   Commit 7919dd9 made every ngspice run wait for one of eight run slots,
+   first come first served, in a folder that every bench shared, with the
+   lock chain's runs never waiting, and gave signoff two jobs a core. Its
+   whole run was stopped after 78 minutes with the spec check far behind the
+   whole run at b52942b: each run of a bench waited for every run queued
+   before it, so a phases sample, seven short runs one after another, took
+   795 to 3858 s of wall time for 169 to 197 CPU seconds, and the ring
+   benches ended 3410 to 3604 s in, against 1433 to 1655 s. The benches'
+   CPU did not fall: ring 7659 s against 7292 s, the loop benches 3526 to
+   4566 s before their settling runs against 3521 to 4484 s whole. The slots
+   are withdrawn; sharing the cores among all runs lets short serial runs
+   through.
+   The comparator benches in that run took 1452, 938 and 1188 CPU seconds at
+   fast, slow and typical, against 989, 632 and 899 s as one run: each part
+   has its own lead of two ring cycles and its reference delay, and ends
+   0.95 of a reference cycle after its last window, which the one run had
+   once.
+
+Whole run at commit 7235057
+   The whole ``.ci/run`` on a clean clone of commit 7235057, with an empty
+   HOME, was started at the end of this work and had not finished when this
+   was written, 67 minutes in. Its ring benches (figures in the datasheet)
+   ended 1557 to 2448 s in and its comparator benches 1455 to 2744 s in,
+   with a count error of 1 LSB at every corner over 12 windows (4, 1 and 4
+   off by one at slow, typical and fast). Its model bench at typical, whose
+   decks equal those of b52942b, took 4411 CPU seconds against 3530 s there,
+   and its ring benches 7874 s against 7292 s, so this machine ran about a
+   quarter slower than in the whole run at b52942b, and that run's times are
+   no yardstick for this one.
+

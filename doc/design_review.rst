@@ -460,14 +460,14 @@ kept".
        short benches ran at nice 10 (design notes, short benches past their
        time-out).
      - medium
-     - ``.ci/run`` gives ``signoff run`` one job more than cores, every bench
-       runs at normal priority (the priority helpers are gone from
-       ``ruban/sim.py``), and the time-outs in ``signoff/ruban.toml`` are 90
-       minutes for ring and supply, 60 for phases, 50 for pump, 45 for
-       flow, 165 for the comparator and 210 for loop and model, at least
-       three times each bench's wall time in the whole runs at commits
-       09544ec, 61bb17e and b52942b (the comparator at fast took 3257 s in
-       the second, the pump at fast 970 s in the third).
+     - ``.ci/run`` gives ``signoff run`` one job more than cores, every
+       ngspice run but the loop's lock chain runs at nice 5
+       (``sim.BACKGROUND_NICE``), and the time-outs in
+       ``signoff/ruban.toml`` are 120 minutes for ring, supply and phases,
+       100 for pump, 45 for flow, 165 for the comparator and 210 for loop
+       and model, at least three times each bench's wall time in the whole
+       runs at commits 09544ec, 61bb17e and b52942b (the comparator at fast
+       took 3257 s in the second, the pump at fast 970 s in the third).
      - That whole run, on a clean clone beside one busy core (``yes``) and
        two more single-thread ngspice runs: no bench passed its time-out (120
        minutes for loop and model then). Its longest benches took 4163 s

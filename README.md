@@ -20,20 +20,20 @@ Lock takes two steps. A digital acquisition first sets the ring's band m and fin
 
 ## Results
 
-Figures of the analog core come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks. The core is not drawn yet, so none of its figures comes from an extracted layout. The controller's timing and routing rows come from its routed layout (controller flow, below). Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The figures below come from the whole run of `.ci/run` on a clean clone of commit b52942b, whose `signoff run signoff/ruban.toml` ran the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator`, `pump` and `supply` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` and `flow` benches once. Its spec check met 31 of the 32 rows in 5641 s, and missed `phase_spacing`, which is in `signoff/pending`. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
+Figures of the analog core come from the schematic with estimated wire loads or from the behavioural model fitted to the schematic's blocks. The core is not drawn yet, so none of its figures comes from an extracted layout. The controller's timing and routing rows come from its routed layout (controller flow, below). Corners are typical (tt, 1.2 V, 27 °C), slow (ss, 1.14 V, 125 °C) and fast (ff, 1.26 V, −40 °C). The figures below come from the whole run of `.ci/run` on a clean clone of commit b52942b, whose `signoff run signoff/ruban.toml` ran the `ring` bench at every corner and at the two crossings, the `loop`, `model`, `comparator`, `pump` and `supply` benches at every corner, the `phases` bench over 30 mismatch samples at slow, and the `logic` and `flow` benches once. Its spec check met 31 of the 32 rows in 5641 s, and missed `phase_spacing`, which is in `signoff/pending`. The ring rows come instead from the whole run at commit 7235057, whose ring tuning takes longer steps, `count_error` from `signoff sim` of the comparator bench at commit 7919dd9, which runs its windows in three parts, and `supply_jitter` at slow from `signoff sim` of the supply bench at that commit, at 100 steps a cycle. One bench at one corner is `signoff sim signoff/ruban.toml BENCH --corner CORNER`.
 
 | Row | Limit | Figure (typical / slow / fast) | From | Run |
 |---|---|---|---|---|
 | range_low | ≤ 400 MHz | 230.1 / 183.3 / 296.4 MHz | schematic | `ring` bench |
-| range_high | ≥ 600 MHz | 835.4 / 713.5 / 984.8 MHz | schematic | `ring` bench |
-| band_overlap | ≥ 30 % | 70.69 / 52.11 / 84.15 % | schematic | `ring` bench |
-| range_high_cold | ≥ 600 MHz, slow at −40 °C | 712.9 MHz | schematic | `ring` bench, slow at −40 °C |
+| range_high | ≥ 600 MHz | 834.9 / 712.6 / 985.5 MHz | schematic | `ring` bench |
+| band_overlap | ≥ 30 % | 70.51 / 52.12 / 84.07 % | schematic | `ring` bench |
+| range_high_cold | ≥ 600 MHz, slow at −40 °C | 712.1 MHz | schematic | `ring` bench, slow at −40 °C |
 | range_low_hot | ≤ 400 MHz, fast at 125 °C | 300.4 MHz | schematic | `ring` bench, fast at 125 °C |
 | band_overlap_cold | ≥ 30 %, slow at −40 °C | 60.29 % | schematic | `ring` bench, slow at −40 °C |
 | band_overlap_hot | ≥ 30 %, fast at 125 °C | 71.46 % | schematic | `ring` bench, fast at 125 °C |
 | ring_start, ring_start_cold, ring_start_hot | 0 failures | 0 at every corner and both crossings | schematic | `ring` bench |
-| supply_sensitivity | ≤ 0.15 per V | 0.045 / 0.050 / 0.050 per V (0.086 at slow −40 °C, 0.035 at fast 125 °C) | schematic | `ring` bench |
-| count_error | ≤ 1 LSB | 1 / 1 / 1 LSB | schematic | `comparator` bench |
+| supply_sensitivity | ≤ 0.15 per V | 0.047 / 0.050 / 0.051 per V (0.087 at slow −40 °C, 0.037 at fast 125 °C) | schematic | `ring` bench |
+| count_error | ≤ 1 LSB | 1 / 1 / 1 LSB over 12 windows | schematic | `comparator` bench |
 | residual_error | ≤ 1 LSB | 0.22 / 0.86 / 0.35 LSB, worst of N = 8 to 12 | model | `model` bench |
 | lock_time | ≤ 10 µs | 4.92 / 5.14 / 5.10 µs, worst N | model | `model` bench |
 | drift_margin | ≥ 50 mV | 293.7 / 217.7 / 285.2 mV | model | `model` bench |
@@ -55,7 +55,7 @@ Figures of the analog core come from the schematic with estimated wire loads or 
 | hold_slack | ≥ 0 ns | 0.097 ns, worst of slow (0.182) and fast (0.097) | routed controller, extracted | `flow` bench |
 | route_violations | 0 | 0 (detailed route 0, antenna 0) | routed controller | `flow` bench |
 | reference_spur (stretch) | ≤ −35 dBc | −103.8 / −103.6 / −100.1 dBc | schematic | `pump` bench |
-| supply_jitter (stretch) | ≤ 40 ps p-p | 45.01 / 48.34 / 42.86 ps (missed) | schematic | `supply` bench |
+| supply_jitter (stretch) | ≤ 40 ps p-p | 45.01 / 48.29 / 42.86 ps (missed; typical and fast at 200 steps a cycle) | schematic | `supply` bench |
 
 The supply row is a stretch row and is missed by 3 to 8 ps. In the supply bench the ring's frequency moves 0.10 to 0.11 times as much as its supply in relative terms at 600 MHz, and 10 mV of ripple at 10 MHz moves its edges 34 ps peak to peak open loop; at 10 MHz the loop's error transfer is 1.12 to 1.13, so it adds a little instead of removing any. The first ring gave 246 to 552 ps there.
 
@@ -75,7 +75,7 @@ The second does the same set-up and runs the project's tests:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with two jobs a core, and then `make test`. Every ngspice run of the benches waits for one of as many run slots as the machine has cores, first come first served (`ruban/slots.py`, under `$XDG_CACHE_HOME/ruban/slots`; `RUBAN_RUN_SLOTS` sets another count or `off`), and runs at nice 5, but for the loop bench's lock chain, whose runs never wait and keep normal priority. A run of ngspice whose deck, inputs, model files and simulator equal those of one already made is taken from the kept runs (`ruban/runcache.py`) in place of simulating it again; they lie under `$XDG_CACHE_HOME/ruban/runs` (by default `~/.cache/ruban/runs`), outside the project, so the fault copies share them, and `RUBAN_RUN_CACHE=off` switches them off. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit b52942b took 6669 s on 8 cores of a 2.6 GHz Xeon, its spec check 5641 s, its faults 967 s and `make test` 55 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim).
+CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with one job more than cores, so that each of the three planted faults gets three jobs and runs its corners side by side, and then `make test`. Every ngspice run of the benches runs at nice 5 but for the loop bench's lock chain, which keeps normal priority, so that the chain, the longest line of runs that wait on each other, keeps a core. A run of ngspice whose deck, inputs, model files and simulator equal those of one already made is taken from the kept runs (`ruban/runcache.py`) in place of simulating it again; they lie under `$XDG_CACHE_HOME/ruban/runs` (by default `~/.cache/ruban/runs`), outside the project, so the fault copies share them, and `RUBAN_RUN_CACHE=off` switches them off. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit b52942b took 6669 s on 8 cores of a 2.6 GHz Xeon, its spec check 5641 s, its faults 967 s and `make test` 55 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim); CI's own run of the same benches went past its 7200 s. The whole run of commit 7235057, with the changes since, was not finished when this was written (design notes, whole run past CI's two hours at commit e1df08d).
 
 ## Datasheet plots and area
 
