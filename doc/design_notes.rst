@@ -4284,11 +4284,16 @@ What was tried on single decks, each alone beside the others on this machine
 
 What changed:
 
-* The loop bench's lock chain (its search at N = 12, warm-ups, trims, probe,
-  ten cycles and static phase sweep) keeps normal priority, and every other
-  ngspice run takes nice 5 (``sim.BACKGROUND_NICE``), so that the chain
-  keeps a core once it starts, about 1500 s into the spec check behind the
-  ring, comparator and model benches of the row order. ``.ci/run`` still
+* The loop bench's runs keep normal priority, and every other ngspice run
+  takes nice 5 (``sim.BACKGROUND_NICE``), so that the loop's lock chain (its
+  search at N = 12, warm-ups, trims, probe, ten cycles and static phase
+  sweep) and its settling line (search at N = 8, fit, probes, 200-cycle
+  runs) keep a core each once they start, about 1500 s into the spec check
+  behind the ring, comparator and model benches of the row order. At commit
+  7235057 only the lock chain kept normal priority; in its whole run the
+  chains ended early, but 90 minutes in the settling runs were still
+  running, after 37 minutes each at nice 5 among the others, so the whole
+  loop bench now keeps normal priority. ``.ci/run`` still
   gives signoff one job more than cores. The time-outs in
   ``signoff/ruban.toml`` are now 120 minutes for the ring, supply and phases
   benches and 100 for the pump.
@@ -4333,7 +4338,10 @@ Whole run at commit 7235057
    was written, 67 minutes in. Its ring benches (figures in the datasheet)
    ended 1557 to 2448 s in and its comparator benches 1455 to 2744 s in,
    with a count error of 1 LSB at every corner over 12 windows (4, 1 and 4
-   off by one at slow, typical and fast). Its model bench at typical, whose
+   off by one at slow, typical and fast). Its model benches ended 3942 to
+   5338 s in. At 5400 s its loop benches' lock chains had ended, their
+   settling runs were still running, 22 of the 30 phases samples had
+   started, and the pump, supply and flow benches had not. Its model bench at typical, whose
    decks equal those of b52942b, took 4411 CPU seconds against 3530 s there,
    and its ring benches 7874 s against 7292 s, so this machine ran about a
    quarter slower than in the whole run at b52942b, and that run's times are

@@ -461,7 +461,7 @@ kept".
        time-out).
      - medium
      - ``.ci/run`` gives ``signoff run`` one job more than cores, every
-       ngspice run but the loop's lock chain runs at nice 5
+       ngspice run but the loop bench's runs at nice 5
        (``sim.BACKGROUND_NICE``), and the time-outs in
        ``signoff/ruban.toml`` are 120 minutes for ring, supply and phases,
        100 for pump, 45 for flow, 165 for the comparator and 210 for loop

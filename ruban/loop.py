@@ -86,9 +86,9 @@ def preset_code(table, target_mhz):
     return ring.nearest_code(table, target_mhz)
 
 
-def code_search(folder, chosen, target, urgent=False):
+def code_search(folder, chosen, target):
     """Code, vctrl and relative gain for the target from the phases bench's search at the corner."""
-    found = phases.Bench(folder, chosen, target=target, urgent=urgent)
+    found = phases.Bench(folder, chosen, target=target, urgent=True)
     code, vctrl, _, slope = phases.search(found, target)
     return code, vctrl, slope / target
 
@@ -121,7 +121,8 @@ class Bench:
         self.cells = CELLS if chosen is not None else ()
         self.timeout = 3600
 
-    def run(self, deck, name, params, extra=(), options="", start=None, copies=None, urgent=False):
+    def run(self, deck, name, params, extra=(), options="", start=None, copies=None):
+        """One run of the loop bench, at normal priority like every run of this bench (sim.run)."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for path in extra:
@@ -131,7 +132,7 @@ class Bench:
         if start is not None:
             (folder / "start.ic").write_text(start)
         text = sim.assemble(sim.ROOT / "bench" / deck, self.chosen, self.cells, params, options=options)
-        sim.run(text, folder, extra_osdi=[OSDI] if OSDI.exists() else (), timeout=self.timeout, urgent=urgent)
+        sim.run(text, folder, extra_osdi=[OSDI] if OSDI.exists() else (), timeout=self.timeout, urgent=True)
         return folder
 
     def fit(self, code):
@@ -343,7 +344,7 @@ class LockStart:
             raise measure.MeasurementError(f"vctrl of {voltage:.3f} V for {self.name}-{name} is outside the supply")
         params = dict(self.params, vstart=f"{voltage:.6f}", running=running, tstop=f"{tstop:.6e}", **extra)
         return self.bench.run("loop_lock.sp", f"{self.name}-{name}", params, self.core, self.options, start,
-                              {"fb_load.spice": load or FB_OPEN}, urgent=True)
+                              {"fb_load.spice": load or FB_OPEN})
 
     def settle(self):
         """The saved state of a settled ring on target, and its vctrl."""
@@ -636,8 +637,7 @@ def main(argv=None):
         # ring, whose loads the search deck does not carry in full
         with ThreadPoolExecutor(max_workers=3) as pool:
             settle_search = pool.submit(code_search, folder / "search-settle", chosen, SETTLE_DIVIDE * REFERENCE)
-            lock_code, lock_vctrl, tuning_kv = code_search(folder / "search-lock", chosen, LOCK_DIVIDE * REFERENCE,
-                                                           urgent=True)
+            lock_code, lock_vctrl, tuning_kv = code_search(folder / "search-lock", chosen, LOCK_DIVIDE * REFERENCE)
             locked = pool.submit(lock_run, bench, lock_code, loaded_voltage(lock_vctrl, tuning_kv), tuning_kv,
                                  leads=leads, workers=len(leads) + 1, sweep=True)
             settle_code = settle_search.result()[0]

@@ -28,9 +28,9 @@ LIBRARIES = [
 ]
 PASSIVE_SECTIONS = ("typ", "bcs", "wcs")
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-# every run but the loop bench's lock chain runs at this niceness, so that the
-# chain, the longest line of runs that wait on each other in a whole run, keeps
-# a core while the other runs share the rest
+# every run but the loop bench's takes this niceness, so that the loop's two
+# lines of runs that wait on each other, its lock chain and its settling runs,
+# the longest of a whole run, keep a core each while the other runs share the rest
 BACKGROUND_NICE = 5
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 

@@ -75,7 +75,7 @@ The second does the same set-up and runs the project's tests:
 
     make test
 
-CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with one job more than cores, so that each of the three planted faults gets three jobs and runs its corners side by side, and then `make test`. Every ngspice run of the benches runs at nice 5 but for the loop bench's lock chain, which keeps normal priority, so that the chain, the longest line of runs that wait on each other, keeps a core. A run of ngspice whose deck, inputs, model files and simulator equal those of one already made is taken from the kept runs (`ruban/runcache.py`) in place of simulating it again; they lie under `$XDG_CACHE_HOME/ruban/runs` (by default `~/.cache/ruban/runs`), outside the project, so the fault copies share them, and `RUBAN_RUN_CACHE=off` switches them off. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit b52942b took 6669 s on 8 cores of a 2.6 GHz Xeon, its spec check 5641 s, its faults 967 s and `make test` 55 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim); CI's own run of the same benches went past its 7200 s. The whole run of commit 7235057, with the changes since, was not finished when this was written (design notes, whole run past CI's two hours at commit e1df08d).
+CI runs `.ci/run`, which installs the Python packages, builds everything, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/` with one job more than cores, so that each of the three planted faults gets three jobs and runs its corners side by side, and then `make test`. Every ngspice run of the benches runs at nice 5 but for the loop bench's, which keep normal priority, so that its lock chain and its settling runs, the longest lines of runs that wait on each other, keep a core each. A run of ngspice whose deck, inputs, model files and simulator equal those of one already made is taken from the kept runs (`ruban/runcache.py`) in place of simulating it again; they lie under `$XDG_CACHE_HOME/ruban/runs` (by default `~/.cache/ruban/runs`), outside the project, so the fault copies share them, and `RUBAN_RUN_CACHE=off` switches them off. Each bench's time-out in `signoff/ruban.toml` is at least three times its wall time in a whole run. The whole run at commit b52942b took 6669 s on 8 cores of a 2.6 GHz Xeon, its spec check 5641 s, its faults 967 s and `make test` 55 s, over the specification's aim of 30 minutes for the whole run (listed in `signoff/pending` as ci_aim); CI's own run of the same benches went past its 7200 s. The whole run of commit 7235057, with the changes since, was not finished when this was written (design notes, whole run past CI's two hours at commit e1df08d).
 
 ## Datasheet plots and area
 
