@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ruban import comparator, measure, sim
+from ruban import comparator, loop, measure, sim
 
 CELLS = ["bias", "ring", "ring_ctrl", "phase_buf", "clock_buf", "divider", "sampler"]
 DECK = sim.ROOT / "bench" / "comparator.sp"
@@ -42,7 +42,7 @@ CAPTURE_PHASES = (0, 4)
 RUN_TIMEOUT = 9600
 KICK = ".ic v(vctrl)={vctrl} v(p0)=0.6 v(p4)=0 v(p2)=0.3 v(p6)=0.3\n"
 # the reference's own nodes, left out of a part's start so that its source starts it
-REFERENCE_NODE = re.compile(r"^\.ic v\(x?ref[._)]", re.I)
+REFERENCE_NODE = re.compile(r"^x?ref(?:[._]|$)", re.I)
 SEARCH_START_V = 0.6
 # the ring's map at typical, vctrl 600 mV: band 0 at fine code 0, ratio a band and over the fine range
 MAP_BAND0_MHZ = 230.6
@@ -82,14 +82,18 @@ def reference_delay(part, divide, parts=PARTS):
 
 
 def part_start(state):
-    """The search's end state for a part: every node but the reference's own."""
-    lines = [line for line in state.splitlines() if line.strip() and not line.startswith("*")]
-    if not any(line.startswith(".ic v(vctrl)") for line in lines):
+    """The search's end state for a part: every node but the reference's own.
+
+    The state is read as the loop bench reads a saved state, so that an
+    unreadable line fails.
+    """
+    voltages = loop.saved_voltages(state)
+    if "vctrl" not in voltages:
         raise measure.MeasurementError("the search's state holds no vctrl")
-    kept = [line for line in lines if not REFERENCE_NODE.match(line)]
-    if len(kept) == len(lines):
+    kept = {node: value for node, value in voltages.items() if not REFERENCE_NODE.match(node)}
+    if len(kept) == len(voltages):
         raise measure.MeasurementError("the search's state holds no reference node")
-    return "\n".join(kept) + "\n"
+    return "".join(f".ic v({node}) = {value:.9g}\n" for node, value in kept.items())
 
 
 def figures_from(folder, vdd, divide, windows_from):

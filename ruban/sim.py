@@ -242,13 +242,10 @@ def run_cache(folder):
         return None
     if any(path.is_dir() for path in Path(folder).iterdir()):
         return None
-    place = os.environ.get("RUBAN_RUN_CACHE_DIR") or cache_home() / "runs"
+    place = os.environ.get("RUBAN_RUN_CACHE_DIR")
+    if not place:
+        place = Path(os.environ.get("XDG_CACHE_HOME") or Path.home() / ".cache") / "ruban" / "runs"
     return runcache.Cache(Path(place))
-
-
-def cache_home():
-    """The project's folder under the user's cache folder, outside the project."""
-    return Path(os.environ.get("XDG_CACHE_HOME") or Path.home() / ".cache") / "ruban"
 
 
 def simulator():

@@ -150,6 +150,8 @@ def test_a_state_without_vctrl_or_reference_fails():
         comparator_bench.part_start(no_reference)
     with pytest.raises(MeasurementError):
         comparator_bench.part_start("")
+    with pytest.raises(MeasurementError):
+        comparator_bench.part_start(STATE + ".ic v(p0) = high\n")
 
 
 def halves(tmp_path, offset_steps, word_offsets=(None, None)):
