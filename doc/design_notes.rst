@@ -4295,7 +4295,8 @@ What changed:
   running, after 37 minutes each at nice 5 among the others, so the whole
   loop bench now keeps normal priority. ``.ci/run`` still
   gives signoff one job more than cores. The time-outs in
-  ``signoff/ruban.toml`` are now 120 minutes for the ring, supply and phases
+  ``signoff/ruban.toml`` are now 130 minutes for the ring (three times its
+  2448 s at fast in the whole run at 7235057), 120 for the supply and phases
   benches and 100 for the pump.
 * The supply bench's clean and rippled runs take 100 steps a cycle in place
   of 200. At slow (``signoff sim``) the supply jitter was 48.29 ps against

@@ -463,7 +463,7 @@ kept".
      - ``.ci/run`` gives ``signoff run`` one job more than cores, every
        ngspice run but the loop bench's runs at nice 5
        (``sim.BACKGROUND_NICE``), and the time-outs in
-       ``signoff/ruban.toml`` are 120 minutes for ring, supply and phases,
+       ``signoff/ruban.toml`` are 130 minutes for ring, 120 for supply and phases,
        100 for pump, 45 for flow, 165 for the comparator and 210 for loop
        and model, at least three times each bench's wall time in the whole
        runs at commits 09544ec, 61bb17e and b52942b (the comparator at fast
